@@ -1,0 +1,3 @@
+"""Interdependent setup-hold contours of sky130_fd_sc_hd sequential cells."""
+
+__version__ = "0.1.0"
