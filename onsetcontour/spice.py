@@ -1,0 +1,194 @@
+"""ngspice sessions, deck templates and the result cache"""
+
+import concurrent.futures
+import functools
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as kits
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+SENTINEL = -999.0
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set csnumprec=12
+set numdgt=10
+"""
+OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    """One printed line of a control loop: its tag and its numbers."""
+    tag: str
+    words: list[str]
+    line: str
+
+    def number(self, at):
+        try:
+            return float(self.words[at])
+        except (IndexError, ValueError):
+            raise SpiceError(f"unreadable value {at} in ngspice line: {self.line}") from None
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    includes: list[Path] = field(default_factory=list)
+
+
+# Templates
+
+def render(template, values):
+    """The template's text with every {{name}} replaced; a missing or unused value is an error."""
+    text = (DECKS / template).read_text() if not isinstance(template, str) or "\n" not in template else template
+    wanted = set(re.findall(r"\{\{(\w+)\}\}", text))
+    if missing := wanted - set(values):
+        raise SpiceError(f"deck {template}: no value for {', '.join(sorted(missing))}")
+    if unused := set(values) - wanted:
+        raise SpiceError(f"deck {template}: {', '.join(sorted(unused))} is not in the template")
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match[1]]), text)
+
+
+def seconds(value):
+    """A time for a deck line, to the femtosecond."""
+    return f"{value:.15g}"
+
+
+# Model files and the cache key
+
+@functools.cache
+def ngspice_version():
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    found = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    if not (match := re.search(r"ngspice-(\S+)", found)):
+        raise SpiceError(f"could not read the ngspice version from: {found[:200]}")
+    return match[1]
+
+
+def model_files(library, section):
+    """The model library file and every file its section includes, as whole paths."""
+    text = library.read_text()
+    match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SpiceError(f"{library} has no section {section}")
+    found = [library]
+    for line in match[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".include "):
+            found.append(library.parent / words[1])
+        elif line.startswith(".lib "):
+            found += model_files(library.parent / words[1], words[2])
+    return found
+
+
+@functools.cache
+def _digest(path, size, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def file_digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"included file {path} is missing")
+    state = path.stat()
+    return _digest(str(path), state.st_size, state.st_mtime_ns)
+
+
+def cache_key(deck):
+    """The rendered deck, the ngspice version, the start-up file and the contents of every included file."""
+    digest = hashlib.sha256()
+    for part in (deck.text, ngspice_version(), SPICEINIT, *(file_digest(path) for path in deck.includes)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def model_lines(process, kit_name="sky130hd"):
+    library = kits.kit(kit_name).models
+    return f".lib {library} {process}", model_files(library, process)
+
+
+# Sessions
+
+def parse(text, tags):
+    """The records whose first word is one of tags (each tag starts with @)."""
+    records = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("@"):
+            if words[0] not in tags:
+                raise SpiceError(f"unknown ngspice record {words[0]}: {line}")
+            records.append(Record(words[0], words[1:], line))
+    return records
+
+
+def run(deck, folder, cache=Path("build/cache")):
+    """The printed output of one ngspice session, from the cache where the same deck ran before."""
+    key = cache_key(deck)
+    stored = Path(cache) / key[:2] / f"{key}.out"
+    if stored.exists():
+        text = stored.read_text()
+        if not text.rstrip().endswith("@end"):
+            raise SpiceError(f"cache entry {stored} is damaged (no @end line): remove it to run the deck again")
+        return text, True
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{deck.name}.sp").write_text(deck.text)
+    done = subprocess.run(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())})
+    text = done.stdout + done.stderr
+    (folder / f"{deck.name}.log").write_text(text)
+
+    # ngspice's exit code says nothing of the measures, so only the closing record counts
+    lines = [line for line in text.splitlines() if line.startswith("@")]
+    if not lines or lines[-1].split()[0] != "@end":
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SpiceError(f"ngspice stopped before the end of {folder / deck.name}.sp (exit {done.returncode}):\n{tail}")
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    stored.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n", False
+
+
+# Pool
+
+def _call(job):
+    function, arguments = job
+    return function(*arguments)
+
+
+def pool(jobs, workers=None, label="task"):
+    """Results of each (function, arguments) job, in order, on one worker per core, with progress."""
+    workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or os.cpu_count() or 1
+    started, results = time.time(), [None] * len(jobs)
+    print(f"{label}: {len(jobs)} sessions on {workers} workers", flush=True)
+    if workers == 1 or len(jobs) == 1:
+        for at, job in enumerate(jobs):
+            results[at] = _call(job)
+            _progress(label, at + 1, len(jobs), started, results[at])
+        return results
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as executor:
+        futures = {executor.submit(_call, job): at for at, job in enumerate(jobs)}
+        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            _progress(label, count, len(jobs), started, results[futures[future]])
+    return results
+
+
+def _progress(label, count, total, started, result):
+    print(f"{label} [{count}/{total}] {time.time() - started:6.0f} s  {result.name}  {result.summary()}", flush=True)

@@ -1,0 +1,272 @@
+"""Settled delay, 10% push-out limits and settling windows"""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as cellbook
+from . import spice
+from .spice import SENTINEL, SpiceError
+
+LIMIT_RESOLUTION = 0.25e-12
+EDGE_RESOLUTION = 0.5e-12
+COARSE_STEP = 10e-12
+FINE_STEP = 2e-12
+SETTLE_SPAN = 100e-12
+MAX_RUNS = 900
+MARGIN = 1e-9
+TRAN_MAX_STEP = 5e-12
+TIME_GRID = 1e-14
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Edge times of one search, in seconds; skews follow the plan's signs."""
+    clock_ramp: float
+    data_ramp: float
+    clock_lead: float
+    clock_fall_lead: float
+    lead_capture: float
+    lead_return: float
+    first_clock: float
+    clock_fall: float
+    tc: float
+    s_far: float
+    s_low: float
+    h_capture: float
+    h_low: float
+    h_high: float
+    t_end: float
+
+    @property
+    def t_none(self):
+        return self.t_end + self.lead_return + MARGIN
+
+
+def geometry(header, clock_slew, data_slew, edge):
+    """Where the edges of a search lie for a clock and data slew (library time units) and a data edge."""
+    scale = header.time_scale
+    rise, fall = (value / 100 for value in header.input_threshold)
+    clock_ramp = header.ramp(clock_slew, "rise") * scale
+    data_ramp = header.ramp(data_slew, edge) * scale
+    clock_lead, clock_fall_lead = rise * clock_ramp, (1 - fall) * clock_ramp
+    lead_capture = (rise if edge == "rise" else 1 - fall) * data_ramp
+    lead_return = (1 - fall if edge == "rise" else rise) * data_ramp
+    clock_trail = clock_ramp - clock_lead
+
+    # Place every data edge a margin clear of the clock ramps at the ends of each bracket
+    first_clock = 0.1e-9 + clock_lead
+    earliest = first_clock + clock_trail + MARGIN + lead_capture
+    s_far = data_ramp + 2e-9
+    s_low = -(clock_trail + MARGIN + lead_capture)
+    h_low = lead_return - data_ramp - clock_lead - MARGIN
+    h_high = clock_trail + MARGIN + lead_return
+    tc = max(earliest + s_far, earliest - lead_capture + data_ramp - h_low + lead_return)
+    t_end = tc + h_high - lead_return + data_ramp + 1.5e-9
+    return Geometry(clock_ramp, data_ramp, clock_lead, clock_fall_lead, lead_capture, lead_return, first_clock,
+                    (first_clock + tc) / 2, tc, s_far, s_low, tc - earliest, h_low, h_high, t_end)
+
+
+def clock_pwl(shape, vdd):
+    points = [(0, 0), (shape.first_clock - shape.clock_lead, 0), (shape.first_clock - shape.clock_lead + shape.clock_ramp, vdd),
+              (shape.clock_fall - shape.clock_fall_lead, vdd), (shape.clock_fall - shape.clock_fall_lead + shape.clock_ramp, 0),
+              (shape.tc - shape.clock_lead, 0), (shape.tc - shape.clock_lead + shape.clock_ramp, vdd)]
+    return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points)
+
+
+def snap(time):
+    """A corner time on the deck's grid, as the control loop snaps the data corners."""
+    return math.floor(time / TIME_GRID + 0.5) * TIME_GRID
+
+
+@dataclass(frozen=True)
+class Task:
+    cell: str
+    pin: str
+    edge: str
+    clock_slew: float
+    data_slew: float
+    corner: object
+    header: object
+    netlist: object
+    windows: bool = True
+
+    @property
+    def name(self):
+        return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}-{self.edge}-"
+                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits"))
+
+    @property
+    def load(self):
+        """The constraint load: the smallest load index of the cell's delay table, where 10% push-out is tightest."""
+        return self.header.delay_index_2[0] * self.header.cap_scale
+
+    @property
+    def thresholds(self):
+        vdd, rises = self.corner.vdd, self.edge == "rise"
+        output = self.header.output_threshold[0 if rises else 1] / 100 * vdd
+        return {"out": output, "settle": (0.95 if rises else 0.05) * vdd, "band": (0.9 if rises else 0.1) * vdd}
+
+
+def deck(task):
+    shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge)
+    cell = cellbook.cell(task.cell)
+    vdd, rises = task.corner.vdd, task.edge == "rise"
+    levels = thresholds = task.thresholds
+    models, model_files = spice.model_lines(task.corner.process)
+    values = {
+        "title": f"{task.cell} {task.pin} {task.edge} search, {task.corner.name}, clock {task.clock_slew:g} data {task.data_slew:g} {task.header.time_unit}",
+        "models": models, "netlist": task.netlist.path.resolve(), "temp": f"{task.corner.temp:g}", "options": spice.OPTIONS,
+        "vdd": f"{vdd:g}", "instance": cell.instance(task.netlist.ports, task.pin), "clock_pwl": clock_pwl(shape, vdd),
+        "old": f"{0 if rises else vdd:g}", "new": f"{vdd if rises else 0:g}", "load": f"{task.load:.6g}",
+        "tc": spice.seconds(shape.tc), "data_ramp": spice.seconds(shape.data_ramp),
+        "lead_capture": spice.seconds(shape.lead_capture), "lead_return": spice.seconds(shape.lead_return),
+        "s_far": spice.seconds(shape.s_far), "s_low": spice.seconds(shape.s_low), "h_capture": spice.seconds(shape.h_capture),
+        "h_low": spice.seconds(shape.h_low), "h_high": spice.seconds(shape.h_high), "t_none": spice.seconds(shape.t_none),
+        "t_end": spice.seconds(shape.t_end), "degrade": f"{task.header.degrade_pct:g}",
+        "limit_resolution": spice.seconds(LIMIT_RESOLUTION), "edge_resolution": spice.seconds(EDGE_RESOLUTION),
+        "coarse_step": spice.seconds(COARSE_STEP), "fine_step": spice.seconds(FINE_STEP), "settle_span": spice.seconds(SETTLE_SPAN),
+        "max_runs": MAX_RUNS, "windows": int(task.windows), "time_grid": f"{TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
+        "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, shape.tc - shape.clock_lead - 0.1e-9))} {spice.seconds(TRAN_MAX_STEP)}",
+        "out_threshold": f"{thresholds['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
+        "out_edge": "rise" if rises else "fall", "extreme": "min" if rises else "max", "band_test": ">=" if rises else "<=",
+        "measure_from": spice.seconds(shape.tc - shape.clock_lead),
+    }
+    return spice.Deck(task.name, spice.render("flop_search.sp", values), [task.netlist.path, *model_files])
+
+
+# Judging the printed lines
+
+@dataclass
+class Point:
+    phase: int
+    skew: float
+    delay: float
+    settle: float
+    extreme: float
+    captures: bool
+    passes: bool
+    within: bool
+
+
+@dataclass
+class Side:
+    limit: float
+    last_capture: float
+    last_capture_delay: float
+    edge: float
+    delay_min: float
+    delay_max: float
+
+
+@dataclass
+class SearchResult:
+    name: str
+    task: Task
+    d_inf: float
+    setup: Side
+    hold: Side
+    transients: int
+    cached: bool = False
+    points: list = field(default_factory=list, repr=False)
+
+    def summary(self):
+        return (f"d_inf {self.d_inf * 1e12:.1f} ps, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps, "
+                f"{self.transients} transients" + (" (cached)" if self.cached else ""))
+
+
+def judge(task, text):
+    """The search result from ngspice's printed lines, each judged again here."""
+    records = spice.parse(text, {"@pt", "@side", "@abort", "@end"})
+    if aborts := [record for record in records if record.tag == "@abort"]:
+        raise SpiceError(f"{task.name}: {' '.join(aborts[0].words)}")
+    if not records or records[-1].tag != "@end":
+        raise SpiceError(f"{task.name}: the session printed no @end line")
+    points = [record for record in records if record.tag == "@pt"]
+    sides = [record for record in records if record.tag == "@side"]
+    if not points or points[0].number(0) != 0:
+        raise SpiceError(f"{task.name}: the first point is not the settled point")
+
+    levels = task.thresholds
+    rises = task.edge == "rise"
+    d_inf = points[0].number(2)
+    limit = (1 + task.header.degrade_pct / 100) * d_inf
+    tolerance = max(0.01 * d_inf, 1e-12)
+    judged = []
+    for record in points:
+        phase, skew, delay, settle, extreme = (record.number(at) for at in range(5))
+        captures, passes, within = verdicts(phase, delay, settle, extreme, levels["band"], rises, d_inf, limit, tolerance)
+        printed = tuple(record.number(at) == 1 for at in (5, 6, 7))
+        if printed != (captures, passes, within):
+            raise SpiceError(f"{task.name}: ngspice judged (captures, passes, within) = {printed} and Python judges "
+                             f"{(captures, passes, within)} for: {record.line}")
+        judged.append(Point(int(phase), skew, delay, settle, extreme, captures, passes, within))
+    if not judged[0].captures:
+        raise SpiceError(f"{task.name}: the settled point does not capture")
+    if len(sides) != 2:
+        raise SpiceError(f"{task.name}: {len(sides)} sides were reported, two were expected")
+
+    found = [_side(task, judged, base, record) for base, record in zip((0, 5), sides)]
+    return SearchResult(task.name, task, d_inf, *found, transients=len(judged), points=judged)
+
+
+def verdicts(phase, delay, settle, extreme, band, rises, d_inf, limit, tolerance):
+    """(captures, passes, within) of one point; a sentinel anywhere is a fail."""
+    stays = extreme >= band if rises else extreme <= band
+    captures = delay != SENTINEL and settle != SENTINEL and extreme != SENTINEL and stays
+    passes = captures and (phase == 0 or delay <= limit)
+    within = captures and (phase == 0 or abs(delay - d_inf) <= tolerance)
+    return captures, passes, within
+
+
+def _split(points, test, name, resolution, what):
+    """The least passing skew, after checking that every failing skew lies below every passing one."""
+    passing = [point for point in points if test(point)]
+    failing = [point for point in points if not test(point)]
+    if not passing or not failing:
+        raise SpiceError(f"{name}: the {what} search has no {'passing' if not passing else 'failing'} point")
+    least = min(passing, key=lambda point: point.skew)
+    worst = max(failing, key=lambda point: point.skew)
+    if worst.skew > least.skew:
+        raise SpiceError(f"{name}: the {what} search is not monotone (fails at {worst.skew * 1e12:.3f} ps, "
+                         f"passes at {least.skew * 1e12:.3f} ps)")
+    if least.skew - worst.skew > resolution * (1 + 1e-6):
+        raise SpiceError(f"{name}: the {what} search stopped {(least.skew - worst.skew) * 1e12:.3f} ps wide")
+    return least
+
+
+def _side(task, points, base, record):
+    name = f"{task.name} {'setup' if base == 0 else 'hold'}"
+    mine = [point for point in points if base < point.phase <= base + 5]
+    bisection = [point for point in mine if point.phase == base + 1]
+    limit = _split(bisection, lambda point: point.passes, name, LIMIT_RESOLUTION, "10% push-out")
+    if not task.windows:
+        if len(mine) != len(bisection) or not math.isclose(record.number(2), limit.skew, rel_tol=0, abs_tol=1e-16):
+            raise SpiceError(f"{name}: ngspice closed the limits-only search with {record.line}")
+        return Side(limit.skew, *[math.nan] * 5)
+    capture = _split([point for point in mine if point.phase in (base + 1, base + 2)], lambda point: point.captures,
+                     name, LIMIT_RESOLUTION, "capture")
+    samples = [limit] + [point for point in mine if point.phase in (base + 3, base + 4, base + 5)]
+    outside = [point.skew for point in samples if not point.within]
+    last_out = max(outside) if outside else limit.skew
+    settled = [point.skew for point in samples if point.within and point.skew > last_out]
+    if not settled:
+        raise SpiceError(f"{name}: no settled sample beyond {last_out * 1e12:.2f} ps")
+    edge = min(settled)
+    if edge - last_out > EDGE_RESOLUTION * (1 + 1e-6):
+        raise SpiceError(f"{name}: the window edge is bracketed only to {(edge - last_out) * 1e12:.2f} ps")
+    inside = [point.delay for point in samples if limit.skew <= point.skew <= edge]
+
+    # ngspice's own closing figures must match
+    reported = [record.number(at) for at in range(1, 5)]
+    ours = [points[0].delay, limit.skew, capture.skew, edge]
+    if any(not math.isclose(a, b, rel_tol=0, abs_tol=1e-16) for a, b in zip(reported, ours)):
+        raise SpiceError(f"{name}: ngspice closed with {reported}, Python finds {ours}")
+    return Side(limit.skew, capture.skew, capture.delay, edge, min(inside), max(inside))
+
+
+def run_task(task, build=Path("build")):
+    text, cached = spice.run(deck(task), Path(build) / "runs" / task.name, Path(build) / "cache")
+    result = judge(task, text)
+    result.cached = cached
+    return result

@@ -1,0 +1,142 @@
+"""ngspice runner, sentinels and the cache"""
+
+import dataclasses
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from onsetcontour import kit, spice, windows
+from onsetcontour.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases" / "decks"
+
+
+def header():
+    return SimpleNamespace(time_scale=1e-9, cap_scale=1e-12, input_threshold=(50.0, 50.0), output_threshold=(50.0, 50.0),
+                           degrade_pct=10.0, delay_index_2=(0.0005,), time_unit="1ns", ramp=lambda slew, edge="rise": slew / 0.6)
+
+
+def task(netlist_path, edge="rise"):
+    netlist = SimpleNamespace(path=netlist_path, ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), source="case")
+    return windows.Task("sky130_fd_sc_hd__dfxtp_1", "D", edge, 0.01, 0.01, kit.corner("tt_025C_1v80"), header(), netlist)
+
+
+def printed(lines):
+    return "\n".join(lines + ["@end"]) + "\n"
+
+
+# Rendering
+
+def test_render_refuses_missing_and_unused_values():
+    print("render: a missing value and an unused value are both errors")
+    with pytest.raises(SpiceError, match="no value for b"):
+        spice.render("x {{a}} {{b}}\n", {"a": 1})
+    with pytest.raises(SpiceError, match="c is not in the template"):
+        spice.render("x {{a}}\n", {"a": 1, "c": 2})
+    assert spice.render("x {{a}}\n", {"a": 1}) == "x 1\n"
+
+
+# Cache
+
+def test_cache_key_holds_included_files(tmp_path):
+    print("cache: the key follows the contents of an included file")
+    included = tmp_path / "cell.sp"
+    included.write_text("* one\n")
+    deck = spice.Deck("case", "title\n.include cell.sp\n.end\n", [included])
+    first = spice.cache_key(deck)
+    included.write_text("* two\n")
+    assert spice.cache_key(deck) != first
+    assert spice.cache_key(dataclasses.replace(deck, text=deck.text + "* more\n")) != spice.cache_key(deck)
+
+
+def test_cache_key_refuses_missing_include(tmp_path):
+    print("cache: a missing included file is an error")
+    with pytest.raises(SpiceError, match="missing"):
+        spice.cache_key(spice.Deck("case", "title\n", [tmp_path / "absent.sp"]))
+
+
+def test_damaged_cache_entry_is_an_error(tmp_path):
+    print("cache: an entry without @end is an error, never a rerun")
+    included = tmp_path / "cell.sp"
+    included.write_text("* one\n")
+    deck = spice.Deck("case", "title\n", [included])
+    key = spice.cache_key(deck)
+    (tmp_path / "cache" / key[:2]).mkdir(parents=True)
+    (tmp_path / "cache" / key[:2] / f"{key}.out").write_text("@pt 0 1 2\n")
+    with pytest.raises(SpiceError, match="damaged"):
+        spice.run(deck, tmp_path / "run", tmp_path / "cache")
+
+
+def test_parse_refuses_unknown_record():
+    print("parse: an unknown @ record is an error")
+    with pytest.raises(SpiceError, match="unknown ngspice record"):
+        spice.parse("@what 1\n", {"@pt"})
+
+
+# Judging printed lines
+
+def test_sentinel_point_fails():
+    print("judge: a point whose measures kept the sentinel is a fail")
+    settled = dict(band=1.62, rises=True, d_inf=170e-12, limit=187e-12, tolerance=1.7e-12)
+    assert windows.verdicts(1, -999, -999, -999, **settled) == (False, False, False)
+    assert windows.verdicts(1, 175e-12, -999, 1.75, **settled) == (False, False, False)
+    assert windows.verdicts(1, 175e-12, 3e-9, -999, **settled) == (False, False, False)
+    assert windows.verdicts(1, 175e-12, 3e-9, 1.75, **settled) == (True, True, False)
+
+
+def test_limits_just_past_each_bound():
+    print("judge: delay and band just past their limits")
+    rising = dict(band=1.62, rises=True, d_inf=170e-12, limit=187e-12, tolerance=1.7e-12)
+    assert windows.verdicts(1, 187e-12, 3e-9, 1.75, **rising)[1]
+    assert not windows.verdicts(1, 187.001e-12, 3e-9, 1.75, **rising)[1]
+    assert windows.verdicts(1, 171.69e-12, 3e-9, 1.62, **rising)[2]
+    assert not windows.verdicts(1, 171.71e-12, 3e-9, 1.62, **rising)[2]
+    assert not windows.verdicts(1, 171e-12, 3e-9, 1.6199, **rising)[0]
+    falling = dict(rising, band=0.18, rises=False)
+    assert windows.verdicts(1, 171e-12, 3e-9, 0.18, **falling)[0]
+    assert not windows.verdicts(1, 171e-12, 3e-9, 0.1801, **falling)[0]
+
+
+def test_loop_decisions_checked():
+    print("judge: ngspice saying pass where the values fail is an error")
+    case = task(Path("unused.sp"))
+    lines = ["@pt 0 0 1.7e-10 3e-09 1.75 1 1 1", "@pt 1 -1e-09 -999 -999 -999 1 1 0"]
+    with pytest.raises(SpiceError, match="ngspice judged"):
+        windows.judge(case, printed(lines))
+    late = ["@pt 0 0 1.7e-10 3e-09 1.75 1 1 1", "@pt 1 3e-11 1.9e-10 3e-09 1.75 1 1 0"]
+    with pytest.raises(SpiceError, match="ngspice judged"):
+        windows.judge(case, printed(late))
+
+
+def test_output_that_returns_fails():
+    print("judge: an output that leaves its rail after arriving fails")
+    case = task(Path("unused.sp"))
+    lines = ["@pt 0 0 1.7e-10 3e-09 1.75 1 1 1", "@pt 1 5e-11 1.72e-10 3e-09 1.5 1 1 1"]
+    with pytest.raises(SpiceError, match="ngspice judged"):
+        windows.judge(case, printed(lines))
+
+
+def test_abort_and_missing_end_are_errors():
+    print("judge: an @abort line and a missing @end are errors")
+    case = task(Path("unused.sp"))
+    with pytest.raises(SpiceError, match="lower end passes"):
+        windows.judge(case, printed(["@pt 0 0 1.7e-10 3e-09 1.75 1 1 1", "@abort the lower end passes"]))
+    with pytest.raises(SpiceError, match="no @end"):
+        windows.judge(case, "@pt 0 0 1.7e-10 3e-09 1.75 1 1 1\n")
+
+
+# Real ngspice sessions
+
+@pytest.mark.spice
+def test_output_that_never_switches_fails(tmp_path):
+    print("ngspice: a cell whose output never switches is judged failing at every point")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    stuck = task(CASES / "stuck_flop.sp")
+    with pytest.raises(SpiceError, match="settled point does not capture"):
+        windows.run_task(stuck, tmp_path)
+    log = next((tmp_path / "runs").glob("*/*.log")).read_text()
+    points = [line for line in log.splitlines() if line.startswith("@pt")]
+    assert points and all(line.split()[6] == "0" for line in points)
