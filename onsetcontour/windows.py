@@ -90,15 +90,19 @@ class Task:
     header: object
     netlist: object
     windows: bool = True
+    output_load: float | None = None
 
     @property
     def name(self):
         return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}-{self.edge}-"
-                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits"))
+                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits")
+                + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
 
     @property
     def load(self):
         """The constraint load: the smallest load index of the cell's delay table, where 10% push-out is tightest."""
+        if self.output_load is not None:
+            return self.output_load
         return self.header.delay_index_2[0] * self.header.cap_scale
 
     @property

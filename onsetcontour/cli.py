@@ -1,0 +1,69 @@
+"""onsetcontour command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit as kits
+from .characterise import Job, characterise, write_corner_headers
+from .header import HeaderError
+from .kit import KitError
+from .netlist import NetlistError
+from .spice import SpiceError
+
+SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain")]
+NOT_BUILT = {
+    "extracted": "extracted netlists are not built yet (signoff/pending lists them)",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="onsetcontour", description="Setup-hold contours of sky130_fd_sc_hd sequential cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("characterise", help="measure cells with ngspice and write results, reports and Liberty")
+    run.add_argument("--cell", action="append", help="full cell name (repeatable); default: the fixed sample")
+    run.add_argument("--corner", action="append", help="corner name (repeatable)")
+    run.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
+    run.add_argument("--out", type=Path, default=Path("."), help="folder that receives liberty/, results/ and reports/")
+    run.add_argument("--build", type=Path, default=Path("build"), help="netlists, run folders and the ngspice cache")
+    run.add_argument("--limits-only", action="store_true", help="find s_inf and h_inf only, without the windows")
+    run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
+    headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
+    headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
+    headers.add_argument("--out", type=Path, default=Path("."))
+    commands.add_parser("findings", help="kit setup and hold pairs against the contours")
+    commands.add_parser("check", help="the project's own checks")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "characterise":
+            return _characterise(arguments)
+        if arguments.command == "headers":
+            write_corner_headers(arguments.netlist, arguments.out)
+            return 0
+        print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
+        return 2
+    except (KitError, HeaderError, NetlistError, SpiceError, ValueError) as error:
+        print(f"onsetcontour: {error}", file=sys.stderr)
+        return 1
+
+
+def _characterise(arguments):
+    if arguments.cell or arguments.corner:
+        cells = arguments.cell or [SAMPLE[0][0]]
+        corners = arguments.corner or [SAMPLE[0][1]]
+        jobs = [Job(cell, corner, arguments.netlist) for cell in cells for corner in corners]
+    else:
+        jobs = [Job(*entry) for entry in SAMPLE]
+        print("onsetcontour: the fixed sample is dfxtp_1 at tt_025C_1v80; its extracted half is not built yet", flush=True)
+    for job in jobs:
+        kits.corner(job.corner)
+        if job.source in NOT_BUILT:
+            raise ValueError(f"{job.cell} {job.corner}: {NOT_BUILT[job.source]}")
+    written = characterise(jobs, arguments.out, arguments.build, not arguments.limits_only, arguments.workers)
+    print(f"onsetcontour: wrote {len(written)} Liberty files", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+# onsetcontour
+
+onsetcontour measures how the setup and hold of a sky130_fd_sc_hd sequential cell depend on each other, and writes the result as Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the kit's transistor models (libs.tech/combined). No table is copied from the kit's shipped Liberty; the shipped files give only the header (units, thresholds, slew derate, driver waveform, index grids and the delay degrade percentage).
+
+This first release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 from the kit's SPICE netlist. For each data edge and each pair of clock and data slews of the corner's constraint index it finds:
+
+| figure | meaning |
+|---|---|
+| d∞ | clock to Q delay with the data edge one full ramp plus 2 ns before the clock |
+| s∞ | setup skew at which the delay has pushed out by the degrade percentage (10%) |
+| h∞ | hold skew at the same limit, with the capture edge far before the clock |
+| δ1 to δ4 | setup and hold skews beyond which every sample lies within 1% of d∞ (or 1 ps) |
+| [dmin, dmax] | extreme sampled delays between the 10% limit and the window edge |
+| last capture | the smallest skew at which the cell still captures, and its delay |
+
+Skews are measured between 50% crossings. The setup skew is positive when data arrives before the clock, and the hold skew is positive when data leaves after it. Every constraint run uses the smallest load of the cell's delay table (0.5 fF at tt_025C_1v80), where the 10% limit is tightest. The window definitions follow Section 2 of "Efficient Timing Analysis for CMOS Circuits Considering Data Dependent Delays".
+
+The Liberty holds the CLK to Q delay and transition tables on the corner's 7 × 7 index, the input capacitances of CLK and D (charge over swing), and setup_rising and hold_rising tables. Until the contour search lands, the constraint tables hold s∞ and h∞. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+
+## Installing and running
+
+You need Python 3.11, ngspice, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
+
+To install and run the default job (dfxtp_1 at tt_025C_1v80, plain netlist):
+
+    pip install -e . && onsetcontour characterise
+
+To run the tests:
+
+    pip install -e . && python3 -m pytest -v
+
+`onsetcontour characterise --cell NAME --corner NAME` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, and `--limits-only` finds s∞ and h∞ without the windows. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed. `onsetcontour findings` and `onsetcontour check` are not built yet.
+
+| path | contents |
+|---|---|
+| liberty/plain/CORNER/CELL.lib | the written Liberty |
+| results/plain/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
+| reports/plain/CORNER/CELL.md | the windows table and the run that made it |
+| decks/ | ngspice deck templates |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+
+The rendered deck of every session stays in build/runs/TASK/ beside its log, and you can run it again with `ngspice -b` from that folder.
+
+## How a search runs
+
+Each task (data edge, clock slew, data slew) is one ngspice session that loads the models once and runs all of its transients from a control loop. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
+
+Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
+
+## Sign-off
+
+The machine's `signoff` command is the project's sign-off, and the project needs it. `signoff run signoff/plain.toml` and `signoff run signoff/extracted.toml` judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of every cell, corner, arc, fault and check that is not built yet.
+
+The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name.
+
+## Tests
+
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one) and runs both signoff configurations. doc/ci_budget.rst gives the measured time of each step.
