@@ -79,7 +79,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
             write_report(Path(out) / "reports" / folder / f"{job.cell}.md", job, netlist, searches, name)
         path = Path(out) / "liberty" / folder / f"{job.cell}.lib"
         liberty.write_library(header, kits.corner(job.corner), [model(job, header, searches, rows, capacitances)], path,
-                              comment=f"by {name}; setup and hold are s_inf and h_inf, the 10% push-out limits")
+                              comment=f"Made by {name}; setup and hold are s_inf and h_inf, the 10% push-out limits")
         written.append(path)
         print(f"wrote {path}", flush=True)
     print(f"characterise: {len(sessions)} sessions in {time.time() - started:.0f} s", flush=True)

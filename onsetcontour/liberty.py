@@ -84,7 +84,8 @@ def write_library(header, corner, cells, path, comment=""):
         note += ". " + " ".join(comment.split()).replace("*/", "* /")
     out.line(f"/* {note} */")
 
-    with out.group("library", f"onsetcontour_{corner.name}"):
+    # Name each file's library apart, so that a tool reading several files at a corner sees no clash
+    with out.group("library", f"onsetcontour_{corner.name}_{Path(path).stem}"):
         if header.driver_model is not None:
             out.line("define (driver_model, library, string);")
         out.complex("technology", "cmos")
