@@ -38,7 +38,7 @@ def run_name():
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "no git", ""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"onsetcontour characterise at {commit}{' with local changes' if dirty else ''}, ngspice {spice.ngspice_version()}, {os.cpu_count()} cores, {stamp}"
+    return f"onsetcontour characterise at {commit}{' with local changes' if dirty else ''}, ngspice {spice.ngspice_version()}, {spice.cores()} cores, {stamp}"
 
 
 def plan(job, build, with_windows=True):

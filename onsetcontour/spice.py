@@ -172,9 +172,14 @@ def _call(job):
     return function(*arguments)
 
 
+def cores():
+    """The cores this process may run on (its CPU affinity, which taskset and cgroups narrow)."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
 def pool(jobs, workers=None, label="task"):
     """Results of each (function, arguments) job, in order, on one worker per core, with progress."""
-    workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or os.cpu_count() or 1
+    workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or cores()
     started, results = time.time(), [None] * len(jobs)
     print(f"{label}: {len(jobs)} sessions on {workers} workers", flush=True)
     if workers == 1 or len(jobs) == 1:

@@ -140,3 +140,12 @@ def test_output_that_never_switches_fails(tmp_path):
     log = next((tmp_path / "runs").glob("*/*.log")).read_text()
     points = [line for line in log.splitlines() if line.startswith("@pt")]
     assert points and all(line.split()[6] == "0" for line in points)
+
+
+def test_pool_counts_the_cores_it_may_use():
+    import subprocess
+    import sys
+    one = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                          "from onsetcontour import spice; print(spice.cores())"],
+                         capture_output=True, text=True, check=True)
+    assert one.stdout.strip() == "1"
