@@ -177,7 +177,8 @@ landing, and the rule for each of the others is part of the design.
      - Every constraint run (d∞, s∞, h∞, windows, and later the contours and
        check decks) uses the smallest load index of the cell's delay table,
        where the 10% limit is tightest. For dfxtp_1 at tt_025C_1v80 this is
-       0.5 fF. Signoff uses the same load for its constraint simulations.
+       0.5 fF. ``tests/test_windows.py::test_load_is_the_smallest_delay_index``
+       covers the choice.
    * - 4
      - The ray search started at S + H = 0, where a slow pulse can still be
        captured.
