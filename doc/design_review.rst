@@ -38,10 +38,11 @@ Serious findings
        origin at S + H ≈ −310 ps, so the 6.43° and 83.57° rays still fail at
        400 ps. The ss corners ship slews up to 5.0 ns.
      - Serious (outer rays lost)
-     - Index grids are read from each corner's header. The upper end of a ray
-       is r0 + 400 ps + two full data ramps and may double at most four
-       times. A ray with no passing end is recorded as no crossing and never
-       reported.
+     - Index grids are read from each corner's header. A ray starts at
+       r0 = max(0, −(s∞ + h∞ + one full data ramp) / (cos θ + sin θ)), where
+       the pulse has vanished (case 4 below). Its upper end is r0 + 400 ps +
+       two full data ramps and may double at most four times. A ray with no
+       passing end is recorded as no crossing and never reported.
      - Not built yet (contour). The index grids are read from each corner's
        header, covered by ``tests/test_header.py``.
    * - 3

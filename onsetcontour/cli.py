@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
+from . import pending
 from .characterise import Job, characterise, write_corner_headers
 from .header import HeaderError
 from .kit import KitError
@@ -31,6 +32,8 @@ def main(argv=None):
     headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
     headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     headers.add_argument("--out", type=Path, default=Path("."))
+    listed = commands.add_parser("pending", help="print the pending list and fail on a garbled row or an accuracy check")
+    listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     commands.add_parser("check", help="the project's own checks")
     arguments = parser.parse_args(argv)
@@ -41,6 +44,8 @@ def main(argv=None):
         if arguments.command == "headers":
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
+        if arguments.command == "pending":
+            return pending.main(arguments.file)
         print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
         return 2
     except (KitError, HeaderError, NetlistError, SpiceError, ValueError) as error:

@@ -1,0 +1,95 @@
+"""The pending list and its guard"""
+
+import fnmatch
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PROJECT = "onsetcontour"
+
+# Accuracy gates of the project's own, which can never be pending
+ACCURACY_CHECKS = (
+    "constraint_playback",
+    "contour_agreement",
+    "solver_agreement",
+    "window_playback",
+    "table_playback",
+    "timed_path",
+)
+
+MIN_REASON_WORDS = 3
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    line: int
+    key: str
+    reason: str
+
+
+def read(path):
+    """Rows of a pending file; a missing file or a garbled row is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} is missing: the pending list must exist, even when it holds no row")
+    rows, problems, seen = [], [], {}
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        stripped = text.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        key, _, reason = stripped.partition(" ")
+        reason = reason.strip()
+        if not KEY.match(key):
+            problems.append(f"{path}:{number}: {key!r} is not a key of the form NAME:CHECK or NAME:CHECK:ITEM")
+        elif len(reason.split()) < MIN_REASON_WORDS:
+            problems.append(f"{path}:{number}: {key} needs a reason of at least {MIN_REASON_WORDS} words, not {reason!r}")
+        elif key in seen:
+            problems.append(f"{path}:{number}: {key} stands on line {seen[key]} already")
+        else:
+            seen[key] = number
+            rows.append(Row(number, key, reason))
+    if problems:
+        raise PendingError("\n".join(problems))
+    return rows
+
+
+def accuracy_checks(key):
+    """The accuracy checks that a key names, or covers by a wildcard."""
+    plain = key.lower().replace("-", "_")
+    found = []
+    for name in ACCURACY_CHECKS:
+        named = name in plain
+        covered = "*" in key and any(fnmatch.fnmatchcase(f"{PROJECT}:{middle}{name}", key) for middle in ("", "checks:"))
+        if named or covered:
+            found.append(name)
+    return found
+
+
+def guard(path):
+    """Problems of a pending file: garbled rows, and rows that hold an accuracy check."""
+    try:
+        rows = read(path)
+    except PendingError as error:
+        return str(error).splitlines()
+    return [f"{path}:{row.line}: {row.key} holds the accuracy check {', '.join(names)}, which must pass and can never be pending"
+            for row in rows if (names := accuracy_checks(row.key))]
+
+
+def main(path):
+    """Print the pending list, then fail on any row that the guard refuses."""
+    path = Path(path)
+    if path.is_file():
+        print(path.read_text(), end="", flush=True)
+    problems = guard(path)
+    for problem in problems:
+        print(f"pending: {problem}", flush=True)
+    if problems:
+        print(f"pending: FAIL, {len(problems)} problems in {path}", flush=True)
+        return 1
+    print(f"pending: {len(read(path))} rows, none names an accuracy check", flush=True)
+    return 0
