@@ -84,9 +84,11 @@ Serious findings
      - ``tests/test_header.py`` (a borrowed header keeps the job's corner),
        ``tests/test_liberty.py`` (the 125 C corner keeps its own temperature
        and name) and
-       ``tests/test_spice.py::test_cache_key_holds_included_files``. The
-       extracted netlist and the ``.temp`` check of a 125 C deck are not
-       built yet.
+       ``tests/test_spice.py::test_cache_key_holds_included_files``.
+       ``.ci/run`` extracts dfxtp_1 and dlclkp_2 with Magic before it
+       rebuilds the sample, and each extraction is compared with the kit's
+       netlist device by device (``tests/test_netlist.py``). The reference
+       sweep and the ``.temp`` check of a 125 C deck are not built yet.
    * - 6
      - The timed-path check could not match a Liberty that holds equal-slack
        values.

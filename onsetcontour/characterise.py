@@ -13,9 +13,10 @@ from . import cells as cellbook
 from . import kit as kits
 from . import liberty, spice, tables, windows
 from .header import read_header
-from .netlist import plain_netlist
+from .netlist import extracted_netlist, plain_netlist
 
 EDGES = ("rise", "fall")
+NETLISTS = {"plain": plain_netlist, "extracted": extracted_netlist}
 RESULT_COLUMNS = [
     "cell", "pin", "data_edge", "clock_slew_ns", "data_slew_ns", "load_pf", "d_inf_ps", "s_inf_ps", "h_inf_ps",
     "setup_window_ps", "setup_dmin_ps", "setup_dmax_ps", "setup_last_capture_ps", "setup_last_capture_delay_ps",
@@ -30,24 +31,24 @@ class Job:
     source: str = "plain"
 
 
-def run_name():
-    """What names this run in its reports: the commit, the host's cores and the date."""
+def run_name(command="characterise"):
+    """What names this run in its reports: the command, the commit, the host's cores and the date."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "no git", ""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"onsetcontour characterise at {commit}{' with local changes' if dirty else ''}, ngspice {spice.ngspice_version()}, {spice.cores()} cores, {stamp}"
+    return f"onsetcontour {command} at {commit}{' with local changes' if dirty else ''}, ngspice {spice.ngspice_version()}, {spice.cores()} cores, {stamp}"
 
 
 def plan(job, build, with_windows=True):
     """Every session of a job, the longest first."""
     corner = kits.corner(job.corner)
     header = read_header("sky130hd", job.corner, job.cell)
-    if job.source != "plain":
-        raise ValueError(f"{job.source} netlists are not built yet")
-    netlist = plain_netlist(job.cell, Path(build))
+    if job.source not in NETLISTS:
+        raise ValueError(f"unknown netlist {job.source!r}: onsetcontour knows {', '.join(NETLISTS)}")
+    netlist = NETLISTS[job.source](job.cell, Path(build))
     cell = cellbook.cell(job.cell)
     searches = [windows.Task(job.cell, pin, edge, clock, data, corner, header, netlist, with_windows)
                 for pin in cell.data for edge in EDGES

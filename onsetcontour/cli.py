@@ -5,17 +5,15 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import pending
+from . import pending, playback
 from .characterise import Job, characterise, write_corner_headers
 from .header import HeaderError
 from .kit import KitError
-from .netlist import NetlistError
+from .netlist import NetlistError, extract_cells
 from .spice import SpiceError
 
-SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain")]
-NOT_BUILT = {
-    "extracted": "extracted netlists are not built yet (signoff/pending lists them)",
-}
+SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
+EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 
 
 def main(argv=None):
@@ -29,21 +27,33 @@ def main(argv=None):
     run.add_argument("--build", type=Path, default=Path("build"), help="netlists, run folders and the ngspice cache")
     run.add_argument("--limits-only", action="store_true", help="find s_inf and h_inf only, without the windows")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
+    extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
+    extract.add_argument("--cell", action="append", help=f"full cell name (repeatable); default: {', '.join(EXTRACTED)}")
+    extract.add_argument("--build", type=Path, default=Path("build"), help="receives netlists/extracted/ and the Magic run folders")
     headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
     headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     headers.add_argument("--out", type=Path, default=Path("."))
     listed = commands.add_parser("pending", help="print the pending list and fail on a garbled row or an accuracy check")
     listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
-    commands.add_parser("check", help="the project's own checks")
+    check = commands.add_parser("check", help="the project's own checks")
+    check.add_argument("name", choices=["windows"], help="windows: play the committed windows back at unused skews")
+    check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
+                       help="clock and data slew in ns (repeatable); default: 0.01 0.01")
+    check.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "characterise":
             return _characterise(arguments)
+        if arguments.command == "extract":
+            extract_cells(arguments.cell or EXTRACTED, arguments.build)
+            return 0
         if arguments.command == "headers":
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
+        if arguments.command == "check":
+            return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS], workers=arguments.workers)
         if arguments.command == "pending":
             return pending.main(arguments.file)
         print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
@@ -60,11 +70,9 @@ def _characterise(arguments):
         jobs = [Job(cell, corner, arguments.netlist) for cell in cells for corner in corners]
     else:
         jobs = [Job(*entry) for entry in SAMPLE]
-        print("onsetcontour: the fixed sample is dfxtp_1 at tt_025C_1v80; its extracted half is not built yet", flush=True)
+        print("onsetcontour: the fixed sample is dfxtp_1 at tt_025C_1v80, plain and extracted", flush=True)
     for job in jobs:
         kits.corner(job.corner)
-        if job.source in NOT_BUILT:
-            raise ValueError(f"{job.cell} {job.corner}: {NOT_BUILT[job.source]}")
     written = characterise(jobs, arguments.out, arguments.build, not arguments.limits_only, arguments.workers)
     print(f"onsetcontour: wrote {len(written)} Liberty files", flush=True)
     return 0

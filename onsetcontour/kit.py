@@ -61,6 +61,10 @@ class Kit:
     def mag(self, cell):
         return self.cells / "mag" / f"{cell}.mag"
 
+    @property
+    def magicrc(self):
+        return self.root / "libs.tech" / "magic" / f"{self.root.name}.magicrc"
+
 
 def kit(name="sky130hd"):
     """The kit by its signoff name, from $PDK_ROOT."""

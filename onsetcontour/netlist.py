@@ -1,8 +1,11 @@
 """Cell netlists"""
 
+import functools
 import hashlib
 import os
 import re
+import shutil
+import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +27,18 @@ class Device:
     bulk: str
     width_um: float
     length_um: float
+    drain_area_um2: float | None = None
+    drain_perimeter_um: float | None = None
+    source_area_um2: float | None = None
+    source_perimeter_um: float | None = None
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    positive: str
+    negative: str
+    capacitance_ff: float
 
 
 @dataclass(frozen=True)
@@ -34,17 +49,27 @@ class Netlist:
     sha256: str
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
+    capacitors: tuple[Capacitor, ...] = ()
 
     def inventory(self) -> list[tuple[str, float, float, int]]:
-        counts = Counter((device.model, device.width_um, device.length_um) for device in self.devices)
+        counts = Counter(_kind(device) for device in self.devices)
         return sorted((model, width, length, count) for (model, width, length), count in counts.items())
+
+    @property
+    def total_capacitance_ff(self) -> float:
+        return round(sum(capacitor.capacitance_ff for capacitor in self.capacitors), 9)
 
 
 MOSFET = re.compile(r"sky130_fd_pr__\w*[np]fet\w*")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 SUFFIXES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-DEVICE_FORM = "Xname drain gate source bulk model w=W l=L"
+GEOMETRY = {"ad": "drain_area_um2", "pd": "drain_perimeter_um",
+            "as": "source_area_um2", "ps": "source_perimeter_um"}
+DEVICE_FORM = "Xname drain gate source bulk model w=W l=L [ad=A pd=P as=A ps=P]"
+CAPACITOR_FORM = "Cname node node value"
+CELL_NAME = re.compile(r"\w+")
+TCL = Path(__file__).resolve().parent.parent / "tcl"
 
 
 def plain_netlist(cell: str, build: Path = Path("build"), kit_name: str = "sky130hd",
@@ -60,27 +85,147 @@ def plain_netlist(cell: str, build: Path = Path("build"), kit_name: str = "sky13
     # Cut and check before writing
     text = _read(spice).decode(errors="replace")
     lines, raw = _cut(spice, text, cell)
-    ports, devices = _parse(spice, lines)
+    ports, devices, capacitors = _parse(spice, lines)
 
     # Write the cut
     data = (f"* {cell} from {origin}\n" + "".join(line + "\n" for line in raw)).encode()
     path = Path(build) / "netlists" / "plain" / f"{cell}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # Parallel jobs can cut the same cell, so the file is swapped in whole to
-    # avoid a reader seeing it half written.
-    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
-    partial.write_bytes(data)
-    os.replace(partial, path)
+    _write(path, data)
 
-    return Netlist(cell, "plain", path, hashlib.sha256(data).hexdigest(), ports, devices)
+    return Netlist(cell, "plain", path, hashlib.sha256(data).hexdigest(), ports, devices, capacitors)
+
+
+def extracted_netlist(cell: str, build: Path = Path("build"), kit_name: str = "sky130hd") -> Netlist:
+    if not CELL_NAME.fullmatch(cell):
+        raise NetlistError(f"{cell!r} is not a cell name")
+    library = open_kit(kit_name)
+    build = Path(build)
+    path = build / "netlists" / "extracted" / f"{cell}.sp"
+
+    # Drop the last extraction so a failed run leaves none behind
+    path.unlink(missing_ok=True)
+
+    # Check the inputs
+    layout = library.mag(cell)
+    if not layout.is_file():
+        raise NetlistError(f"{cell} has no layout in the kit: {layout} is missing")
+    if not library.magicrc.is_file():
+        raise NetlistError(f"{library.magicrc} is missing, so Magic cannot load the technology")
+    magic = shutil.which("magic")
+    if magic is None:
+        raise NetlistError(f"magic is not on PATH, so {cell} cannot be extracted")
+    version = _magic_version(magic)
+
+    # Copy the layout to a fresh folder
+    # Magic writes beside the layout it loads and has the kit's folders on its
+    # search path, so it is given a copy to load.
+    folder = build / "magic" / cell
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(layout, folder / layout.name)
+    script = folder / "extract.tcl"
+    title, _, body = _read(TCL / "extract.tcl").decode().partition("\n")
+    script.write_text(f"{title}\nset cell {cell}\n{body}")
+
+    # Run Magic
+    log = folder / "magic.log"
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(library.magicrc), script.name]
+    try:
+        with log.open("wb") as stream:
+            result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise NetlistError(f"cannot run {magic}: {error.strerror}") from None
+    if result.returncode != 0:
+        raise NetlistError(f"Magic failed on {cell} with exit code {result.returncode}, see {log}")
+    output = folder / f"{cell}.sp"
+    if not output.is_file():
+        raise NetlistError(f"Magic wrote no netlist for {cell}, see {log}")
+
+    # Read the extraction
+    try:
+        lines, raw = _cut(output, _read(output).decode(errors="replace"), cell)
+    except NetlistError as error:
+        raise NetlistError(f"{error}, see {log}") from None
+    ports, devices, capacitors = _parse(output, lines)
+    if not devices:
+        raise NetlistError(f"Magic extracted no devices from {cell}, see {log}")
+
+    # Compare with the kit's netlist
+    extracted = Netlist(cell, "extracted", output, "", ports, devices, capacitors)
+    compare_devices(plain_netlist(cell, build, kit_name), extracted)
+
+    # Write the extraction
+    origin = layout.relative_to(library.root.parent).as_posix()
+    data = (f"* {cell} from {origin} by Magic {version}, C only\n"
+            + "".join(line + "\n" for line in raw)).encode()
+    _write(path, data)
+
+    return Netlist(cell, "extracted", path, hashlib.sha256(data).hexdigest(), ports, devices, capacitors)
+
+
+def compare_devices(plain: Netlist, extracted: Netlist) -> None:
+    if plain.ports != extracted.ports:
+        raise NetlistError(f"{extracted.cell}: the ports of {plain.path} ({' '.join(plain.ports)}) and "
+                           f"{extracted.path} ({' '.join(extracted.ports)}) differ")
+
+    plain_kinds = Counter(_kind(device) for device in plain.devices)
+    extracted_kinds = Counter(_kind(device) for device in extracted.devices)
+    if plain_kinds == extracted_kinds:
+        return
+    raise NetlistError(f"{extracted.cell}: the devices of {plain.path} and {extracted.path} differ\n"
+                       f"  only in plain: {_listing(plain_kinds - extracted_kinds)}\n"
+                       f"  only in extracted: {_listing(extracted_kinds - plain_kinds)}")
+
+
+def extract_cells(cells, build: Path = Path("build"), kit_name: str = "sky130hd") -> list[Netlist]:
+    netlists = []
+    for cell in cells:
+        netlist = extracted_netlist(cell, build, kit_name)
+        print(f"{cell}: {len(netlist.devices)} devices, {netlist.total_capacitance_ff:.3f} fF "
+              f"in {len(netlist.capacitors)} capacitors", flush=True)
+        netlists.append(netlist)
+    return netlists
 
 
 def read_netlist(path: Path, cell: str, source: str) -> Netlist:
     path = Path(path)
     data = _read(path)
     lines, _ = _cut(path, data.decode(errors="replace"), cell)
-    ports, devices = _parse(path, lines)
-    return Netlist(cell, source, path, hashlib.sha256(data).hexdigest(), ports, devices)
+    ports, devices, capacitors = _parse(path, lines)
+    return Netlist(cell, source, path, hashlib.sha256(data).hexdigest(), ports, devices, capacitors)
+
+
+def _kind(device):
+    return device.model, device.width_um, device.length_um
+
+
+def _listing(kinds):
+    if not kinds:
+        return "none"
+    return ", ".join(f"{count} x {model} W={width:g} L={length:g}"
+                     for (model, width, length), count in sorted(kinds.items()))
+
+
+@functools.cache
+def _magic_version(magic):
+    try:
+        result = subprocess.run([magic, "--version"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise NetlistError(f"cannot run {magic}: {error.strerror}") from None
+    version = result.stdout.strip()
+    if result.returncode != 0 or not re.fullmatch(r"\d+(\.\d+)+", version):
+        raise NetlistError(f"cannot read the version of {magic} from {version!r}")
+    return version
+
+
+def _write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # Parallel jobs can write the same cell, so the file is swapped in whole to
+    # avoid a reader seeing it half written.
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    partial.write_bytes(data)
+    os.replace(partial, path)
 
 
 def _origin(spice):
@@ -156,13 +301,21 @@ def _parse(path, lines):
     if not ports or any("=" in port for port in ports):
         raise NetlistError(f"{path}:{number}: cannot read the ports of {header!r}")
 
-    # Read the devices
+    # Read the devices and capacitors
     devices = []
+    capacitors = []
     for number, _, line in lines[1:-1]:
         if _comment(line):
             continue
-        devices.append(_device(path, number, line))
-    return ports, tuple(devices)
+        element = line.lstrip()[0].lower()
+        if element == "x":
+            devices.append(_device(path, number, line))
+        elif element == "c":
+            capacitors.append(_capacitor(path, number, line))
+        else:
+            raise NetlistError(f"{path}:{number}: cannot read {line!r}, expected a device "
+                               f"({DEVICE_FORM}) or a capacitor ({CAPACITOR_FORM})")
+    return ports, tuple(devices), tuple(capacitors)
 
 
 def _device(path, number, line):
@@ -174,24 +327,57 @@ def _device(path, number, line):
             or not MOSFET.fullmatch(nodes[5])):
         raise NetlistError(f"{where}: cannot read {line!r}, expected {DEVICE_FORM}")
 
-    # Check the size parameters
+    # Check the size and diffusion parameters
     sizes = {}
+    geometry = {}
     for key, value in params:
         key = key.lower()
-        if key not in ("w", "l") or key in sizes:
+        if key in ("w", "l") and key not in sizes:
+            sizes[key] = _size(where, key, value)
+        elif key in GEOMETRY and GEOMETRY[key] not in geometry:
+            geometry[GEOMETRY[key]] = _diffusion(where, key, value)
+        else:
             raise NetlistError(f"{where}: cannot read {key}={value} in {line!r}, expected {DEVICE_FORM}")
-        sizes[key] = _size(where, key, value)
     if len(sizes) != 2:
         raise NetlistError(f"{where}: {line!r} needs both w= and l=")
+    if geometry and len(geometry) != len(GEOMETRY):
+        raise NetlistError(f"{where}: {line!r} needs all of ad= pd= as= ps= or none")
 
     name, drain, gate, source, bulk, model = nodes
-    return Device(name, model, drain, gate, source, bulk, sizes["w"], sizes["l"])
+    return Device(name, model, drain, gate, source, bulk, sizes["w"], sizes["l"], **geometry)
+
+
+def _capacitor(path, number, line):
+    words = line.split()
+    where = f"{path}:{number}"
+    value = _value(words[3]) if len(words) == 4 else None
+    if value is None:
+        raise NetlistError(f"{where}: cannot read {line!r}, expected {CAPACITOR_FORM}")
+    if value < 0:
+        raise NetlistError(f"{where}: {line!r} has a negative value")
+    name, positive, negative, _ = words
+    return Capacitor(name, positive, negative, round(value / 1e-15, 9))
 
 
 def _size(where, key, value):
     # The sky130 models run with .option scale=1e-6, so w=420000u is 0.42 um.
-    match = NUMBER.fullmatch(value)
-    if not match or float(match.group(1)) <= 0:
+    size = _value(value)
+    if size is None or size <= 0:
         raise NetlistError(f"{where}: {key}={value} is not a positive size")
+    return round(size, 6)
+
+
+def _diffusion(where, key, value):
+    # The scale option applies twice to areas, so ad=0.169 is 0.169 um2.
+    size = _value(value)
+    if size is None or size < 0:
+        raise NetlistError(f"{where}: {key}={value} is not a size")
+    return round(size, 6)
+
+
+def _value(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
     suffix = match.group(2).lower() if match.group(2) else None
-    return round(float(match.group(1)) * SUFFIXES[suffix], 6)
+    return float(match.group(1)) * SUFFIXES[suffix]

@@ -1,0 +1,12 @@
+* Extracted inverter with every capacitor suffix
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0 ps=0 w=1 l=0.15
+C0 A Y 0.31086f
+C1 A VGND 1.5p
+C2 Y VNB 0.002n
+C3 A VPB 3e-9u
+C4 Y VPWR 0
+C5 VPWR VNB 4e-15
+C6 A VNB 0.25F
+.ends

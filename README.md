@@ -2,7 +2,7 @@
 
 onsetcontour measures how the setup and hold of a sky130_fd_sc_hd sequential cell depend on each other, and writes the result as Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the kit's transistor models (libs.tech/combined). No table is copied from the kit's shipped Liberty; the shipped files give only the header (units, thresholds, slew derate, driver waveform, index grids and the delay degrade percentage).
 
-This first release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 from the kit's SPICE netlist. For each data edge and each pair of clock and data slews of the corner's constraint index it finds:
+This first release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 from two netlists: the kit's SPICE netlist (plain) and the cell's layout extracted by Magic with capacitance and no resistance (extracted). For each data edge and each pair of clock and data slews of the corner's constraint index it finds:
 
 | figure | meaning |
 |---|---|
@@ -19,9 +19,9 @@ The Liberty holds the CLK to Q delay and transition tables on the corner's 7 × 
 
 ## Installing and running
 
-You need Python 3.11, ngspice, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
+You need Python 3.11, ngspice, Magic, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
 
-To install and run the default job (dfxtp_1 at tt_025C_1v80, plain netlist):
+To install and run the default job (dfxtp_1 at tt_025C_1v80, plain and extracted):
 
     pip install -e . && onsetcontour characterise
 
@@ -29,13 +29,25 @@ To run the tests:
 
     pip install -e . && python3 -m pytest -v
 
-`onsetcontour characterise --cell NAME --corner NAME` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, and `--limits-only` finds s∞ and h∞ without the windows. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed. `onsetcontour findings` and `onsetcontour check` are not built yet.
+`onsetcontour characterise --cell NAME --corner NAME --netlist plain|extracted` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, and `--limits-only` finds s∞ and h∞ without the windows. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed.
+
+| command | what it does |
+|---|---|
+| `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
+| `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
+| `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
+| `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
+
+`onsetcontour findings` and the other checks of `onsetcontour check` are not built yet, and signoff/pending lists them.
+
+An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, because Magic writes its .ext beside the layout it loads. The netlist goes to build/netlists/extracted/CELL.sp, and it is used only when its ports and its devices (model, W and L, with their counts) equal the kit's netlist. The device diffusion areas and perimeters and every capacitor are kept. dfxtp_1 extracts to 24 devices and 11.54 fF in 90 capacitors, and dlclkp_2 to 22 devices and 9.89 fF in 88 capacitors.
 
 | path | contents |
 |---|---|
-| liberty/plain/CORNER/CELL.lib | the written Liberty |
-| results/plain/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
-| reports/plain/CORNER/CELL.md | the windows table and the run that made it |
+| liberty/NETLIST/CORNER/CELL.lib | the written Liberty, NETLIST being plain or extracted |
+| results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
+| reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
+| reports/plain/tt_025C_1v80/window_playback.md | the last window playback |
 | decks/ | ngspice deck templates |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 
@@ -49,10 +61,16 @@ Limits are found by bisection to 0.25 ps, after both ends of the bracket have be
 
 ## Sign-off
 
-The machine's `signoff` command is the project's sign-off, and the project needs it. `signoff run signoff/plain.toml` and `signoff run signoff/extracted.toml` judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of every cell, corner, arc, fault and check that is not built yet.
+The machine's `signoff` command is the project's sign-off, and the project needs it. `signoff run signoff/plain.toml` and `signoff run signoff/extracted.toml` judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's tables. The extracted configuration simulates the project's own extraction (build/netlists/extracted/CELL.sp). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of every cell, corner, arc, fault and part that is not built yet.
 
-The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name.
+The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name. A cell whose model misses the kit median (25% plain, 10% extracted) is left out of its corner's library, and its pending row gives the measured median and the run that made it.
+
+The project's own accuracy checks never stand on the pending list: constraint playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, and on a missing list.
+
+## Window playback
+
+Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 (plain) at the 0.01/0.01 ns pair.
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one) and runs both signoff configurations. doc/ci_budget.rst gives the measured time of each step.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one), plays the windows back, runs both signoff configurations and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
