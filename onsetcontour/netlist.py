@@ -158,10 +158,19 @@ def extracted_netlist(cell: str, build: Path = Path("build"), kit_name: str = "s
     # Write the extraction
     origin = layout.relative_to(library.root.parent).as_posix()
     data = (f"* {cell} from {origin} by Magic {version}, C only\n"
-            + "".join(line + "\n" for line in raw)).encode()
+            + "".join(line + "\n" for line in _in_order(raw))).encode()
     _write(path, data)
+    return read_netlist(path, cell, "extracted")
 
-    return Netlist(cell, "extracted", path, hashlib.sha256(data).hexdigest(), ports, devices, capacitors)
+
+def _in_order(raw):
+    """The subcircuit with its capacitors sorted by node and numbered again."""
+    # Magic writes the capacitors in a different order on every run, which would change the
+    # netlist's hash and so miss the ngspice cache.
+    capacitors = [line.split() for line in raw if line.lstrip().lower().startswith("c")]
+    others = [line for line in raw if not line.lstrip().lower().startswith("c")]
+    pairs = sorted((*sorted(words[1:3]), words[3]) for words in capacitors)
+    return others[:-1] + [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(pairs)] + others[-1:]
 
 
 def compare_devices(plain: Netlist, extracted: Netlist) -> None:

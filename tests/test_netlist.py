@@ -217,6 +217,17 @@ def test_extraction(tmp_path, cell):
     assert (folder / "magic.log").is_file()
 
 
+def test_extraction_is_repeatable(tmp_path):
+    print(f"{DFXTP}: two extractions give the same bytes, with the capacitors in node order")
+    first = extracted_netlist(DFXTP, tmp_path / "first")
+    second = extracted_netlist(DFXTP, tmp_path / "second")
+    assert first.path.read_bytes() == second.path.read_bytes()
+    assert first.sha256 == second.sha256
+    pairs = [(capacitor.positive, capacitor.negative) for capacitor in first.capacitors]
+    assert pairs == sorted(pairs) and all(positive <= negative for positive, negative in pairs)
+    assert [capacitor.name for capacitor in first.capacitors] == [f"C{index}" for index in range(len(pairs))]
+
+
 def test_kit_is_untouched(tmp_path):
     before = _kit_state()
     extracted_netlist(DFXTP, tmp_path)
