@@ -17,6 +17,8 @@ Skews are measured between 50% crossings. The setup skew is positive when data a
 
 The Liberty holds the CLK to Q delay and transition tables on the corner's 7 × 7 index, the input capacitances of CLK and D (charge over swing), and setup_rising and hold_rising tables. Until the contour search lands, the constraint tables hold s∞ and h∞. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
 
+Against the kit's delay and transition tables at tt_025C_1v80, signoff measures a median error of 5.25% for the extracted model (bound 10%) and 24.6% for the plain one (bound 25%). Both figures come from `signoff run` on the Liberty that `onsetcontour characterise` wrote at acf0b13 (extracted) and 1d9933e (plain). The plain model misses its bound at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out, and signoff/pending names the run.
+
 ## Installing and running
 
 You need Python 3.11, ngspice, Magic, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
