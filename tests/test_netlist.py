@@ -203,7 +203,7 @@ def test_extraction(tmp_path, cell):
                for device in netlist.devices)
     assert all(device.drain_area_um2 is None for device in plain.devices)
 
-    # Check the capacitance by hand
+    # Add up the C lines of the file separately
     total, count = _capacitor_sum(netlist.path)
     print(f"{cell}: C lines add up to {total:.3f} fF")
     assert count == len(netlist.capacitors) > 0
