@@ -40,6 +40,7 @@ def main(argv=None):
     check.add_argument("name", choices=["windows"], help="windows: play the committed windows back at unused skews")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
+    check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     check.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
 
@@ -53,7 +54,11 @@ def main(argv=None):
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
         if arguments.command == "check":
-            return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS], workers=arguments.workers)
+            folder = Path(arguments.netlist) / playback.CORNER
+            return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
+                                            results_path=Path("results") / folder / f"{playback.CELL}.csv",
+                                            out_report=Path("reports") / folder / "window_playback.md",
+                                            source=arguments.netlist, workers=arguments.workers)
         if arguments.command == "pending":
             return pending.main(arguments.file)
         print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)

@@ -49,7 +49,7 @@ An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, becau
 | liberty/NETLIST/CORNER/CELL.lib | the written Liberty, NETLIST being plain or extracted |
 | results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
 | reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
-| reports/plain/tt_025C_1v80/window_playback.md | the last window playback |
+| reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
 | decks/ | ngspice deck templates |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 
@@ -71,7 +71,7 @@ The project's own accuracy checks never stand on the pending list: constraint pl
 
 ## Window playback
 
-Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 (plain) at the 0.01/0.01 ns pair.
+Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
 
 ## Tests
 
