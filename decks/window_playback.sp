@@ -35,7 +35,7 @@ let grid = {{time_grid}}
 
 * loop state, declared before the first run so that destroy all keeps it
 let n = length(skews) - 1
-let k = 1 - {{settled}}
+let k = 0
 let kind = 0
 let skew = 0
 let te1 = 0

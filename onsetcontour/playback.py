@@ -206,7 +206,7 @@ def worst(played):
 
 # ngspice sessions
 
-def deck(task, side, points, settled, step):
+def deck(task, side, points):
     shape = windows.geometry(task.header, task.clock_slew, task.data_slew, task.edge)
     cell = cellbook.cell(task.cell)
     vdd, rises = task.corner.vdd, task.edge == "rise"
@@ -223,20 +223,20 @@ def deck(task, side, points, settled, step):
         "tc": spice.seconds(shape.tc), "data_ramp": spice.seconds(shape.data_ramp),
         "lead_capture": spice.seconds(shape.lead_capture), "lead_return": spice.seconds(shape.lead_return),
         "s_far": spice.seconds(shape.s_far), "h_capture": spice.seconds(shape.h_capture), "t_none": spice.seconds(shape.t_none),
-        "hold": int(side == "hold"), "settled": int(settled), "time_grid": f"{windows.TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
+        "hold": int(side == "hold"), "time_grid": f"{windows.TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
         "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, shape.tc - shape.clock_lead - 0.1e-9))} "
                 f"{spice.seconds(windows.TRAN_MAX_STEP)}",
         "t_end": spice.seconds(shape.t_end), "measure_from": spice.seconds(shape.tc - shape.clock_lead),
         "out_threshold": f"{thresholds['out']:.6g}", "out_settle": f"{thresholds['settle']:.6g}",
         "out_edge": "rise" if rises else "fall", "extreme": "min" if rises else "max",
     }
-    name = f"{task.name}-playback-{side}-{step}"
+    name = f"{task.name}-playback-{side}"
     return spice.Deck(name, spice.render("window_playback.sp", values), [task.netlist.path, *model_files])
 
 
-def session(task, side, points, settled, step, build):
+def session(task, side, points, build):
     """The @pt records of one ngspice session, and whether they came from the cache."""
-    found = deck(task, side, points, settled, step)
+    found = deck(task, side, points)
     text, cached = spice.run(found, Path(build) / "runs" / found.name, Path(build) / "cache")
     return [record for record in spice.parse(text, {"@pt", "@end"}) if record.tag == "@pt"], cached
 
@@ -252,7 +252,7 @@ def play(task, row, side, build=Path("build")):
         lattice = skews(limit, delta)
         if len(lattice) >= MAX_TRANSIENTS:
             raise SpiceError(f"the playback needs more than {MAX_TRANSIENTS} transients")
-        found, hit = session(task, side, lattice, True, 0, build)
+        found, hit = session(task, side, lattice, build)
         requested, records, cached = list(lattice), found, [hit]
         window = judge(row, side, requested, records, band, rises, name, label)
     except (SpiceError, KeyError, ValueError, OSError) as error:

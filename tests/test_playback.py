@@ -217,7 +217,7 @@ def test_falling_setup_settles_to_committed_d_inf(tmp_path):
     task = next(arguments[0] for function, arguments in planned if function is windows.run_task
                 and arguments[0].edge == "fall" and arguments[0].clock_slew == 0.01 and arguments[0].data_slew == 0.01)
     requested = [-85e-12, committed["setup_window_ps"] + 10.7e-12, committed["setup_window_ps"] + 20.7e-12]
-    records, cached = playback.session(task, "setup", requested, True, 0, tmp_path)
+    records, cached = playback.session(task, "setup", requested, tmp_path)
     assert not cached
     for record in records:
         print(f"ngspice: {record.line}")
