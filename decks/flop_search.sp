@@ -1,6 +1,7 @@
 * {{title}}
 * Setup and hold search of one data edge at one slew pair: d-infinity, the 10% push-out
-* limits, the last capturing skews and the settling windows on both sides.
+* limits, the last capturing skews and the settling windows on both sides. Where the
+* output stands, the measured quantity is its largest excursion from its rail.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -12,6 +13,7 @@ vpwr vpwr 0 {{vdd}}
 {{instance}}
 vclk clk 0 pwl({{clock_pwl}})
 vdata data 0 pwl(0 {{old}} 1 {{old}})
+{{sides}}
 cload out 0 {{load}}
 
 .control
@@ -38,6 +40,12 @@ let settle_span = {{settle_span}}
 let max_runs = {{max_runs}}
 let windows = {{windows}}
 let grid = {{time_grid}}
+let pre = {{preset}}
+let preset_at = {{preset_at}}
+let preset_done = {{preset_done}}
+let standing = {{standing}}
+let from_data = {{from_data}}
+let half = {{half}}
 
 * loop state, declared before the first run so that destroy all keeps it
 let phase = 0
@@ -70,6 +78,8 @@ let coarse_out = 0
 let edge = 0
 let d = 0
 let dev = 0
+let tref = 0
+let tfrom = 0
 let captures = 0
 let passes = 0
 let within = 0
@@ -97,7 +107,12 @@ while done = 0
   let a2 = floor((te1 - lead_capture + tdata)/grid + 0.5)*grid
   let b1 = floor((te2 - lead_return)/grid + 0.5)*grid
   let b2 = floor((te2 - lead_return + tdata)/grid + 0.5)*grid
-  alter @vdata[pwl] = [ 0 $&old $&a1 $&old $&a2 $&new $&b1 $&new $&b2 $&old ]
+  alter @vdata[pwl] = [ 0 $&pre $&preset_at $&pre $&preset_done $&old $&a1 $&old $&a2 $&new $&b1 $&new $&b2 $&old ]
+  let tfrom = {{measure_from}}
+  let tref = tc
+  if from_data = 1
+    let tref = te1
+  end
 
   * run with every measured value at the sentinel
   destroy all
@@ -105,20 +120,33 @@ while done = 0
   let tsettle = {{sentinel}}
   let qext = {{sentinel}}
   tran {{tran}}
-  meas tran tq when v(out)={{out_threshold}} {{out_edge}}=1 from={{measure_from}}
-  meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from={{measure_from}}
-  if tsettle > 0
-    meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+  if standing = 1
+    meas tran qext {{extreme}} v(out) from=$&tfrom to={{t_end}}
+  else
+    meas tran tq when v(out)={{out_threshold}} {{out_edge}}=1 from=$&tfrom
+    meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from=$&tfrom
+    if tsettle > 0
+      meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+    end
   end
 
   * verdicts
   let d = {{sentinel}}
   let captures = 0
-  if tq > 0
-    let d = tq - tc
-    if tsettle > 0
-      if qext {{band_test}} {{out_band}}
+  if standing = 1
+    if qext > {{sentinel}}
+      let d = {{excursion}}
+      if d < half
         let captures = 1
+      end
+    end
+  else
+    if tq > 0
+      let d = tq - tref
+      if tsettle > 0
+        if qext {{band_test}} {{out_band}}
+          let captures = 1
+        end
       end
     end
   end
@@ -152,6 +180,10 @@ while done = 0
     let tol = 0.01*d
     if tol < 1p
       let tol = 1p
+    end
+    if standing = 1
+      let limit = {{stand_limit}}
+      let tol = {{stand_tolerance}}
     end
     let phase = 1
     let base = 0

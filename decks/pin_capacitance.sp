@@ -1,6 +1,7 @@
 * {{title}}
-* Input pin capacitance as charge over swing. The data pin moves first with the
-* clock low, then the clock moves with the data low. One @cap line follows.
+* Input pin capacitance as charge over swing. Each input is pulsed in turn,
+* away from its resting level and back, while the others rest. One @cap line
+* follows with the rise and fall charge of every pulsed pin.
 
 {{models}}
 .include {{netlist}}
@@ -9,26 +10,15 @@
 
 vpwr vpwr 0 {{vdd}}
 {{instance}}
-vclk clk 0 pwl({{clock_pwl}})
-vdata data 0 pwl({{data_pwl}})
+{{sources}}
 cload out 0 {{load}}
 
 .control
-let data_rise = {{sentinel}}
-let data_fall = {{sentinel}}
-let clock_rise = {{sentinel}}
-let clock_fall = {{sentinel}}
 destroy all
-let data_rise = {{sentinel}}
-let data_fall = {{sentinel}}
-let clock_rise = {{sentinel}}
-let clock_fall = {{sentinel}}
+{{sentinels}}
 tran {{tran}}
-meas tran data_rise integ i(vdata) from={{data_rise_window}}
-meas tran data_fall integ i(vdata) from={{data_fall_window}}
-meas tran clock_rise integ i(vclk) from={{clock_rise_window}}
-meas tran clock_fall integ i(vclk) from={{clock_fall_window}}
-echo "@cap $&data_rise $&data_fall $&clock_rise $&clock_fall"
+{{measures}}
+echo "@cap {{printed}}"
 echo "@end"
 quit
 .endc

@@ -30,8 +30,13 @@ Serious findings
      - An output that should stand passes while it stays within 10% of its
        rail. An output that switches must stay at its new rail to the end of
        the run. Windows of standing outputs are measured by excursion.
-     - Not built yet. The pass rule for standing outputs comes with the other
-       five cells. Note that every D arc of dfxtp_1 switches Q.
+     - Each task takes its outcome (rise, fall, or standing low or high)
+       from the cell's next-state function. The tests in
+       tests/test_windows.py cover dlclkp_2 with GATE falling, edfxtp_1
+       with DE falling, the latch's Q after it closes, and an excursion
+       0.1 mV either side of 10% of the supply at both rails.
+       test_standing_and_latch_searches_in_ngspice runs the three cases in
+       ngspice.
    * - 2
      - The ray bracket of 0 to 400 ps broke at slow slews.
      - Plain dfxtp_1 at tt with a 0.01 ns clock and 1.5 ns data puts the ray

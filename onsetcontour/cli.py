@@ -5,14 +5,18 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import pending, playback
+from . import mapping, pending, playback
+from .cells import CELLS
 from .characterise import Job, characterise, write_corner_headers
 from .header import HeaderError
 from .kit import KitError
 from .netlist import NetlistError, extract_cells
 from .spice import SpiceError
 
-SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
+# The plain sdfxtp_1 misses the kit median at tt, so its library is not written (signoff/pending)
+LEFT_OUT = {("sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80", "plain")}
+SAMPLE = [(cell, "tt_025C_1v80", "plain") for cell in CELLS if (cell, "tt_025C_1v80", "plain") not in LEFT_OUT]
+SAMPLE += [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 
 
@@ -37,7 +41,8 @@ def main(argv=None):
     listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows"], help="windows: play the committed windows back at unused skews")
+    check.add_argument("name", choices=["windows", "mapping"],
+                       help="windows: play the committed windows back at unused skews; mapping: map a small design with each written Liberty in Yosys")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
@@ -53,6 +58,8 @@ def main(argv=None):
         if arguments.command == "headers":
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
+        if arguments.command == "check" and arguments.name == "mapping":
+            return mapping.main()
         if arguments.command == "check":
             folder = Path(arguments.netlist) / playback.CORNER
             return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
@@ -75,7 +82,8 @@ def _characterise(arguments):
         jobs = [Job(cell, corner, arguments.netlist) for cell in cells for corner in corners]
     else:
         jobs = [Job(*entry) for entry in SAMPLE]
-        print("onsetcontour: the fixed sample is dfxtp_1 at tt_025C_1v80, plain and extracted", flush=True)
+        print("onsetcontour: the fixed sample is " + ", ".join(f"{cell.split('__')[-1]} ({source})" for cell, _, source in SAMPLE)
+              + " at tt_025C_1v80", flush=True)
     for job in jobs:
         kits.corner(job.corner)
     written = characterise(jobs, arguments.out, arguments.build, not arguments.limits_only, arguments.workers)

@@ -119,8 +119,8 @@ def read_header(kit_name, corner_name, cell="sky130_fd_sc_hd__dfxtp_1", path=Non
 
     # Read cell tables
     cell_read = _Reader(source, f"cell {cell}")
-    setup = _table(source, cell, cell_group, "setup_rising", "rise_constraint")
-    delay = _table(source, cell, cell_group, "rising_edge", "cell_rise")
+    setup = _table(source, cell, cell_group, ("setup_rising", "setup_falling"), "rise_constraint")
+    delay = _table(source, cell, cell_group, ("rising_edge", "combinational"), "cell_rise")
 
     return Header(
         kit=kit_name,
@@ -291,13 +291,15 @@ def _timings(cell_group):
             yield pin, timing
 
 
-def _table(source, cell, cell_group, timing_type, table_name):
-    for _, timing in _timings(cell_group):
-        if _plain(timing.get_attribute("timing_type", "")) == timing_type:
-            tables = timing.get_groups(table_name)
-            if tables:
-                return tables[0]
-    raise HeaderError(f"{source}: cell {cell} has no {table_name} table in a {timing_type} timing group")
+def _table(source, cell, cell_group, timing_types, table_name):
+    """The first table of that name in a timing group of the first timing type that has one."""
+    for timing_type in timing_types:
+        for _, timing in _timings(cell_group):
+            if _plain(timing.get_attribute("timing_type", "")) == timing_type:
+                tables = timing.get_groups(table_name)
+                if tables:
+                    return tables[0]
+    raise HeaderError(f"{source}: cell {cell} has no {table_name} table in a {' or '.join(timing_types)} timing group")
 
 
 def _template(source, cell, table):

@@ -55,6 +55,7 @@ class Pin:
     max_capacitance: float | None = None
     max_transition: float | None = None
     timings: list[Timing] = field(default_factory=list)
+    attributes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -63,6 +64,10 @@ class Cell:
     area: float
     pins: list[Pin]
     ff: tuple[str, str, str, str] | None = None
+    clear: str | None = None
+    latch: tuple[str, str, str, str] | None = None
+    clock_gating: str | None = None
+    statetable: tuple[str, str, str] | None = None
 
 
 @dataclass
@@ -207,11 +212,24 @@ def _write_cell(out, header, cell, templates):
         out.simple("driver_waveform_rise", header.driver_waveform_name)
         out.simple("driver_waveform_fall", header.driver_waveform_name)
 
+        if cell.clock_gating is not None:
+            out.simple("clock_gating_integrated_cell", cell.clock_gating)
         if cell.ff is not None:
             state, inverse, clocked_on, next_state = cell.ff
             with out.group("ff", state, inverse):
+                if cell.clear is not None:
+                    out.simple("clear", cell.clear)
                 out.simple("clocked_on", clocked_on)
                 out.simple("next_state", next_state)
+        if cell.latch is not None:
+            state, inverse, enable, data_in = cell.latch
+            with out.group("latch", state, inverse):
+                out.simple("data_in", data_in)
+                out.simple("enable", enable)
+        if cell.statetable is not None:
+            inputs, internal, table = cell.statetable
+            with out.group("statetable", inputs, internal):
+                out.simple("table", table)
 
         # Write supply pins
         for supply, pg_type, bias in [
@@ -231,6 +249,8 @@ def _write_cell(out, header, cell, templates):
                 raise LibertyError(f"cell {cell.name} pin {pin.name}: direction {pin.direction!r} is not one of {', '.join(DIRECTIONS)}")
             with out.group("pin", pin.name):
                 out.simple("direction", pin.direction)
+                for name, value in pin.attributes.items():
+                    out.simple(name, value)
                 for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
                     if getattr(pin, name) is not None:
                         out.simple(name, getattr(pin, name))

@@ -160,9 +160,20 @@ def run(deck, folder, cache=Path("build/cache")):
     if not lines or lines[-1].split()[0] != "@end":
         tail = "\n".join(text.splitlines()[-15:])
         raise SpiceError(f"ngspice stopped before the end of {folder / deck.name}.sp (exit {done.returncode}):\n{tail}")
+    if aborted := aborted_transients(text):
+        raise SpiceError(f"{folder / deck.name}.sp: a transient stopped early, and its measures would read a partial run: {aborted}")
     stored.parent.mkdir(parents=True, exist_ok=True)
     stored.write_text("\n".join(lines) + "\n")
     return "\n".join(lines) + "\n", False
+
+
+def aborted_transients(text):
+    """The first line that shows a transient stopped short of its end time, or an empty string.
+    An aborted run still leaves a vector behind, so a measure over the span it never reached can read as a pass."""
+    for line in text.splitlines():
+        if "simulation(s) aborted" in line or "Timestep too small" in line:
+            return line.strip()
+    return ""
 
 
 # Pool

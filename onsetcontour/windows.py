@@ -15,8 +15,13 @@ FINE_STEP = 2e-12
 SETTLE_SPAN = 100e-12
 MAX_RUNS = 900
 MARGIN = 1e-9
+CLOCK_GAP = 0.1e-9
 TRAN_MAX_STEP = 5e-12
 TIME_GRID = 1e-14
+STAND_LIMIT = 0.1
+STAND_TOLERANCE = 0.01
+PRESET_AFTER = 0.25e-9
+PRESET_RAMP = 50e-12
 
 
 @dataclass(frozen=True)
@@ -43,13 +48,15 @@ class Geometry:
         return self.t_end + self.lead_return + MARGIN
 
 
-def geometry(header, clock_slew, data_slew, edge):
-    """Where the edges of a search lie for a clock and data slew (library time units) and a data edge."""
+def geometry(header, clock_slew, data_slew, edge, active="rise"):
+    """Where the edges of a search lie for a clock and data slew (library time units), a data edge and the active clock edge."""
     scale = header.time_scale
     rise, fall = (value / 100 for value in header.input_threshold)
-    clock_ramp = header.ramp(clock_slew, "rise") * scale
+    clock_ramp = header.ramp(clock_slew, active) * scale
     data_ramp = header.ramp(data_slew, edge) * scale
     clock_lead, clock_fall_lead = rise * clock_ramp, (1 - fall) * clock_ramp
+    if active == "fall":
+        clock_lead, clock_fall_lead = clock_fall_lead, clock_lead
     lead_capture = (rise if edge == "rise" else 1 - fall) * data_ramp
     lead_return = (1 - fall if edge == "rise" else rise) * data_ramp
     clock_trail = clock_ramp - clock_lead
@@ -62,12 +69,24 @@ def geometry(header, clock_slew, data_slew, edge):
     h_low = lead_return - data_ramp - clock_lead - MARGIN
     h_high = clock_trail + MARGIN + lead_return
     tc = max(earliest + s_far, earliest - lead_capture + data_ramp - h_low + lead_return)
+
+    # Keep the preset pulse's falling ramp clear of both rising ramps, because a slow clock with fast data
+    # otherwise gives a clock source whose corners run backwards
+    first_end = first_clock - clock_lead + clock_ramp
+    tc = max(tc, first_end + 2 * clock_ramp + 2 * CLOCK_GAP + clock_lead)
+    clock_fall = (first_clock + tc) / 2
+    if not first_end + CLOCK_GAP <= clock_fall - clock_fall_lead <= tc - clock_lead - clock_ramp - CLOCK_GAP:
+        clock_fall = (first_end + tc - clock_lead - clock_ramp) / 2 + clock_fall_lead
     t_end = tc + h_high - lead_return + data_ramp + 1.5e-9
     return Geometry(clock_ramp, data_ramp, clock_lead, clock_fall_lead, lead_capture, lead_return, first_clock,
-                    (first_clock + tc) / 2, tc, s_far, s_low, tc - earliest, h_low, h_high, t_end)
+                    clock_fall, tc, s_far, s_low, tc - earliest, h_low, h_high, t_end)
 
 
-def clock_pwl(shape, vdd):
+def clock_pwl(shape, vdd, active="rise"):
+    if active == "fall":
+        # A latch enable is high from the start, so the operating point holds the old value, and falls once
+        points = [(0, vdd), (shape.tc - shape.clock_lead, vdd), (shape.tc - shape.clock_lead + shape.clock_ramp, 0)]
+        return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points)
     points = [(0, 0), (shape.first_clock - shape.clock_lead, 0), (shape.first_clock - shape.clock_lead + shape.clock_ramp, vdd),
               (shape.clock_fall - shape.clock_fall_lead, vdd), (shape.clock_fall - shape.clock_fall_lead + shape.clock_ramp, 0),
               (shape.tc - shape.clock_lead, 0), (shape.tc - shape.clock_lead + shape.clock_ramp, vdd)]
@@ -91,12 +110,27 @@ class Task:
     netlist: object
     windows: bool = True
     output_load: float | None = None
+    state: cellbook.State = cellbook.ALONE[0]
 
     @property
     def name(self):
-        return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}-{self.edge}-"
+        sides = "".join(f"-{pin.lower()}{level}" for pin, level in self.state.sides) if self.several_states else ""
+        return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-{self.edge}-"
                 f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits")
                 + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
+
+    @property
+    def several_states(self):
+        return len(cellbook.cell(self.cell).constrained_pin(self.pin).states) > 1
+
+    @property
+    def outcome(self):
+        """rise or fall where the output switches, low or high where it stands."""
+        return cellbook.cell(self.cell).outcome(self.pin, self.edge, self.state)
+
+    @property
+    def standing(self):
+        return self.outcome in ("low", "high")
 
     @property
     def load(self):
@@ -107,22 +141,43 @@ class Task:
 
     @property
     def thresholds(self):
-        vdd, rises = self.corner.vdd, self.edge == "rise"
+        vdd, rises = self.corner.vdd, self.outcome in ("rise", "high")
         output = self.header.output_threshold[0 if rises else 1] / 100 * vdd
-        return {"out": output, "settle": (0.95 if rises else 0.05) * vdd, "band": (0.9 if rises else 0.1) * vdd}
+        return {"out": output, "settle": (0.95 if rises else 0.05) * vdd, "band": (0.9 if rises else 0.1) * vdd,
+                "half": 0.5 * vdd, "stand_limit": STAND_LIMIT * vdd, "stand_tolerance": STAND_TOLERANCE * vdd}
 
 
 def deck(task):
-    shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge)
     cell = cellbook.cell(task.cell)
+    shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge, cell.active)
     vdd, rises = task.corner.vdd, task.edge == "rise"
-    levels = thresholds = task.thresholds
+    levels = task.thresholds
+    outcome = task.outcome
+    old = 0 if rises else 1
+    preset = dict(task.state.preset)
     models, model_files = spice.model_lines(task.corner.process)
+
+    # Move the preset levels to the search levels once the first clock edge has stored its value
+    preset_at = shape.first_clock - shape.clock_lead + shape.clock_ramp + PRESET_AFTER
+    side_lines = side_sources(cell, task, preset_at, vdd)
+    first_data = shape.tc - shape.h_capture - shape.lead_capture
+    if preset and preset_at + PRESET_RAMP >= first_data:
+        raise SpiceError(f"{task.name}: the preset levels move too close to the first data edge")
+    # A latch's delay runs from its data edge, which may come long before the enable falls
+    if cell.kind == "latch":
+        measure_from, save_from = "a1", first_data
+    else:
+        measure_from, save_from = "tc - " + spice.seconds(shape.clock_lead), shape.tc - shape.clock_lead
+
     values = {
-        "title": f"{task.cell} {task.pin} {task.edge} search, {task.corner.name}, clock {task.clock_slew:g} data {task.data_slew:g} {task.header.time_unit}",
+        "title": f"{task.cell} {task.pin} {task.edge} search, {task.state.label}, {task.corner.name}, "
+                 f"clock {task.clock_slew:g} data {task.data_slew:g} {task.header.time_unit}",
         "models": models, "netlist": task.netlist.path.resolve(), "temp": f"{task.corner.temp:g}", "options": spice.OPTIONS,
-        "vdd": f"{vdd:g}", "instance": cell.instance(task.netlist.ports, task.pin), "clock_pwl": clock_pwl(shape, vdd),
+        "vdd": f"{vdd:g}", "instance": cell.instance(task.netlist.ports, task.pin),
+        "clock_pwl": clock_pwl(shape, vdd, cell.active), "sides": "\n".join(side_lines),
         "old": f"{0 if rises else vdd:g}", "new": f"{vdd if rises else 0:g}", "load": f"{task.load:.6g}",
+        "preset": f"{preset.get(task.pin, old) * vdd:g}", "preset_at": spice.seconds(snap(preset_at)),
+        "preset_done": spice.seconds(snap(preset_at + PRESET_RAMP)),
         "tc": spice.seconds(shape.tc), "data_ramp": spice.seconds(shape.data_ramp),
         "lead_capture": spice.seconds(shape.lead_capture), "lead_return": spice.seconds(shape.lead_return),
         "s_far": spice.seconds(shape.s_far), "s_low": spice.seconds(shape.s_low), "h_capture": spice.seconds(shape.h_capture),
@@ -131,12 +186,37 @@ def deck(task):
         "limit_resolution": spice.seconds(LIMIT_RESOLUTION), "edge_resolution": spice.seconds(EDGE_RESOLUTION),
         "coarse_step": spice.seconds(COARSE_STEP), "fine_step": spice.seconds(FINE_STEP), "settle_span": spice.seconds(SETTLE_SPAN),
         "max_runs": MAX_RUNS, "windows": int(task.windows), "time_grid": f"{TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
-        "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, shape.tc - shape.clock_lead - 0.1e-9))} {spice.seconds(TRAN_MAX_STEP)}",
-        "out_threshold": f"{thresholds['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
-        "out_edge": "rise" if rises else "fall", "extreme": "min" if rises else "max", "band_test": ">=" if rises else "<=",
-        "measure_from": spice.seconds(shape.tc - shape.clock_lead),
+        "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, save_from - 0.1e-9))} {spice.seconds(TRAN_MAX_STEP)}",
+        "out_threshold": f"{levels['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
+        "out_edge": "rise" if outcome == "rise" else "fall", "extreme": "min" if outcome in ("rise", "high") else "max",
+        "band_test": ">=" if outcome == "rise" else "<=",
+        "standing": int(task.standing), "excursion": f"{vdd:g} - qext" if outcome == "high" else "qext",
+        "half": f"{levels['half']:.6g}", "stand_limit": f"{levels['stand_limit']:.6g}",
+        "stand_tolerance": f"{levels['stand_tolerance']:.6g}",
+        "from_data": int(cell.kind == "latch"), "measure_from": measure_from,
     }
     return spice.Deck(task.name, spice.render("flop_search.sp", values), [task.netlist.path, *model_files])
+
+
+def side_sources(cell, task, preset_at, vdd):
+    """A source for every input that is neither the clock nor the constrained pin, at its preset and then its search level."""
+    sides = dict(cell.rest) | dict(task.state.sides)
+    preset = dict(task.state.preset)
+    nodes = cell.nodes(task.pin)
+    lines = []
+    for pin in cell.inputs:
+        if pin in (cell.clock, task.pin):
+            continue
+        if pin not in sides:
+            raise SpiceError(f"{task.name}: no level for the side input {pin}")
+        level = sides[pin] * vdd
+        first = preset.get(pin, sides[pin]) * vdd
+        if first == level:
+            lines.append(f"v{pin.lower()} {nodes[pin]} 0 {level:g}")
+        else:
+            lines.append(f"v{pin.lower()} {nodes[pin]} 0 pwl(0 {first:g} {spice.seconds(snap(preset_at))} {first:g} "
+                         f"{spice.seconds(snap(preset_at + PRESET_RAMP))} {level:g})")
+    return lines
 
 
 # Judging the printed lines
@@ -175,7 +255,8 @@ class SearchResult:
     points: list = field(default_factory=list, repr=False)
 
     def summary(self):
-        return (f"d_inf {self.d_inf * 1e12:.1f} ps, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps, "
+        settled = f"excursion {self.d_inf * 1e3:.1f} mV" if self.task.standing else f"d_inf {self.d_inf * 1e12:.1f} ps"
+        return (f"{settled}, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps, "
                 f"{self.transients} transients" + (" (cached)" if self.cached else ""))
 
 
@@ -192,14 +273,18 @@ def judge(task, text):
         raise SpiceError(f"{task.name}: the first point is not the settled point")
 
     levels = task.thresholds
-    rises = task.edge == "rise"
+    rises = task.outcome == "rise"
     d_inf = points[0].number(2)
     limit = (1 + task.header.degrade_pct / 100) * d_inf
     tolerance = max(0.01 * d_inf, 1e-12)
     judged = []
     for record in points:
         phase, skew, delay, settle, extreme = (record.number(at) for at in range(5))
-        captures, passes, within = verdicts(phase, delay, settle, extreme, levels["band"], rises, d_inf, limit, tolerance)
+        if task.standing:
+            captures, passes, within = standing_verdicts(phase, delay, extreme, levels["half"], d_inf,
+                                                         levels["stand_limit"], levels["stand_tolerance"])
+        else:
+            captures, passes, within = verdicts(phase, delay, settle, extreme, levels["band"], rises, d_inf, limit, tolerance)
         printed = tuple(record.number(at) == 1 for at in (5, 6, 7))
         if printed != (captures, passes, within):
             raise SpiceError(f"{task.name}: ngspice judged (captures, passes, within) = {printed} and Python judges "
@@ -220,6 +305,15 @@ def verdicts(phase, delay, settle, extreme, band, rises, d_inf, limit, tolerance
     captures = delay != SENTINEL and settle != SENTINEL and extreme != SENTINEL and stays
     passes = captures and (phase == 0 or delay <= limit)
     within = captures and (phase == 0 or abs(delay - d_inf) <= tolerance)
+    return captures, passes, within
+
+
+def standing_verdicts(phase, excursion, extreme, half, settled, limit, tolerance):
+    """(captures, passes, within) of one point where the output should stand: it holds while its excursion
+    from the rail stays under half the swing, and passes while it stays within the limit."""
+    captures = excursion != SENTINEL and extreme != SENTINEL and excursion < half
+    passes = captures and (phase == 0 or excursion <= limit)
+    within = captures and (phase == 0 or abs(excursion - settled) <= tolerance)
     return captures, passes, within
 
 

@@ -212,7 +212,7 @@ def test_playback_skews_are_fine_near_the_edge():
 @pytest.mark.spice
 def test_falling_setup_settles_to_committed_d_inf(tmp_path):
     print("ngspice: setup side of falling D at 0.01/0.01, with one negative skew")
-    committed = characterise.read_results(RESULTS)[("D", "fall", 0.01, 0.01)]
+    committed = characterise.read_results(RESULTS)[("D", "fall", 0.01, 0.01, "alone")]
     _, _, planned = characterise.plan(characterise.Job("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"), tmp_path)
     task = next(arguments[0] for function, arguments in planned if function is windows.run_task
                 and arguments[0].edge == "fall" and arguments[0].clock_slew == 0.01 and arguments[0].data_slew == 0.01)

@@ -149,3 +149,13 @@ def test_pool_counts_the_cores_it_may_use():
                           "from onsetcontour import spice; print(spice.cores())"],
                          capture_output=True, text=True, check=True)
     assert one.stdout.strip() == "1"
+
+
+def test_aborted_transient_is_an_error():
+    print("spice: a transient that stops with a time step too small is found in the log")
+    log = "\n".join(["@pt 0 0 1.7e-10 1e-9 1.79 1 1 1",
+                     'doAnalyses: TRAN:  Timestep too small; time = 4.86667e-09, timestep = 6.25e-24: trouble with node "vdata#branch"',
+                     "tran simulation(s) aborted", "@end"])
+    assert "Timestep too small" in spice.aborted_transients(log)
+    assert "aborted" in spice.aborted_transients("tran simulation(s) aborted\n")
+    assert spice.aborted_transients("@pt 0 0 1.7e-10 1e-9 1.79 1 1 1\n@end\n") == ""

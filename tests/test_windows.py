@@ -5,8 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import kit, windows
-from onsetcontour.spice import SpiceError
+from onsetcontour import cells, kit, windows
+from onsetcontour.spice import SENTINEL, SpiceError
 from onsetcontour.windows import Point
 
 
@@ -141,3 +141,109 @@ def test_limits_only_side():
     record = SimpleNamespace(number=lambda at: [0, 1.7e-10, 40e-12, 0, 0][at], line="@side 0")
     found = windows._side(task(False), points, 0, record)
     assert found.limit == pytest.approx(40e-12) and math.isnan(found.edge)
+
+
+# Standing outputs
+
+@pytest.mark.parametrize("cell, pin, edge, state, wanted", [
+    ("sky130_fd_sc_hd__dlclkp_2", "GATE", "fall", 0, "low"),
+    ("sky130_fd_sc_hd__dlclkp_2", "GATE", "rise", 0, "rise"),
+    ("sky130_fd_sc_hd__edfxtp_1", "DE", "fall", 0, "low"),
+    ("sky130_fd_sc_hd__edfxtp_1", "DE", "fall", 1, "high"),
+    ("sky130_fd_sc_hd__edfxtp_1", "DE", "rise", 1, "fall"),
+    ("sky130_fd_sc_hd__dlxtp_1", "D", "rise", 0, "rise"),
+    ("sky130_fd_sc_hd__sdfxtp_1", "SCE", "rise", 1, "fall"),
+])
+def test_each_task_knows_whether_its_output_switches(cell, pin, edge, state, wanted):
+    print(f"outcome: {cell} {pin} {edge} in state {state} gives {wanted}")
+    assert cells.cell(cell).outcome(pin, edge, cells.cell(cell).constrained_pin(pin).states[state]) == wanted
+
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_standing_output_just_past_ten_percent_fails(rail):
+    print(f"standing {rail}: an excursion of 10% of 1.8 V less 0.1 mV passes, 0.1 mV over fails")
+    half, limit, tolerance = 0.9, 0.18, 0.018
+    extreme = 0.1799 if rail == "low" else 1.8 - 0.1799
+    assert windows.standing_verdicts(1, 0.1799, extreme, half, 0.005, limit, tolerance) == (True, True, False)
+    assert windows.standing_verdicts(1, 0.1801, extreme, half, 0.005, limit, tolerance) == (True, False, False)
+    assert windows.standing_verdicts(1, 0.0149, extreme, half, 0.005, limit, tolerance)[2]
+    assert not windows.standing_verdicts(1, 0.91, extreme, half, 0.005, limit, tolerance)[0]
+    assert windows.standing_verdicts(1, SENTINEL, extreme, half, 0.005, limit, tolerance) == (False, False, False)
+    assert windows.standing_verdicts(1, 0.01, SENTINEL, half, 0.005, limit, tolerance) == (False, False, False)
+
+
+def test_latch_output_that_returns_after_closing_fails():
+    print("latch hold: Q that captured a 1 and falls back past 90% of the supply does not capture")
+    band, d_inf = 0.9 * 1.8, 211e-12
+    assert windows.verdicts(6, 212e-12, 1e-9, band + 0.0001, band, True, d_inf, 1.1 * d_inf, 1e-12)[:2] == (True, True)
+    assert windows.verdicts(6, 212e-12, 1e-9, band - 0.0001, band, True, d_inf, 1.1 * d_inf, 1e-12)[:2] == (False, False)
+
+
+def standing_task():
+    cell = "sky130_fd_sc_hd__dlclkp_2"
+    netlist = SimpleNamespace(path=None, ports=("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"), source="case")
+    return windows.Task(cell, "GATE", "fall", 0.01, 0.01, kit.corner("tt_025C_1v80"), header(), netlist, False)
+
+
+def test_standing_search_is_judged_by_excursion():
+    print("judge: a clock gate held low, limits at 111.5 and -37.25 ps, read from printed lines")
+    lines = ["@pt 0 2.0e-9 0.0073 -999 0.0073 1 1 1",
+             "@pt 1 -1.0e-9 1.8 -999 1.8 0 0 0", "@pt 1 2.0e-9 0.0074 -999 0.0074 1 1 1",
+             "@pt 1 111.25e-12 1.79 -999 1.79 0 0 0", "@pt 1 111.5e-12 0.0082 -999 0.0082 1 1 1",
+             "@side 0 0.0073 111.5e-12 0 0",
+             "@pt 6 -1.0e-9 1.8 -999 1.8 0 0 0", "@pt 6 1.0e-9 0.0074 -999 0.0074 1 1 1",
+             "@pt 6 -37.5e-12 0.25 -999 0.25 1 0 0", "@pt 6 -37.25e-12 0.17 -999 0.17 1 1 0",
+             "@side 5 0.0073 -37.25e-12 0 0", "@end"]
+    found = windows.judge(standing_task(), "\n".join(lines))
+    assert found.setup.limit == pytest.approx(111.5e-12)
+    assert found.hold.limit == pytest.approx(-37.25e-12)
+    assert found.d_inf == pytest.approx(0.0073)
+
+    print("judge: the same lines with a pass printed for an excursion of 0.25 V are an error")
+    lines[8] = "@pt 6 -37.5e-12 0.25 -999 0.25 1 1 0"
+    with pytest.raises(SpiceError, match="ngspice judged"):
+        windows.judge(standing_task(), "\n".join(lines))
+
+
+@pytest.mark.spice
+def test_standing_and_latch_searches_in_ngspice(tmp_path):
+    from onsetcontour import spice
+    from onsetcontour.header import read_header
+    from onsetcontour.netlist import plain_netlist
+
+    # One limits-only session for each case of a standing or closing output
+    corner = kit.corner("tt_025C_1v80")
+    cases = [("sky130_fd_sc_hd__dlclkp_2", "GATE", "fall", 0), ("sky130_fd_sc_hd__edfxtp_1", "DE", "fall", 1),
+             ("sky130_fd_sc_hd__dlxtp_1", "D", "rise", 0)]
+    jobs = []
+    for name, pin, edge, state in cases:
+        netlist = plain_netlist(name, tmp_path / "build")
+        task = windows.Task(name, pin, edge, 0.01, 0.01, corner, read_header("sky130hd", corner.name, name), netlist, False,
+                            state=cells.cell(name).constrained_pin(pin).states[state])
+        jobs.append((windows.run_task, (task, tmp_path / "build")))
+    print(f"running {len(jobs)} limits-only sessions")
+    found = spice.pool(jobs, 3, label="standing")
+
+    # A standing output settles near its rail and has both limits
+    gate, enable, latch = found
+    for result in (gate, enable):
+        assert result.task.standing
+        assert 0 <= result.d_inf < 0.05 * corner.vdd
+        assert result.setup.limit > 0 > result.hold.limit
+        print(f"{result.name}: settled excursion {result.d_inf * 1e3:.2f} mV, s_inf {result.setup.limit * 1e12:.2f} ps, "
+              f"h_inf {result.hold.limit * 1e12:.2f} ps")
+
+    # The latch's delay runs from its data edge, and its hold needs Q to stand after the enable falls
+    assert not latch.task.standing and 100e-12 < latch.d_inf < 400e-12
+    assert latch.setup.limit + latch.hold.limit > 0
+    print(f"{latch.name}: D to Q {latch.d_inf * 1e12:.1f} ps, s_inf {latch.setup.limit * 1e12:.2f} ps, h_inf {latch.hold.limit * 1e12:.2f} ps")
+
+
+def test_clock_corners_run_forward_at_every_slew():
+    print("geometry: the clock's corners strictly increase, with a slow clock and fast data too")
+    for clock in (0.01, 0.5, 1.5, 5.0):
+        for data in (0.01, 0.5, 1.5, 5.0):
+            for edge in ("rise", "fall"):
+                shape = windows.geometry(header(), clock, data, edge)
+                times = [float(value) for value in windows.clock_pwl(shape, 1.8).split()[::2]]
+                assert all(later > earlier for earlier, later in zip(times, times[1:])), (clock, data, edge, times)

@@ -1,0 +1,24 @@
+/* Test case for onsetcontour check mapping: balanced braces around a statement Yosys cannot parse (direction with no colon). Function and pins only, no timing and no measured value. */
+library ("mapping_case_unreadable") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1, "pf");
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : true;
+        }
+        pin ("D") {
+            direction "input";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+    }
+}

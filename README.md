@@ -2,28 +2,61 @@
 
 onsetcontour measures how the setup and hold of a sky130_fd_sc_hd sequential cell depend on each other, and writes the result as Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the kit's transistor models (libs.tech/combined). No table is copied from the kit's shipped Liberty; the shipped files give only the header (units, thresholds, slew derate, driver waveform, index grids and the delay degrade percentage).
 
-This first release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 from two netlists: the kit's SPICE netlist (plain) and the cell's layout extracted by Magic with capacitance and no resistance (extracted). For each data edge and each pair of clock and data slews of the corner's constraint index it finds:
+This release characterises six sequential cells at tt_025C_1v80 from the kit's SPICE netlist (plain), and sky130_fd_sc_hd__dfxtp_1 also from its layout extracted by Magic with capacitance and no resistance (extracted).
+
+| cell | class | related pin | constrained pins (side states) | output |
+|---|---|---|---|---|
+| dfxtp_1 | flip-flop | CLK rising | D | Q |
+| dfrtp_4 | flip-flop with reset | CLK rising | D (RESET_B high) | Q |
+| sdfxtp_1 | scan flip-flop | CLK rising | D (SCE low, SCD low or high), SCD (SCE high, D low or high), SCE (D and SCD differ, either way) | Q |
+| edfxtp_1 | enable flip-flop | CLK rising | D (DE high), DE (D and the stored Q differ, either way) | Q |
+| dlxtp_1 | latch | GATE falling | D | Q |
+| dlclkp_2 | clock gate | CLK rising | GATE | GCLK |
+
+Every constrained pin is searched for both data edges at each pair of clock and data slews of the corner's constraint index, and in every side state that its neighbours allow. For each search it finds:
 
 | figure | meaning |
 |---|---|
-| d∞ | clock to Q delay with the data edge one full ramp plus 2 ns before the clock |
+| d∞ | delay with the data edge one full ramp plus 2 ns before the active edge (clock to output, or D to Q for the latch) |
 | s∞ | setup skew at which the delay has pushed out by the degrade percentage (10%) |
-| h∞ | hold skew at the same limit, with the capture edge far before the clock |
+| h∞ | hold skew at the same limit, with the capture edge far before the active edge |
 | δ1 to δ4 | setup and hold skews beyond which every sample lies within 1% of d∞ (or 1 ps) |
 | [dmin, dmax] | extreme sampled delays between the 10% limit and the window edge |
 | last capture | the smallest skew at which the cell still captures, and its delay |
 
-Skews are measured between 50% crossings. The setup skew is positive when data arrives before the clock, and the hold skew is positive when data leaves after it. Every constraint run uses the smallest load of the cell's delay table (0.5 fF at tt_025C_1v80), where the 10% limit is tightest. The window definitions follow Section 2 of "Efficient Timing Analysis for CMOS Circuits Considering Data Dependent Delays".
+Skews are measured between 50% crossings. The setup skew is positive when data arrives before the active edge, and the hold skew is positive when data leaves after it. Every constraint run uses the smallest load of the cell's delay table (0.5 fF at tt_025C_1v80), where the 10% limit is tightest. The window definitions follow Section 2 of "Efficient Timing Analysis for CMOS Circuits Considering Data Dependent Delays".
 
-The Liberty holds the CLK to Q delay and transition tables on the corner's 7 × 7 index, the input capacitances of CLK and D (charge over swing), and setup_rising and hold_rising tables. Until the contour search lands, the constraint tables hold s∞ and h∞. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+Each task knows from the cell's next-state function whether the captured value switches the output or leaves it standing. A falling GATE leaves GCLK low, and a falling DE leaves Q holding when D and Q differ. Where the output stands, a point passes while the output stays within 10% of the supply of its rail from the start of the active clock ramp to the end of the run, and the windows are measured on that excursion instead of a delay (within 1% of the supply of its settled value). The latch is transparent while GATE is high, so its delay runs from the data edge (D to Q), and on its hold side Q must stand at the captured value after GATE falls.
 
-Against the kit's delay and transition tables at tt_025C_1v80, signoff measures a median error of 5.25% for the extracted model (bound 10%) and 24.6% for the plain one (bound 25%). Both figures come from `signoff run` on the Liberty that `onsetcontour characterise` wrote at acf0b13 (extracted) and 1d9933e (plain). The plain model misses its bound at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out, and signoff/pending names the run.
+The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Where a pin has several side states, each table entry is the larger constraint over them, and the setup and the hold are chosen apart. Until the contour search lands, the constraint tables hold s∞ and h∞. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+
+| arc | timing_type | side states tried (the slowest is written) |
+|---|---|---|
+| CLK to Q of the four flip-flops | rising_edge | RESET_B high, DE high, SCE low or high |
+| RESET_B to Q of dfrtp_4 | clear | CLK low or high |
+| D to Q of dlxtp_1 | combinational | GATE high |
+| GATE to Q of dlxtp_1 | rising_edge | D set while GATE is low |
+| CLK to GCLK of dlclkp_2 | combinational | GATE high |
+
+Against the kit's delay and transition tables at tt_025C_1v80, signoff measured the medians below on the Liberty that `onsetcontour characterise` wrote on 2026-12-22 (the plain cells at 21:25 UTC on the tree committed after bc3f36b, the extracted dfxtp_1 at acf0b13 and again on that tree), with `signoff run signoff/plain.toml --only liberty,logic,arcs,reference`. The bound is 25% for plain models and 10% for extracted ones.
+
+| cell | netlist | entries | median error |
+|---|---|---|---|
+| dfxtp_1 | plain | 196 | 24.6% |
+| dfrtp_4 | plain | 294 | 20.1% |
+| sdfxtp_1 | plain | 196 | 25.3% (left out) |
+| edfxtp_1 | plain | 196 | 23.1% |
+| dlxtp_1 | plain | 392 | 19.3% |
+| dlclkp_2 | plain | 196 | 12.9% |
+| dfxtp_1 | extracted | 196 | 5.25% |
+
+The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. Without sdfxtp_1, the same run's models/reference.tt_025C_1v80.csv gives a median of 19.5% over the 1274 entries of the five written cells. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
 
 ## Installing and running
 
 You need Python 3.11, ngspice, Magic, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
 
-To install and run the default job (dfxtp_1 at tt_025C_1v80, plain and extracted):
+To install and run the fixed sample (the six cells at tt_025C_1v80 from the plain netlist, and dfxtp_1 from its extraction):
 
     pip install -e . && onsetcontour characterise
 
@@ -38,9 +71,10 @@ To run the tests:
 | `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
 | `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
 | `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
+| `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
-`onsetcontour findings` and the other checks of `onsetcontour check` are not built yet, and signoff/pending lists them.
+`onsetcontour findings` and the other checks of the plan are not built yet, and signoff/pending lists them.
 
 An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, because Magic writes its .ext beside the layout it loads. The netlist goes to build/netlists/extracted/CELL.sp, and it is used only when its ports and its devices (model, W and L, with their counts) equal the kit's netlist. The device diffusion areas and perimeters and every capacitor are kept. dfxtp_1 extracts to 24 devices and 11.54 fF in 90 capacitors, and dlclkp_2 to 22 devices and 9.89 fF in 88 capacitors.
 
@@ -73,6 +107,10 @@ The project's own accuracy checks never stand on the pending list: constraint pl
 
 Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
 
+## Mapping check
+
+The mapping check gives Yosys a small design of the project's own for each cell kind (tests/cases/mapping/) with each written Liberty, and maps its storage element with `dfflibmap -liberty`, or `clockgate -liberty` for the clock gate. A library passes when Yosys exits 0 with no error line and the mapped design holds the library cell and nothing else. The designs hold no logic, so an inverter that dfflibmap adds for a wrong clock, clear or enable polarity fails the check. Before a kind is judged, the same design is mapped with a probe library that holds only the kind's function. This Yosys (0.69) finds no internal cell for the scan flip-flop's next_state "(D&!SCE) | (SCD&SCE)", so sdfxtp_1 is listed as not mappable on signoff/pending and is never counted as a pass. The clock gate's gated register stays a `$_DFF_P_`, because a clock-gate library holds no flip-flop, and it is not judged. reports/mapping.md holds the last run.
+
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one), plays the windows back, runs both signoff configurations and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one), plays the windows back, runs the mapping check and both signoff configurations, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
