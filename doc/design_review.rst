@@ -173,10 +173,13 @@ landing, and the rule for each of the others is part of the design.
      - Writing the larger setup and the larger hold over the side states and
        then demanding that 2 ps inward fails rejects a correct model.
      - Constraint playback
-     - Not built yet (side states come with the scan and enable cells)
-     - The largest setup and the largest hold are written separately. The
-       written pair must pass in every allowed side state, and the inward
-       failure test is applied to each state's own contour point.
+     - Side states built, playback not built yet (it comes with the contour)
+     - The largest setup and the largest hold are written separately, entry
+       by entry, as
+       ``tests/test_characterise.py::test_side_states_give_the_larger_setup_and_hold_apart``
+       checks in both orders. The written pair must pass in every allowed
+       side state, and the inward failure test is applied to each state's
+       own contour point.
    * - 3
      - The output load for the 10% push-out limit was never fixed, so decks
        at different loads disagreed.

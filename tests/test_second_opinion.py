@@ -151,6 +151,11 @@ def simulate(template, folder, values):
     (folder / "deck.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "@end" not in done.stdout.split():
         pytest.fail(f"ngspice stopped early on {template} (exit {done.returncode}), see {folder / 'deck.log'}")
+
+    # Fail on a transient that stopped short, because its measures read a partial waveform
+    for line in (done.stdout + done.stderr).splitlines():
+        if "simulation(s) aborted" in line or "Timestep too small" in line:
+            pytest.fail(f"a transient stopped early on {template}: {line.strip()}, see {folder / 'deck.log'}")
     return done.stdout
 
 

@@ -38,7 +38,7 @@ The Liberty of each cell holds its delay and transition tables on the corner's 7
 | GATE to Q of dlxtp_1 | rising_edge | D set while GATE is low |
 | CLK to GCLK of dlclkp_2 | combinational | GATE high |
 
-Against the kit's delay and transition tables at tt_025C_1v80, signoff measured the medians below on the Liberty that `onsetcontour characterise` wrote on 2026-12-22 (the plain cells at 21:25 UTC on the tree committed after bc3f36b, the extracted dfxtp_1 at acf0b13 and again on that tree), with `signoff run signoff/plain.toml --only liberty,logic,arcs,reference`. The bound is 25% for plain models and 10% for extracted ones.
+Against the kit's delay and transition tables at tt_025C_1v80, signoff measured the medians below. The plain cells were written by `onsetcontour characterise` on 2026-12-22 at 21:25 UTC on the tree committed as d6d4916, and the extracted dfxtp_1 on the same tree. The plain figures are the per-cell medians of the delay and transition rows of models/reference.tt_025C_1v80.csv, which `signoff run signoff/plain.toml --only liberty,logic,arcs,reference` wrote with all six plain cells in the library, and the extracted one from the clean-clone run of .ci/run at d6d4916. The bound is 25% for plain models and 10% for extracted ones.
 
 | cell | netlist | entries | median error |
 |---|---|---|---|
@@ -50,7 +50,7 @@ Against the kit's delay and transition tables at tt_025C_1v80, signoff measured 
 | dlclkp_2 | plain | 196 | 12.9% |
 | dfxtp_1 | extracted | 196 | 5.25% |
 
-The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. Without sdfxtp_1, the same run's models/reference.tt_025C_1v80.csv gives a median of 19.5% over the 1274 entries of the five written cells. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
+The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The five plain cells that are written give a corner median of 19.45% over 1274 entries, by signoff in a clean-clone run of .ci/run at d6d4916. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
 
 ## Installing and running
 
@@ -91,9 +91,9 @@ The rendered deck of every session stays in build/runs/TASK/ beside its log, and
 
 ## How a search runs
 
-Each task (data edge, clock slew, data slew) is one ngspice session that loads the models once and runs all of its transients from a control loop. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
+Each task (data edge, clock slew, data slew) is one ngspice session that loads the models once and runs all of its transients from a control loop. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
 
-Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
+Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
 ## Sign-off
 
