@@ -87,12 +87,9 @@ class Cell:
         if self.kind == "clock_gate":
             # The gated clock is low before the edge and follows the latched enable after it
             return "rise" if self.captured(after, 0) else "low"
-        if self.kind == "latch":
-            stored = self.captured(before, 0)
-        else:
-            stored = self.captured(before, 0)
-            if self.captured(before, 1) != stored:
-                raise ValueError(f"{self.name} {pin} {state.label}: the preset edge leaves no known value")
+        stored = self.captured(before, 0)
+        if self.captured(before, 1) != stored:
+            raise ValueError(f"{self.name} {pin} {state.label}: the preset edge leaves no known value")
         value = self.captured(after, stored)
         if value == stored:
             return "high" if stored else "low"

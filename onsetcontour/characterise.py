@@ -225,7 +225,6 @@ def model(job, header, searches, rows, capacitances):
             pin_model.attributes = {"clock_gate_clock_pin" if pin == cell.clock else "clock_gate_enable_pin": True}
         pins.append(pin_model)
     output = liberty.Pin(cell.output, "output", max_capacitance=header.delay_index_2[-1], timings=outputs[cell.output])
-    found = {}
     if cell.kind == "clock_gate":
         output.attributes = {"clock_gate_out_pin": True, "state_function": f"({cell.clock}*M0)"}
         pins += [output, liberty.Pin("M0", "internal", attributes={"internal_node": "M0"})]

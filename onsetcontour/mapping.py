@@ -8,6 +8,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from . import pending
 from .characterise import revision
 
@@ -92,8 +94,6 @@ KINDS = {kind.name: kind for kind in [
 BASES = {"dfxtp": "flop", "dfrtp": "reset_flop", "sdfxtp": "scan_flop", "edfxtp": "enable_flop",
          "dlxtp": "latch", "dlclkp": "clock_gate"}
 CELL_NAME = re.compile(rf"^{PREFIX}([a-z]+)_\d+$")
-CELL_GROUP = re.compile(r'(?<![\w])cell\s*\(\s*"?([^")\s]*)"?\s*\)')
-COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
 SEQUENTIAL = re.compile(r"^\$(_(DFF|DFFE|SDFF|SDFFE|SDFFCE|DFFSR|DFFSRE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR|FF)_"
                         r"|(dff|dffe|adff|adffe|sdff|sdffe|sdffce|dffsr|dffsre|aldff|aldffe|dlatch|adlatch|dlatchsr|sr|ff)$)")
 MATCH = re.compile(r"cell (\S+) \(.*\) is an? (\w+) match for cell type (\S+?)\.$")
@@ -169,51 +169,20 @@ def kind_of(cell):
 
 
 def cell_names(path):
-    """Names of the cell groups in a Liberty file, comments left out; an unreadable or unbalanced file is an error."""
+    """Names of the cell groups in a Liberty file; an unreadable or garbled file is an error.
+
+    The file is parsed whole first, because Yosys's Liberty reader stops quietly at a brace that
+    closes the library early, and a file cut short there would fail the mapping for the wrong reason.
+    """
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise MappingError(f"{path} cannot be read: {error}") from error
-    text = COMMENT.sub(lambda found: "\n" * found.group(0).count("\n"), text)
-    problem = structure(text)
-    if problem:
-        raise MappingError(f"{path} is garbled: {problem}")
-    return CELL_GROUP.findall(text)
-
-
-def structure(text):
-    """The first break in a Liberty file's quotes and braces, or "" when it is one whole library group.
-
-    Yosys's Liberty reader stops quietly at a brace that closes the library early, so a file
-    cut short there would reach the mapping and fail for the wrong reason.
-    """
-    depth, line, opened, quoted, closed = 0, 1, 0, 0, 0
-    for character in text:
-        if character == "\n":
-            line += 1
-        elif quoted:
-            if character == '"':
-                quoted = 0
-        elif character == '"':
-            quoted = line
-        elif closed and not character.isspace():
-            return f"text on line {line} follows the end of the library group"
-        elif character == "{":
-            depth += 1
-            opened = opened or line
-        elif character == "}":
-            depth -= 1
-            if depth < 0:
-                return f"a brace on line {line} closes no group"
-            if depth == 0:
-                closed = line
-    if quoted:
-        return f"the quote opened on line {quoted} never closes"
-    if not opened:
-        return "no group at all"
-    if depth:
-        return f"{depth} group{'s' if depth > 1 else ''} still open at the end of the file"
-    return ""
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise MappingError(f"{path} is garbled: {' '.join(str(error).split())[:200]}") from None
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args]
 
 
 def yosys_version(yosys="yosys"):

@@ -281,6 +281,12 @@ def judge(task, text):
     for record in points:
         phase, skew, delay, settle, extreme = (record.number(at) for at in range(5))
         if task.standing:
+            # Take the excursion from the printed extreme, and hold the loop's own figure to it
+            if extreme != SENTINEL:
+                excursion = extreme if task.outcome == "low" else task.corner.vdd - extreme
+                if delay == SENTINEL or abs(delay - excursion) > 1e-6:
+                    raise SpiceError(f"{task.name}: ngspice printed an excursion of {delay:g} V where its extreme "
+                                     f"gives {excursion:g} V: {record.line}")
             captures, passes, within = standing_verdicts(phase, delay, extreme, levels["half"], d_inf,
                                                          levels["stand_limit"], levels["stand_tolerance"])
         else:

@@ -139,22 +139,23 @@ def test_scan_flop_must_stand_on_the_pending_list(tmp_path):
 
 
 def test_unreadable_scan_flop_fails(tmp_path):
-    # Reuse the unreadable flop's text under the scan flop's name, so that only reading can fail
+    # Reuse the unreadable flop's text under the scan flop's name, so that only reading can fail;
+    # a kind this Yosys cannot map still fails when its file does not parse
     text = case("unreadable").read_text().replace("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1")
     folder = tmp_path / "liberty" / "testcase" / CORNER
     folder.mkdir(parents=True)
     (folder / "sky130_fd_sc_hd__sdfxtp_1.lib").write_text(text)
     result = only(run(tmp_path, tmp_path / "liberty"))
     assert result.result == mapping.FAIL
-    assert result.detail.startswith("Yosys could not read the Liberty")
+    assert "is garbled: Error on line 16" in result.detail
 
 
 # Inputs that are missing or garbled
 
 @pytest.mark.parametrize("name, found", [
-    ("garbled", "is garbled: text on line 13 follows the end of the library group"),
-    ("truncated", "is garbled: 3 groups still open at the end of the file"),
-    ("unreadable", "Yosys could not read the Liberty: Syntax error in liberty file on line 17"),
+    ("garbled", "is garbled: Error on line 13"),
+    ("truncated", "is garbled: Error on line 17"),
+    ("unreadable", "is garbled: Error on line 16"),
     ("two_cells", "holds 2 cell groups"),
 ])
 def test_garbled_library_fails(tmp_path, name, found):
@@ -283,18 +284,25 @@ def test_flop_leftover_is_unmapped():
                      "1 other_cell of another library")
 
 
-@pytest.mark.parametrize("text, problem", [
-    ('library (a) { cell ("b") { } }\n', ""),
-    ('library (a) { cell ("b") { }\n', "1 group still open at the end of the file"),
-    ('library (a) { cell ("b") { } } }\n', "text on line 1 follows the end of the library group"),
-    ('}\nlibrary (a) { }\n', "a brace on line 1 closes no group"),
-    ('library (a) { }\ncell ("b") { }\n', "text on line 2 follows the end of the library group"),
-    ('library (a) { x : "open; }\n', "the quote opened on line 1 never closes"),
-    ('library (a) { x : "}"; }\n', ""),
-    ("", "no group at all"),
+@pytest.mark.parametrize("text, cells", [
+    ('library (a) { cell ("b") { } }\n', ["b"]),
+    ('library (a) { cell ("b") { }\n', None),
+    ('library (a) { cell ("b") { } } }\n', None),
+    ('}\nlibrary (a) { }\n', None),
+    ('library (a) { }\ncell ("b") { }\n', None),
+    ('library (a) { x : "open; }\n', None),
+    ('library (a) { x : "}"; }\n', []),
+    ("", None),
 ])
-def test_structure(text, problem):
-    assert mapping.structure(text) == problem
+def test_garbled_structure_fails(tmp_path, text, cells):
+    print(f"cell names of {text!r}: {'an error' if cells is None else cells}")
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    if cells is None:
+        with pytest.raises(mapping.MappingError, match="garbled"):
+            mapping.cell_names(path)
+    else:
+        assert mapping.cell_names(path) == cells
 
 
 def test_cell_names_skip_comments_and_test_cells(tmp_path):

@@ -199,6 +199,12 @@ def test_standing_search_is_judged_by_excursion():
     assert found.hold.limit == pytest.approx(-37.25e-12)
     assert found.d_inf == pytest.approx(0.0073)
 
+    print("judge: an excursion that its printed extreme does not give is an error")
+    wrong = list(lines)
+    wrong[4] = "@pt 1 111.5e-12 0.0082 -999 0.0092 1 1 1"
+    with pytest.raises(SpiceError, match="extreme gives 0.0092 V"):
+        windows.judge(standing_task(), "\n".join(wrong))
+
     print("judge: the same lines with a pass printed for an excursion of 0.25 V are an error")
     lines[8] = "@pt 6 -37.5e-12 0.25 -999 0.25 1 1 0"
     with pytest.raises(SpiceError, match="ngspice judged"):
@@ -247,3 +253,33 @@ def test_clock_corners_run_forward_at_every_slew():
                 shape = windows.geometry(header(), clock, data, edge)
                 times = [float(value) for value in windows.clock_pwl(shape, 1.8).split()[::2]]
                 assert all(later > earlier for earlier, later in zip(times, times[1:])), (clock, data, edge, times)
+
+
+def test_standing_high_excursion_is_taken_from_the_supply():
+    print("judge: Q held high reads its excursion as the supply less its lowest value")
+    netlist = SimpleNamespace(path=None, ports=("CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"), source="case")
+    cell = cells.cell("sky130_fd_sc_hd__edfxtp_1")
+    task = windows.Task(cell.name, "DE", "fall", 0.01, 0.01, kit.corner("tt_025C_1v80"), header(), netlist, False,
+                        state=cell.constrained_pin("DE").states[1])
+    assert task.outcome == "high"
+    lines = ["@pt 0 2.0e-9 0.015 -999 1.785 1 1 1",
+             "@pt 1 -1.0e-9 1.8 -999 0 0 0 0", "@pt 1 2.0e-9 0.015 -999 1.785 1 1 1",
+             "@pt 1 102.75e-12 0.2 -999 1.6 1 0 0", "@pt 1 103e-12 0.17 -999 1.63 1 1 0",
+             "@side 0 0.015 103e-12 0 0",
+             "@pt 6 -1.0e-9 1.8 -999 0 0 0 0", "@pt 6 1.0e-9 0.015 -999 1.785 1 1 1",
+             "@pt 6 -159e-12 0.3 -999 1.5 1 0 0", "@pt 6 -158.75e-12 0.1 -999 1.7 1 1 0",
+             "@side 5 0.015 -158.75e-12 0 0", "@end"]
+    found = windows.judge(task, "\n".join(lines))
+    assert found.setup.limit == pytest.approx(103e-12) and found.hold.limit == pytest.approx(-158.75e-12)
+
+    print("judge: a high output whose excursion was printed as its extreme is an error")
+    lines[4] = "@pt 1 103e-12 1.63 -999 1.63 0 0 0"
+    with pytest.raises(SpiceError, match="extreme gives"):
+        windows.judge(task, "\n".join(lines))
+
+
+def test_a_state_whose_preset_edge_stores_nothing_is_an_error():
+    print("outcome: DE low at the preset edge leaves Q unknown, so such a state is refused")
+    cell = cells.cell("sky130_fd_sc_hd__edfxtp_1")
+    with pytest.raises(ValueError, match="no known value"):
+        cell.outcome("DE", "rise", cells.State("no preset", (("D", 1),)))
