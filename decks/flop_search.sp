@@ -1,7 +1,8 @@
 * {{title}}
 * Setup and hold search of one data edge at one slew pair: d-infinity, the 10% push-out
-* limits, the last capturing skews and the settling windows on both sides. Where the
-* output stands, the measured quantity is its largest excursion from its rail.
+* limits, the last capturing skews, the settling windows on both sides and the contour
+* crossings along rays from (s_inf, h_inf). Where the output stands, the measured quantity
+* is its largest excursion from its rail.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -46,6 +47,16 @@ let preset_done = {{preset_done}}
 let standing = {{standing}}
 let from_data = {{from_data}}
 let half = {{half}}
+let clock_lead = {{clock_lead}}
+let clock_ramp = {{clock_ramp}}
+let tail = {{tail}}
+let n_rays = {{n_rays}}
+let origin_given = {{origin_given}}
+let origin_s = {{origin_s}}
+let origin_h = {{origin_h}}
+let ray_span = {{ray_span}}
+let doublings_max = {{doublings}}
+{{ray_vectors}}
 
 * loop state, declared before the first run so that destroy all keeps it
 let phase = 0
@@ -86,9 +97,37 @@ let within = 0
 let tq = {{sentinel}}
 let tsettle = {{sentinel}}
 let qext = {{sentinel}}
+let ray = 0
+let start_ray = 0
+let next_ray = 0
+let ray_point = 0
+let s_inf = 0
+let h_inf = 0
+let s0 = 0
+let h0 = 0
+let cr = 0
+let sr = 0
+let fixed = 0
+let r0 = 0
+let span = 0
+let doublings = 0
+let s_pt = 0
+let h_pt = 0
+let shift = 0
+let tcp = tc
+let tstop = {{t_end}}
+let tsave = 0
+let reach = 0
+let p1 = 0
+let p2 = 0
+let vp = 0
+let c1 = 0
+let c2 = 0
 
 while done = 0
-  * data edges of this point
+  * data edges of this point; a ray point moves the active clock edge out as far as its setup needs
+  let tcp = tc
+  let ray_point = 0
   if phase = 0
     let te1 = tc - s_far
     let te2 = t_none
@@ -97,8 +136,20 @@ while done = 0
       let te1 = tc - skew
       let te2 = t_none
     else
-      let te1 = tc - h_capture
-      let te2 = tc + skew
+      if phase < 11
+        let te1 = tc - h_capture
+        let te2 = tc + skew
+      else
+        let ray_point = 1
+        let s_pt = s0 + skew*cr
+        let h_pt = h0 + skew*sr
+        let shift = s_pt - h_capture
+        if shift > 0
+          let tcp = tc + shift
+        end
+        let te1 = tcp - s_pt
+        let te2 = tcp + h_pt
+      end
     end
   end
   * snap the corners to the time grid, because breakpoints a few yoctoseconds
@@ -107,11 +158,43 @@ while done = 0
   let a2 = floor((te1 - lead_capture + tdata)/grid + 0.5)*grid
   let b1 = floor((te2 - lead_return)/grid + 0.5)*grid
   let b2 = floor((te2 - lead_return + tdata)/grid + 0.5)*grid
-  alter @vdata[pwl] = [ 0 $&pre $&preset_at $&pre $&preset_done $&old $&a1 $&old $&a2 $&new $&b1 $&new $&b2 $&old ]
-  let tfrom = {{measure_from}}
-  let tref = tc
+  if ray_point = 0
+    alter @vdata[pwl] = [ 0 $&pre $&preset_at $&pre $&preset_done $&old $&a1 $&old $&a2 $&new $&b1 $&new $&b2 $&old ]
+  else
+    * overlapping ramps: the pulse is the lower (or higher) of the two, with a one-step top
+    let p1 = a2
+    let p2 = b1
+    let vp = new
+    if b1 <= a2
+      let p1 = floor((a1 + b2)/(2*grid) + 0.5)*grid
+      let p2 = p1 + grid
+      let vp = old + (new - old)*(b2 - a1)/(2*tdata)
+      if b2 - a1 < 4*grid
+        let p1 = a1 + grid
+        let p2 = a1 + 2*grid
+        let b2 = a1 + 3*grid
+        let vp = old
+      end
+    end
+    alter @vdata[pwl] = [ 0 $&pre $&preset_at $&pre $&preset_done $&old $&a1 $&old $&p1 $&vp $&p2 $&vp $&b2 $&old ]
+    let c1 = floor((tcp - clock_lead)/grid + 0.5)*grid
+    let c2 = floor((tcp - clock_lead + clock_ramp)/grid + 0.5)*grid
+    {{clock_alter}}
+  end
+  let tfrom = tcp - clock_lead
+  let tref = tcp
   if from_data = 1
+    let tfrom = a1
     let tref = te1
+  end
+  let tstop = {{t_end}}
+  if ray_point = 1
+    let reach = h_high
+    if h_pt > h_high
+      let reach = h_pt
+    end
+    let tstop = tcp + reach - lead_return + tdata + tail
+    let tsave = tfrom - 0.1n
   end
 
   * run with every measured value at the sentinel
@@ -119,14 +202,26 @@ while done = 0
   let tq = {{sentinel}}
   let tsettle = {{sentinel}}
   let qext = {{sentinel}}
-  tran {{tran}}
+  if ray_point = 0
+    tran {{tran}}
+  else
+    tran 1p $&tstop $&tsave {{max_step}}
+  end
   if standing = 1
-    meas tran qext {{extreme}} v(out) from=$&tfrom to={{t_end}}
+    if ray_point = 0
+      meas tran qext {{extreme}} v(out) from=$&tfrom to={{t_end}}
+    else
+      meas tran qext {{extreme}} v(out) from=$&tfrom to=$&tstop
+    end
   else
     meas tran tq when v(out)={{out_threshold}} {{out_edge}}=1 from=$&tfrom
     meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from=$&tfrom
     if tsettle > 0
-      meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+      if ray_point = 0
+        meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+      else
+        meas tran qext {{extreme}} v(out) from=$&tsettle to=$&tstop
+      end
     end
   end
 
@@ -168,6 +263,67 @@ while done = 0
   end
   echo "@pt $&phase $&skew $&d $&tsettle $&qext $&captures $&passes $&within"
   let count = count + 1
+
+  * contour ray: lower end, upper end doubled at most doublings_max times, then bisection
+  * An origin that passes is the ray's point: behind it each limit alone fails.
+  if ray_point = 1
+    let next_ray = 0
+    if k = 0
+      if passes = 1
+        if r0 = 0
+          echo "@ray $&ray 3 0 0 0"
+          let next_ray = 1
+        else
+          if origin_given = 1
+            echo "@ray $&ray 2 $&r0 $&r0 $&r0"
+            let next_ray = 1
+          else
+            echo "@abort the lower end of ray $&ray passes"
+            let done = 1
+          end
+        end
+      else
+        let lo = skew
+        let k = 1
+        let skew = r0 + span
+      end
+    else
+      if k = 1
+        if passes = 1
+          let hi = skew
+          let k = 2
+        else
+          let lo = skew
+          if doublings >= doublings_max
+            echo "@ray $&ray 0 $&r0 $&lo $&lo"
+            let next_ray = 1
+          else
+            let doublings = doublings + 1
+            let span = 2*span
+            let skew = r0 + span
+          end
+        end
+      else
+        if passes = 1
+          let hi = skew
+        else
+          let lo = skew
+        end
+      end
+      if k = 2
+        if hi - lo <= limit_step
+          echo "@ray $&ray 1 $&r0 $&lo $&hi"
+          let next_ray = 1
+        else
+          let skew = (lo + hi)/2
+        end
+      end
+    end
+    if next_ray = 1
+      let ray = ray + 1
+      let start_ray = 1
+    end
+  else
 
   * settled point
   if phase = 0
@@ -325,6 +481,7 @@ while done = 0
   end
   end
   end
+  end
 
   * side done
   if phase - base = 5
@@ -337,6 +494,7 @@ while done = 0
     let side_done = 0
     echo "@side $&base $&dinf $&found_limit $&last_capture $&edge"
     if base = 0
+      let s_inf = found_limit
       let phase = 6
       let base = 5
       let k = 0
@@ -346,7 +504,38 @@ while done = 0
       let capture_hi = high_end + 1
       let skew = low_end
     else
+      let h_inf = found_limit
+      let start_ray = 1
+    end
+  end
+
+  * next ray, from (s_inf, h_inf) or the given origin; r0 is where the pulse vanishes
+  if start_ray = 1
+    let start_ray = 0
+    if ray >= n_rays
       let done = 1
+    else
+      let phase = 11 + ray
+      let s0 = s_inf
+      let h0 = h_inf
+      if origin_given = 1
+        let s0 = origin_s
+        let h0 = origin_h
+      end
+      let cr = ray_cos[$&ray]
+      let sr = ray_sin[$&ray]
+      let fixed = ray_fixed[$&ray]
+      if fixed = 1
+        let h0 = ray_hold[$&ray]
+      end
+      let r0 = -(s0 + h0 + tdata)/(cr + sr)
+      if r0 < 0
+        let r0 = 0
+      end
+      let span = ray_span
+      let doublings = 0
+      let k = 0
+      let skew = r0
     end
   end
   if count >= max_runs

@@ -5,7 +5,7 @@ The plan was reviewed once before design work began, by three reviewers who
 had no part in writing it. Each review looked across the whole design for one
 kind of failure: ordinary operation, limits and mode changes, or budgets. The
 ten serious findings are listed below with the fix that went into the design
-and the test or run that covers it in this first landing. If you change one of
+and the test or run that covers it. If you change one of
 these areas, run the covering test before you commit.
 
 Serious findings
@@ -48,8 +48,15 @@ Serious findings
        the pulse has vanished (case 4 below). Its upper end is r0 + 400 ps +
        two full data ramps and may double at most four times. A ray with no
        passing end is recorded as no crossing and never reported.
-     - Not built yet (contour). The index grids are read from each corner's
-       header, covered by ``tests/test_header.py``.
+     - The rays of decks/flop_search.sp, judged again in Python
+       (``windows._rays``), with the cases in ``tests/test_contour.py``: r0
+       either side of zero, a lower end that passes, a ray with no crossing
+       and the refused variants. ``test_overlapping_ramps_peak_where_they_meet``
+       runs pulses whose ramps overlap in ngspice. The plain dfxtp_1 at
+       0.01/1.5 ns now crosses on every ray, the 6.43° ray at 464.6 ps. The
+       index grids are read from each corner's header, covered by
+       ``tests/test_header.py``. ``onsetcontour pending`` fails CI on a ray
+       with no crossing that stands on no pending row.
    * - 3
      - A failed measure inside an ngspice control loop read as a pass.
      - A ``meas ... when`` that never crosses prints "failed!" and leaves no
@@ -104,7 +111,10 @@ Serious findings
      - The equal-slack offset is measured by ngspice at the path's own slews
        and subtracted from the transistor-level slack. The result must be
        within 10% of the path, and the raw difference is printed.
-     - Not built yet.
+     - The offset (S_eq − s∞, H_eq − h∞) is measured by the contour and
+       written to ``reports/NETLIST/CORNER/CELL.contour.md`` for every task.
+       The two-flop design and the timed path check are not built yet
+       (``onsetcontour:path_design`` on the pending list).
    * - 7
      - CI could not fit in 60 minutes.
      - One ngspice session per bisection cost 162 model loads (25 minutes)
@@ -123,8 +133,12 @@ Serious findings
      - Contour results are committed under ``results/``, so the writer
        faults replay without ngspice. Faults that need new runs use one slew
        pair and the rays that show the shift.
-     - The ``results/`` CSV is committed for dfxtp_1. Faults are not built
-       yet.
+     - The contour points, delay tables and capacitances of every cell are
+       committed under ``results/``, and ``onsetcontour liberty`` writes the
+       Liberty from them without ngspice. The contour_edge_swap and
+       latch_setup_rising faults rebuild one library that way and run
+       constraint playback at the 0.01/0.01 ns pair only. master_length runs
+       contour agreement on the one subset that CI already sweeps.
    * - 9
      - Two faults were not caught on a value.
      - Signoff only checks that a constraint is long enough, so a latch setup
@@ -134,7 +148,9 @@ Serious findings
      - Constraint playback reads each written group back. The pulse at the
        written (S, H) must pass and the pulse 2 ps inward along 45° must
        fail.
-     - Not built yet.
+     - ``onsetcontour check playback`` in CI, with
+       ``tests/test_contour_check.py``. The faults contour_edge_swap and
+       latch_setup_rising in ``signoff/plain.toml`` must make it fail.
    * - 10
      - Contour agreement spent most of its 3 ps bound on resolution.
      - The dense sweep's 2 ps steps and the 6.43° crossing of fixed hold
@@ -143,13 +159,17 @@ Serious findings
      - The dense sweep runs along the same ray in 2 ps steps over ±12 ps and
        then bisects to 0.25 ps. The bound is 3 ps along the ray. Fault arcs
        and transistors are chosen where the shift is at least 6 ps.
-     - Not built yet.
+     - ``onsetcontour check agreement`` in CI for the plain and the
+       extracted dfxtp_1, with ``tests/test_contour_check.py``. The
+       master_length fault doubles the length of X7, which moved the
+       equal-slack setup by 11.9 ps (rising data) and 26.0 ps (falling data)
+       in a run at 0.01/0.01 ns.
 
 Cases from the second review
 ----------------------------
 
-A second review of the plan found four more cases. One is fixed in this
-landing, and the rule for each of the others is part of the design.
+A second review of the plan found four more cases, and a run found a fifth.
+Four are fixed, and the rule for the other is part of the design.
 
 .. list-table::
    :header-rows: 1
@@ -173,13 +193,15 @@ landing, and the rule for each of the others is part of the design.
      - Writing the larger setup and the larger hold over the side states and
        then demanding that 2 ps inward fails rejects a correct model.
      - Constraint playback
-     - Side states built, playback not built yet (it comes with the contour)
-     - The largest setup and the largest hold are written separately, entry
-       by entry, as
-       ``tests/test_characterise.py::test_side_states_give_the_larger_setup_and_hold_apart``
-       checks in both orders. The written pair must pass in every allowed
-       side state, and the inward failure test is applied to each state's
-       own contour point.
+     - Fixed
+     - The states' rays leave one common origin, the larger s∞ and the
+       larger h∞ over the states, and the written entry is the outermost 45°
+       crossing among them (``characterise.outermost``, tested with unequal
+       radii in both orders in ``tests/test_characterise.py``). That point
+       lies on one state's contour and beyond the others' along the same
+       ray, so the written pulse passes in every state and the pulse 2 ps
+       inward fails in the outermost one, which is what constraint playback
+       demands.
    * - 3
      - The output load for the 10% push-out limit was never fixed, so decks
        at different loads disagreed.
@@ -194,7 +216,22 @@ landing, and the rule for each of the others is part of the design.
      - The ray search started at S + H = 0, where a slow pulse can still be
        captured.
      - Contour
-     - Not built yet (contour)
+     - Fixed
      - The lower end is r0 = max(0, −(s∞ + h∞ + one full data ramp) /
        (cos θ + sin θ)). It must fail before bisection starts, and a passing
        lower end is an error.
+   * - 5
+     - The plan took (s∞, h∞) to fail because both sides sit at their limit
+       together. A run of the plain dlxtp_1 with rising data at the 1.5/0.5 ns
+       pair showed the origin passing: its return edge overlaps the capture
+       ramp, and the D-to-Q delay came out at 283.41 ps against a limit of
+       283.76 ps, below the 283.71 ps of the setup search alone.
+     - Contour
+     - Fixed
+     - Where r0 is 0 and the origin passes, the origin is the ray's point,
+       written with status "origin". The contour is searched only where the
+       setup and the hold each meet their own limit, because signoff checks
+       each written constraint on its own. A passing lower end at the
+       vanished pulse (r0 > 0) is still an error.
+       ``tests/test_contour.py::test_origin_that_passes_is_the_point`` and
+       ``test_origin_status_that_the_points_do_not_show_is_an_error``.

@@ -1,9 +1,10 @@
-"""Characterisation jobs: searches, tables, results and Liberty"""
+"""Characterisation jobs: searches, contours, tables, results and Liberty"""
 
+import contextlib
 import csv
+import dataclasses
 import datetime
-import os
-import platform
+import math
 import subprocess
 import time
 from dataclasses import dataclass
@@ -25,6 +26,14 @@ RESULT_COLUMNS = [
 ]
 DELAY_COLUMNS = {"d_inf_ps", "setup_dmin_ps", "setup_dmax_ps", "setup_last_capture_delay_ps",
                  "hold_dmin_ps", "hold_dmax_ps", "hold_last_capture_delay_ps"}
+CONTOUR_COLUMNS = [
+    "cell", "pin", "data_edge", "state", "output", "clock_slew_ns", "data_slew_ns", "angle_deg", "fixed_hold_ps",
+    "origin_setup_ps", "origin_hold_ps", "status", "r0_ps", "fail_radius_ps", "radius_ps", "setup_ps", "hold_ps", "transients",
+]
+TABLE_COLUMNS = ["related", "state", "slew_ns", "load_pf", "table", "value_ps"]
+CAPACITANCE_COLUMNS = ["pin", "rise_ff", "fall_ff"]
+STATUSES = ("crossing", "origin", "none", "below")
+PLACED = ("crossing", "origin")
 
 
 @dataclass
@@ -51,17 +60,41 @@ def run_name(command="characterise"):
     return f"onsetcontour {command} at {commit}, ngspice {spice.ngspice_version()}, {spice.cores()} cores, {stamp}"
 
 
-def plan(job, build, with_windows=True):
-    """Every session of a job, the longest first."""
+def seeded_origins(job, seeds):
+    """Common origins of the pins with several side states, from the job's contour file under seeds, where there is
+    one: {(pin, data edge, clock slew, data slew): (setup, hold)}."""
+    if seeds is None:
+        return {}
+    path = Path(seeds) / job.source / job.corner / f"{job.cell}.contour.csv"
+    if not path.is_file():
+        return {}
+    found = {}
+    for point in read_contour(path).values():
+        key = (point.pin, point.edge, point.clock, point.data)
+        if found.setdefault(key, point.origin) != point.origin:
+            raise ValueError(f"{path}: the rays of {key} start at more than one origin")
+    return found
+
+
+def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
+    """Every first-stage session of a job, the longest first. A pin with one side state runs its rays in the same
+    session. A pin with several runs them from the common origin: in the same session where the job's committed
+    contour gives that origin (checked once the limits are found), and in a second session (common_rays) where not."""
     corner = kits.corner(job.corner)
     header = read_header("sky130hd", job.corner, job.cell)
     if job.source not in NETLISTS:
         raise ValueError(f"unknown netlist {job.source!r}: onsetcontour knows {', '.join(NETLISTS)}")
     netlist = NETLISTS[job.source](job.cell, Path(build))
     cell = cellbook.cell(job.cell)
-    searches = [windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows, state=state)
-                for item in cell.constrained for state in item.states for edge in EDGES
-                for clock in header.constraint_index_1 for data in header.constraint_index_2]
+    origins = seeded_origins(job, seeds)
+
+    def task(item, state, edge, clock, data):
+        origin = origins.get((item.pin, edge, clock, data)) if len(item.states) > 1 else None
+        return windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows, state=state,
+                            rays=rays if len(item.states) == 1 or origin else (), origin=origin)
+
+    searches = [task(item, state, edge, clock, data) for item in cell.constrained for state in item.states
+                for edge in EDGES for clock in header.constraint_index_1 for data in header.constraint_index_2]
     searches.sort(key=lambda task: -(task.clock_slew + 2 * task.data_slew))
     rows = tables.row_tasks(job.cell, corner, header, netlist)
     sessions = [(windows.run_task, (task, build)) for task in searches]
@@ -70,29 +103,79 @@ def plan(job, build, with_windows=True):
     return header, netlist, sessions
 
 
-def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None):
+def common_rays(searches, rays):
+    """Second-stage tasks for every pin with several side states: each state's rays from the common origin, the larger
+    s_inf and the larger h_inf over the states, so that one ray crosses every state's contour and the outermost
+    crossing passes in all of them."""
+    groups = {}
+    for result in searches:
+        task = result.task
+        if task.several_states:
+            groups.setdefault((task.pin, task.edge, task.clock_slew, task.data_slew), []).append(result)
+    tasks = []
+    for group in groups.values():
+        origin = (larger([result.setup.limit for result in group]), larger([result.hold.limit for result in group]))
+        seeded = {result.task.origin for result in group}
+        if seeded == {None}:
+            tasks += [dataclasses.replace(result.task, windows=False, rays=rays, origin=origin) for result in group]
+        elif len(seeded) != 1 or any(abs(given - found) > 1e-16 for given, found in zip(seeded.pop() or (), origin)):
+            name = group[0].task.name
+            raise ValueError(f"{name}: the common origin taken from the committed contour is not the larger s_inf and h_inf "
+                             f"over the side states found now ({origin[0] * 1e12:.6f}, {origin[1] * 1e12:.6f}) ps; "
+                             "run without --origins")
+    return tasks
+
+
+def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None):
     started = time.time()
     name = run_name()
-    planned = [plan(job, build, with_windows) for job in jobs]
+    planned = [plan(job, build, with_windows, rays, seeds) for job in jobs]
     sessions = [session for _, _, found in planned for session in found]
     results = iter(spice.pool(sessions, workers, label="characterise"))
+    mine = [[next(results) for _ in found] for _, _, found in planned]
+
+    # Rays of the pins with several side states, from their common origin
+    later = [common_rays([result for result in found if isinstance(result, windows.SearchResult)], rays) for found in mine]
+    crossed = iter(spice.pool([(windows.run_task, (task, build)) for tasks in later for task in tasks], workers,
+                              label="common origin")) if any(later) else iter(())
+
     written = []
-    for job, (header, netlist, found) in zip(jobs, planned):
-        mine = [next(results) for _ in found]
-        searches = [result for result in mine if isinstance(result, windows.SearchResult)]
-        rows = [result for result in mine if not isinstance(result, (windows.SearchResult, tables.Capacitances))]
-        capacitances = next(result for result in mine if isinstance(result, tables.Capacitances))
-        folder = f"{job.source}/{job.corner}"
+    for job, (header, netlist, found), results_of_job, tasks in zip(jobs, planned, mine, later):
+        searches = [result for result in results_of_job if isinstance(result, windows.SearchResult)]
+        rays_found = [result for result in searches if result.task.rays] + [next(crossed) for _ in tasks]
+        rows = [result for result in results_of_job if isinstance(result, tables.Row)]
+        capacitances = next(result for result in results_of_job if isinstance(result, tables.Capacitances))
+        folder = Path(out) / "results" / job.source / job.corner
+        reports = Path(out) / "reports" / job.source / job.corner
         if with_windows:
-            write_results(Path(out) / "results" / folder / f"{job.cell}.csv", searches, name)
-            write_report(Path(out) / "reports" / folder / f"{job.cell}.md", job, netlist, searches, name)
-        path = Path(out) / "liberty" / folder / f"{job.cell}.lib"
-        liberty.write_library(header, kits.corner(job.corner), [model(job, header, searches, rows, capacitances)], path,
-                              comment=f"Made by {name}; setup and hold are s_inf and h_inf, the 10% push-out limits")
-        written.append(path)
-        print(f"wrote {path}", flush=True)
-    print(f"characterise: {len(sessions)} sessions in {time.time() - started:.0f} s", flush=True)
+            write_results(folder / f"{job.cell}.csv", searches, name)
+            write_report(reports / f"{job.cell}.md", job, netlist, searches, name)
+        else:
+            same_limits(folder / f"{job.cell}.csv", searches)
+        write_contour(folder / f"{job.cell}.contour.csv", rays_found, name)
+        write_contour_report(reports / f"{job.cell}.contour.md", job, netlist, searches, rays_found, name)
+        write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
+        write_capacitances(folder / f"{job.cell}.capacitance.csv", capacitances, name)
+        written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
+    print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
     return written
+
+
+def write_liberty(job, results, out, name=None):
+    """The job's Liberty from its committed results alone, without ngspice."""
+    header = read_header("sky130hd", job.corner, job.cell)
+    folder = Path(results) / job.source / job.corner
+    contour = read_contour(folder / f"{job.cell}.contour.csv")
+    rows = read_tables(folder / f"{job.cell}.tables.csv", job.cell, header)
+    capacitances = read_capacitances(folder / f"{job.cell}.capacitance.csv")
+    made = read_generator(folder / f"{job.cell}.contour.csv")
+    path = Path(out) / job.source / job.corner / f"{job.cell}.lib"
+    liberty.write_library(header, kits.corner(job.corner), [model(job, header, contour, rows, capacitances)], path,
+                          comment=f"Written by {name or run_name('liberty')} from results made by {made}; setup and hold "
+                                  "are the contour's equal-slack point, on the 45 degree ray from s_inf and h_inf (the larger of each over "
+                                  "a pin's side states)")
+    print(f"wrote {path}", flush=True)
+    return path
 
 
 def write_corner_headers(source="plain", out=Path(".")):
@@ -123,14 +206,25 @@ def _mv(value):
     return f"{value * 1e3:.2f}"
 
 
-def write_results(path, searches, name):
+@contextlib.contextmanager
+def _csv(path, name, columns):
+    """A CSV writer whose file starts with the line naming its generator."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(f"# generated by {name}\n")
         writer = csv.writer(handle)
-        writer.writerow(RESULT_COLUMNS)
-        for result in sorted(searches, key=lambda result: (result.task.pin, result.task.state.label, result.task.edge,
-                                                           result.task.clock_slew, result.task.data_slew)):
+        writer.writerow(columns)
+        yield writer
+
+
+def _by_task(results):
+    return sorted(results, key=lambda result: (result.task.pin, result.task.state.label, result.task.edge,
+                                               result.task.clock_slew, result.task.data_slew))
+
+
+def write_results(path, searches, name):
+    with _csv(path, name, RESULT_COLUMNS) as writer:
+        for result in _by_task(searches):
             task, setup, hold = result.task, result.setup, result.hold
 
             # A standing output has no delay, so its columns hold the excursion from the rail instead
@@ -179,6 +273,176 @@ def read_results(path):
     return found
 
 
+def _read_rows(path, columns):
+    """The rows of one of the project's CSV files, after its generator line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != columns:
+        raise ValueError(f"{path}: columns {reader.fieldnames} differ from {columns}")
+    return list(reader)
+
+
+def _number(path, row, name, scale=1.0):
+    try:
+        value = float(row[name]) * scale
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: {name} is not a number in {dict(row)}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path}: {name} is not finite in {dict(row)}")
+    return value
+
+
+def read_generator(path):
+    if not Path(path).is_file():
+        raise ValueError(f"{path} is missing")
+    first = Path(path).read_text().splitlines()[:1]
+    if not first or not first[0].startswith("# generated by "):
+        raise ValueError(f"{path} does not say what generated it")
+    return first[0].removeprefix("# generated by ")
+
+
+def _ps3(value):
+    return "" if value is None or math.isnan(value) else f"{value * 1e12:.3f}"
+
+
+def _ps6(value):
+    return f"{value * 1e12:.6f}"
+
+
+def write_contour(path, searches, name):
+    """One row per ray of every task, whether it crossed or not."""
+    with _csv(path, name, CONTOUR_COLUMNS) as writer:
+        for result in _by_task(searches):
+            task = result.task
+            for found in result.rays:
+                crossing = found.status in PLACED
+                writer.writerow([task.cell, task.pin, task.edge, task.state.label, task.outcome, f"{task.clock_slew:g}",
+                                 f"{task.data_slew:g}", f"{found.ray.angle:.12g}", _ps3(found.ray.hold),
+                                 _ps6(found.origin[0]), _ps6(found.origin[1]), found.status, _ps3(found.r0), _ps3(found.fail),
+                                 _ps3(found.radius) if crossing else "", _ps3(found.setup) if crossing else "",
+                                 _ps3(found.hold) if crossing else "", found.transients])
+    return path
+
+
+@dataclasses.dataclass(frozen=True)
+class ContourPoint:
+    """One ray of one task as read back: times in seconds, radius None where the ray has no crossing."""
+    pin: str
+    edge: str
+    state: str
+    clock: float
+    data: float
+    angle: float
+    fixed_hold: float | None
+    origin: tuple
+    status: str
+    radius: float | None
+    setup: float | None
+    hold: float | None
+
+
+def read_contour(path):
+    """Contour points keyed by (pin, data edge, clock slew, data slew, state, angle, fixed hold in ps or None)."""
+    found = {}
+    for row in _read_rows(path, CONTOUR_COLUMNS):
+        if row["status"] not in STATUSES:
+            raise ValueError(f"{path}: unknown status {row['status']!r} in {dict(row)}")
+        fixed = None if row["fixed_hold_ps"] == "" else _number(path, row, "fixed_hold_ps", 1e-12)
+        angle = _number(path, row, "angle_deg")
+        origin = (_number(path, row, "origin_setup_ps", 1e-12), _number(path, row, "origin_hold_ps", 1e-12))
+        radius = setup = hold = None
+        if row["status"] in PLACED:
+            radius, setup, hold = (_number(path, row, column, 1e-12) for column in ("radius_ps", "setup_ps", "hold_ps"))
+            start = (origin[0], origin[1] if fixed is None else fixed)
+            expected = (start[0] + radius * math.cos(math.radians(angle)), start[1] + radius * math.sin(math.radians(angle)))
+            if abs(expected[0] - setup) > 2e-15 or abs(expected[1] - hold) > 2e-15:
+                raise ValueError(f"{path}: setup and hold do not lie on the ray at the radius in {dict(row)}")
+        elif any(row[column] != "" for column in ("radius_ps", "setup_ps", "hold_ps")):
+            raise ValueError(f"{path}: a ray with status {row['status']} has a point in {dict(row)}")
+        point = ContourPoint(row["pin"], row["data_edge"], row["state"], _number(path, row, "clock_slew_ns"),
+                             _number(path, row, "data_slew_ns"), angle, fixed, origin, row["status"], radius, setup, hold)
+        key = (point.pin, point.edge, point.clock, point.data, point.state, round(angle, 3),
+               None if fixed is None else round(fixed * 1e12, 3))
+        if key in found:
+            raise ValueError(f"{path}: more than one row for {key}")
+        found[key] = point
+    return found
+
+
+def write_tables(path, header, rows, name):
+    with _csv(path, name, TABLE_COLUMNS) as writer:
+        for row in sorted(rows, key=lambda row: (row.related, row.state, row.slew)):
+            for table, values in row.tables.items():
+                for load, value in zip(row.loads, values):
+                    writer.writerow([row.related, row.state, f"{row.slew:g}", f"{load * 1e12:.6g}", table, f"{value * 1e12:.4f}"])
+    return path
+
+
+def read_tables(path, cell_name, header):
+    """The delay rows of a cell, as tables.timings takes them."""
+    grouped = {}
+    for row in _read_rows(path, TABLE_COLUMNS):
+        key = (row["related"], row["state"], _number(path, row, "slew_ns"))
+        table = grouped.setdefault(key, {}).setdefault(row["table"], {})
+        load = _number(path, row, "load_pf", 1e-12)
+        if load in table:
+            raise ValueError(f"{path}: two {row['table']} values at {load * 1e12:g} pF for {key}")
+        table[load] = _number(path, row, "value_ps", 1e-12)
+    loads = tables.loads(header)
+    found = []
+    for (related, state, slew), named in grouped.items():
+        values = {}
+        for table, by_load in named.items():
+            if len(by_load) != len(loads):
+                raise ValueError(f"{path}: {table} of {related} {state} at {slew:g} has {len(by_load)} loads, not {len(loads)}")
+            picked = []
+            for load in loads:
+                near = [value for at, value in by_load.items() if abs(at - load) <= 1e-6 * load]
+                if len(near) != 1:
+                    raise ValueError(f"{path}: {table} of {related} {state} at {slew:g} has no value at {load * 1e12:g} pF")
+                picked.append(near[0])
+            values[table] = picked
+        found.append(tables.Row(f"{cell_name} {related} {state} {slew:g}", cell_name, related, state, slew, loads, values))
+    return found
+
+
+def write_capacitances(path, capacitances, name):
+    with _csv(path, name, CAPACITANCE_COLUMNS) as writer:
+        for pin, (rise, fall) in capacitances.pins.items():
+            writer.writerow([pin, f"{rise * 1e15:.6f}", f"{fall * 1e15:.6f}"])
+    return path
+
+
+def read_capacitances(path):
+    pins = {}
+    for row in _read_rows(path, CAPACITANCE_COLUMNS):
+        if row["pin"] in pins:
+            raise ValueError(f"{path}: two rows for {row['pin']}")
+        pins[row["pin"]] = (_number(path, row, "rise_ff", 1e-15), _number(path, row, "fall_ff", 1e-15))
+    return tables.Capacitances(str(path), pins)
+
+
+def same_limits(path, searches):
+    """Where windows results are already written for the job, the limits found now must equal theirs: both come from
+    the same limit phases of the search deck, and a difference means the windows are stale."""
+    if not path.is_file():
+        return
+    committed = read_results(path)
+    for result in searches:
+        task = result.task
+        row = committed.get((task.pin, task.edge, task.clock_slew, task.data_slew, task.state.label))
+        if row is None:
+            raise ValueError(f"{path} has no row for {task.name}, so its windows do not cover this run")
+        for side, column in ((result.setup, "s_inf_ps"), (result.hold, "h_inf_ps")):
+            if abs(side.limit - row[column]) > 0.006e-12:
+                raise ValueError(f"{task.name}: {column} is {side.limit * 1e12:.3f} ps now and {row[column] * 1e12:.3f} ps in "
+                                 f"{path}, so its windows are stale")
+
+
 def write_report(path, job, netlist, searches, name):
     path.parent.mkdir(parents=True, exist_ok=True)
     cell = cellbook.cell(job.cell)
@@ -208,9 +472,45 @@ def write_report(path, job, netlist, searches, name):
     return path
 
 
+def write_contour_report(path, job, netlist, searches, contour, name):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# Contour of {job.cell} at {job.corner}, {job.source} netlist", "",
+             f"Made by {name}, on netlist {netlist.path.name} (sha256 {netlist.sha256[:16]}).", "",
+             "The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ "
+             "and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° "
+             "ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.", "",
+             "| pin | side state | data edge | clock slew (ns) | data slew (ns) | s∞ | h∞ | S_eq | H_eq | offset | crossings |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in _by_task(contour):
+        task = result.task
+        crossed = sum(found.status in PLACED for found in result.rays)
+        equal = [found for found in result.rays if found.ray.angle == windows.EQUAL_SLACK and found.ray.hold is None]
+        if equal and equal[0].status in PLACED:
+            point = f"{_ps(equal[0].setup)} | {_ps(equal[0].hold)} | {_ps(equal[0].radius * math.cos(math.radians(45)))}"
+        else:
+            point = f"{equal[0].status if equal else 'not searched'} | | "
+        origin = result.rays[0].origin if result.rays else (math.nan, math.nan)
+        lines.append(f"| {task.pin} | {task.state.label} | {task.edge} | {task.clock_slew:g} | {task.data_slew:g} | "
+                     f"{_ps(origin[0])} | {_ps(origin[1])} | {point} | "
+                     f"{crossed} of {len(result.rays)} |")
+    none = [(result.task, found) for result in contour for found in result.rays if found.status == "none"]
+    if none:
+        lines += ["", "Rays with no crossing (listed on signoff/pending):", ""]
+        lines += [f"- {task.pin} {task.state.label} {task.edge} {task.clock_slew:g}/{task.data_slew:g} at {found.ray.label}°"
+                  for task, found in none]
+    sessions = len(searches) + sum(result.task.origin is not None for result in contour)
+    transients = sum(result.transients for result in searches) + sum(result.transients for result in contour if result.task.origin is not None)
+    rays = sum(len(result.rays) for result in contour)
+    ray_transients = sum(found.transients for result in contour for found in result.rays)
+    lines += ["", f"{ray_transients} of the transients ran on {rays} rays ({ray_transients / max(rays, 1):.1f} a ray)."]
+    lines += ["", f"{transients} transients in {sessions} ngspice sessions.", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
 # Liberty model
 
-def model(job, header, searches, rows, capacitances):
+def model(job, header, contour, rows, capacitances):
     cell = cellbook.cell(job.cell)
     cap = header.cap_scale
     outputs = tables.timings(job.cell, header, rows)
@@ -220,7 +520,7 @@ def model(job, header, searches, rows, capacitances):
         pin_model = liberty.Pin(pin, "input", capacitance=max(rise, fall) / cap, rise_capacitance=rise / cap,
                                 fall_capacitance=fall / cap, clock=pin == cell.clock)
         if pin in cell.data:
-            pin_model.timings = constraints(header, cell, pin, searches)
+            pin_model.timings = constraints(header, cell, pin, contour)
         if cell.kind == "clock_gate":
             pin_model.attributes = {"clock_gate_clock_pin" if pin == cell.clock else "clock_gate_enable_pin": True}
         pins.append(pin_model)
@@ -240,25 +540,43 @@ def model(job, header, searches, rows, capacitances):
 
 
 def larger(values):
-    """The larger constraint over every side state: signoff simulates a pin with its free inputs at either level."""
+    """The larger limit over every side state: signoff simulates a pin with its free inputs at either level."""
     if not values:
         raise ValueError("no side state to choose from")
     return max(values)
 
 
-def constraints(header, cell, pin, searches):
-    """Setup and hold groups of a pin. A rising data pulse gives the setup rise_constraint and the hold fall_constraint,
-    and each entry is the larger over the pin's side states."""
+def outermost(points):
+    """The crossing that lies farthest along a ray shared by every side state: it passes in each of them. A state
+    whose lower end already passes lies inside it; a state with no crossing leaves the ray without one."""
+    if not points:
+        raise ValueError("no side state to choose from")
+    origins = {point.origin for point in points}
+    if len(origins) != 1:
+        raise ValueError(f"the side states' rays start at different origins: {sorted(origins)}")
+    if none := [point.state for point in points if point.status == "none"]:
+        raise ValueError(f"no crossing in {', '.join(none)}")
+    crossings = [point for point in points if point.status in PLACED]
+    if not crossings:
+        raise ValueError("every side state passes at the lower end")
+    return max(crossings, key=lambda point: point.radius)
+
+
+def constraints(header, cell, pin, contour):
+    """Setup and hold groups of a pin at the equal-slack point. A rising data pulse gives the setup rise_constraint and
+    the hold fall_constraint, and each entry is the outermost 45 degree crossing over the pin's side states."""
     item = cell.constrained_pin(pin)
-    found = {(result.task.edge, result.task.clock_slew, result.task.data_slew, result.task.state.label): result
-             for result in searches if result.task.pin == pin}
     index_1, index_2 = list(header.constraint_index_1), list(header.constraint_index_2)
 
     def entry(edge, side, clock, data):
-        missing = [state.label for state in item.states if (edge, clock, data, state.label) not in found]
-        if missing:
-            raise ValueError(f"{cell.name} {pin}: no {edge} search at {clock:g}/{data:g} for {', '.join(missing)}")
-        return larger([getattr(found[(edge, clock, data, state.label)], side).limit for state in item.states]) / header.time_scale
+        keys = [(pin, edge, clock, data, state.label, windows.EQUAL_SLACK, None) for state in item.states]
+        if missing := [key[4] for key in keys if key not in contour]:
+            raise ValueError(f"{cell.name} {pin}: no {edge} 45 degree ray at {clock:g}/{data:g} for {', '.join(missing)}")
+        try:
+            point = outermost([contour[key] for key in keys])
+        except ValueError as error:
+            raise ValueError(f"{cell.name} {pin} {edge} at {clock:g}/{data:g}: {error}") from None
+        return (point.setup if side == "setup" else point.hold) / header.time_scale
 
     def table(edge, side):
         return liberty.Table(header.constraint_template, index_1, index_2,
@@ -269,3 +587,37 @@ def constraints(header, cell, pin, searches):
     hold = {"rise_constraint": table("fall", "hold"), "fall_constraint": table("rise", "hold")}
     return [liberty.Timing(cell.clock, f"setup_{edge}", setup, when=item.when),
             liberty.Timing(cell.clock, f"hold_{edge}", hold, when=item.when)]
+
+
+# Least setup at a given hold
+
+def least_setup(crossings):
+    """The least setup that passes in every side state at one hold, from each state's crossing along the setup axis:
+    the largest of them. A state with no crossing leaves no such setup."""
+    if not crossings:
+        raise ValueError("no side state to choose from")
+    if none := [crossing for crossing in crossings if crossing.status not in PLACED]:
+        raise ValueError(f"{len(none)} side state(s) found no passing setup at hold {none[0].ray.hold * 1e12:.2f} ps")
+    return max(crossings, key=lambda crossing: crossing.setup)
+
+
+def least_setup_run(job, pin, edge, clock, data, holds, build=Path("build"), workers=None):
+    """Bisect the setup at each fixed hold in every side state of the pin, one session a state."""
+    corner = kits.corner(job.corner)
+    header = read_header("sky130hd", job.corner, job.cell)
+    netlist = NETLISTS[job.source](job.cell, Path(build))
+    item = cellbook.cell(job.cell).constrained_pin(pin)
+    tasks = [windows.Task(job.cell, pin, edge, clock, data, corner, header, netlist, False, state=state,
+                          rays=windows.least_setup_rays(holds)) for state in item.states]
+    results = spice.pool([(windows.run_task, (task, build)) for task in tasks], workers, label="least setup")
+    found = []
+    for at, hold in enumerate(holds):
+        picked = least_setup([result.rays[at] for result in results])
+        found.append((hold, picked.setup))
+        for result in results:
+            crossing = result.rays[at]
+            print(f"least setup: {result.task.state.label}: hold {hold * 1e12:.2f} ps needs setup "
+                  f"{crossing.setup * 1e12:.2f} ps (s_inf {result.setup.limit * 1e12:.2f} ps)", flush=True)
+        print(f"least setup: {job.cell} {pin} {edge} at {clock:g}/{data:g}, hold {hold * 1e12:.2f} ps: setup "
+              f"{picked.setup * 1e12:.2f} ps", flush=True)
+    return found

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import mapping, pending, playback
+from . import contour_check, mapping, pending, playback
 from .cells import CELLS
-from .characterise import Job, characterise, write_corner_headers
+from . import windows
+from .characterise import Job, characterise, least_setup_run, write_corner_headers, write_liberty
 from .header import HeaderError
 from .kit import KitError
 from .netlist import NetlistError, extract_cells
@@ -29,7 +30,13 @@ def main(argv=None):
     run.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     run.add_argument("--out", type=Path, default=Path("."), help="folder that receives liberty/, results/ and reports/")
     run.add_argument("--build", type=Path, default=Path("build"), help="netlists, run folders and the ngspice cache")
-    run.add_argument("--limits-only", action="store_true", help="find s_inf and h_inf only, without the windows")
+    run.add_argument("--limits-only", action="store_true",
+                     help="find s_inf, h_inf and the 45 degree crossing only, without the windows and the other six rays")
+    run.add_argument("--contour-only", action="store_true",
+                     help="find s_inf, h_inf and the seven rays without the windows, whose committed results must agree")
+    run.add_argument("--origins", type=Path, default=None,
+                     help="results folder whose contour files give the common origins of pins with several side states, "
+                          "so that their rays run in the first session (the origins are checked against the limits found)")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
     extract.add_argument("--cell", action="append", help=f"full cell name (repeatable); default: {', '.join(EXTRACTED)}")
@@ -37,12 +44,30 @@ def main(argv=None):
     headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
     headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     headers.add_argument("--out", type=Path, default=Path("."))
+    rewrite = commands.add_parser("liberty", help="write Liberty from the committed results alone, without ngspice")
+    rewrite.add_argument("--cell", action="append", help="full cell name (repeatable); default: every cell of the fixed sample")
+    rewrite.add_argument("--corner", action="append", help="corner name (repeatable); default: tt_025C_1v80")
+    rewrite.add_argument("--netlist", default=None, choices=["plain", "extracted"], help="default: as in the fixed sample")
+    rewrite.add_argument("--results", type=Path, default=Path("results"), help="folder that holds NETLIST/CORNER/CELL.*.csv")
+    rewrite.add_argument("--out", type=Path, default=Path("liberty"), help="folder that receives NETLIST/CORNER/CELL.lib")
+    least = commands.add_parser("least-setup", help="the least setup that passes at each given hold, by ngspice bisection")
+    least.add_argument("--cell", required=True, help="full cell name")
+    least.add_argument("--pin", required=True, help="constrained pin")
+    least.add_argument("--edge", required=True, choices=["rise", "fall"], help="data edge that brings the new value")
+    least.add_argument("--corner", default="tt_025C_1v80")
+    least.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
+    least.add_argument("--pair", nargs=2, type=float, default=[0.01, 0.01], metavar=("CLOCK", "DATA"), help="slews in ns")
+    least.add_argument("--hold", type=float, action="append", required=True, help="hold skew in ps (repeatable)")
+    least.add_argument("--workers", type=int, default=None)
     listed = commands.add_parser("pending", help="print the pending list and fail on a garbled row or an accuracy check")
     listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows", "mapping"],
-                       help="windows: play the committed windows back at unused skews; mapping: map a small design with each written Liberty in Yosys")
+    check.add_argument("name", choices=["windows", "agreement", "playback", "mapping"],
+                       help="windows: play the committed windows back at unused skews; agreement: sweep each committed contour "
+                            "crossing of dfxtp_1 densely; playback: run each written setup and hold pulse and the pulse 2 ps inward; "
+                            "mapping: map a small design with each written Liberty in Yosys")
+    check.add_argument("--cell", action="append", help="playback: full cell name (repeatable); default: every written cell")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
@@ -55,11 +80,29 @@ def main(argv=None):
         if arguments.command == "extract":
             extract_cells(arguments.cell or EXTRACTED, arguments.build)
             return 0
+        if arguments.command == "liberty":
+            for job in _rewritten(arguments):
+                write_liberty(job, arguments.results, arguments.out)
+            return 0
+        if arguments.command == "least-setup":
+            kits.corner(arguments.corner)
+            least_setup_run(Job(arguments.cell, arguments.corner, arguments.netlist), arguments.pin, arguments.edge,
+                            *arguments.pair, [hold * 1e-12 for hold in arguments.hold], workers=arguments.workers)
+            return 0
         if arguments.command == "headers":
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
         if arguments.command == "check" and arguments.name == "mapping":
             return mapping.main()
+        if arguments.command == "check" and arguments.name == "agreement":
+            return contour_check.contour_agreement(
+                arguments.netlist, [tuple(pair) for pair in arguments.pair or [contour_check.FIXED_PAIR]],
+                report=Path("reports") / arguments.netlist / contour_check.CORNER / "contour_agreement.md", workers=arguments.workers)
+        if arguments.command == "check" and arguments.name == "playback":
+            return contour_check.constraint_playback(
+                arguments.netlist, arguments.cell, [tuple(pair) for pair in arguments.pair] if arguments.pair else None,
+                report=Path("reports") / arguments.netlist / contour_check.CORNER / "constraint_playback.md" if not
+                (arguments.cell or arguments.pair) else None, workers=arguments.workers)
         if arguments.command == "check":
             folder = Path(arguments.netlist) / playback.CORNER
             return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
@@ -70,7 +113,7 @@ def main(argv=None):
             return pending.main(arguments.file)
         print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
         return 2
-    except (KitError, HeaderError, NetlistError, SpiceError, ValueError) as error:
+    except (KitError, HeaderError, NetlistError, SpiceError, ValueError, contour_check.CheckError) as error:
         print(f"onsetcontour: {error}", file=sys.stderr)
         return 1
 
@@ -86,9 +129,21 @@ def _characterise(arguments):
               + " at tt_025C_1v80", flush=True)
     for job in jobs:
         kits.corner(job.corner)
-    written = characterise(jobs, arguments.out, arguments.build, not arguments.limits_only, arguments.workers)
+    if arguments.limits_only and arguments.contour_only:
+        raise ValueError("--limits-only and --contour-only exclude each other")
+    rays = windows.EQUAL_SLACK_RAY if arguments.limits_only else windows.CONTOUR
+    with_windows = not (arguments.limits_only or arguments.contour_only)
+    written = characterise(jobs, arguments.out, arguments.build, with_windows, arguments.workers, rays, arguments.origins)
     print(f"onsetcontour: wrote {len(written)} Liberty files", flush=True)
     return 0
+
+
+def _rewritten(arguments):
+    """Jobs whose Liberty is written again from results: those asked for, or the fixed sample."""
+    if not (arguments.cell or arguments.corner or arguments.netlist):
+        return [Job(*entry) for entry in SAMPLE]
+    return [Job(cell, corner, arguments.netlist or "plain") for cell in arguments.cell or [SAMPLE[0][0]]
+            for corner in arguments.corner or [SAMPLE[0][1]]]
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """The pending list and its guard"""
 
+import csv
 import fnmatch
 import re
 from dataclasses import dataclass
@@ -70,26 +71,58 @@ def accuracy_checks(key):
     return found
 
 
-def guard(path):
-    """Problems of a pending file: garbled rows, and rows that hold an accuracy check."""
+def ray_key(netlist, corner, row):
+    """The pending key of a committed ray with no crossing."""
+    state = re.sub(r"[^A-Za-z0-9]+", "-", row["state"]).strip("-").lower()
+    fixed = f"-hold{row['fixed_hold_ps']}ps" if row["fixed_hold_ps"] else ""
+    return (f"{PROJECT}:contour:{row['cell'].split('__')[-1]}/{netlist}/{corner}/{row['pin']}/{state}/{row['data_edge']}/"
+            f"{row['clock_slew_ns']}-{row['data_slew_ns']}/{row['angle_deg']}{fixed}")
+
+
+def unmatched_rays(rows, results):
+    """Committed rays with no crossing that the pending list does not name, and contour rows that name no such ray."""
+    if not Path(results).is_dir():
+        raise PendingError(f"{results} is missing, so the rays with no crossing cannot be matched with the list")
+    wanted = set()
+    for path in sorted(Path(results).glob("*/*/*.contour.csv")):
+        netlist, corner = path.parent.parent.name, path.parent.name
+        with open(path) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
+            if "status" not in row:
+                raise PendingError(f"{path} has no status column")
+            if row["status"] == "none":
+                wanted.add(ray_key(netlist, corner, row))
+    listed = {row.key: row for row in rows if row.key.startswith(f"{PROJECT}:contour:")}
+    problems = [f"{key} has no crossing in {results} but stands on no row" for key in sorted(wanted - set(listed))]
+    problems += [f"line {listed[key].line}: {key} names no ray without a crossing in {results}"
+                 for key in sorted(set(listed) - wanted)]
+    return problems
+
+
+def guard(path, results=None):
+    """Problems of a pending file: garbled rows, rows that hold an accuracy check, and rays with no crossing that are
+    not listed (or listed rays that cross)."""
     try:
         rows = read(path)
+        rays = unmatched_rays(rows, results) if results is not None else []
     except PendingError as error:
         return str(error).splitlines()
     return [f"{path}:{row.line}: {row.key} holds the accuracy check {', '.join(names)}, which must pass and can never be pending"
-            for row in rows if (names := accuracy_checks(row.key))]
+            for row in rows if (names := accuracy_checks(row.key))] + [f"{path}: {problem}" for problem in rays]
 
 
-def main(path):
+def main(path, results=Path("results")):
     """Print the pending list, then fail on any row that the guard refuses."""
     path = Path(path)
     if path.is_file():
         print(path.read_text(), end="", flush=True)
-    problems = guard(path)
+    problems = guard(path, results)
     for problem in problems:
         print(f"pending: {problem}", flush=True)
     if problems:
         print(f"pending: FAIL, {len(problems)} problems in {path}", flush=True)
         return 1
-    print(f"pending: {len(read(path))} rows, none names an accuracy check", flush=True)
+    print(f"pending: {len(read(path))} rows, none names an accuracy check, and every ray with no crossing in {results} "
+          "stands on its own row", flush=True)
     return 0

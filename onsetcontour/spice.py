@@ -136,6 +136,20 @@ def parse(text, tags):
     return records
 
 
+def loop_records(name, text, tags):
+    """The records of a control loop that ran to its @end with no @abort, and its @pt lines, the first of which
+    must be the settled point."""
+    records = parse(text, {*tags, "@pt", "@abort", "@end"})
+    if aborts := [record for record in records if record.tag == "@abort"]:
+        raise SpiceError(f"{name}: {' '.join(aborts[0].words)}")
+    if not records or records[-1].tag != "@end":
+        raise SpiceError(f"{name}: the session printed no @end line")
+    points = [record for record in records if record.tag == "@pt"]
+    if not points or points[0].number(0) != 0:
+        raise SpiceError(f"{name}: the first point is not the settled point")
+    return records, points
+
+
 def run(deck, folder, cache=Path("build/cache")):
     """The printed output of one ngspice session, from the cache where the same deck ran before."""
     key = cache_key(deck)

@@ -1,4 +1,4 @@
-"""Settled delay, 10% push-out limits and settling windows"""
+"""Settled delay, 10% push-out limits, settling windows and contour rays"""
 
 import math
 from dataclasses import dataclass, field
@@ -13,7 +13,7 @@ EDGE_RESOLUTION = 0.5e-12
 COARSE_STEP = 10e-12
 FINE_STEP = 2e-12
 SETTLE_SPAN = 100e-12
-MAX_RUNS = 900
+MAX_RUNS = 1200
 MARGIN = 1e-9
 CLOCK_GAP = 0.1e-9
 TRAN_MAX_STEP = 5e-12
@@ -22,6 +22,12 @@ STAND_LIMIT = 0.1
 STAND_TOLERANCE = 0.01
 PRESET_AFTER = 0.25e-9
 PRESET_RAMP = 50e-12
+TAIL = 1.5e-9
+RAY_REACH = 400e-12
+RAY_DOUBLINGS = 4
+# Seven rays at odd multiples of 90/14 degrees from the setup axis, the fourth at 45
+RAY_ANGLES = tuple((2 * k + 1) * 90 / 14 for k in range(7))
+EQUAL_SLACK = 45.0
 
 
 @dataclass(frozen=True)
@@ -77,25 +83,56 @@ def geometry(header, clock_slew, data_slew, edge, active="rise"):
     clock_fall = (first_clock + tc) / 2
     if not first_end + CLOCK_GAP <= clock_fall - clock_fall_lead <= tc - clock_lead - clock_ramp - CLOCK_GAP:
         clock_fall = (first_end + tc - clock_lead - clock_ramp) / 2 + clock_fall_lead
-    t_end = tc + h_high - lead_return + data_ramp + 1.5e-9
+    t_end = tc + h_high - lead_return + data_ramp + TAIL
     return Geometry(clock_ramp, data_ramp, clock_lead, clock_fall_lead, lead_capture, lead_return, first_clock,
                     clock_fall, tc, s_far, s_low, tc - earliest, h_low, h_high, t_end)
 
 
-def clock_pwl(shape, vdd, active="rise"):
+def clock_points(shape, vdd, active="rise"):
     if active == "fall":
         # A latch enable is high from the start, so the operating point holds the old value, and falls once
-        points = [(0, vdd), (shape.tc - shape.clock_lead, vdd), (shape.tc - shape.clock_lead + shape.clock_ramp, 0)]
-        return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points)
-    points = [(0, 0), (shape.first_clock - shape.clock_lead, 0), (shape.first_clock - shape.clock_lead + shape.clock_ramp, vdd),
-              (shape.clock_fall - shape.clock_fall_lead, vdd), (shape.clock_fall - shape.clock_fall_lead + shape.clock_ramp, 0),
-              (shape.tc - shape.clock_lead, 0), (shape.tc - shape.clock_lead + shape.clock_ramp, vdd)]
-    return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points)
+        return [(0, vdd), (shape.tc - shape.clock_lead, vdd), (shape.tc - shape.clock_lead + shape.clock_ramp, 0)]
+    return [(0, 0), (shape.first_clock - shape.clock_lead, 0), (shape.first_clock - shape.clock_lead + shape.clock_ramp, vdd),
+            (shape.clock_fall - shape.clock_fall_lead, vdd), (shape.clock_fall - shape.clock_fall_lead + shape.clock_ramp, 0),
+            (shape.tc - shape.clock_lead, 0), (shape.tc - shape.clock_lead + shape.clock_ramp, vdd)]
+
+
+def clock_pwl(shape, vdd, active="rise"):
+    return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in clock_points(shape, vdd, active))
+
+
+def clock_alter(shape, vdd, active="rise"):
+    """The control loop's clock source for a ray point, whose active edge moves to the loop's c1 and c2."""
+    points = clock_points(shape, vdd, active)
+    fixed = [f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points[:-2]]
+    moved = [f"$&c1 {points[-2][1]:g}", f"$&c2 {points[-1][1]:g}"]
+    return f"alter @vclk[pwl] = [ {' '.join(fixed + moved)} ]"
 
 
 def snap(time):
     """A corner time on the deck's grid, as the control loop snaps the data corners."""
     return math.floor(time / TIME_GRID + 0.5) * TIME_GRID
+
+
+@dataclass(frozen=True)
+class Ray:
+    """A direction from the origin (degrees from the setup axis). With a fixed hold, the ray starts at
+    (s_inf, hold) instead of (s_inf, h_inf)."""
+    angle: float
+    hold: float | None = None
+
+    @property
+    def label(self):
+        return f"{self.angle:g}" + ("" if self.hold is None else f"@{self.hold * 1e12:g}ps")
+
+
+CONTOUR = tuple(Ray(angle) for angle in RAY_ANGLES)
+EQUAL_SLACK_RAY = (Ray(EQUAL_SLACK),)
+
+
+def least_setup_rays(holds):
+    """Rays along the setup axis at fixed holds: each crossing is the least setup that passes at that hold."""
+    return tuple(Ray(0.0, hold) for hold in holds)
 
 
 @dataclass(frozen=True)
@@ -111,12 +148,21 @@ class Task:
     windows: bool = True
     output_load: float | None = None
     state: cellbook.State = cellbook.ALONE[0]
+    rays: tuple = ()
+    origin: tuple | None = None
 
     @property
     def name(self):
         sides = "".join(f"-{pin.lower()}{level}" for pin, level in self.state.sides) if self.several_states else ""
+        if self.rays == CONTOUR:
+            rays = "-contour"
+        elif self.rays == EQUAL_SLACK_RAY:
+            rays = "-ray45"
+        else:
+            rays = "".join(f"-ray{ray.label}" for ray in self.rays)
         return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-{self.edge}-"
-                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits")
+                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits") + rays
+                + ("" if self.origin is None else "-common")
                 + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
 
     @property
@@ -164,10 +210,10 @@ def deck(task):
     if preset and preset_at + PRESET_RAMP >= first_data:
         raise SpiceError(f"{task.name}: the preset levels move too close to the first data edge")
     # A latch's delay runs from its data edge, which may come long before the enable falls
-    if cell.kind == "latch":
-        measure_from, save_from = "a1", first_data
-    else:
-        measure_from, save_from = "tc - " + spice.seconds(shape.clock_lead), shape.tc - shape.clock_lead
+    save_from = first_data if cell.kind == "latch" else shape.tc - shape.clock_lead
+    if task.origin is not None and not task.rays:
+        raise SpiceError(f"{task.name}: an origin is given but no ray")
+    origin = task.origin or (0.0, 0.0)
 
     values = {
         "title": f"{task.cell} {task.pin} {task.edge} search, {task.state.label}, {task.corner.name}, "
@@ -193,9 +239,32 @@ def deck(task):
         "standing": int(task.standing), "excursion": f"{vdd:g} - qext" if outcome == "high" else "qext",
         "half": f"{levels['half']:.6g}", "stand_limit": f"{levels['stand_limit']:.6g}",
         "stand_tolerance": f"{levels['stand_tolerance']:.6g}",
-        "from_data": int(cell.kind == "latch"), "measure_from": measure_from,
+        "from_data": int(cell.kind == "latch"),
+        "clock_lead": spice.seconds(shape.clock_lead), "clock_ramp": spice.seconds(shape.clock_ramp),
+        "tail": spice.seconds(TAIL), "max_step": spice.seconds(TRAN_MAX_STEP),
+        "n_rays": len(task.rays), "origin_given": int(task.origin is not None),
+        "origin_s": spice.seconds(origin[0]), "origin_h": spice.seconds(origin[1]),
+        "ray_span": spice.seconds(RAY_REACH + 2 * shape.data_ramp), "doublings": RAY_DOUBLINGS,
+        "ray_vectors": ray_vectors(task.rays), "clock_alter": clock_alter(shape, vdd, cell.active),
     }
     return spice.Deck(task.name, spice.render("flop_search.sp", values), [task.netlist.path, *model_files])
+
+
+def ray_vectors(rays):
+    """Control-loop vectors of the rays, with one unused ray at the end: compose makes a scalar of a single value,
+    which cannot be indexed. compose also reads a negative number as a subtraction, so every fixed hold is set
+    element by element."""
+    found = (*rays, Ray(0.0))
+    lines = [f"compose ray_cos values {' '.join(f'{math.cos(math.radians(ray.angle)):.15g}' for ray in found)}",
+             f"compose ray_sin values {' '.join(f'{abs(math.sin(math.radians(ray.angle))):.15g}' for ray in found)}",
+             f"compose ray_fixed values {' '.join('0' if ray.hold is None else '1' for ray in found)}",
+             f"compose ray_hold values {' '.join('0' for _ in found)}"]
+    for at, ray in enumerate(rays):
+        if not 0 <= ray.angle <= 90:
+            raise SpiceError(f"ray angle {ray.angle:g} lies outside 0 to 90 degrees")
+        if ray.hold is not None:
+            lines.append(f"let ray_hold[{at}] = {spice.seconds(ray.hold)}")
+    return "\n".join(lines)
 
 
 def side_sources(cell, task, preset_at, vdd):
@@ -244,6 +313,29 @@ class Side:
 
 
 @dataclass
+class Crossing:
+    """Where a ray from (s0, h0) crosses the contour: the passing end of the bisection (radius) and the failing
+    end below it. status is crossing; origin, where the origin itself passes and is the point (behind it each
+    limit alone fails); none, with no passing end after every doubling; or below, where the lower end at the
+    vanished pulse passes, which only a state under a common origin may show."""
+    ray: Ray
+    origin: tuple
+    r0: float
+    fail: float
+    radius: float
+    status: str
+    transients: int
+
+    @property
+    def setup(self):
+        return self.origin[0] + self.radius * math.cos(math.radians(self.ray.angle))
+
+    @property
+    def hold(self):
+        return self.origin[1] + self.radius * math.sin(math.radians(self.ray.angle))
+
+
+@dataclass
 class SearchResult:
     name: str
     task: Task
@@ -253,24 +345,23 @@ class SearchResult:
     transients: int
     cached: bool = False
     points: list = field(default_factory=list, repr=False)
+    rays: list = field(default_factory=list)
 
     def summary(self):
         settled = f"excursion {self.d_inf * 1e3:.1f} mV" if self.task.standing else f"d_inf {self.d_inf * 1e12:.1f} ps"
-        return (f"{settled}, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps, "
+        crossings = ""
+        if equal := [found for found in self.rays if found.ray.angle == EQUAL_SLACK and found.ray.hold is None]:
+            crossings = (f", equal slack ({equal[0].setup * 1e12:.2f}, {equal[0].hold * 1e12:.2f}) ps"
+                         + (" at the origin" if equal[0].status == "origin" else "")
+                         if equal[0].status in ("crossing", "origin") else f", 45 degree ray {equal[0].status}")
+        return (f"{settled}, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps{crossings}, "
                 f"{self.transients} transients" + (" (cached)" if self.cached else ""))
 
 
 def judge(task, text):
     """The search result from ngspice's printed lines, each judged again here."""
-    records = spice.parse(text, {"@pt", "@side", "@abort", "@end"})
-    if aborts := [record for record in records if record.tag == "@abort"]:
-        raise SpiceError(f"{task.name}: {' '.join(aborts[0].words)}")
-    if not records or records[-1].tag != "@end":
-        raise SpiceError(f"{task.name}: the session printed no @end line")
-    points = [record for record in records if record.tag == "@pt"]
+    records, points = spice.loop_records(task.name, text, {"@side", "@ray"})
     sides = [record for record in records if record.tag == "@side"]
-    if not points or points[0].number(0) != 0:
-        raise SpiceError(f"{task.name}: the first point is not the settled point")
 
     levels = task.thresholds
     rises = task.outcome == "rise"
@@ -302,7 +393,8 @@ def judge(task, text):
         raise SpiceError(f"{task.name}: {len(sides)} sides were reported, two were expected")
 
     found = [_side(task, judged, base, record) for base, record in zip((0, 5), sides)]
-    return SearchResult(task.name, task, d_inf, *found, transients=len(judged), points=judged)
+    crossings = _rays(task, judged, [record for record in records if record.tag == "@ray"], found[0].limit, found[1].limit)
+    return SearchResult(task.name, task, d_inf, *found, transients=len(judged), points=judged, rays=crossings)
 
 
 def verdicts(phase, delay, settle, extreme, band, rises, d_inf, limit, tolerance):
@@ -367,6 +459,58 @@ def _side(task, points, base, record):
     if any(not math.isclose(a, b, rel_tol=0, abs_tol=1e-16) for a, b in zip(reported, ours)):
         raise SpiceError(f"{name}: ngspice closed with {reported}, Python finds {ours}")
     return Side(limit.skew, capture.skew, capture.delay, edge, min(inside), max(inside))
+
+
+def ray_start(origin, ray, data_ramp):
+    """The ray's lower end, where the pulse has vanished: S + H = -(one full data ramp)."""
+    s0, h0 = origin[0], origin[1] if ray.hold is None else ray.hold
+    slope = math.cos(math.radians(ray.angle)) + abs(math.sin(math.radians(ray.angle)))
+    return max(0.0, -(s0 + h0 + data_ramp) / slope)
+
+
+def _rays(task, points, records, s_inf, h_inf):
+    """Every ray's crossing, judged again from its points."""
+    if len(records) != len(task.rays):
+        raise SpiceError(f"{task.name}: {len(records)} rays were reported, {len(task.rays)} were asked for")
+    if task.origin is not None and (task.origin[0] < s_inf - 1e-16 or task.origin[1] < h_inf - 1e-16):
+        raise SpiceError(f"{task.name}: the given origin ({task.origin[0] * 1e12:.3f}, {task.origin[1] * 1e12:.3f}) ps lies inside "
+                         f"this state's own limits ({s_inf * 1e12:.3f}, {h_inf * 1e12:.3f}) ps")
+    origin = task.origin or (s_inf, h_inf)
+    shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge, cellbook.cell(task.cell).active)
+    found = []
+    for at, (ray, record) in enumerate(zip(task.rays, records)):
+        name = f"{task.name} ray {ray.label}"
+        if record.number(0) != at:
+            raise SpiceError(f"{name}: ray {record.number(0):g} was reported in its place")
+        status = {1: "crossing", 0: "none", 2: "below", 3: "origin"}.get(record.number(1))
+        if status is None:
+            raise SpiceError(f"{name}: unknown ray status in {record.line}")
+        start, fail, radius = (record.number(place) for place in (2, 3, 4))
+        mine = [point for point in points if point.phase == 11 + at]
+        r0 = ray_start(origin, ray, shape.data_ramp)
+        if not mine or not math.isclose(mine[0].skew, r0, rel_tol=1e-9, abs_tol=1e-17) or not math.isclose(start, r0, rel_tol=1e-9, abs_tol=1e-17):
+            raise SpiceError(f"{name}: the lower end is not at r0 = {r0 * 1e12:.4f} ps: {record.line}")
+        ray_origin = (origin[0], origin[1] if ray.hold is None else ray.hold)
+        if status == "origin":
+            if r0 != 0 or len(mine) != 1 or not mine[0].passes:
+                raise SpiceError(f"{name}: the origin was reported as the point, but the points disagree: {record.line}")
+            fail, radius = math.nan, 0.0
+        elif status == "below":
+            if task.origin is None or r0 == 0 or len(mine) != 1 or not mine[0].passes:
+                raise SpiceError(f"{name}: the lower end passes: {record.line}")
+        elif status == "none":
+            if any(point.passes for point in mine) or len(mine) != 2 + RAY_DOUBLINGS:
+                raise SpiceError(f"{name}: no crossing was reported, but the points disagree: {record.line}")
+            radius = math.nan
+        else:
+            if mine[0].passes:
+                raise SpiceError(f"{name}: the lower end passes")
+            least = _split(mine, lambda point: point.passes, name, LIMIT_RESOLUTION, "ray")
+            worst = max(point.skew for point in mine if not point.passes)
+            if not (math.isclose(least.skew, radius, rel_tol=0, abs_tol=1e-16) and math.isclose(worst, fail, rel_tol=0, abs_tol=1e-16)):
+                raise SpiceError(f"{name}: ngspice closed the ray with {record.line}, Python finds {worst:.6g} to {least.skew:.6g}")
+        found.append(Crossing(ray, ray_origin, r0, fail, radius, status, len(mine)))
+    return found
 
 
 def run_task(task, build=Path("build")):

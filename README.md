@@ -23,12 +23,14 @@ Every constrained pin is searched for both data edges at each pair of clock and 
 | δ1 to δ4 | setup and hold skews beyond which every sample lies within 1% of d∞ (or 1 ps) |
 | [dmin, dmax] | extreme sampled delays between the 10% limit and the window edge |
 | last capture | the smallest skew at which the cell still captures, and its delay |
+| contour | seven points where pass turns to fail, along rays from (s∞, h∞) at 6.43°, 19.29°, 32.14°, 45°, 57.86°, 70.71° and 83.57° from the setup axis |
+| (S_eq, H_eq) | the equal-slack point, where the 45° ray crosses the contour: setup and hold have each given up the same time against s∞ and h∞ |
 
 Skews are measured between 50% crossings. The setup skew is positive when data arrives before the active edge, and the hold skew is positive when data leaves after it. Every constraint run uses the smallest load of the cell's delay table (0.5 fF at tt_025C_1v80), where the 10% limit is tightest. The window definitions follow Section 2 of "Efficient Timing Analysis for CMOS Circuits Considering Data Dependent Delays".
 
 Each task knows from the cell's next-state function whether the captured value switches the output or leaves it standing. A falling GATE leaves GCLK low, and a falling DE leaves Q holding when D and Q differ. Where the output stands, a point passes while the output stays within 10% of the supply of its rail from the start of the active clock ramp to the end of the run, and the windows are measured on that excursion instead of a delay (within 1% of the supply of its settled value). The latch is transparent while GATE is high, so its delay runs from the data edge (D to Q), and on its hold side Q must stand at the captured value after GATE falls.
 
-The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Where a pin has several side states, each table entry is the larger constraint over them, and the setup and the hold are chosen apart. Until the contour search lands, the constraint tables hold s∞ and h∞. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point (S_eq, H_eq) of its pulse, so a data pulse that meets both the written setup and the written hold passes, which a pair of independent limits does not promise. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
 
 | arc | timing_type | side states tried (the slowest is written) |
 |---|---|---|
@@ -64,17 +66,22 @@ To run the tests:
 
     pip install -e . && python3 -m pytest -v
 
-`onsetcontour characterise --cell NAME --corner NAME --netlist plain|extracted` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, and `--limits-only` finds s∞ and h∞ without the windows. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed.
+`onsetcontour characterise --cell NAME --corner NAME --netlist plain|extracted` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, `--limits-only` finds s∞, h∞ and the 45° crossing only (what the Liberty needs), and `--contour-only` finds s∞, h∞ and all seven rays without the windows. A contour-only run checks its s∞ and h∞ against the committed windows results of the same job and stops if they differ, because the windows would then be stale. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed.
 
 | command | what it does |
 |---|---|
 | `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
 | `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
 | `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
+| `onsetcontour check agreement` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own (contour agreement) |
+| `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table (constraint playback) |
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
+| `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
+| `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
+| `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
-`onsetcontour findings` and the other checks of the plan are not built yet, and signoff/pending lists them.
+`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them.
 
 An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, because Magic writes its .ext beside the layout it loads. The netlist goes to build/netlists/extracted/CELL.sp, and it is used only when its ports and its devices (model, W and L, with their counts) equal the kit's netlist. The device diffusion areas and perimeters and every capacitor are kept. dfxtp_1 extracts to 24 devices and 11.54 fF in 90 capacitors, and dlclkp_2 to 22 devices and 9.89 fF in 88 capacitors.
 
@@ -83,7 +90,12 @@ An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, becau
 | liberty/NETLIST/CORNER/CELL.lib | the written Liberty, NETLIST being plain or extracted |
 | results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
 | reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
+| results/NETLIST/CORNER/CELL.contour.csv | every ray of every task: origin, status, lower end, failing and passing radius, and the point (S, H) |
+| results/NETLIST/CORNER/CELL.tables.csv, CELL.capacitance.csv | the delay, transition and capacitance values behind the Liberty |
+| reports/NETLIST/CORNER/CELL.contour.md | s∞, h∞, the equal-slack point and its offset for every task |
 | reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
+| reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
+| reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
 | decks/ | ngspice deck templates |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 
@@ -95,17 +107,43 @@ Each task (data edge, clock slew, data slew) is one ngspice session that loads t
 
 Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
+The contour rays run in the same session, after both limits. A ray at angle θ from the setup axis holds the points (s∞ + r cos θ, h∞ + r sin θ). It starts at r0 = max(0, −(s∞ + h∞ + one full data ramp) / (cos θ + sin θ)), where the pulse has vanished, and that lower end must fail. A lower end at the vanished pulse that passes is an error. Where r0 is 0 and the origin itself passes, the origin is the ray's point, recorded as "origin": behind it the setup or the hold alone is short of its own limit, which signoff checks on its own. The plain dlxtp_1 shows this with rising data at the 1.5/0.5 ns pair, where the pulse at (s∞, h∞) gives a D-to-Q delay of 283.41 ps against a limit of 283.76 ps, less than the 283.71 ps of the setup search without a return edge. The upper end lies at r0 + 400 ps + two full data ramps and doubles its distance from r0, at most four times, while it fails. The crossing is then bisected to 0.25 ps, and the passing end is the reported point. A ray whose upper end still fails after four doublings is written to the results as "none", is never reported as a point, and must stand on signoff/pending under `onsetcontour:contour:` with its cell, pin, edge, slews and angle, which `onsetcontour pending` checks. Where the two ramps of a pulse overlap, the pulse is the lower of them (a rising pulse) or the higher (a falling pulse), so its peak falls short of the rail. A ray point whose setup reaches past the session's fixed clock edge moves the active clock edge out, so that every data edge stays clear of the earlier clock edge that stores the starting value.
+
+A pin with several side states runs its rays in a second session per state, from the common origin (the larger s∞ and the larger h∞ over the states). The outermost crossing of each ray among the states passes in all of them. A state whose lower end already passes there lies inside the others and is recorded as "below".
+
+`onsetcontour least-setup` bisects the setup at fixed holds with the same deck and pass rule: each hold is a ray along the setup axis from (s∞, H). Over several side states it takes the largest of the states' least setups. At the equal-slack hold of dfxtp_1 (rising data, 0.01/0.01 ns, H = −9.55 ps) it gave 64.21 ps against S_eq = 64.28 ps, within the 0.25 ps resolution of both searches.
+
 ## Sign-off
 
 The machine's `signoff` command is the project's sign-off, and the project needs it. `signoff run signoff/plain.toml` and `signoff run signoff/extracted.toml` judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's tables. The extracted configuration simulates the project's own extraction (build/netlists/extracted/CELL.sp). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of every cell, corner, arc, fault and part that is not built yet.
 
 The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name. A cell whose model misses the kit median (25% plain, 10% extracted) is left out of its corner's library, and its pending row gives the measured median and the run that made it.
 
-The project's own accuracy checks never stand on the pending list: constraint playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, and on a missing list.
+The project's own accuracy checks never stand on the pending list: constraint playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, on a missing list, on a committed ray with no crossing that stands on no row, and on a contour row that names a ray that crosses.
+
+Both configurations set `[models] differs` for setup and hold, because the written constraints are the equal-slack point and not the independent limits that signoff would otherwise compare against. signoff then checks that each written setup and hold is long enough for the cell to work, and constraint playback checks that it is tight.
+
+plain.toml holds three [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
+
+| fault | what the patch breaks | caught by |
+|---|---|---|
+| contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback` on dfrtp_4 at 0.01/0.01 ns, after `onsetcontour liberty` writes the library again from the committed results |
+| latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 |
+| master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement` against the committed contour |
+
+The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 
 ## Window playback
 
 Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
+
+## Contour agreement
+
+Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair again, both data edges and all seven rays, with decks/pulse_check.sp, a deck of its own that builds the pulse and judges each point without the search deck's code. It runs the job's own netlist, named in the report by its sha256. Along each ray it samples every 2 ps over ±12 ps of radius around the committed crossing, then bisects to 0.25 ps between the last failing sample and the first passing sample after it. The crossing found must lie within 3 ps of the committed one along the ray, and a sweep with no fail-then-pass bracket fails. CI runs it for the plain and the extracted netlist (`onsetcontour check agreement --netlist extracted`).
+
+## Constraint playback
+
+Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name: a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle of the 3 × 3 index, and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
 
 ## Mapping check
 
@@ -113,4 +151,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ (which signoff compares with the committed one), plays the windows back, runs the mapping check and both signoff configurations, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
