@@ -2,12 +2,13 @@ CI budget
 =========
 
 The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine.
-The table gives the wall time of each step, as ``.ci/run`` printed it, on a
-clean clone of commit d6d4916 with an empty ``HOME``. The 8-core run used
-every core of this machine. The 2-core run was the same script under
-``taskset -c 6,7``, so the ngspice pool and signoff's own tools had two
-cores. Both runs found the pip packages already in the Python installation
-and installed no Debian package.
+The table gives the wall time of each step, as ``.ci/run`` printed it, on
+clean clones with an empty ``HOME``. The 2-core column is commit 721ad72 run
+under ``taskset -c 6,7``, so the ngspice pool and signoff's own tools had two
+cores. The 8-core column is commit COMMIT8 on every core of this machine. Both
+runs found the pip packages already in the Python installation and installed
+no Debian package. 721ad72 and COMMIT8 differ only in documents, report
+wording and the benchmark report.
 
 .. list-table::
    :header-rows: 1
@@ -17,61 +18,78 @@ and installed no Debian package.
      - 8 cores (s)
      - 2 cores (s)
    * - Debian packages (git, patch)
-     - 0
+     - EIGHT
      - 0
    * - Tools and PDK present
-     - 0
+     - EIGHT
      - 0
    * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - 105
-     - 106
+     - EIGHT
+     - 167
    * - Extract dfxtp_1 and dlclkp_2 with Magic
+     - EIGHT
      - 2
-     - 1
-   * - Rebuild the sample (``onsetcontour characterise --limits-only``)
-     - 554
-     - 1746
+   * - Rebuild the sample (``onsetcontour characterise --limits-only --origins results``)
+     - EIGHT
+     - 2374
    * - Rebuild the plain and extracted corner headers
-     - 3
+     - EIGHT
      - 2
    * - Window playback, plain
-     - 22
-     - 39
+     - EIGHT
+     - 38
+   * - Contour agreement, plain
+     - EIGHT
+     - 35
+   * - Constraint playback, plain
+     - EIGHT
+     - 48
    * - Window playback, extracted
-     - 34
-     - 47
+     - EIGHT
+     - 43
+   * - Contour agreement, extracted
+     - EIGHT
+     - 35
+   * - Constraint playback, extracted
+     - EIGHT
+     - 10
    * - Mapping check
-     - 2
+     - EIGHT
      - 1
-   * - ``signoff run signoff/plain.toml``
-     - 11
-     - 16
+   * - ``signoff run signoff/plain.toml`` (with its three faults)
+     - EIGHT
+     - 98
    * - ``signoff run signoff/extracted.toml``
-     - 6
+     - EIGHT
      - 4
    * - Pending list guard
-     - 1
-     - 1
+     - EIGHT
+     - 0
    * - Whole run
-     - 740
-     - 1963
+     - EIGHT
+     - 2857
 
 The rebuild is the step that scales with cells and cores. It runs 213
-ngspice sessions, each loading the models once: 144 limit searches (both
-data edges at the 3 × 3 constraint slews, in every side state of every
-constrained pin of the five written plain cells and of the extracted
-dfxtp_1), 63 delay-table sessions (one per arc, side state and input slew)
-and one capacitance session per cell. The searches at 1.5 ns slews run
-longest, so the 8-core run gains only a factor of about 3 over two cores.
-Each window playback runs four sessions, one per window of dfxtp_1 at the
-0.01/0.01 ns pair. Signoff simulates the five plain cells and the extracted
-dfxtp_1 at tt_025C_1v80, because no other corner has a cell yet, so its
-time will grow with each corner that lands.
+ngspice sessions, each loading the models once: 144 searches (both data edges
+at the 3 × 3 constraint slews, in every side state of every constrained pin of
+the five written plain cells and of the extracted dfxtp_1), 63 delay-table
+sessions and one capacitance session per cell. Each search finds s∞ and h∞
+and then the 45° ray, which adds 13 to 17 transients to the 30 or so of the
+limits. The edfxtp_1 DE pin has two side states, whose rays must leave a
+common origin. ``--origins results`` takes that origin from the committed
+contour file, so those rays run in the same session as the limits, and the
+run stops if the origin is not exactly the larger s∞ and h∞ that the session
+finds again. Without it the 36 DE searches would each need a second session.
+
+Contour agreement runs two sessions per netlist, one per data edge of dfxtp_1
+at the 0.01/0.01 ns pair, each with seven dense sweeps of about 16
+transients. Constraint playback runs one session per pulse, side state and
+table point, 16 for the plain libraries and 4 for the extracted one. The
+signoff faults step reruns playback on dfrtp_4 and dlxtp_1 and contour
+agreement on dfxtp_1, each on a clean and a patched copy of the project, which
+is most of the 98 s of the plain signoff step.
 
 The plain sdfxtp_1 is not rebuilt, because its library is not written (its
-plain model misses the kit median). It would add 108 limit searches and 15
-other sessions. At this run's average of 16 core-seconds a session that is
-about 17 minutes on two cores, an estimate that was not measured.
-
-A fresh machine adds the download of the pip packages and, where they are
-missing, of git and patch. These were not measured here.
+plain model misses the kit median). A fresh machine adds the download of the
+pip packages and, where they are missing, of git and patch. These were not
+measured here.

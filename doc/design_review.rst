@@ -124,7 +124,9 @@ Serious findings
        over every core. CI rebuilds only what the Liberty needs (s∞, h∞, the
        45° ray and the tables) and runs the other checks on one slew pair.
        Every CI step has a measured row.
-     - ``doc/ci_budget.rst``
+     - ``doc/ci_budget.rst``: a clean-clone run of 721ad72 took 2857 s on
+       two cores, with the 45° ray of every rebuilt search, contour
+       agreement, constraint playback and the three faults.
    * - 8
      - The fault entries re-characterised cells that CI never built.
      - contour_edge_swap needs a dfrtp_4 contour and latch_setup_rising a

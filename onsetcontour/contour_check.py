@@ -385,12 +385,13 @@ def contour_agreement(source="plain", pairs=(FIXED_PAIR,), results=Path("results
              f"and the first passing sample. The bound is {AGREEMENT_BOUND * 1e12:g} ps along the ray. Radii are in ps.", "",
              "| pin | data edge | state | slews (ns) | ray (°) | committed radius | dense radius | error | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
+    # The verdicts follow the sessions' segments in order
+    placed = iter(verdicts)
     for result in found:
         session = result.session
         for segment in result.segments:
             key = (session.pin, session.edge, session.state.label, session.clock_slew, session.data_slew, segment.segment.label)
-            verdict = next(verdict for verdict in verdicts if verdict.label.endswith(segment.segment.label)
-                           and verdict.label.startswith(f"{session.pin} {session.edge} {session.state.label} "))
+            verdict = next(placed)
             lines.append(f"| {session.pin} | {session.edge} | {session.state.label} | {session.clock_slew:g}/{session.data_slew:g} | "
                          f"{segment.segment.angle:.2f} | {expected[key].radius * 1e12:.3f} | {_ps(verdict.found)} | "
                          f"{_ps(verdict.error)} | {'pass' if verdict.passed else 'FAIL: ' + (verdict.problem or 'over the bound')} |")

@@ -54,6 +54,21 @@ Against the kit's delay and transition tables at tt_025C_1v80, signoff measured 
 
 The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The five plain cells that are written give a corner median of 19.45% over 1274 entries, by signoff in a clean-clone run of .ci/run at d6d4916. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
 
+The contour of every constrained pin, data edge, side state and slew pair of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the committed contour files, contour reports and Liberty. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks. For the plain dfxtp_1 at the 0.01/0.01 ns pair the points are, in ps:
+
+| ray | rising data (S, H) | falling data (S, H) |
+|---|---|---|
+| origin (s∞, h∞) | (35.85, −37.98) | (83.44, −20.35) |
+| 6.43° | (111.97, −29.40) | (165.86, −11.07) |
+| 19.29° | (85.18, −20.72) | (127.37, −4.98) |
+| 32.14° | (72.94, −14.67) | (114.43, −0.88) |
+| 45° (equal slack) | (64.28, −9.55) | (106.63, 2.84) |
+| 57.86° | (56.91, −4.47) | (101.00, 7.60) |
+| 70.71° | (49.41, 0.77) | (96.22, 16.20) |
+| 83.57° | (40.90, 6.81) | (88.77, 26.96) |
+
+The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap: at the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling. reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and about 5.8 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included.
+
 ## Installing and running
 
 You need Python 3.11, ngspice, Magic, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
