@@ -67,7 +67,7 @@ The contour of every constrained pin, data edge, side state and slew pair of the
 | 70.71° | (49.41, 0.77) | (96.22, 16.20) |
 | 83.57° | (40.90, 6.81) | (88.77, 26.96) |
 
-The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap: at the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling. reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and about 5.8 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included.
+The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap: at the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling. reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
 
 ## Installing and running
 
