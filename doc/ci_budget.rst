@@ -5,10 +5,10 @@ The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine.
 The table gives the wall time of each step, as ``.ci/run`` printed it, on
 clean clones with an empty ``HOME``. The 2-core column is commit 721ad72 run
 under ``taskset -c 6,7``, so the ngspice pool and signoff's own tools had two
-cores. The 8-core column is commit COMMIT8 on every core of this machine. Both
+cores. The 8-core column is commit c2e8b79 on every core of this machine. Both
 runs found the pip packages already in the Python installation and installed
-no Debian package. 721ad72 and COMMIT8 differ only in documents, report
-wording and the benchmark report.
+no Debian package. 721ad72 and c2e8b79 differ only in documents, the wording of the
+agreement and playback reports, and the benchmark report.
 
 .. list-table::
    :header-rows: 1
@@ -18,55 +18,55 @@ wording and the benchmark report.
      - 8 cores (s)
      - 2 cores (s)
    * - Debian packages (git, patch)
-     - EIGHT
+     - 0
      - 0
    * - Tools and PDK present
-     - EIGHT
+     - 0
      - 0
    * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - EIGHT
+     - 136
      - 167
    * - Extract dfxtp_1 and dlclkp_2 with Magic
-     - EIGHT
+     - 2
      - 2
    * - Rebuild the sample (``onsetcontour characterise --limits-only --origins results``)
-     - EIGHT
+     - 534
      - 2374
    * - Rebuild the plain and extracted corner headers
-     - EIGHT
+     - 3
      - 2
    * - Window playback, plain
-     - EIGHT
+     - 21
      - 38
    * - Contour agreement, plain
-     - EIGHT
+     - 32
      - 35
    * - Constraint playback, plain
-     - EIGHT
+     - 11
      - 48
    * - Window playback, extracted
-     - EIGHT
+     - 24
      - 43
    * - Contour agreement, extracted
-     - EIGHT
+     - 35
      - 35
    * - Constraint playback, extracted
-     - EIGHT
+     - 6
      - 10
    * - Mapping check
-     - EIGHT
+     - 1
      - 1
    * - ``signoff run signoff/plain.toml`` (with its three faults)
-     - EIGHT
+     - 65
      - 98
    * - ``signoff run signoff/extracted.toml``
-     - EIGHT
+     - 3
      - 4
    * - Pending list guard
-     - EIGHT
+     - 0
      - 0
    * - Whole run
-     - EIGHT
+     - 873
      - 2857
 
 The rebuild is the step that scales with cells and cores. It runs 213
