@@ -7,8 +7,8 @@ clean clones with an empty ``HOME``. The 2-core column is commit 721ad72 run
 under ``taskset -c 6,7``, so the ngspice pool and signoff's own tools had two
 cores. The 8-core column is commit c2e8b79 on every core of this machine. Both
 runs found the pip packages already in the Python installation and installed
-no Debian package. 721ad72 and c2e8b79 differ only in documents, the wording of the
-agreement and playback reports, and the benchmark report.
+no Debian package. 721ad72 and c2e8b79 differ in documents, the benchmark report and the
+loop that writes the table of the contour agreement report.
 
 .. list-table::
    :header-rows: 1
