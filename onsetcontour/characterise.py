@@ -244,12 +244,8 @@ def write_results(path, searches, name):
 def read_results(path):
     """Rows of a results file, keyed by (pin, data edge, clock slew, data slew, state), times in seconds and
     excursions in volts; a column that does not apply to the row's output is None."""
-    with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
     found = {}
-    for row in csv.DictReader(lines):
-        if list(row) != RESULT_COLUMNS:
-            raise ValueError(f"{path}: columns {list(row)} differ from {RESULT_COLUMNS}")
+    for row in _read_rows(path, RESULT_COLUMNS):
         key = (row["pin"], row["data_edge"], float(row["clock_slew_ns"]), float(row["data_slew_ns"]), row["state"])
         if key in found:
             raise ValueError(f"{path}: more than one row for {key}")

@@ -1,10 +1,11 @@
 """The pending list and its guard"""
 
-import csv
 import fnmatch
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import characterise
 
 PROJECT = "onsetcontour"
 
@@ -86,11 +87,11 @@ def unmatched_rays(rows, results):
     wanted = set()
     for path in sorted(Path(results).glob("*/*/*.contour.csv")):
         netlist, corner = path.parent.parent.name, path.parent.name
-        with open(path) as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-        for row in csv.DictReader(lines):
-            if "status" not in row:
-                raise PendingError(f"{path} has no status column")
+        try:
+            found = characterise._read_rows(path, characterise.CONTOUR_COLUMNS)
+        except ValueError as error:
+            raise PendingError(str(error)) from None
+        for row in found:
             if row["status"] == "none":
                 wanted.add(ray_key(netlist, corner, row))
     listed = {row.key: row for row in rows if row.key.startswith(f"{PROJECT}:contour:")}
