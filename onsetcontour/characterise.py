@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import cells as cellbook
 from . import kit as kits
-from . import liberty, spice, tables, windows
+from . import liberty, slews, spice, tables, windows
 from .header import read_header
 from .netlist import extracted_netlist, plain_netlist
 
@@ -88,19 +88,29 @@ def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
     cell = cellbook.cell(job.cell)
     origins = seeded_origins(job, seeds)
 
+    index_1, index_2 = slews.constraint_index(header, job.cell, job.source)
+
     def task(item, state, edge, clock, data):
         origin = origins.get((item.pin, edge, clock, data)) if len(item.states) > 1 else None
-        return windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows, state=state,
-                            rays=rays if len(item.states) == 1 or origin else (), origin=origin)
+        kit_pair = slews.is_kit_pair(header, clock, data)
+        return windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows and kit_pair,
+                            state=state, rays=rays_at(header, clock, data, rays) if len(item.states) == 1 or origin else (),
+                            origin=origin)
 
     searches = [task(item, state, edge, clock, data) for item in cell.constrained for state in item.states
-                for edge in EDGES for clock in header.constraint_index_1 for data in header.constraint_index_2]
+                for edge in EDGES for clock in index_1 for data in index_2]
     searches.sort(key=lambda task: -(task.clock_slew + 2 * task.data_slew))
     rows = tables.row_tasks(job.cell, corner, header, netlist)
     sessions = [(windows.run_task, (task, build)) for task in searches]
     sessions += [(tables.run_row, (task, build)) for task in rows]
     sessions += [(tables.run_capacitance, (tables.CapacitanceTask(job.cell, corner, header, netlist), build))]
     return header, netlist, sessions
+
+
+def rays_at(header, clock, data, rays):
+    """The rays of a task: all that were asked for at the kit's own pairs, the 45 degree ray alone at an added pair,
+    where only the written equal-slack point is needed."""
+    return rays if slews.is_kit_pair(header, clock, data) else windows.EQUAL_SLACK_RAY
 
 
 def common_rays(searches, rays):
@@ -117,7 +127,9 @@ def common_rays(searches, rays):
         origin = (larger([result.setup.limit for result in group]), larger([result.hold.limit for result in group]))
         seeded = {result.task.origin for result in group}
         if seeded == {None}:
-            tasks += [dataclasses.replace(result.task, windows=False, rays=rays, origin=origin) for result in group]
+            task = group[0].task
+            chosen = rays_at(task.header, task.clock_slew, task.data_slew, rays)
+            tasks += [dataclasses.replace(result.task, windows=False, rays=chosen, origin=origin) for result in group]
         elif len(seeded) != 1 or any(abs(given - found) > 1e-16 for given, found in zip(seeded.pop() or (), origin)):
             name = group[0].task.name
             raise ValueError(f"{name}: the common origin taken from the committed contour is not the larger s_inf and h_inf "
@@ -147,11 +159,13 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         capacitances = next(result for result in results_of_job if isinstance(result, tables.Capacitances))
         folder = Path(out) / "results" / job.source / job.corner
         reports = Path(out) / "reports" / job.source / job.corner
+        measured = [result for result in searches if result.task.windows]
         if with_windows:
-            write_results(folder / f"{job.cell}.csv", searches, name)
-            write_report(reports / f"{job.cell}.md", job, netlist, searches, name)
+            write_results(folder / f"{job.cell}.csv", measured, name)
+            write_report(reports / f"{job.cell}.md", job, netlist, measured, name)
         else:
-            same_limits(folder / f"{job.cell}.csv", searches)
+            same_limits(folder / f"{job.cell}.csv", [result for result in searches
+                                                     if slews.is_kit_pair(header, result.task.clock_slew, result.task.data_slew)])
         write_contour(folder / f"{job.cell}.contour.csv", rays_found, name)
         write_contour_report(reports / f"{job.cell}.contour.md", job, netlist, searches, rays_found, name)
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
@@ -423,8 +437,8 @@ def read_capacitances(path):
 
 
 def same_limits(path, searches):
-    """Where windows results are already written for the job, the limits found now must equal theirs: both come from
-    the same limit phases of the search deck, and a difference means the windows are stale."""
+    """Where windows results are already written for the job, the limits found now at the kit's pairs must equal
+    theirs: both come from the same limit phases of the search deck, and a difference means the windows are stale."""
     if not path.is_file():
         return
     committed = read_results(path)
@@ -516,7 +530,7 @@ def model(job, header, contour, rows, capacitances):
         pin_model = liberty.Pin(pin, "input", capacitance=max(rise, fall) / cap, rise_capacitance=rise / cap,
                                 fall_capacitance=fall / cap, clock=pin == cell.clock)
         if pin in cell.data:
-            pin_model.timings = constraints(header, cell, pin, contour)
+            pin_model.timings = constraints(header, cell, pin, contour, slews.constraint_index(header, job.cell, job.source))
         if cell.kind == "clock_gate":
             pin_model.attributes = {"clock_gate_clock_pin" if pin == cell.clock else "clock_gate_enable_pin": True}
         pins.append(pin_model)
@@ -558,11 +572,13 @@ def outermost(points):
     return max(crossings, key=lambda point: point.radius)
 
 
-def constraints(header, cell, pin, contour):
-    """Setup and hold groups of a pin at the equal-slack point. A rising data pulse gives the setup rise_constraint and
-    the hold fall_constraint, and each entry is the outermost 45 degree crossing over the pin's side states."""
+def constraints(header, cell, pin, contour, index):
+    """Setup and hold groups of a pin at the equal-slack point, on the job's constraint index. A rising data pulse
+    gives the setup rise_constraint and the hold fall_constraint, and each entry is the outermost 45 degree crossing
+    over the pin's side states."""
     item = cell.constrained_pin(pin)
-    index_1, index_2 = list(header.constraint_index_1), list(header.constraint_index_2)
+    index_1, index_2 = list(index[0]), list(index[1])
+    name = slews.template(header, index_1, index_2)
 
     def entry(edge, side, clock, data):
         keys = [(pin, edge, clock, data, state.label, windows.EQUAL_SLACK, None) for state in item.states]
@@ -575,7 +591,7 @@ def constraints(header, cell, pin, contour):
         return (point.setup if side == "setup" else point.hold) / header.time_scale
 
     def table(edge, side):
-        return liberty.Table(header.constraint_template, index_1, index_2,
+        return liberty.Table(name, index_1, index_2,
                              [[entry(edge, side, clock, data) for data in index_2] for clock in index_1])
 
     edge = "falling" if cell.active == "fall" else "rising"

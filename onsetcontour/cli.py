@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import contour_check, mapping, pending, playback
+from . import contour_check, mapping, pending, playback, unseen
 from .cells import CELLS
 from . import windows
 from .characterise import Job, characterise, least_setup_run, write_corner_headers, write_liberty
@@ -63,11 +63,14 @@ def main(argv=None):
     listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows", "agreement", "playback", "mapping"],
+    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping"],
                        help="windows: play the committed windows back at unused skews; agreement: sweep each committed contour "
                             "crossing of dfxtp_1 densely; playback: run each written setup and hold pulse and the pulse 2 ps inward; "
+                            "unseen: play each written constraint table between its index points; "
                             "mapping: map a small design with each written Liberty in Yosys")
-    check.add_argument("--cell", action="append", help="playback: full cell name (repeatable); default: every written cell")
+    check.add_argument("--cell", action="append",
+                       help="playback and unseen: full cell name (repeatable); default: every written cell")
+    check.add_argument("--corner", default=None, help="unseen: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
@@ -92,7 +95,22 @@ def main(argv=None):
         if arguments.command == "headers":
             write_corner_headers(arguments.netlist, arguments.out)
             return 0
+        if arguments.command == "check" and arguments.name == "unseen":
+            if arguments.pair:
+                raise ValueError("check unseen plays the pairs between the index points of each table, so it takes no --pair")
+            return unseen.unseen_playback(arguments.netlist, arguments.corner or "tt_025C_1v80", arguments.cell,
+                                          workers=arguments.workers)
+        if arguments.command == "check" and arguments.corner is not None:
+            raise ValueError(f"check {arguments.name} runs at tt_025C_1v80 only, so it takes no --corner")
         if arguments.command == "check" and arguments.name == "mapping":
+            # Parse again without the plain default, so that a --netlist on the line is told from none
+            check.set_defaults(netlist=None)
+            given = parser.parse_args(argv)
+            refused = {"--pair": "runs no slew pair", "--netlist": "maps the written Liberty of every netlist",
+                       "--workers": "runs Yosys on one library at a time", "--cell": "maps every written library"}
+            for flag, why in refused.items():
+                if getattr(given, flag[2:]) is not None:
+                    raise ValueError(f"check mapping {why}, so it takes no {flag}")
             return mapping.main()
         if arguments.command == "check" and arguments.name == "agreement":
             return contour_check.contour_agreement(

@@ -23,7 +23,8 @@ TRANSITION_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 
 @dataclass(frozen=True)
 class State:
-    """Side levels of one arc measurement. The mover sets up each capture, and clock is the clock level under a clear."""
+    """Side levels of one arc measurement. The mover sets up each capture, and clock is the clock level under a clear.
+    Under a clear the mover starts high for the capture and falls before the clear."""
     key: str
     label: str
     levels: tuple[tuple[str, int], ...] = ()
@@ -52,11 +53,15 @@ ARCS = {
         Arc("RESET_B", "clear", "positive_unate", "clear", (
             State("clk-low", "Q high, CLK low", (("D", 1),), clock=0),
             State("clk-high", "Q high, CLK high", (("D", 1),), clock=1),
+            State("clk-low-d-low", "Q high, CLK low, D low", mover="D", clock=0),
+            State("clk-high-d-low", "Q high, CLK high, D low", mover="D", clock=1),
         ), FALL_TABLES),
     ),
     "sky130_fd_sc_hd__sdfxtp_1": (_clock_to_q(
         State("sce-low", "SCE low, D toggles, SCD low", (("SCE", 0), ("SCD", 0)), mover="D"),
+        State("sce-low-scd-high", "SCE low, D toggles, SCD high", (("SCE", 0), ("SCD", 1)), mover="D"),
         State("sce-high", "SCE high, SCD toggles, D low", (("SCE", 1), ("D", 0)), mover="SCD"),
+        State("sce-high-d-high", "SCE high, SCD toggles, D high", (("SCE", 1), ("D", 1)), mover="SCD"),
     ),),
     "sky130_fd_sc_hd__edfxtp_1": (_clock_to_q(State("de-high", "DE high", (("DE", 1),), mover="D")),),
     "sky130_fd_sc_hd__dlxtp_1": (
@@ -203,6 +208,10 @@ def stimulus(task):
         clock = [other.event(capture, "rise")] + ([other.event(capture + phase, "fall")] if state.clock == 0 else [])
         clear = capture + 2 * phase
         signals = {cell.clock: (0, clock), arc.related: (1, [related.event(clear, "fall")])}
+
+        # Drop the mover once the clock has settled at the state's level
+        if state.mover is not None:
+            signals[state.mover] = (1, [other.event(capture + phase + other.ramp["fall"] + DATA_LAG, "fall")])
         measures = [("fall", clear, "fall")]
     else:
         raise ValueError(f"{task.cell} {arc.related}: unknown stimulus {arc.stimulus!r}")

@@ -19,6 +19,10 @@ def header():
                            time_scale=1e-9, cap_scale=1e-12)
 
 
+KIT = ((0.01, 0.5), (0.02, 0.6, 1.5))
+KIT_PAIR = SimpleNamespace(constraint_index_1=(0.01, 0.5), constraint_index_2=(0.01, 0.5))
+
+
 def equal_slack(edge, clock, data, origin_ps, radius_ps, state="alone", pin="D"):
     """A 45 degree crossing radius_ps out from origin_ps."""
     step = radius_ps * math.cos(math.radians(45))
@@ -51,7 +55,7 @@ def flat(table):
 
 def test_pulse_edges_map_to_constraint_tables():
     print("constraints: a rising pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the other two")
-    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", contour())
+    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", contour(), KIT)
     assert (setup.timing_type, hold.timing_type) == ("setup_rising", "hold_rising")
     assert setup.related_pin == hold.related_pin == "CLK"
     assert flat(setup.tables["rise_constraint"]) == pytest.approx([0.100, 0.101, 0.102, 0.110, 0.111, 0.112])
@@ -70,7 +74,7 @@ def test_other_rays_do_not_reach_the_tables():
             other = dataclasses.replace(point, angle=angle, fixed_hold=fixed, setup=1e-9, hold=1e-9)
             found[(point.pin, point.edge, point.clock, point.data, point.state, round(angle, 3),
                    None if fixed is None else round(fixed * 1e12, 3))] = other
-    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", found)
+    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", found, KIT)
     assert flat(setup.tables["rise_constraint"])[0] == pytest.approx(0.100)
     assert flat(hold.tables["rise_constraint"])[-1] == pytest.approx(-0.2125)
 
@@ -80,7 +84,7 @@ def test_missing_slew_pair_is_an_error():
     found = contour()
     del found[("D", "rise", 0.01, 0.02, "alone", 45.0, None)]
     with pytest.raises(ValueError, match="no rise 45 degree ray at 0.01/0.02 for alone"):
-        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", found)
+        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dfxtp_1"), "D", found, KIT)
 
 
 def two_states(first_radius, second_radius):
@@ -98,7 +102,7 @@ def two_states(first_radius, second_radius):
 def test_side_states_give_the_outermost_crossing(first_radius, second_radius):
     print(f"side states: radii {first_radius:g} and {second_radius:g} ps from a common origin give the larger")
     found = two_states(first_radius, second_radius)
-    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found)
+    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found, KIT)
     assert setup.when == hold.when == "!SCE"
     step = max(first_radius, second_radius) * math.cos(math.radians(45))
     assert flat(setup.tables["rise_constraint"]) == pytest.approx([(figure - 20 + step) / 1000 for figure in (100, 101, 102, 110, 111, 112)])
@@ -111,7 +115,7 @@ def test_a_missing_side_state_is_an_error():
     print("side states: a 45 degree ray missing in one state is an error, not a pick from the other")
     found = {key: point for key, point in two_states(30.0, 34.0).items() if not (key[4] == "SCE low, SCD high" and key[1] == "fall")}
     with pytest.raises(ValueError, match="no fall 45 degree ray at 0.01/0.02 for SCE low, SCD high"):
-        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found)
+        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found, KIT)
 
 
 def test_a_side_state_without_a_crossing_is_an_error():
@@ -120,12 +124,12 @@ def test_a_side_state_without_a_crossing_is_an_error():
     key = ("D", "rise", 0.5, 0.6, "SCE low, SCD low", 45.0, None)
     found[key] = dataclasses.replace(found[key], status="none", radius=None, setup=None, hold=None)
     with pytest.raises(ValueError, match="rise at 0.5/0.6: no crossing in SCE low, SCD low"):
-        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found)
+        characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__sdfxtp_1"), "D", found, KIT)
 
 
 def test_latch_constraints_fall_with_its_enable():
     print("constraints: the latch's groups are setup_falling and hold_falling on GATE")
-    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dlxtp_1"), "D", contour())
+    setup, hold = characterise.constraints(header(), cells.cell("sky130_fd_sc_hd__dlxtp_1"), "D", contour(), KIT)
     assert (setup.timing_type, hold.timing_type) == ("setup_falling", "hold_falling")
     assert setup.related_pin == hold.related_pin == "GATE"
     assert setup.when is None
@@ -189,12 +193,22 @@ def test_common_origin_takes_the_larger_limits_apart(order):
     first, second = de_states()
     group = [limits_result(first, 104.0, -70.0), limits_result(second, 96.0, -60.0)][::order]
     for result in group:
-        result.task = dataclasses.replace(characterise.windows.Task(EDFXTP, "DE", "rise", 0.01, 0.01, None, None, None, False,
+        result.task = dataclasses.replace(characterise.windows.Task(EDFXTP, "DE", "rise", 0.01, 0.01, None, KIT_PAIR, None, False,
                                                                     state=result.task.state),
                                           netlist=SimpleNamespace(source="case"))
     tasks = characterise.common_rays(group, characterise.windows.CONTOUR)
     assert len(tasks) == 2
     assert {task.origin for task in tasks} == {(104.0e-12, -60.0e-12)}
+    assert {task.rays for task in tasks} == {characterise.windows.CONTOUR}
+
+
+def test_added_pair_runs_the_equal_slack_ray_alone():
+    print("rays: all seven at a pair of the kit's index, the 45 degree ray alone at an added pair, on either axis")
+    contour, equal = characterise.windows.CONTOUR, characterise.windows.EQUAL_SLACK_RAY
+    assert characterise.rays_at(KIT_PAIR, 0.01, 0.01, contour) == contour
+    assert characterise.rays_at(KIT_PAIR, 0.01, 0.0707, contour) == equal
+    assert characterise.rays_at(KIT_PAIR, 0.0707, 0.01, contour) == equal
+    assert characterise.rays_at(KIT_PAIR, 0.0707, 0.0707, equal) == equal
 
 
 def test_seeded_origin_that_matches_needs_no_second_session():

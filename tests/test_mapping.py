@@ -357,3 +357,37 @@ def test_probe_library_reads_back(tmp_path):
 def test_cli_dispatches_mapping(monkeypatch):
     monkeypatch.setattr(mapping, "main", lambda: 7)
     assert cli.main(["check", "mapping"]) == 7
+
+
+@pytest.mark.parametrize("flags, flag", [
+    (["--pair", "0.01", "0.01"], "--pair"),
+    (["--netlist", "plain"], "--netlist"),
+    (["--netlist=extracted"], "--netlist"),
+    (["--workers", "2"], "--workers"),
+    (["--cell", "sky130_fd_sc_hd__dfxtp_1"], "--cell"),
+])
+def test_cli_refuses_flags_that_mapping_ignores(monkeypatch, capsys, flags, flag):
+    print(f"cli: check mapping {' '.join(flags)} exits 1 with one line on stderr naming {flag}")
+    monkeypatch.setattr(mapping, "main", lambda: 7)
+    capsys.readouterr()
+    assert cli.main(["check", "mapping", *flags]) == 1
+    shown = capsys.readouterr()
+    lines = shown.err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("onsetcontour: check mapping ") and lines[0].endswith(f"so it takes no {flag}")
+    assert shown.out == ""
+
+
+def test_cli_keeps_the_plain_default_of_the_other_checks(monkeypatch):
+    print("cli: after a bare check mapping, check playback still gets --netlist plain by default")
+    monkeypatch.setattr(mapping, "main", lambda: 7)
+    taken = {}
+
+    def playback(netlist, *rest, **options):
+        taken["netlist"] = netlist
+        return 0
+
+    monkeypatch.setattr("onsetcontour.contour_check.constraint_playback", playback)
+    assert cli.main(["check", "mapping"]) == 7
+    assert cli.main(["check", "playback"]) == 0
+    assert taken == {"netlist": "plain"}

@@ -131,13 +131,53 @@ def test_every_task_has_its_own_name():
         counts[cell.split("__")[-1]] = len(found)
         names |= {task.name for task in found}
         assert all(task.loads == pytest.approx(LOADS) for task in found)
-    assert counts == {"dfxtp_1": 2, "dfrtp_4": 6, "sdfxtp_1": 4, "edfxtp_1": 2, "dlxtp_1": 4, "dlclkp_2": 2}
+    assert counts == {"dfxtp_1": 2, "dfrtp_4": 10, "sdfxtp_1": 8, "edfxtp_1": 2, "dlxtp_1": 4, "dlclkp_2": 2}
     assert len(names) == sum(counts.values())
 
 
 def levels(signals, pin):
     start, events = signals[pin]
     return start, len(events)
+
+
+def tried(arc):
+    return [(state.key, dict(state.levels), state.mover, state.clock) for state in arc.states]
+
+
+def test_clock_to_q_of_the_scan_flop_tries_both_levels_of_the_free_data():
+    print("states: sdfxtp_1 CLK to Q tries SCD low and high under SCE low, and D low and high under SCE high")
+    arc, = tables.arcs(SDFXTP)
+    assert tried(arc) == [("sce-low", {"SCE": 0, "SCD": 0}, "D", None),
+                          ("sce-low-scd-high", {"SCE": 0, "SCD": 1}, "D", None),
+                          ("sce-high", {"SCE": 1, "D": 0}, "SCD", None),
+                          ("sce-high-d-high", {"SCE": 1, "D": 1}, "SCD", None)]
+
+
+def test_clear_of_the_reset_flop_tries_both_levels_of_clock_and_data():
+    print("states: dfrtp_4 RESET_B to Q tries CLK low and high, each with D high and with D low")
+    clock, clear = tables.arcs(DFRTP)
+    assert tried(clock) == [("reset_b-high", {"RESET_B": 1}, "D", None)]
+    assert tried(clear) == [("clk-low", {"D": 1}, None, 0), ("clk-high", {"D": 1}, None, 1),
+                            ("clk-low-d-low", {}, "D", 0), ("clk-high-d-low", {}, "D", 1)]
+
+
+def test_other_arcs_keep_their_states():
+    print("states: the single-state arcs of dfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_2 are unchanged")
+    found = {(cell.split("__")[-1], arc.related): [key for key, *_ in tried(arc)]
+             for cell in (DFXTP, "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2")
+             for arc in tables.arcs(cell)}
+    assert found == {("dfxtp_1", "CLK"): ["d"], ("edfxtp_1", "CLK"): ["de-high"], ("dlxtp_1", "D"): ["gate-high"],
+                     ("dlxtp_1", "GATE"): ["d"], ("dlclkp_2", "CLK"): ["gate-high"]}
+
+
+@pytest.mark.parametrize("state", ["sce-low-scd-high", "sce-high-d-high"])
+def test_scan_flop_holds_the_free_data_high(state):
+    print(f"stimulus: {state} holds the unselected data input high while the selected one moves")
+    signals, _, _ = tables.stimulus(row_task(SDFXTP, "CLK", state))
+    mover, held = ("D", "SCD") if state.startswith("sce-low") else ("SCD", "D")
+    assert levels(signals, mover) == (0, 2)
+    assert signals[held] == (1, [])
+    assert signals["SCE"] == (int(state.startswith("sce-high")), [])
 
 
 def test_flop_stimulus_captures_zero_one_zero():
@@ -159,6 +199,20 @@ def test_clear_stimulus_leaves_the_clock_at_the_state_level(state, clock_edges):
     assert signals["D"] == (1, [])
     assert [measure.edge for measure in measures] == ["fall"]
     assert measures[0].reference == signals["RESET_B"][1][0][0]
+
+
+@pytest.mark.parametrize("state, clock_edges", [("clk-low-d-low", 2), ("clk-high-d-low", 1)])
+def test_clear_stimulus_drops_d_between_capture_and_clear(state, clock_edges):
+    print(f"stimulus: {state} captures D high, drops D once CLK has settled, then RESET_B falls")
+    signals, measures, _ = tables.stimulus(row_task(DFRTP, "RESET_B", state))
+    assert levels(signals, "CLK") == (0, clock_edges)
+    assert levels(signals, "D") == (1, 1)
+    (drop, ramp, lead), = signals["D"][1]
+    clock_settled = max(time - edge_lead + edge_ramp for time, edge_ramp, edge_lead in signals["CLK"][1])
+    (clear, clear_ramp, clear_lead), = signals["RESET_B"][1]
+    assert clock_settled < drop - lead
+    assert drop - lead + ramp < clear - clear_lead
+    assert measures[0].reference == clear
 
 
 def test_combinational_stimulus_times_the_second_pulse():
@@ -232,26 +286,30 @@ def row(cell, related, state, slew, **values):
 
 
 def sdfxtp_rows():
-    """Each SCE state is slower in one entry of each table, with a transition of its own."""
+    """Each side state is slower in one entry, with a transition of its own."""
     found = []
     for slew in (0.01, 0.1):
         found.append(row(SDFXTP, "CLK", "sce-low", slew, cell_rise=(200e-12, 300e-12), rise_transition=(11e-12, 12e-12),
                          cell_fall=(150e-12, 250e-12), fall_transition=(21e-12, 22e-12)))
+        found.append(row(SDFXTP, "CLK", "sce-low-scd-high", slew, cell_rise=(199e-12, 301e-12), rise_transition=(15e-12, 16e-12),
+                         cell_fall=(149e-12, 249e-12), fall_transition=(25e-12, 26e-12)))
         found.append(row(SDFXTP, "CLK", "sce-high", slew, cell_rise=(201e-12, 299e-12), rise_transition=(13e-12, 14e-12),
-                         cell_fall=(149e-12, 251e-12), fall_transition=(23e-12, 24e-12)))
+                         cell_fall=(149e-12, 249e-12), fall_transition=(23e-12, 24e-12)))
+        found.append(row(SDFXTP, "CLK", "sce-high-d-high", slew, cell_rise=(198e-12, 298e-12), rise_transition=(17e-12, 18e-12),
+                         cell_fall=(151e-12, 248e-12), fall_transition=(27e-12, 28e-12)))
     return found
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_timings_take_each_entry_from_the_slowest_state(order):
-    print("timings: each entry and its transition come from the slower SCE state, whatever the row order")
+    print("timings: each entry and its transition come from the slowest of the four side states, whatever the row order")
     found = tables.timings(SDFXTP, header(), sdfxtp_rows()[::order])
     timing, = found["Q"]
     assert (timing.related_pin, timing.timing_type, timing.timing_sense) == ("CLK", "rising_edge", "non_unate")
-    assert timing.tables["cell_rise"].values[0] == pytest.approx([0.201, 0.300])
-    assert timing.tables["rise_transition"].values[0] == pytest.approx([0.013, 0.012])
-    assert timing.tables["cell_fall"].values[1] == pytest.approx([0.150, 0.251])
-    assert timing.tables["fall_transition"].values[1] == pytest.approx([0.021, 0.024])
+    assert timing.tables["cell_rise"].values[0] == pytest.approx([0.201, 0.301])
+    assert timing.tables["rise_transition"].values[0] == pytest.approx([0.013, 0.016])
+    assert timing.tables["cell_fall"].values[1] == pytest.approx([0.151, 0.250])
+    assert timing.tables["fall_transition"].values[1] == pytest.approx([0.027, 0.022])
     table = timing.tables["cell_rise"]
     assert (table.template, table.index_1, table.index_2) == ("del_1_7_7", [0.01, 0.1], [0.0005, 0.0013])
 
@@ -264,21 +322,26 @@ def test_timings_of_the_reset_flop():
                         cell_fall=(2e-10, 3e-10), fall_transition=(1e-11, 2e-11)))
         rows.append(row(DFRTP, "RESET_B", "clk-low", slew, cell_fall=(2e-10, 4e-10), fall_transition=(3e-11, 4e-11)))
         rows.append(row(DFRTP, "RESET_B", "clk-high", slew, cell_fall=(2.1e-10, 3.9e-10), fall_transition=(5e-11, 6e-11)))
+        rows.append(row(DFRTP, "RESET_B", "clk-low-d-low", slew, cell_fall=(2.05e-10, 4.1e-10), fall_transition=(7e-11, 8e-11)))
+        rows.append(row(DFRTP, "RESET_B", "clk-high-d-low", slew, cell_fall=(1.9e-10, 3.8e-10), fall_transition=(9e-11, 1e-10)))
     clock, clear = tables.timings(DFRTP, header(), rows)["Q"]
     assert (clear.related_pin, clear.timing_type, clear.timing_sense) == ("RESET_B", "clear", "positive_unate")
     assert sorted(clear.tables) == ["cell_fall", "fall_transition"]
-    assert clear.tables["cell_fall"].values[0] == pytest.approx([0.21, 0.4])
-    assert clear.tables["fall_transition"].values[0] == pytest.approx([0.05, 0.04])
+    assert clear.tables["cell_fall"].values[0] == pytest.approx([0.21, 0.41])
+    assert clear.tables["fall_transition"].values[0] == pytest.approx([0.05, 0.08])
+    reversed_clock, reversed_clear = tables.timings(DFRTP, header(), rows[::-1])["Q"]
+    assert reversed_clear.tables["cell_fall"].values[1] == pytest.approx([0.21, 0.41])
+    assert reversed_clear.tables["fall_transition"].values[1] == pytest.approx([0.05, 0.08])
     assert sorted(clock.tables) == sorted(tables.DELAY_TABLES)
 
 
 def test_timings_refuse_missing_and_foreign_rows():
     print("timings: a missing state, a missing slew, a second copy, another cell's row or other loads are errors")
     rows = sdfxtp_rows()
-    with pytest.raises(ValueError, match="no row for CLK sce-high at slew 0.1"):
-        tables.timings(SDFXTP, header(), rows[:3])
-    with pytest.raises(ValueError, match="no row for CLK sce-low, sce-high at slew 0.1"):
-        tables.timings(SDFXTP, header(), rows[:2])
+    with pytest.raises(ValueError, match="no row for CLK sce-high-d-high at slew 0.1"):
+        tables.timings(SDFXTP, header(), rows[:7])
+    with pytest.raises(ValueError, match="no row for CLK sce-low, sce-low-scd-high, sce-high, sce-high-d-high at slew 0.1"):
+        tables.timings(SDFXTP, header(), rows[:4])
     with pytest.raises(ValueError, match="two rows"):
         tables.timings(SDFXTP, header(), rows + rows[:1])
     with pytest.raises(ValueError, match="belongs to"):
@@ -287,7 +350,7 @@ def test_timings_refuse_missing_and_foreign_rows():
         tables.timings(SDFXTP, header(loads=(0.0005, 0.0014)), rows)
     with pytest.raises(ValueError, match="no side state"):
         tables.timings(SDFXTP, header(), rows + [row(SDFXTP, "CLK", "sce-sideways", 0.01)])
-    short = rows[:3] + [row(SDFXTP, "CLK", "sce-high", 0.1, cell_rise=(1e-10, 2e-10))]
+    short = rows[:7] + [row(SDFXTP, "CLK", "sce-high-d-high", 0.1, cell_rise=(1e-10, 2e-10))]
     with pytest.raises(ValueError, match="lacks"):
         tables.timings(SDFXTP, header(), short)
 

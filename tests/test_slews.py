@@ -1,0 +1,69 @@
+"""Constraint index of each job"""
+
+from types import SimpleNamespace
+
+import pytest
+
+from onsetcontour import slews
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def header(corner="tt_025C_1v80"):
+    return SimpleNamespace(corner=corner, constraint_template="constraint_3_0_1_1", constraint_index_1=(0.01, 0.5, 1.5),
+                           constraint_index_2=(0.01, 0.5, 1.5))
+
+
+@pytest.fixture
+def added(monkeypatch):
+    table = {}
+    monkeypatch.setattr(slews, "ADDED", table)
+    return table
+
+
+def test_added_points_join_the_kit_points_in_order(added):
+    print("constraint index: added data slews sorted in among the kit's, the clock axis left as the kit's")
+    added[(CELL, "tt_025C_1v80", "plain")] = {"index_2": (0.866, 0.0707)}
+    assert slews.constraint_index(header(), CELL, "plain") == ((0.01, 0.5, 1.5), (0.01, 0.0707, 0.5, 0.866, 1.5))
+    assert slews.constraint_index(header(), CELL, "extracted") == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    assert slews.constraint_index(header("ss_n40C_1v60"), CELL, "plain") == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+
+
+@pytest.mark.parametrize("points, message", [
+    ({"index_2": (0.5,)}, "already the kit's"),
+    ({"index_2": (1.5 + 1e-6,)}, "outside"),
+    ({"index_1": (0.01 - 1e-6,)}, "outside"),
+    ({"index_2": (0.02, 0.03, 0.04, 0.05, 0.06, 0.07)}, "at most 5"),
+    ({"index_3": (0.1,)}, "unknown constraint axis"),
+])
+def test_wrong_added_points_are_refused(added, points, message):
+    print(f"constraint index: {points} is refused ({message})")
+    added[(CELL, "tt_025C_1v80", "plain")] = points
+    with pytest.raises(ValueError, match=message):
+        slews.constraint_index(header(), CELL, "plain")
+
+
+def test_five_added_points_are_the_most_allowed(added):
+    print("constraint index: five added points on one axis are accepted")
+    added[(CELL, "tt_025C_1v80", "plain")] = {"index_2": (0.02, 0.03, 0.04, 0.05, 0.06)}
+    assert len(slews.constraint_index(header(), CELL, "plain")[1]) == 8
+
+
+def test_kit_pairs_and_templates():
+    print("kit pairs: only points of the kit's own index; template: the kit's for its own index, the project's otherwise")
+    assert slews.is_kit_pair(header(), 0.5, 1.5)
+    assert not slews.is_kit_pair(header(), 0.5, 0.866)
+    assert not slews.is_kit_pair(header(), 0.0707, 0.5)
+    assert slews.template(header(), (0.01, 0.5, 1.5), (0.01, 0.5, 1.5)) == "constraint_3_0_1_1"
+    assert slews.template(header(), (0.01, 0.5, 1.5), (0.01, 0.0707, 0.5, 1.5)) == "onsetcontour_constraint_3x4"
+
+
+def test_rule_splits_each_missing_data_interval_at_its_geometric_mean():
+    print("rule: a miss in data interval 0 gives 0.0707, one in interval 1 gives 0.866, whichever clock interval holds it")
+    assert slews.split(0.01, 0.5) == 0.0707
+    assert slews.split(0.5, 1.5) == 0.866
+    assert slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(1, 1), (0, 0), (1, 0)]) == (0.0707, 0.866)
+    assert slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(0, 1)]) == (0.866,)
+    assert slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), []) == ()
+    with pytest.raises(ValueError, match="no unseen pair"):
+        slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(2, 0)])

@@ -1,0 +1,154 @@
+"""Unseen-point playback"""
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from onsetcontour import kit, unseen
+from onsetcontour.contour_check import CheckError, Pulse, Sample, SegmentResult, pulses
+from onsetcontour.interpolate import bilinear
+
+CASES = Path(__file__).resolve().parent / "cases" / "contour_check"
+INDEX = [0.01, 0.5, 1.5]
+SETUP = (INDEX, INDEX, [[0.05, 0.12, 0.31], [0.04, 0.11, 0.29], [0.07, 0.15, 0.36]])
+HOLD = (INDEX, INDEX, [[-0.02, -0.09, -0.25], [0.01, -0.05, -0.21], [0.03, -0.04, -0.18]])
+
+
+def pulse(setup=SETUP, hold=HOLD, cell="sky130_fd_sc_hd__dfxtp_1", related="CLK", active="rise"):
+    return Pulse(cell, "D", related, active, None, "rise", setup, hold)
+
+
+def segment_result(probe, passes, status=None, radius=math.nan):
+    """A sweep whose listed points pass as given, closed as the deck would close it."""
+    line = unseen.line(probe)
+    samples = [Sample(r, 0.0, 0.0, 0.0, True, verdict) for r, verdict in zip(line.radii, passes)]
+    return SegmentResult(line, samples, status or "no bracket", radius=radius)
+
+
+def verdict(offsets):
+    return unseen.Verdict(None, list(offsets))
+
+
+# Reading the tables
+
+def test_probes_read_every_interval_by_bilinear_interpolation():
+    print("probes: four pairs for a 3 x 3 index, setup and hold read by bilinear interpolation, in seconds")
+    found = unseen.probes(pulse(), 1e-9, "case")
+    assert [probe.interval for probe in found] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    last = found[-1]
+    assert (last.clock, last.data) == pytest.approx((math.sqrt(0.75), math.sqrt(0.75)))
+    assert last.setup == pytest.approx(bilinear(*SETUP, last.clock, last.data) * 1e-9)
+    assert last.hold == pytest.approx(bilinear(*HOLD, last.clock, last.data) * 1e-9)
+
+
+def test_lone_setup_reads_no_hold():
+    print("probes: a setup group with no hold group leaves the hold unread")
+    found = unseen.probes(pulse(hold=None), 1e-9, "case")
+    assert all(probe.hold is None and probe.setup is not None for probe in found)
+
+
+@pytest.mark.parametrize("setup, hold, message", [
+    (None, None, "no table"),
+    (SETUP, ([0.01, 0.5, 1.4], INDEX, HOLD[2]), "different indexes"),
+    (([0.0, 0.5, 1.5], INDEX, SETUP[2]), None, "above zero"),
+    ((INDEX, INDEX, SETUP[2][:2]), None, "not 3 rows"),
+])
+def test_unreadable_tables_fail(setup, hold, message):
+    print(f"probes: {message} is an error, never a pass")
+    with pytest.raises(CheckError, match=message):
+        unseen.probes(pulse(setup, hold), 1e-9, "case")
+
+
+def test_missing_or_garbled_library_fails():
+    print("pulses: a missing and a garbled library are errors")
+    with pytest.raises(CheckError, match="missing"):
+        pulses(CASES / "no_such.lib")
+    with pytest.raises(CheckError, match="garbled"):
+        pulses(CASES / "garbled.lib")
+
+
+def test_missing_library_of_a_named_cell_fails(tmp_path):
+    print("unseen playback: a named cell with no library is an error")
+    with pytest.raises(CheckError, match="missing"):
+        unseen.unseen_playback("plain", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"], liberty=tmp_path)
+    with pytest.raises(CheckError, match="no cell library"):
+        unseen.unseen_playback("plain", "tt_025C_1v80", None, liberty=tmp_path)
+
+
+def test_wrong_clock_is_refused():
+    print("sessions: a table related to another pin, or to the clock's other edge, is an error")
+    corner = kit.corner("tt_025C_1v80")
+    with pytest.raises(CheckError, match="not the clock"):
+        unseen.sessions([pulse(related="D")], corner, "plain")
+    with pytest.raises(CheckError, match="captures on its rise edge"):
+        unseen.sessions([pulse(active="fall")], corner, "plain")
+
+
+# The line and its offset
+
+def test_line_steps_one_picosecond_on_both_axes():
+    print("line: 25 points from t = -12 to +12 ps, each (S + t, H + t)")
+    probe = unseen.probes(pulse(), 1e-9, "case")[0]
+    line = unseen.line(probe)
+    assert len(line.radii) == 25
+    for step, radius in zip(range(-12, 13), line.radii):
+        setup, hold = line.point(radius)
+        assert setup - probe.setup == pytest.approx(step * 1e-12, abs=1e-18)
+        assert hold - probe.hold == pytest.approx(step * 1e-12, abs=1e-18)
+
+
+def test_offset_of_a_crossing_is_its_passing_end_along_t():
+    print("offset: a crossing at radius 2.5 * sqrt(2) ps is t* = 2.5 ps")
+    probe = unseen.probes(pulse(), 1e-9, "case")[0]
+    found = segment_result(probe, [False] * 15 + [True] * 10, "crossing", 2.5e-12 * math.sqrt(2))
+    assert unseen.offset(found) == pytest.approx(2.5e-12)
+
+
+def test_offset_beyond_the_sweep():
+    print("offset: every point failing is +inf, every point passing -inf, a pass before a fail has no reading")
+    probe = unseen.probes(pulse(), 1e-9, "case")[0]
+    assert unseen.offset(segment_result(probe, [False] * 25)) == math.inf
+    assert unseen.offset(segment_result(probe, [True] * 25)) == -math.inf
+    assert unseen.offset(segment_result(probe, [True] * 10 + [False] * 15)) is None
+
+
+# The verdict
+
+@pytest.mark.parametrize("value, passed", [(2.99e-12, True), (3.01e-12, False), (-2.99e-12, True), (-3.01e-12, False),
+                                           (0.0, True)])
+def test_bound_on_either_side(value, passed):
+    print(f"verdict: t* = {value * 1e12:+.2f} ps against the 3 ps bound")
+    assert verdict([value]).passed is passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_is_the_largest_offset(order):
+    print("verdict: the largest offset over the side states counts, in both orders")
+    assert verdict([1.0e-12, 3.5e-12][::order]).worst == 3.5e-12
+    assert not verdict([1.0e-12, 3.5e-12][::order]).passed
+    assert verdict([-math.inf, 2.0e-12][::order]).worst == 2.0e-12
+    assert verdict([-math.inf, 2.0e-12][::order]).passed
+    assert verdict([math.inf, 0.0][::order]).worst == math.inf
+
+
+@pytest.mark.parametrize("offsets, message", [([math.inf], "beyond"), ([-math.inf], "below"), ([None], "no fail-then-pass"),
+                                              ([None, 0.0], "no fail-then-pass"), ([], "no fail-then-pass")])
+def test_no_reading_fails(offsets, message):
+    print(f"verdict: {offsets} fails ({message})")
+    found = verdict(offsets)
+    assert not found.passed
+    assert message in found.problem
+
+
+def test_verdicts_group_the_states_of_one_probe():
+    print("verdicts: two states of one pair make one verdict, the worst of the two")
+    probe = unseen.probes(pulse(), 1e-9, "case")[0]
+    planned = [(probe, None), (probe, None)]
+    results = [SimpleNamespace(segments=[segment_result(probe, [False] * 13 + [True] * 12, "crossing", 0.5e-12 * math.sqrt(2))]),
+               SimpleNamespace(segments=[segment_result(probe, [False] * 16 + [True] * 9, "crossing", 3.5e-12 * math.sqrt(2))])]
+    found = unseen.verdicts(planned, results)
+    assert len(found) == 1 and found[0].worst == pytest.approx(3.5e-12) and not found[0].passed
+    with pytest.raises(ValueError):
+        unseen.verdicts(planned, results[:1])
