@@ -22,7 +22,6 @@ STAND_LIMIT = 0.1
 STAND_TOLERANCE = 0.01
 PRESET_AFTER = 0.25e-9
 PRESET_RAMP = 50e-12
-PULSE_TOP = 10e-12
 TAIL = 1.5e-9
 RAY_REACH = 400e-12
 RAY_DOUBLINGS = 4
@@ -75,10 +74,7 @@ def geometry(header, clock_slew, data_slew, edge, active="rise"):
     s_low = -(clock_trail + MARGIN + lead_capture)
     h_low = lead_return - data_ramp - clock_lead - MARGIN
     h_high = clock_trail + MARGIN + lead_return
-
-    # Give the pulse at the lower hold end a short flat top. With slow data the return ramp would otherwise start
-    # where the capture ramp ends, a repeated PWL time that ngspice warns about. Only tc moves, so the bracket ends keep their skews.
-    tc = max(earliest + s_far, earliest - lead_capture + data_ramp + PULSE_TOP - h_low + lead_return)
+    tc = max(earliest + s_far, earliest - lead_capture + data_ramp - h_low + lead_return)
 
     # Keep the preset pulse's falling ramp clear of both rising ramps, because a slow clock with fast data
     # otherwise gives a clock source whose corners run backwards

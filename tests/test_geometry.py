@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from onsetcontour import cells, kit, spice, windows
+from onsetcontour import cells, kit, slews, spice, windows
 from onsetcontour.header import read_header
 
 
@@ -20,9 +20,13 @@ def data_corners(shape, te1, te2):
     """The data source's corner times as decks/flop_search.sp alters them outside a ray."""
     preset_at = shape.first_clock - shape.clock_lead + shape.clock_ramp + windows.PRESET_AFTER
     lead_capture, lead_return, ramp = rendered(shape.lead_capture), rendered(shape.lead_return), rendered(shape.data_ramp)
-    return [0.0, rendered(windows.snap(preset_at)), rendered(windows.snap(preset_at + windows.PRESET_RAMP)),
-            on_grid(te1 - lead_capture), on_grid(te1 - lead_capture + ramp),
-            on_grid(te2 - lead_return), on_grid(te2 - lead_return + ramp)]
+    a1, a2 = on_grid(te1 - lead_capture), on_grid(te1 - lead_capture + ramp)
+    b1, b2 = on_grid(te2 - lead_return), on_grid(te2 - lead_return + ramp)
+
+    # Move a return that starts where the capture ends, as the deck does
+    if b1 <= a2:
+        b1, b2 = a2 + windows.TIME_GRID, b2 + windows.TIME_GRID
+    return [0.0, rendered(windows.snap(preset_at)), rendered(windows.snap(preset_at + windows.PRESET_RAMP)), a1, a2, b1, b2]
 
 
 def bracket_pulses(shape):
@@ -46,8 +50,10 @@ def test_source_corners_strictly_increase(corner):
     stalled = []
     for name, cell in cells.CELLS.items():
         header = read_header("sky130hd", corner, name)
-        for clock in header.constraint_index_1:
-            for data in header.constraint_index_2:
+        index_1 = header.constraint_index_1
+        index_2 = sorted({data for source in ("plain", "extracted") for data in slews.constraint_index(header, name, source)[1]})
+        for clock in index_1:
+            for data in index_2:
                 for edge in ("rise", "fall"):
                     shape = windows.geometry(header, clock, data, edge, cell.active)
                     label = f"{name.split('__')[-1]} {edge} data at {clock:g}/{data:g} ns"
