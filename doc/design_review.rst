@@ -171,7 +171,8 @@ Cases from the second review
 ----------------------------
 
 A second review of the plan found four more cases, and a run found a fifth.
-Four are fixed, and the rule for the other is part of the design.
+Four are fixed, and the rule for the other is part of the design. Cases 6
+to 8 were found in the landed library and its decks, and are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +238,39 @@ Four are fixed, and the rule for the other is part of the design.
        vanished pulse (r0 > 0) is still an error.
        ``tests/test_contour.py::test_origin_that_passes_is_the_point`` and
        ``test_origin_status_that_the_points_do_not_show_is_an_error``.
+   * - 6
+     - The written constraints were right at the index points and optimistic
+       between them. The equal-slack offset bends with data slew (28 ps at
+       0.01 ns, 100 to 230 ps once the two ramps of the pulse overlap), so
+       bilinear reading of the kit's 3 × 3 index fell short of the contour.
+       Unseen-point playback of the plain dfxtp_1 library landed at 4445aa5
+       found t* up to 10.00 ps, and the extracted one beyond 12 ps.
+     - Liberty
+     - Fixed
+     - ``onsetcontour check unseen`` (``onsetcontour/unseen.py``) is an
+       accuracy gate in CI with a bound of 3 ps, and data slews are added to
+       the constraint index by the rule of ``slews.next_points``: the
+       geometric mean of each data interval whose unseen pair misses. The
+       kit's points stay in the index. The kit_index_only fault writes
+       dfxtp_1 on the kit's index alone and must fail the gate. The lookup
+       (``onsetcontour/interpolate.py``) is tested off the grid, in the last
+       interval, on grid lines and just outside in
+       ``tests/test_interpolate.py``, and against OpenSTA's own lookup in
+       ``tests/test_sta_interpolation.py``.
+   * - 7
+     - With slow data the pulse at the lower end of the hold bracket had its
+       return ramp start exactly where its capture ramp ended, a repeated PWL
+       time that ngspice warns about.
+     - Search deck
+     - Fixed
+     - The pulse there has a 10 ps flat top. Only the absolute place of the
+       active clock edge moves, so every skew of the search is unchanged.
+       ``tests/test_geometry.py`` walks every slew pair of every corner.
+   * - 8
+     - Two delay arcs tried fewer side states than their ``when`` allows: the
+       sdfxtp_1 CLK-to-Q arc never had SCD high with SCE low, and the clear
+       arc never had D low.
+     - Delay tables
+     - Fixed
+     - Both arcs try every level of their free side inputs, and the slowest
+       state is written entry by entry (``tests/test_tables.py``).

@@ -16,6 +16,7 @@ ACCURACY_CHECKS = (
     "solver_agreement",
     "window_playback",
     "table_playback",
+    "unseen_playback",
     "timed_path",
 )
 

@@ -30,12 +30,12 @@ Skews are measured between 50% crossings. The setup skew is positive when data a
 
 Each task knows from the cell's next-state function whether the captured value switches the output or leaves it standing. A falling GATE leaves GCLK low, and a falling DE leaves Q holding when D and Q differ. Where the output stands, a point passes while the output stays within 10% of the supply of its rail from the start of the active clock ramp to the end of the run, and the windows are measured on that excursion instead of a delay (within 1% of the supply of its settled value). The latch is transparent while GATE is high, so its delay runs from the data edge (D to Q), and on its hold side Q must stand at the captured value after GATE falls.
 
-The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point (S_eq, H_eq) of its pulse, so a data pulse that meets both the written setup and the written hold passes, which a pair of independent limits does not promise. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The constraint tables keep the kit's three clock slews and add data slews to the kit's three, on a template of the project's own (see Constraint index below). The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point (S_eq, H_eq) of its pulse, so a data pulse that meets both the written setup and the written hold passes, which a pair of independent limits does not promise. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
 
 | arc | timing_type | side states tried (the slowest is written) |
 |---|---|---|
-| CLK to Q of the four flip-flops | rising_edge | RESET_B high, DE high, SCE low or high |
-| RESET_B to Q of dfrtp_4 | clear | CLK low or high |
+| CLK to Q of the four flip-flops | rising_edge | RESET_B high, DE high, SCE low with SCD low or high, SCE high with D low or high |
+| RESET_B to Q of dfrtp_4 | clear | CLK low or high, each with D high or low |
 | D to Q of dlxtp_1 | combinational | GATE high |
 | GATE to Q of dlxtp_1 | rising_edge | D set while GATE is low |
 | CLK to GCLK of dlclkp_2 | combinational | GATE high |
@@ -90,6 +90,7 @@ To run the tests:
 | `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
 | `onsetcontour check agreement` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own (contour agreement) |
 | `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table (constraint playback) |
+| `onsetcontour check unseen [--cell NAME] [--corner NAME]` | plays every written constraint table at one slew pair inside each interval of its index (unseen-point playback) |
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
@@ -134,16 +135,17 @@ The machine's `signoff` command is the project's sign-off, and the project needs
 
 The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name. A cell whose model misses the kit median (25% plain, 10% extracted) is left out of its corner's library, and its pending row gives the measured median and the run that made it.
 
-The project's own accuracy checks never stand on the pending list: constraint playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, on a missing list, on a committed ray with no crossing that stands on no row, and on a contour row that names a ray that crosses.
+The project's own accuracy checks never stand on the pending list: constraint playback, unseen-point playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, on a missing list, on a committed ray with no crossing that stands on no row, and on a contour row that names a ray that crosses.
 
 Both configurations set `[models] differs` for setup and hold, because the written constraints are the equal-slack point and not the independent limits that signoff would otherwise compare against. signoff then checks that each written setup and hold is long enough for the cell to work, and constraint playback checks that it is tight.
 
-plain.toml holds three [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
+plain.toml holds four [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
 
 | fault | what the patch breaks | caught by |
 |---|---|---|
 | contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback` on dfrtp_4 at 0.01/0.01 ns, after `onsetcontour liberty` writes the library again from the committed results |
 | latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 |
+| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen` on dfxtp_1, after `onsetcontour liberty` writes the library again |
 | master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement` against the committed contour |
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
@@ -158,7 +160,7 @@ Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01
 
 ## Constraint playback
 
-Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name: a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle of the 3 × 3 index, and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
+Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name: a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle point of its index (0.5/0.307 ns on the plain index of seven data slews, 0.5/0.5 ns on the extracted one of eight), and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
 
 ## Mapping check
 
@@ -166,4 +168,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
