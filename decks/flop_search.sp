@@ -158,13 +158,13 @@ while done = 0
   let a2 = floor((te1 - lead_capture + tdata)/grid + 0.5)*grid
   let b1 = floor((te2 - lead_return)/grid + 0.5)*grid
   let b2 = floor((te2 - lead_return + tdata)/grid + 0.5)*grid
-  * with slow data the lower hold end starts the return ramp where the capture
-  * ramp ends, so move that return one grid step later to keep the corners rising
-  if b1 <= a2
-    let b1 = a2 + grid
-    let b2 = b2 + grid
-  end
   if ray_point = 0
+    * with slow data the lower hold end starts the return ramp where the capture
+    * ramp ends, so move that return one grid step later to keep the corners rising
+    if b1 <= a2
+      let b1 = a2 + grid
+      let b2 = b2 + grid
+    end
     alter @vdata[pwl] = [ 0 $&pre $&preset_at $&pre $&preset_done $&old $&a1 $&old $&a2 $&new $&b1 $&new $&b2 $&old ]
   else
     * overlapping ramps: the pulse is the lower (or higher) of the two, with a one-step top

@@ -263,9 +263,13 @@ to 8 were found in the landed library and its decks, and are fixed.
        time that ngspice warns about.
      - Search deck
      - Fixed
-     - The pulse there has a 10 ps flat top. Only the absolute place of the
-       active clock edge moves, so every skew of the search is unchanged.
-       ``tests/test_geometry.py`` walks every slew pair of every corner.
+     - At that one point the deck starts the return ramp one 10 fs grid step
+       later. The active clock edge stays where it was, so every other point
+       of the search runs exactly as before. An earlier try that moved the
+       clock edge instead shifted h∞ of edfxtp_1's DE pin (D low, Q high,
+       falling data, 0.01/1.5 ns) by 0.14 ps and was dropped.
+       ``tests/test_geometry.py`` walks every slew pair of every corner, the
+       added data slews included, and fails without the step.
    * - 8
      - Two delay arcs tried fewer side states than their ``when`` allows: the
        sdfxtp_1 CLK-to-Q arc never had SCD high with SCE low, and the clear

@@ -176,6 +176,9 @@ def run(deck, folder, cache=Path("build/cache")):
         raise SpiceError(f"ngspice stopped before the end of {folder / deck.name}.sp (exit {done.returncode}):\n{tail}")
     if aborted := aborted_transients(text):
         raise SpiceError(f"{folder / deck.name}.sp: a transient stopped early, and its measures would read a partial run: {aborted}")
+    if stalled := stalled_sources(text):
+        raise SpiceError(f"{folder / deck.name}.sp: a source's corners do not rise, so a run did not get the stimulus that its "
+                         f"point names: {stalled}")
     stored.parent.mkdir(parents=True, exist_ok=True)
     stored.write_text("\n".join(lines) + "\n")
     return "\n".join(lines) + "\n", False
@@ -186,6 +189,15 @@ def aborted_transients(text):
     An aborted run still leaves a vector behind, so a measure over the span it never reached can read as a pass."""
     for line in text.splitlines():
         if "simulation(s) aborted" in line or "Timestep too small" in line:
+            return line.strip()
+    return ""
+
+
+def stalled_sources(text):
+    """The first warning of a PWL source whose corner times do not rise, or an empty string. ngspice runs such a
+    source anyway, with a stimulus other than the one the deck asked for."""
+    for line in text.splitlines():
+        if "non-increasing PWL time points" in line:
             return line.strip()
     return ""
 

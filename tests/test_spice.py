@@ -159,3 +159,20 @@ def test_aborted_transient_is_an_error():
     assert "Timestep too small" in spice.aborted_transients(log)
     assert "aborted" in spice.aborted_transients("tran simulation(s) aborted\n")
     assert spice.aborted_transients("@pt 0 0 1.7e-10 1e-9 1.79 1 1 1\n@end\n") == ""
+
+
+def test_source_whose_corners_do_not_rise_is_found():
+    print("stalled sources: ngspice's warning of a PWL source whose corners do not rise is found, a clean log is not")
+    warned = "Warning : voltage source vdata has non-increasing PWL time points.\n@end\n"
+    assert "non-increasing" in spice.stalled_sources(warned)
+    assert spice.stalled_sources("@pt 0 0 1.7e-10 1e-9 1.79 1 1 1\n@end\n") == ""
+
+
+@pytest.mark.spice
+def test_session_with_a_stalled_source_fails(tmp_path):
+    print("run: a session whose PWL source repeats a corner time is an error, though it reaches @end")
+    text = ("* stalled source\nv1 a 0 pwl(0 0 1n 1.8 1n 0 2n 1.8)\nr1 a 0 1k\n.control\ntran 1p 3n\n"
+            "echo \"@end\"\nquit\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="corners do not rise"):
+        spice.run(spice.Deck("stalled", text), tmp_path / "run", tmp_path / "cache")
+    assert not list((tmp_path / "cache").rglob("*.out"))
