@@ -5,20 +5,20 @@ import math
 from .interpolate import unseen_pairs
 
 AXES = ("index_1", "index_2")
-MAX_ADDED = 5
+MAX_ADDED = 8
 DIGITS = 3
 
 # Data slews added to the kit's constraint index by the rule of next_points, round by round, where unseen-point
-# playback missed: 0.0707 and 0.866 split the kit's two intervals, 0.188 and 0.307 the lower of the new ones, and
-# 1.14 the last interval of the extracted dfxtp_1
-PLAIN = {"index_2": (0.0707, 0.188, 0.307, 0.866)}
+# playback missed. The first round splits the kit's two intervals (0.0707, 0.866), the second and third the lower of
+# the new ones (0.188, 0.307), and the fourth whatever interval still held a miss in each job.
+FIRST = (0.0707, 0.188, 0.307, 0.866)
 ADDED = {
-    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): PLAIN,
-    ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"): PLAIN,
-    ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"): PLAIN,
-    ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"): PLAIN,
-    ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"): PLAIN,
-    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted"): {"index_2": (0.0707, 0.188, 0.307, 0.866, 1.14)},
+    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
+    ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (0.0266, 0.115, 0.658, 1.14)},
+    ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (0.0266,)},
+    ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"): {"index_2": FIRST},
+    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted"): {"index_2": FIRST + (1.14, 0.115)},
 }
 
 

@@ -33,7 +33,7 @@ def test_added_points_join_the_kit_points_in_order(added):
     ({"index_2": (0.5,)}, "already the kit's"),
     ({"index_2": (1.5 + 1e-6,)}, "outside"),
     ({"index_1": (0.01 - 1e-6,)}, "outside"),
-    ({"index_2": (0.02, 0.03, 0.04, 0.05, 0.06, 0.07)}, "at most 5"),
+    ({"index_2": (0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1)}, "at most 8"),
     ({"index_3": (0.1,)}, "unknown constraint axis"),
 ])
 def test_wrong_added_points_are_refused(added, points, message):
@@ -43,10 +43,10 @@ def test_wrong_added_points_are_refused(added, points, message):
         slews.constraint_index(header(), CELL, "plain")
 
 
-def test_five_added_points_are_the_most_allowed(added):
-    print("constraint index: five added points on one axis are accepted")
-    added[(CELL, "tt_025C_1v80", "plain")] = {"index_2": (0.02, 0.03, 0.04, 0.05, 0.06)}
-    assert len(slews.constraint_index(header(), CELL, "plain")[1]) == 8
+def test_eight_added_points_are_the_most_allowed(added):
+    print("constraint index: eight added points on one axis are accepted")
+    added[(CELL, "tt_025C_1v80", "plain")] = {"index_2": (0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09)}
+    assert len(slews.constraint_index(header(), CELL, "plain")[1]) == 11
 
 
 def test_kit_pairs_and_templates():
