@@ -15,7 +15,7 @@ FIRST = (0.0707, 0.188, 0.307, 0.866)
 ADDED = {
     ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
     ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
-    ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (0.0266, 0.115, 0.658, 1.14)},
+    ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"): {"index_1": (0.0707,), "index_2": FIRST + (0.0266, 0.115, 0.658, 1.14)},
     ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (0.0266,)},
     ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"): {"index_2": FIRST},
     ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted"): {"index_2": FIRST + (1.14, 0.115)},

@@ -86,7 +86,9 @@ def offset(found):
     """Where pass begins along the line in one side state, in seconds of t: +inf where every point of the sweep
     fails, -inf where every point passes, and None where the sweep holds no fail-then-pass bracket otherwise."""
     if found.status == "crossing":
-        return found.radius / ROOT2
+        # Round to the femtosecond, because t* moves in steps of 0.125 ps and a point exactly on the bound
+        # would otherwise fall either side of it by the last bit of the square root of two
+        return round(found.radius / ROOT2, 15)
     samples = found.samples[:len(found.segment.radii)]
     if samples and all(not sample.passes for sample in samples):
         return math.inf

@@ -106,6 +106,15 @@ def test_offset_of_a_crossing_is_its_passing_end_along_t():
     assert unseen.offset(found) == pytest.approx(2.5e-12)
 
 
+def test_offset_exactly_on_the_bound_passes():
+    print("offset: a crossing at radius 3 * sqrt(2) ps is t* = 3 ps, on the bound, and passes; one step out fails")
+    probe = unseen.probes(pulse(), 1e-9, "case")[0]
+    on_bound = segment_result(probe, [False] * 15 + [True] * 10, "crossing", 3e-12 * math.sqrt(2))
+    assert verdict([unseen.offset(on_bound)]).passed
+    past = segment_result(probe, [False] * 16 + [True] * 9, "crossing", 3.125e-12 * math.sqrt(2))
+    assert not verdict([unseen.offset(past)]).passed
+
+
 def test_offset_beyond_the_sweep():
     print("offset: every point failing is +inf, every point passing -inf, a pass before a fail has no reading")
     probe = unseen.probes(pulse(), 1e-9, "case")[0]

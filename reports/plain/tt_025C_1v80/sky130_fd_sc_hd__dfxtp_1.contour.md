@@ -1,30 +1,60 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 682e2bf with local changes, ngspice 45, 8 cores, 2026-12-23 01:08 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
+Made by onsetcontour characterise at 0fa5094, ngspice 45, 8 cores, 2026-12-23 07:40 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
 | pin | side state | data edge | clock slew (ns) | data slew (ns) | s∞ | h∞ | S_eq | H_eq | offset | crossings |
 |---|---|---|---|---|---|---|---|---|---|---|
 | D | alone | fall | 0.01 | 0.01 | 83.44 | -20.35 | 106.63 | 2.84 | 23.19 | 7 of 7 |
+| D | alone | fall | 0.01 | 0.0707 | 110.05 | -40.13 | 148.13 | -2.05 | 38.08 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.188 | 164.85 | -62.43 | 234.51 | 7.22 | 69.65 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.307 | 216.30 | -75.77 | 305.37 | 13.30 | 89.07 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.5 | 287.01 | -88.37 | 398.77 | 23.39 | 111.76 | 7 of 7 |
+| D | alone | fall | 0.01 | 0.866 | 396.45 | -96.93 | 539.29 | 45.91 | 142.84 | 1 of 1 |
+| D | alone | fall | 0.01 | 1.14 | 465.95 | -96.10 | 627.37 | 65.32 | 161.42 | 1 of 1 |
 | D | alone | fall | 0.01 | 1.5 | 547.67 | -89.18 | 730.15 | 93.30 | 182.48 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.01 | 15.61 | -3.13 | 66.33 | 47.59 | 50.72 | 7 of 7 |
+| D | alone | fall | 0.5 | 0.0707 | 43.02 | -20.53 | 105.79 | 42.24 | 62.77 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.188 | 97.19 | -40.52 | 189.98 | 52.26 | 92.78 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.307 | 146.84 | -52.27 | 259.50 | 60.39 | 112.66 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.5 | 216.45 | -63.56 | 351.67 | 71.66 | 135.22 | 7 of 7 |
+| D | alone | fall | 0.5 | 0.866 | 326.30 | -72.04 | 490.84 | 92.50 | 164.54 | 1 of 1 |
+| D | alone | fall | 0.5 | 1.14 | 397.38 | -71.65 | 577.37 | 108.35 | 180.00 | 1 of 1 |
 | D | alone | fall | 0.5 | 1.5 | 481.65 | -66.08 | 679.40 | 131.67 | 197.75 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.01 | 5.58 | -42.87 | 83.67 | 35.22 | 78.08 | 7 of 7 |
+| D | alone | fall | 1.5 | 0.0707 | 33.34 | -59.19 | 122.99 | 30.47 | 89.66 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.188 | 86.86 | -78.88 | 204.99 | 39.25 | 118.13 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.307 | 135.52 | -90.24 | 273.86 | 48.10 | 138.34 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.5 | 204.18 | -101.24 | 366.07 | 60.65 | 161.89 | 7 of 7 |
+| D | alone | fall | 1.5 | 0.866 | 313.36 | -109.37 | 506.55 | 83.83 | 193.20 | 1 of 1 |
+| D | alone | fall | 1.5 | 1.14 | 384.67 | -109.18 | 595.48 | 101.63 | 210.81 | 1 of 1 |
 | D | alone | fall | 1.5 | 1.5 | 469.73 | -104.03 | 699.99 | 126.22 | 230.26 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.01 | 35.85 | -37.98 | 64.28 | -9.55 | 28.43 | 7 of 7 |
+| D | alone | rise | 0.01 | 0.0707 | 55.62 | -64.88 | 100.61 | -19.89 | 44.99 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.188 | 82.90 | -119.03 | 158.76 | -43.17 | 75.86 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.307 | 101.07 | -165.12 | 200.22 | -65.97 | 99.15 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.5 | 120.15 | -226.83 | 247.70 | -99.28 | 127.55 | 7 of 7 |
+| D | alone | rise | 0.01 | 0.866 | 139.11 | -320.57 | 304.79 | -154.90 | 165.68 | 1 of 1 |
+| D | alone | rise | 0.01 | 1.14 | 145.04 | -379.86 | 332.01 | -192.88 | 186.98 | 1 of 1 |
 | D | alone | rise | 0.01 | 1.5 | 146.31 | -449.76 | 356.06 | -240.01 | 209.75 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.01 | 9.31 | 25.74 | 25.62 | 42.05 | 16.31 | 7 of 7 |
+| D | alone | rise | 0.5 | 0.0707 | 27.23 | -2.52 | 56.31 | 26.56 | 29.08 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.188 | 49.04 | -55.89 | 107.44 | 2.51 | 58.40 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.307 | 62.43 | -102.49 | 144.75 | -20.18 | 82.31 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.5 | 76.31 | -166.50 | 188.61 | -54.21 | 112.30 | 7 of 7 |
+| D | alone | rise | 0.5 | 0.866 | 88.85 | -268.07 | 243.32 | -113.60 | 154.47 | 1 of 1 |
+| D | alone | rise | 0.5 | 1.14 | 91.39 | -334.11 | 270.48 | -155.02 | 179.09 | 1 of 1 |
 | D | alone | rise | 0.5 | 1.5 | 89.07 | -412.60 | 294.74 | -206.93 | 205.67 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.01 | 43.16 | 34.05 | 54.83 | 45.72 | 11.67 | 7 of 7 |
+| D | alone | rise | 1.5 | 0.0707 | 59.95 | 6.34 | 79.16 | 25.55 | 19.20 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.188 | 80.52 | -45.98 | 122.35 | -4.15 | 41.83 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.307 | 92.95 | -92.38 | 158.31 | -27.02 | 65.36 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.5 | 105.49 | -156.41 | 200.75 | -61.15 | 95.26 | 7 of 7 |
+| D | alone | rise | 1.5 | 0.866 | 116.02 | -258.64 | 253.05 | -121.62 | 137.02 | 1 of 1 |
+| D | alone | rise | 1.5 | 1.14 | 117.72 | -325.59 | 278.87 | -164.44 | 161.14 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 114.50 | -406.10 | 302.23 | -218.37 | 187.73 | 7 of 7 |
 
-1932 of the transients ran on 126 rays (15.3 a ray).
+2394 of the transients ran on 156 rays (15.3 a ray).
 
-2548 transients in 18 ngspice sessions.
+4034 transients in 48 ngspice sessions.

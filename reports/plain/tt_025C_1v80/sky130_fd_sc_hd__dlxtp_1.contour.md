@@ -1,30 +1,60 @@
 # Contour of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 682e2bf with local changes, ngspice 45, 8 cores, 2026-12-23 01:08 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
+Made by onsetcontour characterise at 0fa5094, ngspice 45, 8 cores, 2026-12-23 07:40 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
 | pin | side state | data edge | clock slew (ns) | data slew (ns) | s∞ | h∞ | S_eq | H_eq | offset | crossings |
 |---|---|---|---|---|---|---|---|---|---|---|
 | D | alone | fall | 0.01 | 0.01 | 36.22 | -136.02 | 126.26 | -45.98 | 90.04 | 7 of 7 |
+| D | alone | fall | 0.01 | 0.0266 | 42.80 | -141.52 | 133.43 | -50.89 | 90.63 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.0707 | 62.42 | -153.08 | 159.87 | -55.63 | 97.45 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.188 | 105.83 | -168.66 | 222.81 | -51.69 | 116.98 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.307 | 139.33 | -176.69 | 270.17 | -45.85 | 130.84 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.5 | 183.70 | -182.65 | 331.32 | -35.03 | 147.62 | 7 of 7 |
+| D | alone | fall | 0.01 | 0.866 | 252.78 | -182.67 | 422.86 | -12.60 | 170.07 | 1 of 1 |
 | D | alone | fall | 0.01 | 1.5 | 352.15 | -167.89 | 549.43 | 29.39 | 197.28 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.01 | -120.30 | -44.71 | 2.19 | 77.79 | 122.50 | 7 of 7 |
+| D | alone | fall | 0.5 | 0.0266 | -113.72 | -50.23 | 9.36 | 72.85 | 123.08 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.0707 | -94.06 | -61.96 | 36.20 | 68.29 | 130.26 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.188 | -51.55 | -77.40 | 98.57 | 72.72 | 150.12 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.307 | -19.03 | -85.14 | 145.35 | 79.25 | 164.38 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.5 | 24.19 | -90.41 | 205.61 | 91.01 | 181.42 | 7 of 7 |
+| D | alone | fall | 0.5 | 0.866 | 91.23 | -89.92 | 295.92 | 114.76 | 204.69 | 1 of 1 |
 | D | alone | fall | 0.5 | 1.5 | 188.58 | -73.57 | 420.59 | 158.44 | 232.01 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.01 | -288.22 | 47.42 | -128.27 | 207.36 | 159.94 | 7 of 7 |
+| D | alone | fall | 1.5 | 0.0266 | -281.48 | 42.02 | -121.15 | 202.35 | 160.33 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.0707 | -261.98 | 30.58 | -94.25 | 198.31 | 167.73 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.188 | -220.38 | 15.13 | -32.25 | 203.27 | 188.14 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.307 | -188.64 | 7.34 | 14.08 | 210.06 | 202.71 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.5 | -146.62 | 2.12 | 73.69 | 222.42 | 220.31 | 7 of 7 |
+| D | alone | fall | 1.5 | 0.866 | -81.12 | 3.45 | 162.86 | 247.42 | 243.98 | 1 of 1 |
 | D | alone | fall | 1.5 | 1.5 | 14.16 | 20.94 | 286.02 | 292.79 | 271.86 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.01 | 142.31 | -28.30 | 162.21 | -8.40 | 19.90 | 7 of 7 |
+| D | alone | rise | 0.01 | 0.0266 | 147.71 | -35.10 | 167.79 | -15.02 | 20.08 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.0707 | 159.04 | -55.24 | 179.89 | -34.39 | 20.85 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.188 | 174.62 | -99.26 | 200.23 | -73.65 | 25.61 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.307 | 182.42 | -133.02 | 214.12 | -101.32 | 31.70 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.5 | 188.38 | -177.78 | 236.10 | -130.06 | 47.72 | 7 of 7 |
+| D | alone | rise | 0.01 | 0.866 | 188.69 | -246.87 | 265.43 | -170.13 | 76.74 | 1 of 1 |
 | D | alone | rise | 0.01 | 1.5 | 174.16 | -346.25 | 288.70 | -231.70 | 114.55 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.01 | 69.18 | 126.64 | 75.01 | 132.47 | 5.84 | 7 of 7 |
+| D | alone | rise | 0.5 | 0.0266 | 74.00 | 119.79 | 80.07 | 125.86 | 6.07 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.0707 | 84.47 | 99.79 | 91.06 | 106.37 | 6.58 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.188 | 98.62 | 56.85 | 107.74 | 65.98 | 9.13 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.307 | 105.59 | 24.09 | 117.51 | 36.01 | 11.92 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.5 | 110.64 | -19.25 | 128.30 | -1.59 | 17.66 | 7 of 7 |
+| D | alone | rise | 0.5 | 0.866 | 110.14 | -86.66 | 148.58 | -48.22 | 38.44 | 1 of 1 |
 | D | alone | rise | 0.5 | 1.5 | 95.41 | -183.76 | 169.18 | -109.99 | 73.76 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.01 | 33.50 | 294.56 | 33.50 | 294.56 | 0.00 | 7 of 7 |
+| D | alone | rise | 1.5 | 0.0266 | 37.70 | 287.77 | 37.70 | 287.77 | 0.00 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.0707 | 46.31 | 267.76 | 46.31 | 267.76 | 0.00 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.188 | 57.62 | 225.48 | 57.62 | 225.48 | 0.00 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.307 | 63.25 | 193.47 | 63.25 | 193.47 | 0.00 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.5 | 66.55 | 150.88 | 66.55 | 150.88 | 0.00 | 7 of 7 |
+| D | alone | rise | 1.5 | 0.866 | 63.95 | 85.07 | 66.07 | 87.19 | 2.13 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 47.12 | -10.04 | 73.22 | 16.06 | 26.10 | 7 of 7 |
 
-1743 of the transients ran on 126 rays (13.8 a ray).
+2128 of the transients ran on 156 rays (13.6 a ray).
 
-2359 transients in 18 ngspice sessions.
+3762 transients in 48 ngspice sessions.
