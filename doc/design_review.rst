@@ -248,10 +248,12 @@ to 8 were found in the landed library and its decks, and are fixed.
      - Liberty
      - Fixed
      - ``onsetcontour check unseen`` (``onsetcontour/unseen.py``) is an
-       accuracy gate in CI with a bound of 3 ps, and data slews are added to
-       the constraint index by the rule of ``slews.next_points``: the
-       geometric mean of each data interval whose unseen pair misses. The
-       kit's points stay in the index. The kit_index_only fault writes
+       accuracy gate in CI with a bound of 3 ps, and slews are added to the
+       constraint index where it misses, each at the geometric mean of the
+       interval that holds the missing pair (``slews.split`` and
+       ``slews.next_points``), the data axis first. Four rounds added four to
+       eight data slews per job and one clock slew for edfxtp_1 (README,
+       Constraint index). The kit's points stay in the index. The kit_index_only fault writes
        dfxtp_1 on the kit's index alone and must fail the gate. The lookup
        (``onsetcontour/interpolate.py``) is tested off the grid, in the last
        interval, on grid lines and just outside in

@@ -162,6 +162,44 @@ Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01
 
 Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name: a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle point of its index (0.5/0.307 ns on the plain index of seven data slews, 0.5/0.5 ns on the extracted one of eight), and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
 
+## Constraint index
+
+The kit's constraint tables at tt_025C_1v80 hold three clock slews and three data slews (0.01, 0.5 and 1.5 ns). Read between those points by bilinear interpolation, as OpenSTA reads them, they fall short of the contour, because the equal-slack offset bends with data slew. It grows from 28 ps at 0.01 ns to 100 to 230 ps once the two ramps of the pulse overlap. Every written constraint table therefore keeps the kit's nine points and adds slews between them, on a template of the project's own (onsetcontour_constraint_3x8, for example). Each table carries its own index_1 and index_2, and the added slews are listed per job in onsetcontour/slews.py.
+
+| job | index_1, clock (ns) | index_2, data (ns) |
+|---|---|---|
+| dfxtp_1, dfrtp_4 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dlxtp_1 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| dlclkp_2 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| edfxtp_1 (plain) | 0.01, 0.0707, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.658, 0.866, 1.14, 1.5 |
+| dfxtp_1 (extracted) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+
+A point is added where unseen-point playback (below) misses at a pair: the interval that holds the pair is split at the geometric mean of its ends, to three significant digits (`slews.split`, and `slews.next_points` for a round of data splits). At most eight slews are added to an axis. The data axis is split first, because the bend follows the data slew. The index was grown in four rounds:
+
+| round | index it started from | what it found | slews added |
+|---|---|---|---|
+| 1 | the kit's 3 × 3 (libraries landed at 4445aa5) | t* up to 10.00 ps on the plain dfxtp_1 and beyond 12 ps on the extracted one, in both data intervals | 0.0707 and 0.866, the means of the kit's two data intervals |
+| 2 | round 1's index, not played back | a limits-only run of dfxtp_1 (plain and extracted) and dlxtp_1 at nine data slews (0.01 to 1.5 ns, under build/, not committed) put the next misses at 0.188 ns and, for the extracted cell, at 1.14 ns | 0.188, then 0.307, the means of [0.0707, 0.5] and [0.188, 0.5], and 1.14 for the extracted dfxtp_1 |
+| 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
+| 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
+
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times.
+
+## Unseen-point playback
+
+Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included: the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition) and runs the data pulse along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states, and the bound is |t*| ≤ 3 ps. A t* outside the sweep, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md.
+
+CI runs it on dfxtp_1 (plain and extracted) and dlxtp_1 (plain). The other written cells were played back by the same command with every round above. Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails.
+
+For the plain dfxtp_1 the kit's index gave these t* (ps), from `onsetcontour check unseen` on the libraries landed at 4445aa5:
+
+| clock/data (ns) | rising data | falling data |
+|---|---|---|
+| 0.0707/0.0707 | 6.37 | −1.50 |
+| 0.0707/0.866 | 5.37 | 7.00 |
+| 0.866/0.0707 | 2.00 | −1.75 |
+| 0.866/0.866 | 4.75 | 10.00 |
+
 ## Mapping check
 
 The mapping check gives Yosys a small design of the project's own for each cell kind (tests/cases/mapping/) with each written Liberty, and maps its storage element with `dfflibmap -liberty`, or `clockgate -liberty` for the clock gate. A library passes when Yosys exits 0 with no error line and the mapped design holds the library cell and nothing else. The designs hold no logic, so an inverter that dfflibmap adds for a wrong clock, clear or enable polarity fails the check. Before a kind is judged, the same design is mapped with a probe library that holds only the kind's function. This Yosys (0.69) finds no internal cell for the scan flip-flop's next_state "(D&!SCE) | (SCD&SCE)", so sdfxtp_1 is listed as not mappable on signoff/pending and is never counted as a pass. The clock gate's gated register stays a `$_DFF_P_`, because a clock-gate library holds no flip-flop, and it is not judged. reports/mapping.md holds the last run.
