@@ -1,8 +1,8 @@
 * {{title}}
-* Setup and hold search of one data edge at one slew pair: d-infinity, the 10% push-out
-* limits, the last capturing skews, the settling windows on both sides and the contour
-* crossings along rays from (s_inf, h_inf). Where the output stands, the measured quantity
-* is its largest excursion from its rail.
+* Setup and hold search of one data edge at one clock slew, for each data slew in turn:
+* d-infinity, the 10% push-out limits, the last capturing skews, the settling windows on
+* both sides and the contour crossings along rays from (s_inf, h_inf). Where the output
+* stands, the measured quantity is its largest excursion from its rail.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -22,16 +22,6 @@ cload out 0 {{load}}
 let vdd = {{vdd}}
 let old = {{old}}
 let new = {{new}}
-let tc = {{tc}}
-let tdata = {{data_ramp}}
-let lead_capture = {{lead_capture}}
-let lead_return = {{lead_return}}
-let s_far = {{s_far}}
-let s_low = {{s_low}}
-let h_capture = {{h_capture}}
-let h_low = {{h_low}}
-let h_high = {{h_high}}
-let t_none = {{t_none}}
 let degrade = {{degrade}}
 let limit_step = {{limit_resolution}}
 let edge_step = {{edge_resolution}}
@@ -52,13 +42,47 @@ let clock_ramp = {{clock_ramp}}
 let tail = {{tail}}
 let n_rays = {{n_rays}}
 let origin_given = {{origin_given}}
-let origin_s = {{origin_s}}
-let origin_h = {{origin_h}}
-let ray_span = {{ray_span}}
 let doublings_max = {{doublings}}
 {{ray_vectors}}
 
-* loop state, declared before the first run so that destroy all keeps it
+* task settings, one element a task
+let n_tasks = {{n_tasks}}
+{{task_vectors}}
+
+* each task in turn, its body left unindented
+let task = 0
+while task < n_tasks
+
+* settings of this task
+let tc = task_tc[$&task]
+let tdata = task_tdata[$&task]
+let lead_capture = task_lead_capture[$&task]
+let lead_return = task_lead_return[$&task]
+let s_far = task_s_far[$&task]
+let s_low = task_s_low[$&task]
+let h_capture = task_h_capture[$&task]
+let h_low = task_h_low[$&task]
+let h_high = task_h_high[$&task]
+let t_none = task_t_none[$&task]
+let t_end = task_t_end[$&task]
+let t_save = task_t_save[$&task]
+let origin_s = task_origin_s[$&task]
+let origin_h = task_origin_h[$&task]
+let ray_span = task_ray_span[$&task]
+{{clock_settings}}
+
+* Hand tran its end and save times at 15 digits, as a literal line would, and keep the loop's 12.
+* meas gets t_end by vector name instead, because meas rounds a literal or a vector to %e but
+* keeps every digit of a text variable.
+set csnumprec = 15
+set t_end_text = "$&t_end"
+set t_save_text = "$&t_save"
+set csnumprec = 12
+
+* Give every task the clock of its own geometry, because a ray point leaves the active edge moved
+{{clock_task}}
+
+* loop state, set afresh for each task and declared before the first run so that destroy all keeps it
 let phase = 0
 let base = 0
 let k = 0
@@ -115,7 +139,7 @@ let s_pt = 0
 let h_pt = 0
 let shift = 0
 let tcp = tc
-let tstop = {{t_end}}
+let tstop = t_end
 let tsave = 0
 let reach = 0
 let p1 = 0
@@ -124,6 +148,7 @@ let vp = 0
 let c1 = 0
 let c2 = 0
 
+echo "@task $&task"
 while done = 0
   * data edges of this point; a ray point moves the active clock edge out as far as its setup needs
   let tcp = tc
@@ -187,7 +212,7 @@ while done = 0
     let tfrom = a1
     let tref = te1
   end
-  let tstop = {{t_end}}
+  let tstop = t_end
   if ray_point = 1
     let reach = h_high
     if h_pt > h_high
@@ -203,13 +228,13 @@ while done = 0
   let tsettle = {{sentinel}}
   let qext = {{sentinel}}
   if ray_point = 0
-    tran {{tran}}
+    tran 1p $t_end_text $t_save_text {{max_step}}
   else
     tran 1p $&tstop $&tsave {{max_step}}
   end
   if standing = 1
     if ray_point = 0
-      meas tran qext {{extreme}} v(out) from=$&tfrom to={{t_end}}
+      meas tran qext {{extreme}} v(out) from=$&tfrom to=t_end
     else
       meas tran qext {{extreme}} v(out) from=$&tfrom to=$&tstop
     end
@@ -218,7 +243,7 @@ while done = 0
     meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from=$&tfrom
     if tsettle > 0
       if ray_point = 0
-        meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+        meas tran qext {{extreme}} v(out) from=$&tsettle to=t_end
       else
         meas tran qext {{extreme}} v(out) from=$&tsettle to=$&tstop
       end
@@ -544,6 +569,9 @@ while done = 0
       let done = 1
     end
   end
+end
+echo "@done $&task"
+let task = task + 1
 end
 echo "@end"
 quit

@@ -77,9 +77,11 @@ def seeded_origins(job, seeds):
 
 
 def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
-    """Every first-stage session of a job, the longest first. A pin with one side state runs its rays in the same
-    session. A pin with several runs them from the common origin: in the same session where the job's committed
-    contour gives that origin (checked once the limits are found), and in a second session (common_rays) where not."""
+    """Every first-stage session of a job, the longest first. A search session runs every data slew of one pin,
+    data edge, side state and clock slew that shares its windows and rays. A pin with one side state runs its rays
+    in the same session. A pin with several runs them from the common origin: in the same session where the job's
+    committed contour gives that origin (checked once the limits are found), and in a second session (common_rays)
+    where not."""
     corner = kits.corner(job.corner)
     header = read_header("sky130hd", job.corner, job.cell)
     if job.source not in NETLISTS:
@@ -99,9 +101,9 @@ def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
 
     searches = [task(item, state, edge, clock, data) for item in cell.constrained for state in item.states
                 for edge in EDGES for clock in index_1 for data in index_2]
-    searches.sort(key=lambda task: -(task.clock_slew + 2 * task.data_slew))
+    searches.sort(key=task_order)
     rows = tables.row_tasks(job.cell, corner, header, netlist)
-    sessions = [(windows.run_task, (task, build)) for task in searches]
+    sessions = [(windows.run_group, (group, build)) for group in longest_first(windows.groups(searches))]
     sessions += [(tables.run_row, (task, build)) for task in rows]
     sessions += [(tables.run_capacitance, (tables.CapacitanceTask(job.cell, corner, header, netlist), build))]
     return header, netlist, sessions
@@ -113,9 +115,30 @@ def rays_at(header, clock, data, rays):
     return rays if slews.is_kit_pair(header, clock, data) else windows.EQUAL_SLACK_RAY
 
 
+def task_order(task):
+    """Where plan puts a task: the longest first, then by the cell's pins and side states, the data edge and the slews."""
+    cell = cellbook.cell(task.cell)
+    item = cell.constrained_pin(task.pin)
+    return (-(task.clock_slew + 2 * task.data_slew), cell.constrained.index(item), item.states.index(task.state),
+            EDGES.index(task.edge), task.clock_slew, task.data_slew)
+
+
+def longest_first(groups):
+    """Search sessions ordered by the simulated time of their tasks, so that the pool starts the longest first."""
+    return sorted(groups, key=lambda group: -sum(task.clock_slew + 2 * task.data_slew for task in group))
+
+
+def searched(results):
+    """The results of a job's sessions with each search session opened into its tasks' results, the searches in
+    plan's order of tasks and the table and capacitance results after them."""
+    found = [result for result in results if isinstance(result, windows.Session)]
+    others = [result for result in results if not isinstance(result, windows.Session)]
+    return sorted((search for session in found for search in session.results), key=lambda search: task_order(search.task)) + others
+
+
 def common_rays(searches, rays):
-    """Second-stage tasks for every pin with several side states: each state's rays from the common origin, the larger
-    s_inf and the larger h_inf over the states, so that one ray crosses every state's contour and the outermost
+    """Second-stage sessions for every pin with several side states: each state's rays from the common origin, the
+    larger s_inf and the larger h_inf over the states, so that one ray crosses every state's contour and the outermost
     crossing passes in all of them."""
     groups = {}
     for result in searches:
@@ -135,7 +158,7 @@ def common_rays(searches, rays):
             raise ValueError(f"{name}: the common origin taken from the committed contour is not the larger s_inf and h_inf "
                              f"over the side states found now ({origin[0] * 1e12:.6f}, {origin[1] * 1e12:.6f}) ps; "
                              "run without --origins")
-    return tasks
+    return longest_first(windows.groups(tasks))
 
 
 def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None):
@@ -144,17 +167,17 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
     planned = [plan(job, build, with_windows, rays, seeds) for job in jobs]
     sessions = [session for _, _, found in planned for session in found]
     results = iter(spice.pool(sessions, workers, label="characterise"))
-    mine = [[next(results) for _ in found] for _, _, found in planned]
+    mine = [searched([next(results) for _ in found]) for _, _, found in planned]
 
     # Rays of the pins with several side states, from their common origin
     later = [common_rays([result for result in found if isinstance(result, windows.SearchResult)], rays) for found in mine]
-    crossed = iter(spice.pool([(windows.run_task, (task, build)) for tasks in later for task in tasks], workers,
+    crossed = iter(spice.pool([(windows.run_group, (group, build)) for groups in later for group in groups], workers,
                               label="common origin")) if any(later) else iter(())
 
     written = []
-    for job, (header, netlist, found), results_of_job, tasks in zip(jobs, planned, mine, later):
+    for job, (header, netlist, found), results_of_job, groups in zip(jobs, planned, mine, later):
         searches = [result for result in results_of_job if isinstance(result, windows.SearchResult)]
-        rays_found = [result for result in searches if result.task.rays] + [next(crossed) for _ in tasks]
+        rays_found = [result for result in searches if result.task.rays] + searched([next(crossed) for _ in groups])
         rows = [result for result in results_of_job if isinstance(result, tables.Row)]
         capacitances = next(result for result in results_of_job if isinstance(result, tables.Capacitances))
         folder = Path(out) / "results" / job.source / job.corner
@@ -477,7 +500,7 @@ def write_report(path, job, netlist, searches, name):
         lines.append(f"| {pin} | {state} | {clock:g} | {data:g} | {pair['rise'].task.outcome}, {pair['fall'].task.outcome} | "
                      + " | ".join(_ps(value) for value in deltas) + f" | {_ps(max(deltas))} | "
                      + " | ".join(f"{_ps(pair[edge].setup.limit)} | {_ps(pair[edge].hold.limit)}" for edge in EDGES) + " |")
-    lines += ["", f"{sum(result.transients for result in searches)} transients in {len(searches)} ngspice sessions.", ""]
+    lines += ["", f"{sum(result.transients for result in searches)} transients in {sessions(searches)} ngspice sessions.", ""]
     path.write_text("\n".join(lines))
     return path
 
@@ -508,14 +531,19 @@ def write_contour_report(path, job, netlist, searches, contour, name):
         lines += ["", "Rays with no crossing (listed on signoff/pending):", ""]
         lines += [f"- {task.pin} {task.state.label} {task.edge} {task.clock_slew:g}/{task.data_slew:g} at {found.ray.label}°"
                   for task, found in none]
-    sessions = len(searches) + sum(result.task.origin is not None for result in contour)
-    transients = sum(result.transients for result in searches) + sum(result.transients for result in contour if result.task.origin is not None)
+    common = [result for result in contour if result.task.origin is not None]
+    transients = sum(result.transients for result in searches) + sum(result.transients for result in common)
     rays = sum(len(result.rays) for result in contour)
     ray_transients = sum(found.transients for result in contour for found in result.rays)
     lines += ["", f"{ray_transients} of the transients ran on {rays} rays ({ray_transients / max(rays, 1):.1f} a ray)."]
-    lines += ["", f"{transients} transients in {sessions} ngspice sessions.", ""]
+    lines += ["", f"{transients} transients in {sessions(searches) + sessions(common)} ngspice sessions.", ""]
     path.write_text("\n".join(lines))
     return path
+
+
+def sessions(results):
+    """How many ngspice sessions ran the given search results."""
+    return len({result.session or result.name for result in results})
 
 
 # Liberty model

@@ -271,7 +271,7 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
     """Play back the four windows of each slew pair and write the report; the status is 1 when any window misses."""
     name = characterise.run_name("check windows")
     _, netlist, planned = characterise.plan(characterise.Job(cell, corner, source), Path(build))
-    tasks = [arguments[0] for function, arguments in planned if function is windows.run_task]
+    tasks = [task for function, arguments in planned if function is windows.run_group for task in arguments[0]]
     problems = []
     try:
         results = characterise.read_results(results_path)

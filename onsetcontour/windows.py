@@ -105,12 +105,14 @@ def clock_pwl(shape, vdd, active="rise"):
     return " ".join(f"{spice.seconds(snap(time))} {volts:g}" for time, volts in clock_points(shape, vdd, active))
 
 
-def clock_alter(shape, vdd, active="rise"):
-    """The control loop's clock source for a ray point, whose active edge moves to the loop's c1 and c2."""
-    points = clock_points(shape, vdd, active)
-    fixed = [f"{spice.seconds(snap(time))} {volts:g}" for time, volts in points[:-2]]
-    moved = [f"$&c1 {points[-2][1]:g}", f"$&c2 {points[-1][1]:g}"]
-    return f"alter @vclk[pwl] = [ {' '.join(fixed + moved)} ]"
+def clock_alter(shape, vdd, active="rise", ray=False):
+    """The control loop's clock source, from the task's corner times clock_1, clock_2 and so on. A ray point moves
+    its active edge to the loop's c1 and c2."""
+    levels = [volts for _, volts in clock_points(shape, vdd, active)]
+    times = ["0"] + [f"$&clock_{k}" for k in range(1, len(levels))]
+    if ray:
+        times[-2:] = ["$&c1", "$&c2"]
+    return f"alter @vclk[pwl] = [ {' '.join(f'{time} {volts:g}' for time, volts in zip(times, levels))} ]"
 
 
 def snap(time):
@@ -157,6 +159,10 @@ class Task:
 
     @property
     def name(self):
+        return self.named(f"{self.data_slew:g}")
+
+    def named(self, data):
+        """The task's name with data in place of its data slew."""
         sides = "".join(f"-{pin.lower()}{level}" for pin, level in self.state.sides) if self.several_states else ""
         if self.rays == CONTOUR:
             rays = "-contour"
@@ -165,7 +171,7 @@ class Task:
         else:
             rays = "".join(f"-ray{ray.label}" for ray in self.rays)
         return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-{self.edge}-"
-                f"{self.clock_slew:g}-{self.data_slew:g}" + ("" if self.windows else "-limits") + rays
+                f"{self.clock_slew:g}-{data}" + ("" if self.windows else "-limits") + rays
                 + ("" if self.origin is None else "-common")
                 + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
 
@@ -197,7 +203,76 @@ class Task:
                 "half": 0.5 * vdd, "stand_limit": STAND_LIMIT * vdd, "stand_tolerance": STAND_TOLERANCE * vdd}
 
 
-def deck(task):
+# Sessions of several tasks
+
+GROUP_FIELDS = ("cell", "pin", "data edge", "side state", "clock slew", "netlist", "corner", "header", "windows flag",
+                "rays", "origin given", "output load")
+PER_TASK = ("tc", "tdata", "lead_capture", "lead_return", "s_far", "s_low", "h_capture", "h_low", "h_high", "t_none",
+            "t_end", "t_save", "origin_s", "origin_h", "ray_span")
+
+
+def group_key(task):
+    """What the tasks of one session share: everything but the data slew and the origin's value."""
+    return (task.cell, task.pin, task.edge, task.state, task.clock_slew, task.netlist, task.corner, task.header,
+            task.windows, task.rays, task.origin is not None, task.output_load)
+
+
+def groups(tasks):
+    """The tasks gathered into sessions, in the order of each session's first task."""
+    found = []
+    for task in tasks:
+        key = group_key(task)
+        if mine := next((members for members in found if group_key(members[0]) == key), None):
+            mine.append(task)
+        else:
+            found.append([task])
+    return [tuple(members) for members in found]
+
+
+def one_group(tasks):
+    """The tasks of one session, refused where any of them differs from the first in a shared field."""
+    tasks = (tasks,) if isinstance(tasks, Task) else tuple(tasks)
+    if not tasks:
+        raise SpiceError("a search session needs at least one task")
+    key = group_key(tasks[0])
+    for task in tasks[1:]:
+        if differ := [field for field, mine, first in zip(GROUP_FIELDS, group_key(task), key) if mine != first]:
+            raise SpiceError(f"{tasks[0].name}: the task at data slew {task.data_slew:g} cannot share its session, "
+                             f"because its {', '.join(differ)} differs")
+    return tasks
+
+
+def session_name(tasks):
+    tasks = one_group(tasks)
+    return tasks[0].named("+".join(f"{task.data_slew:g}" for task in tasks))
+
+
+def deck(tasks):
+    """One ngspice session for a group of tasks, which runs the search of each task in turn."""
+    tasks = one_group(tasks)
+    first = tasks[0]
+    shared = [_shared_values(task) for task in tasks]
+    if differ := sorted({name for values in shared[1:] for name in values if values[name] != shared[0][name]}):
+        raise SpiceError(f"{session_name(tasks)}: the tasks differ in {', '.join(differ)}, which their session shares")
+    settings = [_task_values(task) for task in tasks]
+    corners = len(settings[0]["clock"])
+    columns = {name: [values[name] for values in settings] for name in PER_TASK}
+    columns |= {f"clock_{k}": [values["clock"][k] for values in settings] for k in range(1, corners)}
+
+    values = dict(shared[0])
+    values["title"] = (f"{first.cell} {first.pin} {first.edge} search, {first.state.label}, {first.corner.name}, "
+                       f"clock {first.clock_slew:g} data {' '.join(f'{task.data_slew:g}' for task in tasks)} "
+                       f"{first.header.time_unit}")
+    values["clock_pwl"] = settings[0]["clock_pwl"]
+    values["n_tasks"] = len(tasks)
+    values["task_vectors"] = task_vectors(columns)
+    values["clock_settings"] = "\n".join(f"let clock_{k} = task_clock_{k}[$&task]" for k in range(1, corners))
+    models, model_files = spice.model_lines(first.corner.process)
+    return spice.Deck(session_name(tasks), spice.render("flop_search.sp", values), [first.netlist.path, *model_files])
+
+
+def _shared_values(task):
+    """The deck values of a task that its whole session holds in common."""
     cell = cellbook.cell(task.cell)
     shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge, cell.active)
     vdd, rises = task.corner.vdd, task.edge == "rise"
@@ -205,38 +280,22 @@ def deck(task):
     outcome = task.outcome
     old = 0 if rises else 1
     preset = dict(task.state.preset)
-    models, model_files = spice.model_lines(task.corner.process)
+    models, _ = spice.model_lines(task.corner.process)
+    if task.origin is not None and not task.rays:
+        raise SpiceError(f"{task.name}: an origin is given but no ray")
 
     # Move the preset levels to the search levels once the first clock edge has stored its value
     preset_at = shape.first_clock - shape.clock_lead + shape.clock_ramp + PRESET_AFTER
-    side_lines = side_sources(cell, task, preset_at, vdd)
-    first_data = shape.tc - shape.h_capture - shape.lead_capture
-    if preset and preset_at + PRESET_RAMP >= first_data:
-        raise SpiceError(f"{task.name}: the preset levels move too close to the first data edge")
-    # A latch's delay runs from its data edge, which may come long before the enable falls
-    save_from = first_data if cell.kind == "latch" else shape.tc - shape.clock_lead
-    if task.origin is not None and not task.rays:
-        raise SpiceError(f"{task.name}: an origin is given but no ray")
-    origin = task.origin or (0.0, 0.0)
-
-    values = {
-        "title": f"{task.cell} {task.pin} {task.edge} search, {task.state.label}, {task.corner.name}, "
-                 f"clock {task.clock_slew:g} data {task.data_slew:g} {task.header.time_unit}",
+    return {
         "models": models, "netlist": task.netlist.path.resolve(), "temp": f"{task.corner.temp:g}", "options": spice.OPTIONS,
         "vdd": f"{vdd:g}", "instance": cell.instance(task.netlist.ports, task.pin),
-        "clock_pwl": clock_pwl(shape, vdd, cell.active), "sides": "\n".join(side_lines),
+        "sides": "\n".join(side_sources(cell, task, preset_at, vdd)),
         "old": f"{0 if rises else vdd:g}", "new": f"{vdd if rises else 0:g}", "load": f"{task.load:.6g}",
         "preset": f"{preset.get(task.pin, old) * vdd:g}", "preset_at": spice.seconds(snap(preset_at)),
-        "preset_done": spice.seconds(snap(preset_at + PRESET_RAMP)),
-        "tc": spice.seconds(shape.tc), "data_ramp": spice.seconds(shape.data_ramp),
-        "lead_capture": spice.seconds(shape.lead_capture), "lead_return": spice.seconds(shape.lead_return),
-        "s_far": spice.seconds(shape.s_far), "s_low": spice.seconds(shape.s_low), "h_capture": spice.seconds(shape.h_capture),
-        "h_low": spice.seconds(shape.h_low), "h_high": spice.seconds(shape.h_high), "t_none": spice.seconds(shape.t_none),
-        "t_end": spice.seconds(shape.t_end), "degrade": f"{task.header.degrade_pct:g}",
+        "preset_done": spice.seconds(snap(preset_at + PRESET_RAMP)), "degrade": f"{task.header.degrade_pct:g}",
         "limit_resolution": spice.seconds(LIMIT_RESOLUTION), "edge_resolution": spice.seconds(EDGE_RESOLUTION),
         "coarse_step": spice.seconds(COARSE_STEP), "fine_step": spice.seconds(FINE_STEP), "settle_span": spice.seconds(SETTLE_SPAN),
         "max_runs": MAX_RUNS, "windows": int(task.windows), "time_grid": f"{TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
-        "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, save_from - 0.1e-9))} {spice.seconds(TRAN_MAX_STEP)}",
         "out_threshold": f"{levels['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
         "out_edge": "rise" if outcome == "rise" else "fall", "extreme": "min" if outcome in ("rise", "high") else "max",
         "band_test": ">=" if outcome == "rise" else "<=",
@@ -246,12 +305,44 @@ def deck(task):
         "from_data": int(cell.kind == "latch"),
         "clock_lead": spice.seconds(shape.clock_lead), "clock_ramp": spice.seconds(shape.clock_ramp),
         "tail": spice.seconds(TAIL), "max_step": spice.seconds(TRAN_MAX_STEP),
-        "n_rays": len(task.rays), "origin_given": int(task.origin is not None),
-        "origin_s": spice.seconds(origin[0]), "origin_h": spice.seconds(origin[1]),
-        "ray_span": spice.seconds(RAY_REACH + 2 * shape.data_ramp), "doublings": RAY_DOUBLINGS,
-        "ray_vectors": ray_vectors(task.rays), "clock_alter": clock_alter(shape, vdd, cell.active),
+        "n_rays": len(task.rays), "origin_given": int(task.origin is not None), "doublings": RAY_DOUBLINGS,
+        "ray_vectors": ray_vectors(task.rays), "clock_task": clock_alter(shape, vdd, cell.active),
+        "clock_alter": clock_alter(shape, vdd, cell.active, ray=True),
     }
-    return spice.Deck(task.name, spice.render("flop_search.sp", values), [task.netlist.path, *model_files])
+
+
+def _task_values(task):
+    """The deck values that each task of a session sets for itself, as deck text."""
+    cell = cellbook.cell(task.cell)
+    shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge, cell.active)
+    preset_at = shape.first_clock - shape.clock_lead + shape.clock_ramp + PRESET_AFTER
+    first_data = shape.tc - shape.h_capture - shape.lead_capture
+    if task.state.preset and preset_at + PRESET_RAMP >= first_data:
+        raise SpiceError(f"{task.name}: the preset levels move too close to the first data edge")
+
+    # A latch's delay runs from its data edge, which may come long before the enable falls
+    save_from = first_data if cell.kind == "latch" else shape.tc - shape.clock_lead
+    origin = task.origin or (0.0, 0.0)
+    times = {"tc": shape.tc, "tdata": shape.data_ramp, "lead_capture": shape.lead_capture, "lead_return": shape.lead_return,
+             "s_far": shape.s_far, "s_low": shape.s_low, "h_capture": shape.h_capture, "h_low": shape.h_low,
+             "h_high": shape.h_high, "t_none": shape.t_none, "t_end": shape.t_end,
+             "t_save": max(0.0, save_from - 0.1e-9), "origin_s": origin[0], "origin_h": origin[1],
+             "ray_span": RAY_REACH + 2 * shape.data_ramp}
+    found = {name: spice.seconds(value) for name, value in times.items()}
+    found["clock"] = [spice.seconds(snap(time)) for time, _ in clock_points(shape, task.corner.vdd, cell.active)]
+    found["clock_pwl"] = clock_pwl(shape, task.corner.vdd, cell.active)
+    return found
+
+
+def task_vectors(columns):
+    """Control-loop vectors of the per-task settings, one element a task and one unused at the end, because compose
+    makes a scalar of a single value. Every element is set with let, since compose reads a negative number as a
+    subtraction."""
+    lines = []
+    for name, values in columns.items():
+        lines.append(f"compose task_{name} values {' '.join('0' for _ in range(len(values) + 1))}")
+        lines += [f"let task_{name}[{at}] = {value}" for at, value in enumerate(values)]
+    return "\n".join(lines)
 
 
 def ray_vectors(rays):
@@ -350,6 +441,7 @@ class SearchResult:
     cached: bool = False
     points: list = field(default_factory=list, repr=False)
     rays: list = field(default_factory=list)
+    session: str = ""
 
     def summary(self):
         settled = f"excursion {self.d_inf * 1e3:.1f} mV" if self.task.standing else f"d_inf {self.d_inf * 1e12:.1f} ps"
@@ -517,8 +609,70 @@ def _rays(task, points, records, s_inf, h_inf):
     return found
 
 
+def split(tasks, text):
+    """Each task's printed lines from a session of several, closed with @end as a session of its own would close them."""
+    blocks, current, ended = [], None, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("@"):
+            continue
+        if ended:
+            raise SpiceError(f"{session_name(tasks)}: ngspice printed after its @end: {line}")
+        if words[0] == "@task":
+            if current is not None or len(blocks) >= len(tasks) or _index(words) != len(blocks):
+                raise SpiceError(f"{session_name(tasks)}: {line} came where task {len(blocks)} was to "
+                                 f"{'begin' if current is None else 'close'}")
+            current = []
+        elif words[0] == "@done":
+            if current is None or _index(words) != len(blocks):
+                raise SpiceError(f"{session_name(tasks)}: {line} closes no open task")
+            blocks.append("\n".join([*current, "@end"]) + "\n")
+            current = None
+        elif words[0] == "@end":
+            if current is not None:
+                raise SpiceError(f"{session_name(tasks)}: the session ended inside task {len(blocks)}")
+            ended = True
+        elif current is None:
+            raise SpiceError(f"{session_name(tasks)}: a line outside every task: {line}")
+        else:
+            current.append(line)
+    if not ended:
+        raise SpiceError(f"{session_name(tasks)}: the session printed no @end line")
+    if len(blocks) != len(tasks):
+        raise SpiceError(f"{session_name(tasks)}: {len(blocks)} tasks were reported, {len(tasks)} were run")
+    return blocks
+
+
+def _index(words):
+    try:
+        return int(words[1])
+    except (IndexError, ValueError):
+        return None
+
+
+@dataclass
+class Session:
+    """The results of one ngspice session, one for each of its tasks in their order."""
+    name: str
+    results: list
+    cached: bool = False
+
+    def summary(self):
+        several = "s" if len(self.results) > 1 else ""
+        slews = ", ".join(f"{result.task.data_slew:g}" for result in self.results)
+        return (f"{len(self.results)} task{several} at data slew{several} {slews}, "
+                f"{sum(result.transients for result in self.results)} transients" + (" (cached)" if self.cached else ""))
+
+
+def run_group(tasks, build=Path("build")):
+    tasks = one_group(tasks)
+    session = deck(tasks)
+    text, cached = spice.run(session, Path(build) / "runs" / session.name, Path(build) / "cache")
+    results = [judge(task, part) for task, part in zip(tasks, split(tasks, text))]
+    for result in results:
+        result.cached, result.session = cached, session.name
+    return Session(session.name, results, cached)
+
+
 def run_task(task, build=Path("build")):
-    text, cached = spice.run(deck(task), Path(build) / "runs" / task.name, Path(build) / "cache")
-    result = judge(task, text)
-    result.cached = cached
-    return result
+    return run_group([task], build).results[0]

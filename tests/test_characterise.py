@@ -196,8 +196,9 @@ def test_common_origin_takes_the_larger_limits_apart(order):
         result.task = dataclasses.replace(characterise.windows.Task(EDFXTP, "DE", "rise", 0.01, 0.01, None, KIT_PAIR, None, False,
                                                                     state=result.task.state),
                                           netlist=SimpleNamespace(source="case"))
-    tasks = characterise.common_rays(group, characterise.windows.CONTOUR)
-    assert len(tasks) == 2
+    groups = characterise.common_rays(group, characterise.windows.CONTOUR)
+    assert len(groups) == 2
+    tasks = [task for members in groups for task in members]
     assert {task.origin for task in tasks} == {(104.0e-12, -60.0e-12)}
     assert {task.rays for task in tasks} == {characterise.windows.CONTOUR}
 

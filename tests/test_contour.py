@@ -84,11 +84,14 @@ def test_least_setup_rays_run_along_the_setup_axis():
 
 @pytest.mark.parametrize("active, levels", [("rise", ("0", "1.8")), ("fall", ("1.8", "0"))])
 def test_clock_alter_moves_only_the_active_edge(active, levels):
-    print(f"clock: a ray point moves the {active} active edge to c1 and c2 and keeps the rest of the clock")
+    print(f"clock: a ray point moves the {active} active edge to c1 and c2 and keeps the rest of the task's clock")
     shape = windows.geometry(header(), 0.01, 0.5, "rise", active)
-    fixed = windows.clock_pwl(shape, 1.8, active).split()[:-4]
-    line = windows.clock_alter(shape, 1.8, active)
-    assert line == f"alter @vclk[pwl] = [ {' '.join(fixed)} $&c1 {levels[0]} $&c2 {levels[1]} ]"
+    corners = windows.clock_pwl(shape, 1.8, active).split()
+    task_clock = windows.clock_alter(shape, 1.8, active)
+    ray_clock = windows.clock_alter(shape, 1.8, active, ray=True)
+    words = ["0", corners[1]] + [word for k in range(1, len(corners) // 2) for word in (f"$&clock_{k}", corners[2 * k + 1])]
+    assert task_clock == f"alter @vclk[pwl] = [ {' '.join(words)} ]"
+    assert ray_clock == f"alter @vclk[pwl] = [ {' '.join(words[:-4])} $&c1 {levels[0]} $&c2 {levels[1]} ]"
 
 
 # Lower end of a ray

@@ -214,8 +214,8 @@ def test_falling_setup_settles_to_committed_d_inf(tmp_path):
     print("ngspice: setup side of falling D at 0.01/0.01, with one negative skew")
     committed = characterise.read_results(RESULTS)[("D", "fall", 0.01, 0.01, "alone")]
     _, _, planned = characterise.plan(characterise.Job("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"), tmp_path)
-    task = next(arguments[0] for function, arguments in planned if function is windows.run_task
-                and arguments[0].edge == "fall" and arguments[0].clock_slew == 0.01 and arguments[0].data_slew == 0.01)
+    task = next(task for function, arguments in planned if function is windows.run_group for task in arguments[0]
+                if task.edge == "fall" and task.clock_slew == 0.01 and task.data_slew == 0.01)
     requested = [-85e-12, committed["setup_window_ps"] + 10.7e-12, committed["setup_window_ps"] + 20.7e-12]
     records, cached = playback.session(task, "setup", requested, tmp_path)
     assert not cached
