@@ -251,9 +251,13 @@ def deck(tasks):
     """One ngspice session for a group of tasks, which runs the search of each task in turn."""
     tasks = one_group(tasks)
     first = tasks[0]
+
+    # Check that the circuit, side sources and loop settings are the same for every task
     shared = [_shared_values(task) for task in tasks]
     if differ := sorted({name for values in shared[1:] for name in values if values[name] != shared[0][name]}):
         raise SpiceError(f"{session_name(tasks)}: the tasks differ in {', '.join(differ)}, which their session shares")
+
+    # Gather each task's own times into one column a setting
     settings = [_task_values(task) for task in tasks]
     corners = len(settings[0]["clock"])
     columns = {name: [values[name] for values in settings] for name in PER_TASK}

@@ -1,13 +1,14 @@
 """Search sessions of several tasks"""
 
 import dataclasses
+import random
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import cells, kit, spice, windows
+from onsetcontour import cells, characterise, kit, spice, windows
 from onsetcontour.header import read_header
 from onsetcontour.netlist import plain_netlist
 from onsetcontour.spice import SpiceError
@@ -91,6 +92,24 @@ def test_group_deck_sets_every_task_from_its_vectors():
 
     # Check that the deck has no value left over
     assert "{{" not in text and "n_tasks = 1" in windows.deck(tasks[:1]).text
+
+
+def test_results_come_back_in_the_order_of_plans_tasks():
+    print("order: results of sessions in any order come back as plan sorts its tasks, the longest first")
+    cell = cells.cell("sky130_fd_sc_hd__edfxtp_1")
+    made = [task(data, cell=cell.name, pin=item.pin, state=state, edge=edge, clock_slew=clock)
+            for item in cell.constrained for state in item.states for edge in characterise.EDGES
+            for clock in (0.01, 0.5, 1.5) for data in (0.01, 0.0707, 0.5, 1.5)]
+    expected = sorted(made, key=lambda one: -(one.clock_slew + 2 * one.data_slew))
+    assert sorted(made, key=characterise.task_order) == expected
+
+    # Run nothing, and hand the groups back shuffled with a table row among them
+    groups = windows.groups(made)
+    random.Random(3).shuffle(groups)
+    sessions = [windows.Session("case", [SimpleNamespace(task=one) for one in group]) for group in groups]
+    row = SimpleNamespace(name="row")
+    found = characterise.searched(sessions[:2] + [row] + sessions[2:])
+    assert [result.task for result in found[:-1]] == expected and found[-1] is row
 
 
 # Splitting the printed lines
