@@ -1,22 +1,23 @@
 CI budget
 =========
 
-The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine.
-The table gives the wall time of each step, as ``.ci/run`` printed it, on
-clean clones with an empty ``HOME``. The 2-core column is commit 721ad72 run
-under ``taskset -c 6,7``, so the ngspice pool and signoff's own tools had two
-cores. The 8-core column is commit c2e8b79 on every core of this machine. Both
-runs found the pip packages already in the Python installation and installed
-no Debian package. 721ad72 and c2e8b79 differ in documents, the benchmark report and the
-loop that writes the table of the contour agreement report.
+The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine,
+and the current run misses that bound (signoff/pending,
+``onsetcontour:budget:ci_two_cores``). The table gives the wall time of each
+step, as ``.ci/run`` printed it, on clean clones with an empty ``HOME``. The
+first column is commit cc330b1 on every core of this 8-core machine. The
+second column is the last 2-core measurement, commit 721ad72 under
+``taskset -c 6,7``, from before the constraint index grew. It is kept for
+comparison and does not describe cc330b1. Both runs found the pip packages
+already in the Python installation and installed no Debian package.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15
 
    * - Step
-     - 8 cores (s)
-     - 2 cores (s)
+     - 8 cores at cc330b1 (s)
+     - 2 cores at 721ad72 (s)
    * - Debian packages (git, patch)
      - 0
      - 0
@@ -24,72 +25,86 @@ loop that writes the table of the contour agreement report.
      - 0
      - 0
    * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - 136
+     - 173
      - 167
    * - Extract dfxtp_1 and dlclkp_2 with Magic
      - 2
      - 2
    * - Rebuild the sample (``onsetcontour characterise --limits-only --origins results``)
-     - 534
+     - 1195
      - 2374
    * - Rebuild the plain and extracted corner headers
      - 3
      - 2
    * - Window playback, plain
-     - 21
+     - 17
      - 38
    * - Contour agreement, plain
-     - 32
+     - 29
      - 35
    * - Constraint playback, plain
-     - 11
+     - 10
      - 48
    * - Window playback, extracted
-     - 24
+     - 21
      - 43
    * - Contour agreement, extracted
-     - 35
+     - 31
      - 35
    * - Constraint playback, extracted
      - 6
      - 10
+   * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1)
+     - 69
+     - not in that run
+   * - Unseen-point playback, extracted (dfxtp_1)
+     - 57
+     - not in that run
    * - Mapping check
+     - 2
      - 1
-     - 1
-   * - ``signoff run signoff/plain.toml`` (with its three faults)
-     - 65
+   * - ``signoff run signoff/plain.toml`` (with its four faults)
+     - 86
      - 98
    * - ``signoff run signoff/extracted.toml``
-     - 3
+     - 4
      - 4
    * - Pending list guard
-     - 0
+     - 1
      - 0
    * - Whole run
-     - 873
+     - 1706
      - 2857
 
-The rebuild is the step that scales with cells and cores. It runs 213
-ngspice sessions, each loading the models once: 144 searches (both data edges
-at the 3 × 3 constraint slews, in every side state of every constrained pin of
-the five written plain cells and of the extracted dfxtp_1), 63 delay-table
-sessions and one capacitance session per cell. Each search finds s∞ and h∞
-and then the 45° ray, which adds 13 to 17 transients to the 30 or so of the
-limits. The edfxtp_1 DE pin has two side states, whose rays must leave a
-common origin. ``--origins results`` takes that origin from the committed
-contour file, so those rays run in the same session as the limits, and the
-run stops if the origin is not exactly the larger s∞ and h∞ that the session
-finds again. Without it the 36 DE searches would each need a second session.
+The rebuild is the step that scales with cells, slews and cores. At cc330b1
+it runs 137 ngspice sessions. 54 of them are search sessions that hold 504
+search tasks, one session for every data slew of a pin, data edge, side state
+and clock slew, so the models load once per session. The other 83 are 77
+delay-table sessions and one capacitance session per job. The 504 tasks
+cover both data edges at every slew pair of the grown constraint index, in
+every side state of every constrained pin of the five written plain cells and
+of the extracted dfxtp_1. edfxtp_1 alone holds 264 of them, because its
+index has four clock slews and eleven data slews and its DE pin has two side
+states. Each task finds s∞ and h∞ and then the 45° ray. ``--origins results``
+takes the common origin of the DE pin from the committed contour file, so
+those rays run in the first session.
 
-Contour agreement runs two sessions per netlist, one per data edge of dfxtp_1
-at the 0.01/0.01 ns pair, each with seven dense sweeps of about 16
-transients. Constraint playback runs one session per pulse, side state and
-table point, 16 for the plain libraries and 4 for the extracted one. The
-signoff faults step reruns playback on dfrtp_4 and dlxtp_1 and contour
-agreement on dfxtp_1, each on a clean and a patched copy of the project, which
-is most of the 98 s of the plain signoff step.
+Unseen-point playback runs one session per unseen pair, pulse and side
+state: 56 for the plain dfxtp_1 and dlxtp_1 and 32 for the extracted
+dfxtp_1. The signoff faults step plays back dfrtp_4 and dlxtp_1, sweeps
+dfxtp_1's contour densely, and runs unseen-point playback on dfxtp_1, each on
+a clean and a patched copy of the project.
 
-The plain sdfxtp_1 is not rebuilt, because its library is not written (its
-plain model misses the kit median). A fresh machine adds the download of the
-pip packages and, where they are missing, of git and patch. These were not
-measured here.
+The 2-core time of cc330b1 was not measured in full, because by the estimate
+below it would take longer than this machine could be spared. The rebuild of
+the plain dfxtp_1 alone (``--cell sky130_fd_sc_hd__dfxtp_1``, 48 tasks in 6
+search sessions and 8 table sessions) was measured under ``taskset -c 6,7``
+instead, at cc330b1 from an empty cache. It took 388 s of wall time and
+771 s of CPU time, and wrote a Liberty equal to the committed one. The 504
+tasks of the whole rebuild are 10.5 times its 48, and 8 cores busy for the
+1195 s of the 8-core rebuild are 9560 CPU seconds, so the whole rebuild would
+take about 4000 to 4800 s on 2 cores, and the whole run about 85 to 100
+minutes. These are estimates from those two runs, not a measurement. The
+grouped search sessions cut the model loads from one per task to one per
+session (a 22% cut of CPU time on the dfxtp_1 rebuild), and the rest of the
+growth comes from the added slews, which the unseen-point gate needs.

@@ -8,9 +8,9 @@ AXES = ("index_1", "index_2")
 MAX_ADDED = 8
 DIGITS = 3
 
-# Data slews added to the kit's constraint index by the rule of next_points, round by round, where unseen-point
-# playback missed. The first round splits the kit's two intervals (0.0707, 0.866), the second and third the lower of
-# the new ones (0.188, 0.307), and the fourth whatever interval still held a miss in each job.
+# Slews added to the kit's constraint index where unseen-point playback missed, round by round (README, Constraint
+# index). Rounds 1 and 2 split the kit's data intervals and then the lower of the new ones, round 3 each data interval
+# that still held a miss, and round 4 edfxtp_1's lower clock interval, where a data split had not cured the miss.
 FIRST = (0.0707, 0.188, 0.307, 0.866)
 ADDED = {
     ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},

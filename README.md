@@ -54,7 +54,7 @@ Against the kit's delay and transition tables at tt_025C_1v80, signoff measured 
 
 The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The five plain cells that are written give a corner median of 19.45% over 1274 entries, by signoff in a clean-clone run of .ci/run at d6d4916. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
 
-The contour of every constrained pin, data edge, side state and slew pair of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the committed contour files, contour reports and Liberty. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks. For the plain dfxtp_1 at the 0.01/0.01 ns pair the points are, in ps:
+The contour of every constrained pin, data edge, side state and slew pair of the kit's index of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the contour files, contour reports and Liberty of that release. The committed ones were written again with the added slews of the constraint index (below) by `onsetcontour characterise --contour-only --origins results` at 0fa5094 (07:40 UTC, every written job) and at c3d56e5 (07:57 UTC, edfxtp_1 with its added clock slew) on 2026-12-23, for the five plain cells that are written and the extracted dfxtp_1. Every ray at the kit's pairs came out exactly as in the 721ad72 run, and the delay tables equal the earlier ones except dfrtp_4's clear arc, which now tries D low too. At the added slew pairs only the 45° ray is searched: 324 plain and 36 extracted rays, of which 320 and 36 crossed and 4 of dlxtp_1 ended at the origin. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks. For the plain dfxtp_1 at the 0.01/0.01 ns pair the points are, in ps:
 
 | ray | rising data (S, H) | falling data (S, H) |
 |---|---|---|
@@ -119,7 +119,7 @@ The rendered deck of every session stays in build/runs/SESSION/ beside its log, 
 
 ## How a search runs
 
-A task is one data edge of one constrained pin, side state, clock slew and data slew. One ngspice session runs every data slew of a pin, data edge, side state and clock slew that shares its windows, rays and kind of origin, so the models load once for up to eight tasks. An outer control loop sets each task's edge times, end time and clock source from vectors, prints `@task K`, runs the task's search loop, and prints `@done K`, and Python splits the session's lines into one block per task and judges each block alone. A task prints the same lines in a session of several as in a session of its own. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
+A task is one data edge of one constrained pin, side state, clock slew and data slew. One ngspice session runs every data slew of a pin, data edge, side state and clock slew that shares its windows, rays and kind of origin, so the models load once for up to eleven tasks. An outer control loop sets each task's edge times, end time and clock source from vectors, prints `@task K`, runs the task's search loop, and prints `@done K`, and Python splits the session's lines into one block per task and judges each block alone. A task prints the same lines in a session of several as in a session of its own. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform, and so is one whose log warns of a PWL source whose corner times do not rise, because ngspice then runs a stimulus other than the one the point names. With slow data the lower end of the hold bracket would start the return ramp exactly where the capture ramp ends, so at that one point the return starts one 10 fs grid step later. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
 
 Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
@@ -183,7 +183,7 @@ A point is added where unseen-point playback (below) misses at a pair: the inter
 | 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
 | 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
 
-Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times.
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs): t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs.
 
 ## Unseen-point playback
 
@@ -206,4 +206,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step. The run takes 1706 s on 8 cores (cc330b1) and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
