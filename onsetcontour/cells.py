@@ -128,3 +128,17 @@ def cell(name):
     if name not in CELLS:
         raise ValueError(f"{name} is not characterised yet: onsetcontour knows {', '.join(CELLS)}")
     return CELLS[name]
+
+
+def resolve(name):
+    """The full name of a cell given by its full name or by the short name that the README's tables use (dfxtp_1). A
+    name that is neither, a cell of the kit that the project does not characterise among them, is refused with the
+    list of the cells it knows."""
+    if name in CELLS:
+        return name
+    found = [full for full in CELLS if full.split("__")[-1] == name]
+    if len(found) == 1:
+        return found[0]
+    near = [full for full in CELLS if name and name.split("__")[-1] in full]
+    hint = f" (did you mean {' or '.join(near)}?)" if near and len(near) < len(CELLS) else ""
+    raise ValueError(f"{name!r} is not a cell that onsetcontour characterises{hint}; it knows {', '.join(CELLS)}")

@@ -44,10 +44,14 @@ class Job:
 
 
 def revision():
-    """The commit, marked when the tree holds local changes, and the time in UTC."""
+    """The project's commit, marked when its tree holds local changes, and the time in UTC, from whatever folder the
+    command runs in."""
+    where = Path(__file__).resolve().parent.parent
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                                cwd=where).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                               cwd=where).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "no git", ""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -83,11 +87,11 @@ def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
     committed contour gives that origin (checked once the limits are found), and in a second session (common_rays)
     where not."""
     corner = kits.corner(job.corner)
+    cell = cellbook.cell(job.cell)
     header = read_header("sky130hd", job.corner, job.cell)
     if job.source not in NETLISTS:
         raise ValueError(f"unknown netlist {job.source!r}: onsetcontour knows {', '.join(NETLISTS)}")
     netlist = NETLISTS[job.source](job.cell, Path(build))
-    cell = cellbook.cell(job.cell)
     origins = seeded_origins(job, seeds)
 
     index_1, index_2 = slews.constraint_index(header, job.cell, job.source)
@@ -161,18 +165,42 @@ def common_rays(searches, rays):
     return longest_first(windows.groups(tasks))
 
 
-def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None):
+def session_deck(function, arguments):
+    """The deck that a planned session runs, rendered without running it, so that the cache can be asked first."""
+    if function is windows.run_group:
+        return windows.deck(windows.one_group(arguments[0]))
+    if function is tables.run_row:
+        return tables.row_deck(arguments[0])[0]
+    if function is tables.run_capacitance:
+        return tables.capacitance_deck(arguments[0])
+    raise ValueError(f"no deck is known for the session function {function.__name__}")
+
+
+def run_sessions(sessions, build, workers, label):
+    """Run planned sessions, saying first how many of them the cache already holds."""
+    decks = [session_deck(function, arguments) for function, arguments in sessions]
+    return spice.pool(sessions, workers, label=label, decks=decks, cache=Path(build) / "cache")
+
+
+def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None,
+                 committed=None):
+    """Run the jobs and write their results, reports and Liberty under out. The limits of a run without windows are
+    checked against the windows results under out, or where out holds none, under committed (the project's results)."""
     started = time.time()
     name = run_name()
     planned = [plan(job, build, with_windows, rays, seeds) for job in jobs]
     sessions = [session for _, _, found in planned for session in found]
-    results = iter(spice.pool(sessions, workers, label="characterise"))
+    several = any(len(item.states) > 1 for job in jobs for item in cellbook.cell(job.cell).constrained)
+    print(f"characterise: {len(jobs)} job{'s' if len(jobs) > 1 else ''}, {len(sessions)} ngspice sessions"
+          + (" in the first stage; pins with several side states may add a second stage, counted once their limits are known"
+             if several else ""), flush=True)
+    results = iter(run_sessions(sessions, build, workers, "characterise"))
     mine = [searched([next(results) for _ in found]) for _, _, found in planned]
 
     # Rays of the pins with several side states, from their common origin
     later = [common_rays([result for result in found if isinstance(result, windows.SearchResult)], rays) for found in mine]
-    crossed = iter(spice.pool([(windows.run_group, (group, build)) for groups in later for group in groups], workers,
-                              label="common origin")) if any(later) else iter(())
+    crossed = iter(run_sessions([(windows.run_group, (group, build)) for groups in later for group in groups], build, workers,
+                                "common origin")) if any(later) else iter(())
 
     written = []
     for job, (header, netlist, found), results_of_job, groups in zip(jobs, planned, mine, later):
@@ -187,8 +215,11 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
             write_results(folder / f"{job.cell}.csv", measured, name)
             write_report(reports / f"{job.cell}.md", job, netlist, measured, name)
         else:
-            same_limits(folder / f"{job.cell}.csv", [result for result in searches
-                                                     if slews.is_kit_pair(header, result.task.clock_slew, result.task.data_slew)])
+            windows_results = folder / f"{job.cell}.csv"
+            if not windows_results.is_file() and committed is not None:
+                windows_results = Path(committed) / job.source / job.corner / f"{job.cell}.csv"
+            same_limits(windows_results, [result for result in searches
+                                          if slews.is_kit_pair(header, result.task.clock_slew, result.task.data_slew)])
         write_contour(folder / f"{job.cell}.contour.csv", rays_found, name)
         write_contour_report(reports / f"{job.cell}.contour.md", job, netlist, searches, rays_found, name)
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
@@ -204,10 +235,10 @@ def write_liberty(job, results, out, name=None):
     folder = Path(results) / job.source / job.corner
     contour = read_contour(folder / f"{job.cell}.contour.csv")
     rows = read_tables(folder / f"{job.cell}.tables.csv", job.cell, header)
-    capacitances = read_capacitances(folder / f"{job.cell}.capacitance.csv")
+    capacitances = read_capacitances(folder / f"{job.cell}.capacitance.csv", cellbook.cell(job.cell).inputs)
     made = read_generator(folder / f"{job.cell}.contour.csv")
     path = Path(out) / job.source / job.corner / f"{job.cell}.lib"
-    liberty.write_library(header, kits.corner(job.corner), [model(job, header, contour, rows, capacitances)], path,
+    liberty.write_library(header, kits.corner(job.corner), [model(job, header, contour, rows, capacitances)], path, netlist=job.source,
                           comment=f"Written by {name or run_name('liberty')} from results made by {made}; setup and hold "
                                   "are the contour's equal-slack point, on the 45 degree ray from s_inf and h_inf (the larger of each over "
                                   "a pin's side states)")
@@ -228,7 +259,7 @@ def write_corner_headers(source="plain", out=Path(".")):
         note = f"Header of {name} only: no cell is characterised at this corner yet."
         if header.borrowed_from:
             note += f" The kit ships no {name}, so thresholds, units, grids and waveform follow {header.borrowed_from}."
-        written.append(liberty.write_library(header, corner, [], path, comment=note))
+        written.append(liberty.write_library(header, corner, [], path, comment=note, netlist=source))
         print(f"wrote {path}", flush=True)
     return written
 
@@ -283,7 +314,7 @@ def read_results(path):
     excursions in volts; a column that does not apply to the row's output is None."""
     found = {}
     for row in _read_rows(path, RESULT_COLUMNS):
-        key = (row["pin"], row["data_edge"], float(row["clock_slew_ns"]), float(row["data_slew_ns"]), row["state"])
+        key = (row["pin"], row["data_edge"], _number(path, row, "clock_slew_ns"), _number(path, row, "data_slew_ns"), row["state"])
         if key in found:
             raise ValueError(f"{path}: more than one row for {key}")
         standing = row["output"] in ("low", "high")
@@ -311,12 +342,28 @@ def _read_rows(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != columns:
-        raise ValueError(f"{path}: columns {reader.fieldnames} differ from {columns}")
-    return list(reader)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{path}: not a text file (byte {error.start} is not UTF-8), expected a CSV file with the columns "
+                         f"{', '.join(columns)}") from None
+    numbered = [(at, line) for at, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
+    if not numbered:
+        raise ValueError(f"{path}: empty, expected a header line with the columns {', '.join(columns)}")
+    try:
+        parsed = list(csv.reader(line for _, line in numbered))
+    except csv.Error as error:
+        raise ValueError(f"{path}: not readable as CSV ({error})") from None
+    if parsed[0] != columns:
+        raise ValueError(f"{path} line {numbered[0][0]}: columns {', '.join(parsed[0])} differ from the expected "
+                         f"{', '.join(columns)}")
+    rows = []
+    for (at, _), fields in zip(numbered[1:], parsed[1:]):
+        if len(fields) != len(columns):
+            raise ValueError(f"{path} line {at}: {len(fields)} fields where the header names {len(columns)} "
+                             f"({', '.join(columns)})")
+        rows.append(dict(zip(columns, fields)))
+    return rows
 
 
 def _number(path, row, name, scale=1.0):
@@ -332,7 +379,10 @@ def _number(path, row, name, scale=1.0):
 def read_generator(path):
     if not Path(path).is_file():
         raise ValueError(f"{path} is missing")
-    first = Path(path).read_text().splitlines()[:1]
+    try:
+        first = Path(path).read_text(encoding="utf-8").splitlines()[:1]
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
     if not first or not first[0].startswith("# generated by "):
         raise ValueError(f"{path} does not say what generated it")
     return first[0].removeprefix("# generated by ")
@@ -450,12 +500,18 @@ def write_capacitances(path, capacitances, name):
     return path
 
 
-def read_capacitances(path):
+def read_capacitances(path, inputs=None):
+    """The input capacitances of a cell; given its inputs, a file that lacks one of them or names another is refused."""
     pins = {}
     for row in _read_rows(path, CAPACITANCE_COLUMNS):
         if row["pin"] in pins:
             raise ValueError(f"{path}: two rows for {row['pin']}")
         pins[row["pin"]] = (_number(path, row, "rise_ff", 1e-15), _number(path, row, "fall_ff", 1e-15))
+    if inputs is not None:
+        if missing := [pin for pin in inputs if pin not in pins]:
+            raise ValueError(f"{path}: no row for input {', '.join(missing)}; expected one row for each of {', '.join(inputs)}")
+        if extra := [pin for pin in pins if pin not in inputs]:
+            raise ValueError(f"{path}: a row for {', '.join(extra)}, which is not an input; expected {', '.join(inputs)}")
     return tables.Capacitances(str(path), pins)
 
 

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import contour_check, mapping, pending, playback, unseen
-from .cells import CELLS
+from . import contour_check, mapping, pending, playback, project, unseen
+from .cells import CELLS, resolve
 from . import windows
 from .characterise import Job, characterise, least_setup_run, write_corner_headers, write_liberty
 from .header import HeaderError
@@ -19,17 +19,27 @@ LEFT_OUT = {("sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80", "plain")}
 SAMPLE = [(cell, "tt_025C_1v80", "plain") for cell in CELLS if (cell, "tt_025C_1v80", "plain") not in LEFT_OUT]
 SAMPLE += [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
+QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain")
+OUT = "build/characterised"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="onsetcontour", description="Setup-hold contours of sky130_fd_sc_hd sequential cells")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("characterise", help="measure cells with ngspice and write results, reports and Liberty")
-    run.add_argument("--cell", action="append", help="full cell name (repeatable); default: the fixed sample")
-    run.add_argument("--corner", action="append", help="corner name (repeatable)")
+    run.add_argument("--cell", action="append",
+                     help="cell name, full or short (dfxtp_1), repeatable; default: dfxtp_1 at tt_025C_1v80, plain netlist")
+    run.add_argument("--corner", action="append", help="corner name (repeatable); default: tt_025C_1v80")
     run.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
-    run.add_argument("--out", type=Path, default=Path("."), help="folder that receives liberty/, results/ and reports/")
-    run.add_argument("--build", type=Path, default=Path("build"), help="netlists, run folders and the ngspice cache")
+    run.add_argument("--sample", action="store_true",
+                     help="run the fixed sample that the committed files hold (five plain cells and the extracted dfxtp_1 "
+                          "at tt_025C_1v80); hours on two cores")
+    run.add_argument("--out", type=Path, default=None,
+                     help=f"folder that receives liberty/, results/ and reports/; default: {OUT}/ under the project")
+    run.add_argument("--in-place", action="store_true",
+                     help="write over the project's committed liberty/, results/ and reports/ instead of --out")
+    run.add_argument("--build", type=Path, default=None,
+                     help="netlists, run folders and the ngspice cache; default: build/ under the project")
     run.add_argument("--limits-only", action="store_true",
                      help="find s_inf, h_inf and the 45 degree crossing only, without the windows and the other six rays")
     run.add_argument("--contour-only", action="store_true",
@@ -39,19 +49,23 @@ def main(argv=None):
                           "so that their rays run in the first session (the origins are checked against the limits found)")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
-    extract.add_argument("--cell", action="append", help=f"full cell name (repeatable); default: {', '.join(EXTRACTED)}")
-    extract.add_argument("--build", type=Path, default=Path("build"), help="receives netlists/extracted/ and the Magic run folders")
+    extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")
+    extract.add_argument("--build", type=Path, default=None,
+                         help="receives netlists/extracted/ and the Magic run folders; default: build/ under the project")
     headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
     headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
-    headers.add_argument("--out", type=Path, default=Path("."))
+    headers.add_argument("--out", type=Path, default=None, help="folder that receives liberty/; default: the project's root")
     rewrite = commands.add_parser("liberty", help="write Liberty from the committed results alone, without ngspice")
-    rewrite.add_argument("--cell", action="append", help="full cell name (repeatable); default: every cell of the fixed sample")
+    rewrite.add_argument("--cell", action="append",
+                         help="cell name, full or short (repeatable); default: every cell of the fixed sample")
     rewrite.add_argument("--corner", action="append", help="corner name (repeatable); default: tt_025C_1v80")
     rewrite.add_argument("--netlist", default=None, choices=["plain", "extracted"], help="default: as in the fixed sample")
-    rewrite.add_argument("--results", type=Path, default=Path("results"), help="folder that holds NETLIST/CORNER/CELL.*.csv")
-    rewrite.add_argument("--out", type=Path, default=Path("liberty"), help="folder that receives NETLIST/CORNER/CELL.lib")
+    rewrite.add_argument("--results", type=Path, default=None,
+                         help="folder that holds NETLIST/CORNER/CELL.*.csv; default: the project's results/")
+    rewrite.add_argument("--out", type=Path, default=None,
+                         help="folder that receives NETLIST/CORNER/CELL.lib; default: the project's liberty/")
     least = commands.add_parser("least-setup", help="the least setup that passes at each given hold, by ngspice bisection")
-    least.add_argument("--cell", required=True, help="full cell name")
+    least.add_argument("--cell", required=True, help="cell name, full or short")
     least.add_argument("--pin", required=True, help="constrained pin")
     least.add_argument("--edge", required=True, choices=["rise", "fall"], help="data edge that brings the new value")
     least.add_argument("--corner", default="tt_025C_1v80")
@@ -60,7 +74,7 @@ def main(argv=None):
     least.add_argument("--hold", type=float, action="append", required=True, help="hold skew in ps (repeatable)")
     least.add_argument("--workers", type=int, default=None)
     listed = commands.add_parser("pending", help="print the pending list and fail on a garbled row or an accuracy check")
-    listed.add_argument("file", nargs="?", type=Path, default=Path("signoff/pending"))
+    listed.add_argument("file", nargs="?", type=Path, default=None, help="default: the project's signoff/pending")
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping"],
@@ -69,90 +83,135 @@ def main(argv=None):
                             "unseen: play each written constraint table between its index points; "
                             "mapping: map a small design with each written Liberty in Yosys")
     check.add_argument("--cell", action="append",
-                       help="playback and unseen: full cell name (repeatable); default: every written cell")
+                       help="playback and unseen: cell name, full or short (repeatable); default: every written cell")
     check.add_argument("--corner", default=None, help="unseen: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     check.add_argument("--workers", type=int, default=None)
+    check.add_argument("--out", type=Path, default=None,
+                       help="folder that receives the report (NETLIST/CORNER/... or mapping.md); default: the project's reports/. "
+                            "A report is written only when its findings changed, and never when an input cannot be read")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "characterise":
-            return _characterise(arguments)
-        if arguments.command == "extract":
-            extract_cells(arguments.cell or EXTRACTED, arguments.build)
-            return 0
-        if arguments.command == "liberty":
-            for job in _rewritten(arguments):
-                write_liberty(job, arguments.results, arguments.out)
-            return 0
-        if arguments.command == "least-setup":
-            kits.corner(arguments.corner)
-            least_setup_run(Job(arguments.cell, arguments.corner, arguments.netlist), arguments.pin, arguments.edge,
-                            *arguments.pair, [hold * 1e-12 for hold in arguments.hold], workers=arguments.workers)
-            return 0
-        if arguments.command == "headers":
-            write_corner_headers(arguments.netlist, arguments.out)
-            return 0
-        if arguments.command == "check" and arguments.name == "unseen":
-            if arguments.pair:
-                raise ValueError("check unseen plays the pairs between the index points of each table, so it takes no --pair")
-            return unseen.unseen_playback(arguments.netlist, arguments.corner or "tt_025C_1v80", arguments.cell,
-                                          workers=arguments.workers)
-        if arguments.command == "check" and arguments.corner is not None:
-            raise ValueError(f"check {arguments.name} runs at tt_025C_1v80 only, so it takes no --corner")
-        if arguments.command == "check" and arguments.name == "mapping":
-            # Parse again without the plain default, so that a --netlist on the line is told from none
-            check.set_defaults(netlist=None)
-            given = parser.parse_args(argv)
-            refused = {"--pair": "runs no slew pair", "--netlist": "maps the written Liberty of every netlist",
-                       "--workers": "runs Yosys on one library at a time", "--cell": "maps every written library"}
-            for flag, why in refused.items():
-                if getattr(given, flag[2:]) is not None:
-                    raise ValueError(f"check mapping {why}, so it takes no {flag}")
-            return mapping.main()
-        if arguments.command == "check" and arguments.name == "agreement":
-            return contour_check.contour_agreement(
-                arguments.netlist, [tuple(pair) for pair in arguments.pair or [contour_check.FIXED_PAIR]],
-                report=Path("reports") / arguments.netlist / contour_check.CORNER / "contour_agreement.md", workers=arguments.workers)
-        if arguments.command == "check" and arguments.name == "playback":
-            return contour_check.constraint_playback(
-                arguments.netlist, arguments.cell, [tuple(pair) for pair in arguments.pair] if arguments.pair else None,
-                report=Path("reports") / arguments.netlist / contour_check.CORNER / "constraint_playback.md" if not
-                (arguments.cell or arguments.pair) else None, workers=arguments.workers)
-        if arguments.command == "check":
-            folder = Path(arguments.netlist) / playback.CORNER
-            return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
-                                            results_path=Path("results") / folder / f"{playback.CELL}.csv",
-                                            out_report=Path("reports") / folder / "window_playback.md",
-                                            source=arguments.netlist, workers=arguments.workers)
-        if arguments.command == "pending":
-            return pending.main(arguments.file)
-        print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
-        return 2
-    except (KitError, HeaderError, NetlistError, SpiceError, ValueError, contour_check.CheckError) as error:
+        return _command(parser, check, arguments, argv)
+    except (KitError, HeaderError, NetlistError, SpiceError, ValueError, contour_check.CheckError,
+            mapping.MappingError, pending.PendingError) as error:
         print(f"onsetcontour: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"onsetcontour: {error.filename or ''}{': ' if error.filename else ''}{error.strerror or error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("onsetcontour: interrupted; the ngspice cache keeps every session that finished", file=sys.stderr)
+        return 130
 
 
-def _characterise(arguments):
-    if arguments.cell or arguments.corner:
-        cells = arguments.cell or [SAMPLE[0][0]]
-        corners = arguments.corner or [SAMPLE[0][1]]
-        jobs = [Job(cell, corner, arguments.netlist) for cell in cells for corner in corners]
-    else:
+def _command(parser, check, arguments, argv):
+    root = project.root()
+    build = _given(arguments, "build", root / "build")
+    if isinstance(getattr(arguments, "cell", None), str):
+        arguments.cell = resolve(arguments.cell)
+    elif getattr(arguments, "cell", None):
+        arguments.cell = [resolve(name) for name in arguments.cell]
+    if arguments.command == "characterise":
+        return _characterise(arguments, root, build)
+    if arguments.command == "extract":
+        extract_cells(arguments.cell or EXTRACTED, build)
+        return 0
+    if arguments.command == "liberty":
+        jobs = _rewritten(arguments)
+        for job in jobs:
+            kits.corner(job.corner)
+        for job in jobs:
+            write_liberty(job, _given(arguments, "results", root / "results"), _given(arguments, "out", root / "liberty"))
+        return 0
+    if arguments.command == "least-setup":
+        kits.corner(arguments.corner)
+        least_setup_run(Job(arguments.cell, arguments.corner, arguments.netlist), arguments.pin, arguments.edge,
+                        *arguments.pair, [hold * 1e-12 for hold in arguments.hold], build=build, workers=arguments.workers)
+        return 0
+    if arguments.command == "headers":
+        write_corner_headers(arguments.netlist, _given(arguments, "out", root))
+        return 0
+    if arguments.command == "pending":
+        # The list stands at PROJECT/signoff/pending, beside the project's results/
+        listed = _given(arguments, "file", root / "signoff" / "pending")
+        return pending.main(listed, results=listed.resolve().parent.parent / "results")
+    if arguments.command != "check":
+        print(f"onsetcontour {arguments.command} is not built yet; signoff/pending lists it", file=sys.stderr)
+        return 2
+
+    reports = _given(arguments, "out", root / "reports")
+    if arguments.name == "unseen":
+        if arguments.pair:
+            raise ValueError("check unseen plays the pairs between the index points of each table, so it takes no --pair")
+        return unseen.unseen_playback(arguments.netlist, arguments.corner or "tt_025C_1v80", arguments.cell,
+                                      liberty=root / "liberty", reports=reports, build=build, workers=arguments.workers)
+    if arguments.corner is not None:
+        raise ValueError(f"check {arguments.name} runs at tt_025C_1v80 only, so it takes no --corner")
+    if arguments.name == "mapping":
+        # Parse again without the plain default, so that a --netlist on the line is told from none
+        check.set_defaults(netlist=None)
+        given = parser.parse_args(argv)
+        refused = {"--pair": "runs no slew pair", "--netlist": "maps the written Liberty of every netlist",
+                   "--workers": "runs Yosys on one library at a time", "--cell": "maps every written library"}
+        for flag, why in refused.items():
+            if getattr(given, flag[2:]) is not None:
+                raise ValueError(f"check mapping {why}, so it takes no {flag}")
+        return mapping.main(root=root / "liberty", build=build / "mapping", report=reports / "mapping.md",
+                            pending_list=root / "signoff" / "pending")
+    folder = Path(arguments.netlist) / contour_check.CORNER
+    if arguments.name == "agreement":
+        return contour_check.contour_agreement(
+            arguments.netlist, [tuple(pair) for pair in arguments.pair or [contour_check.FIXED_PAIR]], results=root / "results",
+            report=reports / folder / "contour_agreement.md", build=build, workers=arguments.workers)
+    if arguments.name == "playback":
+        return contour_check.constraint_playback(
+            arguments.netlist, arguments.cell, [tuple(pair) for pair in arguments.pair] if arguments.pair else None,
+            liberty=root / "liberty", report=reports / folder / "constraint_playback.md" if not
+            (arguments.cell or arguments.pair) else None, build=build, workers=arguments.workers)
+    folder = Path(arguments.netlist) / playback.CORNER
+    return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
+                                    results_path=root / "results" / folder / f"{playback.CELL}.csv",
+                                    out_report=reports / folder / "window_playback.md", build=build,
+                                    source=arguments.netlist, workers=arguments.workers)
+
+
+def _given(arguments, name, otherwise):
+    """An option's folder as given on the line, or the project's own where none was given."""
+    value = getattr(arguments, name, None)
+    return otherwise if value is None else Path(value)
+
+
+def _characterise(arguments, root, build):
+    if arguments.sample and (arguments.cell or arguments.corner):
+        raise ValueError("--sample runs the fixed sample, so it takes no --cell or --corner")
+    if arguments.in_place and arguments.out is not None:
+        raise ValueError("--in-place writes into the project itself, so it takes no --out")
+    out = root if arguments.in_place else _given(arguments, "out", root / OUT)
+    if not arguments.in_place and out.resolve() == root:
+        raise ValueError(f"--out {arguments.out} is the project's root, whose liberty/, results/ and reports/ are committed; "
+                         "say --in-place to write over them")
+    if arguments.sample:
         jobs = [Job(*entry) for entry in SAMPLE]
         print("onsetcontour: the fixed sample is " + ", ".join(f"{cell.split('__')[-1]} ({source})" for cell, _, source in SAMPLE)
               + " at tt_025C_1v80", flush=True)
+    else:
+        cells = arguments.cell or [QUICK[0]]
+        corners = arguments.corner or [QUICK[1]]
+        jobs = [Job(cell, corner, arguments.netlist) for cell in cells for corner in corners]
     for job in jobs:
         kits.corner(job.corner)
     if arguments.limits_only and arguments.contour_only:
         raise ValueError("--limits-only and --contour-only exclude each other")
     rays = windows.EQUAL_SLACK_RAY if arguments.limits_only else windows.CONTOUR
     with_windows = not (arguments.limits_only or arguments.contour_only)
-    written = characterise(jobs, arguments.out, arguments.build, with_windows, arguments.workers, rays, arguments.origins)
-    print(f"onsetcontour: wrote {len(written)} Liberty files", flush=True)
+    print(f"onsetcontour: writing liberty/, results/ and reports/ under {out}"
+          + (", over the committed files" if arguments.in_place else ""), flush=True)
+    written = characterise(jobs, out, build, with_windows, arguments.workers, rays, arguments.origins, committed=root / "results")
+    print(f"onsetcontour: wrote {len(written)} Liberty files under {out / 'liberty'}", flush=True)
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import cells as cellbook
-from . import characterise, spice, windows
+from . import characterise, project, spice, windows
 from .header import read_header
 from .spice import SENTINEL, SpiceError
 
@@ -399,8 +399,7 @@ def contour_agreement(source="plain", pairs=(FIXED_PAIR,), results=Path("results
     lines += ["", f"{passed} of {len(verdicts)} crossings agree; the worst is {_ps(worst.error)} ps ({worst.label}). "
               f"{sum(result.transients for result in found)} transients in {len(found)} sessions, {time.time() - started:.0f} s.", ""]
     if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text("\n".join(lines))
+        project.write_report(report, "\n".join(lines))
     print(f"contour agreement: {passed} of {len(verdicts)} crossings within {AGREEMENT_BOUND * 1e12:g} ps, worst {_ps(worst.error)} ps",
           flush=True)
     if passed != len(verdicts):
@@ -607,8 +606,7 @@ def constraint_playback(source="plain", cells=None, pairs=None, liberty=Path("li
     lines += ["", f"{passed} of {len(verdicts)} pulses pass. {sum(result.transients for result in results)} transients in "
               f"{len(results)} sessions, {time.time() - started:.0f} s.", ""]
     if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text("\n".join(lines))
+        project.write_report(report, "\n".join(lines))
     print(f"constraint playback: {passed} of {len(verdicts)} pulses pass", flush=True)
     if passed != len(verdicts):
         print("constraint playback: FAIL", flush=True)

@@ -77,7 +77,18 @@ class _Template:
     index_2: list[float] | None
 
 
-def write_library(header, corner, cells, path, comment=""):
+NETLIST_KINDS = ("plain", "extracted")
+
+
+def library_name(corner, netlist, path):
+    """The library's name: corner, netlist kind and file, so that the plain and the extracted library of one cell at
+    one corner differ when a tool reads both."""
+    if netlist not in NETLIST_KINDS:
+        raise LibertyError(f"unknown netlist kind {netlist!r}: expected one of {', '.join(NETLIST_KINDS)}")
+    return f"onsetcontour_{netlist}_{corner.name}_{Path(path).stem}"
+
+
+def write_library(header, corner, cells, path, comment="", *, netlist):
     if header.corner != corner.name:
         raise LibertyError(f"header was read for {header.corner}, not for {corner.name}")
     templates = _templates(header, cells)
@@ -90,7 +101,7 @@ def write_library(header, corner, cells, path, comment=""):
     out.line(f"/* {note} */")
 
     # Name each file's library apart, so that a tool reading several files at a corner sees no clash
-    with out.group("library", f"onsetcontour_{corner.name}_{Path(path).stem}"):
+    with out.group("library", library_name(corner, netlist, path)):
         if header.driver_model is not None:
             out.line("define (driver_model, library, string);")
         out.complex("technology", "cmos")

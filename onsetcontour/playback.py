@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellbook
-from . import characterise, spice, windows
+from . import characterise, project, spice, windows
 from .spice import SENTINEL, SpiceError
 
 # The sweep samples the window on a 0.5 ps lattice from the limit, so the playback lattice is
@@ -270,21 +270,19 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
                     source="plain", workers=None):
     """Play back the four windows of each slew pair and write the report; the status is 1 when any window misses."""
     name = characterise.run_name("check windows")
+
+    # An input that cannot be read stops the check before any session, and leaves the committed report as it was
+    results = characterise.read_results(results_path)
     _, netlist, planned = characterise.plan(characterise.Job(cell, corner, source), Path(build))
     tasks = [task for function, arguments in planned if function is windows.run_group for task in arguments[0]]
     problems = []
-    try:
-        results = characterise.read_results(results_path)
-    except (OSError, ValueError) as error:
-        problems.append(f"the results file could not be read: {error}")
-        results = {}
 
     # One pool job for each side of each task
     jobs = []
     for clock, data in pairs:
         mine = [task for task in tasks if math.isclose(task.clock_slew, clock) and math.isclose(task.data_slew, data)]
         if not mine:
-            problems.append(f"the slew pair {clock:g}/{data:g} is not on the constraint grid of {cell}")
+            raise ValueError(f"window playback: the slew pair {clock:g}/{data:g} is not on the constraint grid of {cell}")
         for task in mine:
             row = next((values for key, values in results.items()
                         if key[:2] == (task.pin, task.edge) and math.isclose(key[2], clock) and math.isclose(key[3], data)), None)
@@ -300,15 +298,14 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
     for problem in problems:
         print(f"window playback: {problem}", flush=True)
     status = 1 if failed or problems or not played else 0
-    print(f"window playback: {len(played) - len(failed)} of {len(played)} windows within bounds, wrote {out_report}", flush=True)
+    print(f"window playback: {len(played) - len(failed)} of {len(played)} windows within bounds, report {out_report}", flush=True)
     return status
 
 
 def write_report(path, cell, corner, source, netlist, results_path, played, problems, name, grid_size):
-    path.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"# Window playback of {cell} at {corner}, {source} netlist", "",
              f"Made by {name}, on netlist {netlist.path.name} (sha256 {netlist.sha256[:16]}), "
-             f"against the windows in {Path(results_path).as_posix()}.", "",
+             f"against the windows in {project.shown(results_path)}.", "",
              "Each window is simulated again with ngspice at skews the sweep did not use. The playback samples the limit "
              f"(s∞ or h∞) plus {OFFSET * 1e12:g} ps plus multiples of {STEP * 1e12:g} ps, out to {REACH * 1e12:g} ps past the "
              f"committed edge δ, and every {RESOLUTION * 1e12:g} ps within {(FLOOR + STEP) * 1e12:g} ps of δ. [dmin', dmax'] are the "
@@ -339,5 +336,5 @@ def write_report(path, cell, corner, source, netlist, results_path, played, prob
     issues = [f"{window.name}: {problem}" for window in played for problem in window.problems]
     if issues or problems:
         lines += ["", "## Problems", ""] + [f"- {issue}" for issue in problems + issues]
-    path.write_text("\n".join(lines) + "\n")
+    project.write_report(path, "\n".join(lines) + "\n")
     return path

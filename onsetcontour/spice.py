@@ -150,10 +150,15 @@ def loop_records(name, text, tags):
     return records, points
 
 
+def stored_path(deck, cache):
+    """Where the cache keeps the printed output of a deck."""
+    key = cache_key(deck)
+    return Path(cache) / key[:2] / f"{key}.out"
+
+
 def run(deck, folder, cache=Path("build/cache")):
     """The printed output of one ngspice session, from the cache where the same deck ran before."""
-    key = cache_key(deck)
-    stored = Path(cache) / key[:2] / f"{key}.out"
+    stored = stored_path(deck, cache)
     if stored.exists():
         text = stored.read_text()
         if not text.rstrip().endswith("@end"):
@@ -214,11 +219,19 @@ def cores():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
-def pool(jobs, workers=None, label="task"):
-    """Results of each (function, arguments) job, in order, on one worker per core, with progress."""
+def pool(jobs, workers=None, label="task", decks=None, cache=None):
+    """Results of each (function, arguments) job, in order, on one worker per core, with progress. Given the deck of
+    every job and the cache, it first says how many of the sessions the cache already holds."""
     workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or cores()
     started, results = time.time(), [None] * len(jobs)
-    print(f"{label}: {len(jobs)} sessions on {workers} workers", flush=True)
+    if decks is not None:
+        if len(decks) != len(jobs):
+            raise SpiceError(f"{label}: {len(decks)} decks for {len(jobs)} sessions")
+        held = sum(stored_path(deck, cache).exists() for deck in decks)
+        print(f"{label}: {len(jobs)} ngspice sessions, {held} of them already in the cache ({cache}), "
+              f"{len(jobs) - held} to run on {workers} workers", flush=True)
+    else:
+        print(f"{label}: {len(jobs)} sessions on {workers} workers", flush=True)
     if workers == 1 or len(jobs) == 1:
         for at, job in enumerate(jobs):
             results[at] = _call(job)
@@ -233,4 +246,4 @@ def pool(jobs, workers=None, label="task"):
 
 
 def _progress(label, count, total, started, result):
-    print(f"{label} [{count}/{total}] {time.time() - started:6.0f} s  {result.name}  {result.summary()}", flush=True)
+    print(f"{label}: {count} of {total}, {time.time() - started:.0f} s, {result.name}: {result.summary()}", flush=True)

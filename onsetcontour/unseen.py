@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellbook
-from . import characterise, kit as kits, spice
+from . import characterise, kit as kits, project, spice
 from .contour_check import CheckError, Segment, Session, pulses, run_session
 from .header import read_header
 from .interpolate import InterpolationError, bilinear, unseen_pairs
@@ -153,9 +153,7 @@ def report(path, cell_name, source, corner, library, found, transients, sessions
                      f"{'pass' if verdict.passed else 'FAIL' + (': ' + verdict.problem if verdict.problem else '')} |")
     lines += ["", f"{passed} of {len(found)} unseen pairs pass. {transients} transients in {sessions_run} sessions, "
               f"{seconds:.0f} s.", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    project.write_report(path, "\n".join(lines))
     return path
 
 

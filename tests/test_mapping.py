@@ -355,7 +355,7 @@ def test_probe_library_reads_back(tmp_path):
 
 
 def test_cli_dispatches_mapping(monkeypatch):
-    monkeypatch.setattr(mapping, "main", lambda: 7)
+    monkeypatch.setattr(mapping, "main", lambda **options: 7)
     assert cli.main(["check", "mapping"]) == 7
 
 
@@ -368,7 +368,7 @@ def test_cli_dispatches_mapping(monkeypatch):
 ])
 def test_cli_refuses_flags_that_mapping_ignores(monkeypatch, capsys, flags, flag):
     print(f"cli: check mapping {' '.join(flags)} exits 1 with one line on stderr naming {flag}")
-    monkeypatch.setattr(mapping, "main", lambda: 7)
+    monkeypatch.setattr(mapping, "main", lambda **options: 7)
     capsys.readouterr()
     assert cli.main(["check", "mapping", *flags]) == 1
     shown = capsys.readouterr()
@@ -380,7 +380,7 @@ def test_cli_refuses_flags_that_mapping_ignores(monkeypatch, capsys, flags, flag
 
 def test_cli_keeps_the_plain_default_of_the_other_checks(monkeypatch):
     print("cli: after a bare check mapping, check playback still gets --netlist plain by default")
-    monkeypatch.setattr(mapping, "main", lambda: 7)
+    monkeypatch.setattr(mapping, "main", lambda **options: 7)
     taken = {}
 
     def playback(netlist, *rest, **options):
