@@ -108,3 +108,35 @@ minutes. These are estimates from those two runs, not a measurement. The
 grouped search sessions cut the model loads from one per task to one per
 session (a 22% cut of CPU time on the dfxtp_1 rebuild), and the rest of the
 growth comes from the added slews, which the unseen-point gate needs.
+
+Single-cell runs on 2 cores
+---------------------------
+
+The README's quick start and the other modes of ``onsetcontour characterise``
+for one cell, each on a clean clone or a fresh build folder with an empty
+ngspice cache, pinned to cores 6 and 7 of this otherwise idle 8-core machine
+with ``taskset -c 6,7``. Each run is the plain dfxtp_1 at tt_025C_1v80, 20
+ngspice sessions (12 search sessions and 8 table sessions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15
+
+   * - Command
+     - Commit
+     - Wall time (s)
+   * - ``onsetcontour characterise --contour-only`` (the quick start, clean
+       clone, empty HOME)
+     - 94721de
+     - 629
+   * - ``onsetcontour characterise --contour-only``
+     - 94721de's changes, not yet committed
+     - 600
+   * - ``onsetcontour characterise --cell sky130_fd_sc_hd__dfxtp_1`` (windows
+       and every ray)
+     - dd0967c
+     - 1200
+   * - ``onsetcontour characterise --cell sky130_fd_sc_hd__dfxtp_1 --limits-only --origins results``
+     - cc330b1
+     - 388
+

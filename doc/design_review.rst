@@ -172,7 +172,9 @@ Cases from the second review
 
 A second review of the plan found four more cases, and a run found a fifth.
 Four are fixed, and the rule for the other is part of the design. Cases 6
-to 8 were found in the landed library and its decks, and are fixed.
+to 8 were found in the landed library and its decks, and are fixed. Cases 9
+to 11 were found by a first run on a clean clone with an empty HOME and two
+cores, and are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +282,45 @@ to 8 were found in the landed library and its decks, and are fixed.
      - Fixed
      - Both arcs try every level of their free side inputs, and the slowest
        state is written entry by entry (``tests/test_tables.py``).
+   * - 9
+     - ``onsetcontour characterise`` with no option rebuilt the whole sample
+       with windows and every ray, hours on two cores, and wrote over the
+       committed results, reports and Liberty.
+     - Command line
+     - Fixed
+     - With no option it runs dfxtp_1 at tt_025C_1v80 (plain) and writes under
+       build/characterised/. ``--sample`` runs the fixed sample, and only
+       ``--in-place`` writes over the committed files; an ``--out`` that names
+       the project's root is refused. Before the sessions start the run says
+       how many there are and how many the cache holds, and each one that ends
+       prints "k of N". ``tests/test_repair.py`` holds each refusal and the
+       count.
+   * - 10
+     - A check given an unreadable input still wrote its report (window
+       playback wrote "0 of 4 windows" over the committed one), every check
+       rewrote its report on every run, and run from another folder the
+       checks made a stray reports/ and build/ there.
+     - Checks
+     - Fixed
+     - Inputs are read before any session, and a read that fails ends with
+       one line and no report. A report, and a Liberty file, is written only
+       when its content differs from the file's other than in the line that
+       names the run and the elapsed seconds (``project.write_report``).
+       Every default folder is the clone's own, found from the installed
+       package, and a package installed outside a clone refuses. Each check
+       takes ``--out`` for its reports.
+   * - 11
+     - Garbled inputs ended in tracebacks or in messages that named no file,
+       a row with an extra field was read silently, short cell names were
+       refused, and the plain and the extracted library of one cell at one
+       corner shared a name.
+     - Readers, Liberty
+     - Fixed
+     - The CSV reader refuses a file that is not text, a header that differs
+       from the expected columns and a row whose field count differs, naming
+       the file and line; a capacitance file must hold one row for each input
+       of the cell. Short names resolve to the one full name, and a cell that
+       the project does not characterise is refused with the six before any
+       netlist is written. The library name holds the netlist kind
+       (onsetcontour_plain_tt_025C_1v80_CELL), and OpenSTA reads both
+       dfxtp_1 libraries together without a warning.

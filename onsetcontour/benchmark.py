@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, spice, windows
+from . import characterise, kit, project, spice, windows
 from .cells import cell as cell_named
 from .header import read_header
 
@@ -75,8 +75,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     parser.add_argument("--report", type=Path, default=None, help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md")
     arguments = parser.parse_args(argv)
-    report = arguments.report or Path("reports") / arguments.netlist / CORNER / "contour_benchmark.md"
-    return contour(arguments.netlist, report=report)
+    root = project.root()
+    report = arguments.report or root / "reports" / arguments.netlist / CORNER / "contour_benchmark.md"
+    return contour(arguments.netlist, build=root / "build" / "benchmark", report=report)
 
 
 if __name__ == "__main__":

@@ -238,11 +238,14 @@ def write_liberty(job, results, out, name=None):
     capacitances = read_capacitances(folder / f"{job.cell}.capacitance.csv", cellbook.cell(job.cell).inputs)
     made = read_generator(folder / f"{job.cell}.contour.csv")
     path = Path(out) / job.source / job.corner / f"{job.cell}.lib"
-    liberty.write_library(header, kits.corner(job.corner), [model(job, header, contour, rows, capacitances)], path, netlist=job.source,
+    try:
+        built = model(job, header, contour, rows, capacitances)
+    except ValueError as error:
+        raise ValueError(f"{folder}/{job.cell}.*.csv: {error}") from None
+    liberty.write_library(header, kits.corner(job.corner), [built], path, netlist=job.source,
                           comment=f"Written by {name or run_name('liberty')} from results made by {made}; setup and hold "
                                   "are the contour's equal-slack point, on the 45 degree ray from s_inf and h_inf (the larger of each over "
                                   "a pin's side states)")
-    print(f"wrote {path}", flush=True)
     return path
 
 
@@ -260,7 +263,6 @@ def write_corner_headers(source="plain", out=Path(".")):
         if header.borrowed_from:
             note += f" The kit ships no {name}, so thresholds, units, grids and waveform follow {header.borrowed_from}."
         written.append(liberty.write_library(header, corner, [], path, comment=note, netlist=source))
-        print(f"wrote {path}", flush=True)
     return written
 
 

@@ -4,6 +4,102 @@ onsetcontour measures how the setup and hold of a sky130_fd_sc_hd sequential cel
 
 This release characterises six sequential cells at tt_025C_1v80 from the kit's SPICE netlist (plain), and sky130_fd_sc_hd__dfxtp_1 also from its layout extracted by Magic with capacitance and no resistance (extracted).
 
+## Prerequisites
+
+| tool | version that CI ran | how onsetcontour finds it |
+|---|---|---|
+| Python | 3.11.7 | the `python3` that runs pip; the package needs 3.11 or later |
+| ngspice | ngspice-45, built with KLU | `ngspice` on PATH; its version is part of every cache key |
+| Yosys | 0.69+post (git sha1 v0.69) | `yosys` on PATH, for the mapping check |
+| OpenSTA | 3.1.0 | `sta` on PATH, for the tests that read the written Liberty |
+| Magic | 8.3.629 | `magic` on PATH, for `onsetcontour extract`, with the kit's sky130A.magicrc |
+| signoff | 1.6c | `signoff` on PATH, the project's sign-off (below) |
+| sky130A | the kit under /opt/pdk on the CI machine | `$PDK_ROOT/sky130A`: the combined models (libs.tech/combined/sky130.lib.spice), the cells' SPICE netlists and layouts, and the shipped Liberty headers |
+
+`.ci/run` prints these versions in its step "tool versions", and the figures above are from its run on this machine. pip installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
+
+## Install and quick start
+
+From a clone, with `PDK_ROOT` set (for example `export PDK_ROOT=/opt/pdk`):
+
+    pip install -e . && onsetcontour characterise --contour-only
+
+This characterises one cell at one corner: the plain sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, its s∞ and h∞ and all seven contour rays at the kit's nine slew pairs, the 45° crossing at the added slews of its constraint index, its delay, transition and capacitance tables, and its Liberty. It writes liberty/, results/ and reports/ under build/characterised/, never over the committed files. Before it starts it prints how many ngspice sessions it will run and how many the cache already holds, and each session that ends prints "k of N". On a clean clone at 94721de with an empty HOME, pinned to two cores of an idle 8-core machine with `taskset -c 6,7`, it printed "20 ngspice sessions, 0 of them already in the cache" and took 629 s, and its Liberty equals the committed one except for the library name, which that commit changed. A second run reads all 20 sessions from the cache.
+
+To run the tests:
+
+    pip install -e . && python3 -m pytest -v
+
+| options of `onsetcontour characterise` | what they do |
+|---|---|
+| (none) | dfxtp_1 at tt_025C_1v80 from the plain netlist, with windows and every ray: 1200 s on 2 cores with an empty cache (`onsetcontour characterise --cell sky130_fd_sc_hd__dfxtp_1` at dd0967c, pinned to two cores of an idle 8-core machine with taskset) |
+| `--contour-only` | s∞, h∞ and the seven rays without the windows; the limits must equal the windows results already written under the output folder or, where it holds none, the committed ones, or the run stops |
+| `--limits-only` | s∞, h∞ and the 45° crossing only, which is what the Liberty needs |
+| `--cell NAME`, `--corner NAME`, `--netlist plain\|extracted` | other jobs; a cell is named in full or by its short name (dfxtp_1), and a cell that the project does not characterise is refused with the list of the six |
+| `--sample` | the fixed sample that the committed files hold: the five written plain cells and the extracted dfxtp_1 at tt_025C_1v80, several hours on 2 cores |
+| `--out DIR` | writes liberty/, results/ and reports/ under DIR (default build/characterised/) |
+| `--in-place` | writes over the project's committed liberty/, results/ and reports/; without it, an `--out` that names the project's root is refused |
+| `--build DIR` | netlists, run folders and the ngspice cache (default build/) |
+
+Every command finds the project from its installed package, so it reads and writes the clone's own folders from any working folder. Installed outside a clone, a command that needs the committed files refuses with a message. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed. Bad input ends in one line that names the file and what was expected, with exit 1.
+
+| command | what it does |
+|---|---|
+| `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
+| `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
+| `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
+| `onsetcontour check agreement` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own (contour agreement) |
+| `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table (constraint playback) |
+| `onsetcontour check unseen [--cell NAME] [--corner NAME]` | plays every written constraint table at one slew pair inside each interval of its index (unseen-point playback) |
+| `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
+| `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
+| `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
+| `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
+| `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
+
+`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them.
+
+Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed: a run whose report differs from the one already there only in the line that names the run and in its elapsed seconds leaves the file as it was and says so. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
+
+An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, because Magic writes its .ext beside the layout it loads. The netlist goes to build/netlists/extracted/CELL.sp, and it is used only when its ports and its devices (model, W and L, with their counts) equal the kit's netlist. The device diffusion areas and perimeters and every capacitor are kept. dfxtp_1 extracts to 24 devices and 11.54 fF in 90 capacitors, and dlclkp_2 to 22 devices and 9.89 fF in 88 capacitors.
+
+| path | contents |
+|---|---|
+| liberty/NETLIST/CORNER/CELL.lib | the written Liberty, NETLIST being plain or extracted |
+| results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
+| reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
+| results/NETLIST/CORNER/CELL.contour.csv | every ray of every task: origin, status, lower end, failing and passing radius, and the point (S, H) |
+| results/NETLIST/CORNER/CELL.tables.csv, CELL.capacitance.csv | the delay, transition and capacitance values behind the Liberty |
+| reports/NETLIST/CORNER/CELL.contour.md | s∞, h∞, the equal-slack point and its offset for every task |
+| reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
+| reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
+| reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
+| decks/ | ngspice deck templates |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+
+### Columns and the method's symbols
+
+| file | column | symbol |
+|---|---|---|
+| CELL.csv | d_inf_ps | d∞ |
+| CELL.csv | s_inf_ps, h_inf_ps | s∞, h∞ |
+| CELL.csv | setup_window_ps | δ1 on a rising data row, δ3 on a falling one |
+| CELL.csv | hold_window_ps | δ2 on a rising data row, δ4 on a falling one |
+| CELL.csv | setup_dmin_ps, setup_dmax_ps, hold_dmin_ps, hold_dmax_ps | [dmin, dmax] of each side |
+| CELL.csv | setup_last_capture_ps, hold_last_capture_ps and their _delay_ps | the last capture and its delay |
+| CELL.csv | excursion_inf_mv, setup_excursion_max_mv, hold_excursion_max_mv | where the output stands: the excursion that stands in for d∞ and dmax |
+| CELL.contour.csv | origin_setup_ps, origin_hold_ps | the ray's origin (s∞, h∞), or the common origin over a pin's side states |
+| CELL.contour.csv | angle_deg | θ, from the setup axis |
+| CELL.contour.csv | r0_ps, fail_radius_ps, radius_ps | r0, the last failing radius, and r of the crossing |
+| CELL.contour.csv | setup_ps, hold_ps | the point (S, H); on the 45° ray, (S_eq, H_eq) |
+| CELL.contour.csv | fixed_hold_ps | the hold H of a least-setup ray, blank on a contour ray |
+| CELL.tables.csv | table, value_ps | cell_rise, cell_fall, rise_transition and fall_transition at one slew and load |
+| CELL.capacitance.csv | rise_ff, fall_ff | the input's rise_capacitance and fall_capacitance |
+
+The rendered deck of every session stays in build/runs/SESSION/ beside its log, and you can run it again with `ngspice -b` from that folder.
+
+## What is characterised
+
 | cell | class | related pin | constrained pins (side states) | output |
 |---|---|---|---|---|
 | dfxtp_1 | flip-flop | CLK rising | D | Q |
@@ -68,54 +164,6 @@ The contour of every constrained pin, data edge, side state and slew pair of the
 | 83.57° | (40.90, 6.81) | (88.77, 26.96) |
 
 The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap: at the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling. reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
-
-## Installing and running
-
-You need Python 3.11, ngspice, Magic, OpenSTA (`sta`), Yosys and the sky130A PDK under `$PDK_ROOT`. The package needs numpy, scipy, pandas, matplotlib, liberty-parser and pytest, which pip installs.
-
-To install and run the fixed sample (the six cells at tt_025C_1v80 from the plain netlist, and dfxtp_1 from its extraction):
-
-    pip install -e . && onsetcontour characterise
-
-To run the tests:
-
-    pip install -e . && python3 -m pytest -v
-
-`onsetcontour characterise --cell NAME --corner NAME --netlist plain|extracted` runs other jobs, `--out DIR` writes liberty/, results/ and reports/ under DIR, `--limits-only` finds s∞, h∞ and the 45° crossing only (what the Liberty needs), and `--contour-only` finds s∞, h∞ and all seven rays without the windows. A contour-only run checks its s∞ and h∞ against the committed windows results of the same job and stops if they differ, because the windows would then be stale. The run prints one line per ngspice session as it finishes. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed.
-
-| command | what it does |
-|---|---|
-| `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
-| `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
-| `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs (window playback) |
-| `onsetcontour check agreement` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own (contour agreement) |
-| `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table (constraint playback) |
-| `onsetcontour check unseen [--cell NAME] [--corner NAME]` | plays every written constraint table at one slew pair inside each interval of its index (unseen-point playback) |
-| `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
-| `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
-| `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
-| `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
-| `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
-
-`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them.
-
-An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, because Magic writes its .ext beside the layout it loads. The netlist goes to build/netlists/extracted/CELL.sp, and it is used only when its ports and its devices (model, W and L, with their counts) equal the kit's netlist. The device diffusion areas and perimeters and every capacitor are kept. dfxtp_1 extracts to 24 devices and 11.54 fF in 90 capacitors, and dlclkp_2 to 22 devices and 9.89 fF in 88 capacitors.
-
-| path | contents |
-|---|---|
-| liberty/NETLIST/CORNER/CELL.lib | the written Liberty, NETLIST being plain or extracted |
-| results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
-| reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
-| results/NETLIST/CORNER/CELL.contour.csv | every ray of every task: origin, status, lower end, failing and passing radius, and the point (S, H) |
-| results/NETLIST/CORNER/CELL.tables.csv, CELL.capacitance.csv | the delay, transition and capacitance values behind the Liberty |
-| reports/NETLIST/CORNER/CELL.contour.md | s∞, h∞, the equal-slack point and its offset for every task |
-| reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
-| reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
-| reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
-| decks/ | ngspice deck templates |
-| signoff/ | signoff configurations, the locked limits and the pending list |
-
-The rendered deck of every session stays in build/runs/SESSION/ beside its log, and you can run it again with `ngspice -b` from that folder.
 
 ## How a search runs
 
