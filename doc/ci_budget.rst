@@ -5,10 +5,10 @@ The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine,
 and the current run misses that bound (signoff/pending,
 ``onsetcontour:budget:ci_two_cores``). The table gives the wall time of each
 step, as ``.ci/run`` printed it, on clean clones with an empty ``HOME``. The
-first column is commit cc330b1 on every core of this 8-core machine. The
+first column is commit ea6cb87 on every core of this 8-core machine. The
 second column is the last 2-core measurement, commit 721ad72 under
 ``taskset -c 6,7``, from before the constraint index grew. It is kept for
-comparison and does not describe cc330b1. Both runs found the pip packages
+comparison and does not describe ea6cb87. Both runs found the pip packages
 already in the Python installation and installed no Debian package.
 
 .. list-table::
@@ -16,68 +16,68 @@ already in the Python installation and installed no Debian package.
    :widths: 40 15 15
 
    * - Step
-     - 8 cores at cc330b1 (s)
+     - 8 cores at ea6cb87 (s)
      - 2 cores at 721ad72 (s)
    * - Debian packages (git, patch)
      - 0
      - 0
-   * - Tools and PDK present
+   * - Tools and PDK present, and their versions
      - 0
      - 0
    * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - 173
+     - 183
      - 167
    * - Extract dfxtp_1 and dlclkp_2 with Magic
+     - 1
      - 2
-     - 2
-   * - Rebuild the sample (``onsetcontour characterise --limits-only --origins results``)
-     - 1195
+   * - Rebuild the sample (``onsetcontour characterise --sample --limits-only --origins results``)
+     - 1176
      - 2374
    * - Rebuild the plain and extracted corner headers
-     - 3
+     - 2
      - 2
    * - Window playback, plain
      - 17
      - 38
    * - Contour agreement, plain
-     - 29
+     - 28
      - 35
    * - Constraint playback, plain
      - 10
      - 48
    * - Window playback, extracted
-     - 21
+     - 22
      - 43
    * - Contour agreement, extracted
-     - 31
+     - 33
      - 35
    * - Constraint playback, extracted
      - 6
      - 10
    * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1)
-     - 69
+     - 73
      - not in that run
    * - Unseen-point playback, extracted (dfxtp_1)
-     - 57
+     - 54
      - not in that run
    * - Mapping check
-     - 2
+     - 1
      - 1
    * - ``signoff run signoff/plain.toml`` (with its four faults)
-     - 86
+     - 83
      - 98
    * - ``signoff run signoff/extracted.toml``
-     - 4
+     - 3
      - 4
    * - Pending list guard
      - 1
      - 0
    * - Whole run
-     - 1706
+     - 1694
      - 2857
 
-The rebuild is the step that scales with cells, slews and cores. At cc330b1
-it runs 137 ngspice sessions. 54 of them are search sessions that hold 504
+The rebuild is the step that scales with cells, slews and cores. At ea6cb87,
+as at cc330b1, it runs 137 ngspice sessions. 54 of them are search sessions that hold 504
 search tasks, one session for every data slew of a pin, data edge, side state
 and clock slew, so the models load once per session. The other 83 are 77
 delay-table sessions and one capacitance session per job. The 504 tasks

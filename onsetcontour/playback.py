@@ -303,9 +303,12 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
 
 
 def write_report(path, cell, corner, source, netlist, results_path, played, problems, name, grid_size):
+    # What the cache held belongs to this run alone, so it stands on the line that names the run
+    cached = sum(window.cached for window in played)
     lines = [f"# Window playback of {cell} at {corner}, {source} netlist", "",
              f"Made by {name}, on netlist {netlist.path.name} (sha256 {netlist.sha256[:16]}), "
-             f"against the windows in {project.shown(results_path)}.", "",
+             f"against the windows in {project.shown(results_path)}, with {cached} of the {len(played)} windows read from "
+             "the ngspice cache, which is keyed by the rendered deck, the ngspice version and every included file.", "",
              "Each window is simulated again with ngspice at skews the sweep did not use. The playback samples the limit "
              f"(s∞ or h∞) plus {OFFSET * 1e12:g} ps plus multiples of {STEP * 1e12:g} ps, out to {REACH * 1e12:g} ps past the "
              f"committed edge δ, and every {RESOLUTION * 1e12:g} ps within {(FLOOR + STEP) * 1e12:g} ps of δ. [dmin', dmax'] are the "
@@ -327,12 +330,9 @@ def write_report(path, cell, corner, source, netlist, results_path, played, prob
     pairs = sorted({(window.clock_slew, window.data_slew) for window in played})
     pair_names = ", ".join(f"{clock:g}/{data:g} ns" for clock, data in pairs) or "none"
     passed = sum(window.passed for window in played)
-    cached = sum(window.cached for window in played)
     lines += ["", f"{len(played)} windows of the slew pairs {pair_names} were played back in "
               f"{sum(window.transients for window in played)} transients, and {passed} lie within the bounds. "
-              f"The other {grid_size - len(pairs)} of the {grid_size} slew pairs of the constraint grid were not played back. "
-              f"{cached} of the {len(played)} windows were read from the ngspice cache, which is keyed by the rendered deck, "
-              "the ngspice version and every included file."]
+              f"The other {grid_size - len(pairs)} of the {grid_size} slew pairs of the constraint grid were not played back."]
     issues = [f"{window.name}: {problem}" for window in played for problem in window.problems]
     if issues or problems:
         lines += ["", "## Problems", ""] + [f"- {issue}" for issue in problems + issues]

@@ -304,3 +304,24 @@ def test_contour_file_without_rays(tmp_path):
     print("liberty: a contour file that holds its header and no ray")
     one_line_error(command("liberty", "--cell", "dfxtp_1", "--netlist", "plain", "--results", results, "--out", tmp_path / "lib"),
                    str(folder), "no rise 45 degree ray at 0.01/0.01")
+
+
+def test_window_playback_report_kept_when_only_the_cache_differs(tmp_path):
+    from types import SimpleNamespace
+    netlist = SimpleNamespace(path=Path("cell.sp"), sha256="0" * 64)
+
+    def window(cached, delta=75.47e-12):
+        return playback.Window("w", "δ1", "setup", pin="D", clock_slew=0.01, data_slew=0.01, d_inf=168e-12,
+                               d_inf_played=168e-12, delta=75.35e-12, delta_played=delta, dmin=1e-10, dmin_played=1e-10,
+                               dmax=1.8e-10, dmax_played=1.8e-10, error=0.12e-12, bound=2e-12, worst="δ", transients=64,
+                               cached=cached)
+
+    path = tmp_path / "window_playback.md"
+    arguments = (CELL, CORNER, "plain", netlist, COMMITTED / f"{CELL}.csv")
+    playback.write_report(path, *arguments, [window(False)], [], "onsetcontour check windows at a", 9)
+    first = path.read_text()
+    assert "0 of the 1 windows read from the ngspice cache" in first
+    playback.write_report(path, *arguments, [window(True)], [], "onsetcontour check windows at b", 9)
+    assert path.read_text() == first
+    playback.write_report(path, *arguments, [window(True, 75.60e-12)], [], "onsetcontour check windows at c", 9)
+    assert "75.60" in path.read_text()
