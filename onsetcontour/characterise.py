@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import cells as cellbook
 from . import kit as kits
-from . import liberty, slews, spice, tables, windows
+from . import liberty, project, slews, spice, tables, windows
 from .header import read_header
 from .netlist import extracted_netlist, plain_netlist
 
@@ -46,7 +46,7 @@ class Job:
 def revision():
     """The project's commit, marked when its tree holds local changes, and the time in UTC, from whatever folder the
     command runs in."""
-    where = Path(__file__).resolve().parent.parent
+    where = project.PACKAGE.parent
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
                                 cwd=where).stdout.strip()

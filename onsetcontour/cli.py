@@ -19,7 +19,7 @@ LEFT_OUT = {("sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80", "plain")}
 SAMPLE = [(cell, "tt_025C_1v80", "plain") for cell in CELLS if (cell, "tt_025C_1v80", "plain") not in LEFT_OUT]
 SAMPLE += [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
-QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain")
+QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
 OUT = "build/characterised"
 
 

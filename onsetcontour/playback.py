@@ -275,7 +275,6 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
     results = characterise.read_results(results_path)
     _, netlist, planned = characterise.plan(characterise.Job(cell, corner, source), Path(build))
     tasks = [task for function, arguments in planned if function is windows.run_group for task in arguments[0]]
-    problems = []
 
     # One pool job for each side of each task
     jobs = []
@@ -290,19 +289,17 @@ def window_playback(cell=CELL, corner=CORNER, pairs=PAIRS, results_path=RESULTS,
     played = spice.pool(jobs, workers, label="window playback") if jobs else []
 
     grid = {(task.clock_slew, task.data_slew) for task in tasks}
-    write_report(Path(out_report), cell, corner, source, netlist, results_path, played, problems, name, len(grid))
+    write_report(Path(out_report), cell, corner, source, netlist, results_path, played, name, len(grid))
     failed = [window for window in played if not window.passed]
     for window in failed:
         print(f"window playback: {window.name} misses: " + ("; ".join(window.problems) or
               f"{window.worst} is {window.error_ps:.2f} ps off, the bound is {window.bound_ps:.2f} ps"), flush=True)
-    for problem in problems:
-        print(f"window playback: {problem}", flush=True)
-    status = 1 if failed or problems or not played else 0
+    status = 1 if failed or not played else 0
     print(f"window playback: {len(played) - len(failed)} of {len(played)} windows within bounds, report {out_report}", flush=True)
     return status
 
 
-def write_report(path, cell, corner, source, netlist, results_path, played, problems, name, grid_size):
+def write_report(path, cell, corner, source, netlist, results_path, played, name, grid_size):
     # What the cache held belongs to this run alone, so it stands on the line that names the run
     cached = sum(window.cached for window in played)
     lines = [f"# Window playback of {cell} at {corner}, {source} netlist", "",
@@ -334,7 +331,7 @@ def write_report(path, cell, corner, source, netlist, results_path, played, prob
               f"{sum(window.transients for window in played)} transients, and {passed} lie within the bounds. "
               f"The other {grid_size - len(pairs)} of the {grid_size} slew pairs of the constraint grid were not played back."]
     issues = [f"{window.name}: {problem}" for window in played for problem in window.problems]
-    if issues or problems:
-        lines += ["", "## Problems", ""] + [f"- {issue}" for issue in problems + issues]
+    if issues:
+        lines += ["", "## Problems", ""] + [f"- {issue}" for issue in issues]
     project.write_report(path, "\n".join(lines) + "\n")
     return path

@@ -35,16 +35,17 @@ def stable(text):
     return ELAPSED.sub("N s", PROVENANCE.sub("", text))
 
 
-def write_report(path, text):
+def write_report(path, text, same=stable):
     """Write a report when its findings differ from the file already there, and say which happened. A report whose
-    only change would be its provenance line or elapsed time is left as it was, with its first run named in it."""
+    only change would be its provenance line or elapsed time is left as it was, with its first run named in it. same
+    gives the part of a file that counts (for a Liberty file, all but its first comment line)."""
     path = Path(path)
     if path.is_file():
         try:
             old = path.read_text(encoding="utf-8")
         except (OSError, UnicodeDecodeError):
             old = None
-        if old is not None and stable(old) == stable(text):
+        if old is not None and same(old) == same(text):
             print(f"{path}: unchanged, kept as written", flush=True)
             return False
     path.parent.mkdir(parents=True, exist_ok=True)

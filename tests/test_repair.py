@@ -318,10 +318,10 @@ def test_window_playback_report_kept_when_only_the_cache_differs(tmp_path):
 
     path = tmp_path / "window_playback.md"
     arguments = (CELL, CORNER, "plain", netlist, COMMITTED / f"{CELL}.csv")
-    playback.write_report(path, *arguments, [window(False)], [], "onsetcontour check windows at a", 9)
+    playback.write_report(path, *arguments, [window(False)], "onsetcontour check windows at a", 9)
     first = path.read_text()
     assert "0 of the 1 windows read from the ngspice cache" in first
-    playback.write_report(path, *arguments, [window(True)], [], "onsetcontour check windows at b", 9)
+    playback.write_report(path, *arguments, [window(True)], "onsetcontour check windows at b", 9)
     assert path.read_text() == first
-    playback.write_report(path, *arguments, [window(True, 75.60e-12)], [], "onsetcontour check windows at c", 9)
+    playback.write_report(path, *arguments, [window(True, 75.60e-12)], "onsetcontour check windows at c", 9)
     assert "75.60" in path.read_text()
