@@ -78,9 +78,15 @@ Serious findings
        refused every cell at its steady state.
      - Serious (solver unusable)
      - Vgs and Vds span ±(supply + 0.1 V) and Vbs runs from
-       −(supply + 0.1 V) to +0.3 V. A refused point is logged as a solver
-       miss. A unit test is placed at a transmission gate's steady state.
-     - Not built yet (solver).
+       −(supply + 0.1 V) to +0.3 V, mirrored for a p-channel device so that
+       its source can sit a full supply below its n-well. A refused point is
+       logged as a solver miss. A unit test is placed at a transmission
+       gate's steady state.
+     - The tables are built (``onsetcontour devices``).
+       ``tests/test_device_roundtrip.py::test_transmission_gate_held_off_reads``
+       reads an n- and a p-channel table at four held-off states, and table
+       playback's point "held off, gate a supply low" compares one with
+       ngspice. The solver's miss log is not built yet.
    * - 5
      - Mode changes kept the wrong reference.
      - ss_125C_1v60 took the header of ss_100C_1v60 and wrote 100 C. The
@@ -174,7 +180,8 @@ A second review of the plan found four more cases, and a run found a fifth.
 Four are fixed, and the rule for the other is part of the design. Cases 6
 to 8 were found in the landed library and its decks, and are fixed. Cases 9
 to 11 were found by a first run on a clean clone with an empty HOME and two
-cores, and are fixed.
+cores, and are fixed. Case 12 was found by the first table playback, and is
+fixed.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +331,22 @@ cores, and are fixed.
        netlist is written. The library name holds the netlist kind
        (onsetcontour_plain_tt_025C_1v80_CELL), and OpenSTA reads both
        dfxtp_1 libraries together without a warning.
+   * - 12
+     - The model's junction capacitance jumps where its junction voltage
+       crosses zero (the drain of pfet_01v8_hvt w=1 l=0.15 from 0.155 to
+       0.248 fF). One 0.1 V grid cell that the jump crosses was read up to
+       30% off, and three of the eight dfxtp_1 devices failed table
+       playback at the point in the last or first interval of every axis.
+       Subtracting a junction table taken at the terminal voltages left four
+       failing, because a conducting device's junction sits up to 74 mV from
+       its terminals behind the series resistances, so the jump moves off the
+       Vds = Vbs diagonal with the current.
+     - Device tables
+     - Fixed
+     - The capacitance table holds each terminal's capacitance less its
+       junctions, as ngspice took them at that point. The junctions have 1-D
+       tables against their own voltage, 20 mV apart from 0.1 mV either side
+       of zero, and a 3-D table gives that voltage (the model's own Vbs and
+       Vds behind the series resistances). The reader adds the junctions
+       back and reads each side of zero from its own points, so the jump
+       lands where ngspice puts it. All eight devices then pass.

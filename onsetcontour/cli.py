@@ -8,7 +8,9 @@ from . import kit as kits
 from . import contour_check, mapping, pending, playback, project, unseen
 from .cells import CELLS, resolve
 from . import windows
-from .characterise import Job, characterise, least_setup_run, write_corner_headers, write_liberty
+from .characterise import NETLISTS, Job, characterise, least_setup_run, write_corner_headers, write_liberty
+from .devices import playback as table_playback
+from .devices import sweep as device_sweep
 from .header import HeaderError
 from .kit import KitError
 from .netlist import NetlistError, extract_cells
@@ -52,6 +54,14 @@ def main(argv=None):
     extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")
     extract.add_argument("--build", type=Path, default=None,
                          help="receives netlists/extracted/ and the Magic run folders; default: build/ under the project")
+    devices = commands.add_parser("devices", help="write the device tables of a cell at a corner from ngspice sweeps")
+    devices.add_argument("--cell", default=QUICK[0], help="cell name, full or short; default: dfxtp_1")
+    devices.add_argument("--corner", default=QUICK[1], help=f"corner name; default: {QUICK[1]}")
+    devices.add_argument("--netlist", default="plain", choices=["plain", "extracted"],
+                         help="extracted runs Magic on the kit's layout first")
+    devices.add_argument("--build", type=Path, default=None,
+                         help="receives devices/CORNER/*.npz, the run folders and the cache; default: build/ under the project")
+    devices.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     headers = commands.add_parser("headers", help="write a header-only library for each corner that has no cell yet")
     headers.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     headers.add_argument("--out", type=Path, default=None, help="folder that receives liberty/; default: the project's root")
@@ -77,14 +87,16 @@ def main(argv=None):
     listed.add_argument("file", nargs="?", type=Path, default=None, help="default: the project's signoff/pending")
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping"],
+    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping", "tables"],
                        help="windows: play the committed windows back at unused skews; agreement: sweep each committed contour "
                             "crossing of dfxtp_1 densely; playback: run each written setup and hold pulse and the pulse 2 ps inward; "
                             "unseen: play each written constraint table between its index points; "
-                            "mapping: map a small design with each written Liberty in Yosys")
+                            "mapping: map a small design with each written Liberty in Yosys; "
+                            "tables: read every device table of a cell against fresh ngspice operating points")
     check.add_argument("--cell", action="append",
-                       help="playback and unseen: cell name, full or short (repeatable); default: every written cell")
-    check.add_argument("--corner", default=None, help="unseen: corner name; default: tt_025C_1v80")
+                       help="playback, unseen and tables: cell name, full or short (repeatable); default: every written "
+                            "cell, and dfxtp_1 for tables")
+    check.add_argument("--corner", default=None, help="unseen and tables: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
@@ -132,6 +144,11 @@ def _command(parser, check, arguments, argv):
         least_setup_run(Job(arguments.cell, arguments.corner, arguments.netlist), arguments.pin, arguments.edge,
                         *arguments.pair, [hold * 1e-12 for hold in arguments.hold], build=build, workers=arguments.workers)
         return 0
+    if arguments.command == "devices":
+        corner = kits.corner(arguments.corner)
+        netlist = NETLISTS[arguments.netlist](arguments.cell, build)
+        device_sweep.device_tables(netlist, corner, build, arguments.workers)
+        return 0
     if arguments.command == "headers":
         write_corner_headers(arguments.netlist, _given(arguments, "out", root))
         return 0
@@ -144,6 +161,16 @@ def _command(parser, check, arguments, argv):
         return 2
 
     reports = _given(arguments, "out", root / "reports")
+    if arguments.name == "tables":
+        if arguments.pair:
+            raise ValueError("check tables reads devices at operating points, so it takes no --pair")
+        corner = kits.corner(arguments.corner or QUICK[1])
+        status = 0
+        for cell in arguments.cell or [QUICK[0]]:
+            netlist = NETLISTS[arguments.netlist](cell, build)
+            report = reports / arguments.netlist / corner.name / f"{cell}.table_playback.md"
+            status |= table_playback.table_playback(netlist, corner, report, build, arguments.workers)
+        return status
     if arguments.name == "unseen":
         if arguments.pair:
             raise ValueError("check unseen plays the pairs between the index points of each table, so it takes no --pair")

@@ -164,7 +164,15 @@ def run(deck, folder, cache=Path("build/cache")):
         if not text.rstrip().endswith("@end"):
             raise SpiceError(f"cache entry {stored} is damaged (no @end line): remove it to run the deck again")
         return text, True
+    text = simulate(deck, folder)
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    stored.write_text(text)
+    return text, False
 
+
+def simulate(deck, folder):
+    """The @ lines that one ngspice session printed, run in folder without the cache; a session that stopped short of
+    its @end line, or whose transient aborted or whose source stalled, is an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -184,9 +192,7 @@ def run(deck, folder, cache=Path("build/cache")):
     if stalled := stalled_sources(text):
         raise SpiceError(f"{folder / deck.name}.sp: a source's corners do not rise, so a run did not get the stimulus that its "
                          f"point names: {stalled}")
-    stored.parent.mkdir(parents=True, exist_ok=True)
-    stored.write_text("\n".join(lines) + "\n")
-    return "\n".join(lines) + "\n", False
+    return "\n".join(lines) + "\n"
 
 
 def aborted_transients(text):
@@ -219,15 +225,17 @@ def cores():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
-def pool(jobs, workers=None, label="task", decks=None, cache=None):
+def pool(jobs, workers=None, label="task", decks=None, cache=None, held=None):
     """Results of each (function, arguments) job, in order, on one worker per core, with progress. Given the deck of
-    every job and the cache, it first says how many of the sessions the cache already holds."""
+    every job and the cache, or the count that a store of its own already holds, it first says how many of the
+    sessions need not run."""
     workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or cores()
     started, results = time.time(), [None] * len(jobs)
     if decks is not None:
         if len(decks) != len(jobs):
             raise SpiceError(f"{label}: {len(decks)} decks for {len(jobs)} sessions")
         held = sum(stored_path(deck, cache).exists() for deck in decks)
+    if held is not None:
         print(f"{label}: {len(jobs)} ngspice sessions, {held} of them already in the cache ({cache}), "
               f"{len(jobs) - held} to run on {workers} workers", flush=True)
     else:

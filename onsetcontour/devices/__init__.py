@@ -1,0 +1,1 @@
+"""Device tables for the transient solver"""

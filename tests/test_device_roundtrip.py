@@ -1,0 +1,84 @@
+"""Device table files written and read back"""
+
+import numpy as np
+import pytest
+
+from onsetcontour.devices import sweep
+from onsetcontour.devices.table import TERMINALS, DeviceTable, TableError
+from onsetcontour.kit import corner as open_corner
+
+NFET = sweep.DeviceKey("sky130_fd_pr__special_nfet_01v8", 0.36, 0.15)
+PFET = sweep.DeviceKey("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15)
+
+
+def current_of(vgs, vds, vbs):
+    return 1e-6 * (3 * vgs + 5 * vds ** 2 + 7 * vbs + 0.5 * vgs * vds)
+
+
+def capacitance_of(vgs, vds, vbs, terminal):
+    return 1e-15 * (1 + terminal + 0.2 * vgs + 0.3 * vds + 0.1 * vbs)
+
+
+def junction_of(voltage, column):
+    """A junction capacitance that jumps by 0.05 fF as its voltage crosses zero."""
+    return 1e-15 * (0.2 + 0.1 * column + 0.01 * voltage + np.where(voltage > 0, 0.05, 0.0))
+
+
+def fake_tables(device, corner, path):
+    """A table file written by the product's writer from made-up sweep results."""
+    grid = sweep.axes(corner.vdd, device.polarity)
+    gate, drain, bulk = np.meshgrid(*grid["current"], indexing="ij")
+    current = sweep.Swept(sweep.Sweep(device, corner, "current"), current_of(gate, drain, bulk), "a" * 64, 0.0)
+    voltages = np.sort(sweep.junction_axis(corner.vdd, device.polarity))
+    current.junctions = [voltages, junction_of(voltages, 0), voltages, junction_of(voltages, 1)]
+
+    # Capacitances less their junctions, with the junction voltages taken as the terminal ones
+    gate, drain, bulk = np.meshgrid(*grid["capacitance"], indexing="ij")
+    values = np.stack([capacitance_of(gate, drain, bulk, at) for at in range(len(TERMINALS))]
+                      + [bulk - drain, bulk], axis=-1)
+    capacitance = sweep.Swept(sweep.Sweep(device, corner, "capacitance"), values, "b" * 64, 0.0)
+    return sweep.write_table(path, device, corner, current, capacitance)
+
+
+@pytest.mark.parametrize("device", [NFET, PFET], ids=["nfet", "pfet"])
+def test_transmission_gate_held_off_reads(tmp_path, device):
+    """A transmission gate held off by a full supply, source at either rail, lies inside the tables."""
+    corner = open_corner("tt_025C_1v80")
+    table = DeviceTable(fake_tables(device, corner, tmp_path / f"{device.stem}.npz"))
+    sign = device.polarity
+    for vgs, vds, vbs in [(-1.8, 0.0, -1.8), (-1.8, 1.8, 0.0), (-1.8, -1.8, -1.8), (0.0, -1.8, -1.8)]:
+        point = (sign * vgs, sign * vds, sign * vbs)
+        print(f"{device.label} at {point}: {table.current(*point) * 1e6:.4g} uA", flush=True)
+        assert table.current(*point) == pytest.approx(current_of(*point), rel=1e-9, abs=1e-15)
+        read = table.capacitances(*point)
+        gate = capacitance_of(*point, 0)
+        assert read[0] == pytest.approx(gate, rel=1e-9)
+        assert read[1] == pytest.approx(capacitance_of(*point, 1) + junction_of(point[2] - point[1], 0), rel=1e-6)
+
+
+def test_round_trip_keeps_units_axes_and_names(tmp_path):
+    """The writer stores uA and fF with their units, and the reader gives A and F back."""
+    corner = open_corner("ss_n40C_1v60")
+    path = fake_tables(NFET, corner, tmp_path / "nfet.npz")
+    with np.load(path, allow_pickle=False) as archive:
+        assert str(archive["current_unit"]) == "uA"
+        assert str(archive["capacitance_unit"]) == "fF"
+        assert str(archive["corner"]) == "ss_n40C_1v60"
+        assert float(archive["vdd"]) == 1.6
+        assert archive["current_vgs"][0] == pytest.approx(-1.7)
+        assert archive["current_vbs"][-1] == pytest.approx(0.3)
+    table = DeviceTable(path)
+    assert table.name == "sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"
+    assert float(table.current(1.0, 1.0, 0.0)) == pytest.approx(current_of(1.0, 1.0, 0.0), rel=1e-9)
+    with pytest.raises(TableError, match="vgs lies outside its grid -1.7 to 1.7 V"):
+        table.current(1.75, 0.0, 0.0)
+
+
+def test_junction_jump_lands_on_its_own_side(tmp_path):
+    """Within one grid cell the junction term changes side where its own voltage crosses zero."""
+    corner = open_corner("tt_025C_1v80")
+    table = DeviceTable(fake_tables(NFET, corner, tmp_path / "nfet.npz"))
+    below, above = (table.capacitances(0.5, vds, -0.45)[1] for vds in (-0.46, -0.44))
+    plain_below, plain_above = capacitance_of(0.5, -0.46, -0.45, 1), capacitance_of(0.5, -0.44, -0.45, 1)
+    assert below - plain_below == pytest.approx(float(junction_of(np.array(0.01), 0)), rel=1e-6)
+    assert above - plain_above == pytest.approx(float(junction_of(np.array(-0.01), 0)), rel=1e-6)

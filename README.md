@@ -52,12 +52,14 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table (constraint playback) |
 | `onsetcontour check unseen [--cell NAME] [--corner NAME]` | plays every written constraint table at one slew pair inside each interval of its index (unseen-point playback) |
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys (mapping check) |
+| `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
+| `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points (table playback) |
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
-`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them.
+`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them. The solver's device tables and their table playback are built.
 
 Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed: a run whose report differs from the one already there only in the line that names the run and in its elapsed seconds leaves the file as it was and says so. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
@@ -74,6 +76,8 @@ An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, becau
 | reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
 | reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
 | reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
+| reports/NETLIST/CORNER/CELL.table_playback.md | the last table playback of the cell's devices |
+| build/devices/CORNER/MODEL__wW_lL[__adA_pdP_asA_psP].npz | the device tables, not committed |
 | decks/ | ngspice deck templates |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 
@@ -187,7 +191,7 @@ The project's own accuracy checks never stand on the pending list: constraint pl
 
 Both configurations set `[models] differs` for setup and hold, because the written constraints are the equal-slack point and not the independent limits that signoff would otherwise compare against. signoff then checks that each written setup and hold is long enough for the cell to work, and constraint playback checks that it is tight.
 
-plain.toml holds four [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
+plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
 
 | fault | what the patch breaks | caught by |
 |---|---|---|
@@ -195,6 +199,7 @@ plain.toml holds four [[fault]] entries, each a patch in tests/faults/ whose fir
 | latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 |
 | kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen` on dfxtp_1, after `onsetcontour liberty` writes the library again |
 | master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement` against the committed contour |
+| solver_cap_pf | the device table reader takes the capacitances, written in fF, as pF | `onsetcontour check tables` on dfxtp_1 at tt_025C_1v80, on a value (every capacitance reads 1000 times too large) |
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 
@@ -248,10 +253,52 @@ For the plain dfxtp_1 the kit's index gave these t* (ps), from `onsetcontour che
 | 0.866/0.0707 | 2.00 | −1.75 |
 | 0.866/0.866 | 4.75 | 10.00 |
 
+## Device tables
+
+The transient solver, which is not built yet, is to know the devices only through tables. `onsetcontour devices` takes every distinct device of the job's netlist, by model, W and L and, where the netlist gives them, its drain and source areas and perimeters, so that an extraction or a changed length gets tables of its own with no list of names. Each device is swept at the corner's process, temperature and supply in two ngspice sessions, one for the current and one for the capacitances, and its tables are written to one numpy archive under build/devices/CORNER/. The archive holds the units (uA and fF), the axes, the corner, the model, W, L, the diffusion and the hash of each deck, so a later run sweeps only a device whose deck changed. The source is grounded, and a p-channel device takes the Vbs axis mirrored (−0.3 V to supply + 0.1 V), so that its source can sit a full supply below its n-well.
+
+| table | axes | step | how ngspice gives it |
+|---|---|---|---|
+| drain current | Vgs and Vds from −(supply + 0.1 V) to supply + 0.1 V, Vbs from −(supply + 0.1 V) to +0.3 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs (decks/device_current.sp) |
+| gate, drain, source and bulk capacitance, less the junctions | the same | 0.1 V | an AC solve at 100 MHz at every point, with four copies of the device at each gate voltage, each with one terminal driven by a 0 V source at 90°, so that the real part of its current is ωC (decks/device_capacitance.sp) |
+| junction voltages | the same | 0.1 V | the model's own Vbs and Vds behind the series resistances at every point |
+| drain and source junction capacitance | the junction voltage | 20 mV, from 0.1 mV either side of zero | the operating point with drain and source grounded and the bulk stepped |
+
+The reader (`DeviceTable`) converts the units once, interpolates multilinearly inside the grid, and refuses a point outside it with an error that names the device, the terminal voltages and the axis. It adds the junctions back at the junction voltage that its own table gives, reading each side of zero from its own points. The model's junction capacitance jumps as its voltage crosses zero (the drain of pfet_01v8_hvt w=1 l=0.15 from 0.155 to 0.248 fF), and in a conducting device that point lies up to 74 mV from the terminal voltages, so a plain 0.1 V grid read one cell 30% off (doc/design_review.rst, case 12). A file whose unit is missing, unknown or garbled is refused, and so is one whose table disagrees with its axes or holds a value that is not finite.
+
+The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. A device takes 57 s on one core, 8 s for the current and 48 s for the capacitances, most of which goes to reading each gate voltage's junction values in the control loop. The eight plain dfxtp_1 devices took 73 s on 8 cores and the 24 extracted ones 293 s on 6 workers (`onsetcontour check tables` at a tree with these changes not yet committed, 2026-12-23).
+
+## Table playback
+
+Table playback (`onsetcontour check tables`) reads each device's tables through the product's reader and compares them with ngspice operating points that no table used, all of them in one ngspice session (decks/device_playback.sp). Every point lies off every grid line of both tables, and a p-channel device takes the voltages mirrored:
+
+| point | Vgs (V) | Vds (V) | Vbs (V) |
+|---|---|---|---|
+| saturation | 1.23 | 1.47 | −0.27 |
+| linear | 1.57 | 0.13 | −0.43 |
+| cut-off | 0.12 | 1.33 | −0.64 |
+| reverse, drain below source | 0.93 | −0.77 | −0.36 |
+| held off, gate a supply low | −1.57 | 0.86 | −1.43 |
+| first interval of every axis | first + 0.03 | first + 0.04 | first + 0.03 |
+| last interval of every axis | last − 0.03 | last − 0.02 | last − 0.04 |
+| full drive, on the grid | supply | supply | 0 |
+
+Full drive sets the floors. A current passes within 5% of ngspice's or 1% of the device's on-current, whichever is larger, and a capacitance within 5% or 1% of the gate capacitance at full drive. CI runs it on the eight devices of the plain dfxtp_1 at tt_025C_1v80, and all pass. The worst of each quantity over those devices, by its error against its bound, is given below.
+
+| quantity | device | point | ngspice | table | error | bound |
+|---|---|---|---|---|---|---|
+| current | special_nfet_01v8 w=0.36 | linear | 45.14 uA | 44.90 uA | 0.235 uA | 2.257 uA |
+| gate capacitance | pfet_01v8_hvt w=1 | linear | 1.317 fF | 1.314 fF | 0.0032 fF | 0.066 fF |
+| drain capacitance | pfet_01v8_hvt w=1 | linear | 0.8649 fF | 0.8568 fF | 0.0081 fF | 0.043 fF |
+| source capacitance | pfet_01v8_hvt w=0.42 | reverse | 0.1271 fF | 0.1274 fF | 0.00024 fF | 0.0064 fF |
+| bulk capacitance | pfet_01v8_hvt w=1 | held off | 0.7739 fF | 0.7752 fF | 0.0013 fF | 0.039 fF |
+
+The extracted dfxtp_1's 24 devices were played back by command and all pass (reports/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.table_playback.md). tests/test_device_second_opinion.py checks one current and one gate capacitance by hand: the nfet w=0.42 with its gate at 1.5 V and its drain fed through 2 kΩ from 1.8 V draws (1.8 V − Vd)/R = 122.875 uA against 122.875 uA from the table, and a 50 mV gate step at 0.925 V moves 26.32 aC, 0.5263 fF against 0.5257 fF from the table.
+
 ## Mapping check
 
 The mapping check gives Yosys a small design of the project's own for each cell kind (tests/cases/mapping/) with each written Liberty, and maps its storage element with `dfflibmap -liberty`, or `clockgate -liberty` for the clock gate. A library passes when Yosys exits 0 with no error line and the mapped design holds the library cell and nothing else. The designs hold no logic, so an inverter that dfflibmap adds for a wrong clock, clear or enable polarity fails the check. Before a kind is judged, the same design is mapped with a probe library that holds only the kind's function. This Yosys (0.69) finds no internal cell for the scan flip-flop's next_state "(D&!SCE) | (SCD&SCE)", so sdfxtp_1 is listed as not mappable on signoff/pending and is never counted as a pass. The clock gate's gated register stays a `$_DFF_P_`, because a clock-gate library holds no flip-flop, and it is not judged. reports/mapping.md holds the last run.
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step. The run takes 1694 s on 8 cores (clean clone at ea6cb87), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, writes the device tables of the plain dfxtp_1 and plays them back, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step. The run takes 1694 s on 8 cores (clean clone at ea6cb87), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
