@@ -266,7 +266,7 @@ The transient solver, which is not built yet, is to know the devices only throug
 
 The reader (`DeviceTable`) converts the units once, interpolates multilinearly inside the grid, and refuses a point outside it with an error that names the device, the terminal voltages and the axis. It adds the junctions back at the junction voltage that its own table gives, reading each side of zero from its own points. The model's junction capacitance jumps as its voltage crosses zero (the drain of pfet_01v8_hvt w=1 l=0.15 from 0.155 to 0.248 fF), and in a conducting device that point lies up to 74 mV from the terminal voltages, so a plain 0.1 V grid read one cell 30% off (doc/design_review.rst, case 12). A file whose unit is missing, unknown or garbled is refused, and so is one whose table disagrees with its axes or holds a value that is not finite.
 
-The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. A device takes 57 s on one core, 8 s for the current and 48 s for the capacitances, most of which goes to reading each gate voltage's junction values in the control loop. The eight plain dfxtp_1 devices took 73 s on 8 cores and the 24 extracted ones 293 s on 6 workers (`onsetcontour check tables` at a tree with these changes not yet committed, 2026-12-23).
+The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. A device takes 57 s on one core, 8 s for the current and 48 s for the capacitances, most of which goes to reading each gate voltage's junction values in the control loop. The eight plain dfxtp_1 devices took 73 s on 8 cores (`onsetcontour check tables` on the sweep code that 6f84205 committed), and the 24 extracted ones 225 s on 6 workers with two other sessions running (`onsetcontour check tables --netlist extracted --workers 6` at 6f84205).
 
 ## Table playback
 
