@@ -5,10 +5,10 @@ The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine,
 and the current run misses that bound (signoff/pending,
 ``onsetcontour:budget:ci_two_cores``). The table gives the wall time of each
 step, as ``.ci/run`` printed it, on clean clones with an empty ``HOME``. The
-first column is commit ea6cb87 on every core of this 8-core machine. The
+first column is commit bdbedc2 on every core of this 8-core machine. The
 second column is the last 2-core measurement, commit 721ad72 under
 ``taskset -c 6,7``, from before the constraint index grew. It is kept for
-comparison and does not describe ea6cb87. Both runs found the pip packages
+comparison and does not describe bdbedc2. Both runs found the pip packages
 already in the Python installation and installed no Debian package.
 
 .. list-table::
@@ -16,7 +16,7 @@ already in the Python installation and installed no Debian package.
    :widths: 40 15 15
 
    * - Step
-     - 8 cores at ea6cb87 (s)
+     - 8 cores at bdbedc2 (s)
      - 2 cores at 721ad72 (s)
    * - Debian packages (git, patch)
      - 0
@@ -25,59 +25,67 @@ already in the Python installation and installed no Debian package.
      - 0
      - 0
    * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - 183
+     - 260
      - 167
    * - Extract dfxtp_1 and dlclkp_2 with Magic
-     - 1
      - 2
+     - 2
+   * - Device tables of dfxtp_1 at tt_025C_1v80 (``onsetcontour devices``)
+     - 64
+     - not in that run
+   * - Table playback, plain (``onsetcontour check tables``)
+     - 6
+     - not in that run
    * - Rebuild the sample (``onsetcontour characterise --sample --limits-only --origins results``)
-     - 1176
+     - 1340
      - 2374
    * - Rebuild the plain and extracted corner headers
      - 2
      - 2
    * - Window playback, plain
-     - 17
+     - 18
      - 38
    * - Contour agreement, plain
-     - 28
+     - 31
      - 35
    * - Constraint playback, plain
-     - 10
+     - 15
      - 48
    * - Window playback, extracted
      - 22
      - 43
    * - Contour agreement, extracted
-     - 33
+     - 30
      - 35
    * - Constraint playback, extracted
      - 6
      - 10
    * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1)
-     - 73
+     - 71
      - not in that run
    * - Unseen-point playback, extracted (dfxtp_1)
-     - 54
+     - 53
      - not in that run
    * - Mapping check
+     - 2
      - 1
-     - 1
-   * - ``signoff run signoff/plain.toml`` (with its four faults)
-     - 83
+   * - ``signoff run signoff/plain.toml`` (with its five faults)
+     - 94
      - 98
    * - ``signoff run signoff/extracted.toml``
      - 3
      - 4
    * - Pending list guard
-     - 1
+     - 0
      - 0
    * - Whole run
-     - 1694
+     - 2019
      - 2857
 
-The rebuild is the step that scales with cells, slews and cores. At ea6cb87,
-as at cc330b1, it runs 137 ngspice sessions. 54 of them are search sessions that hold 504
+The rebuild is the step that scales with cells, slews and cores. At bdbedc2,
+as at ea6cb87 and cc330b1, it runs 137 ngspice sessions. It took 1340 s at
+bdbedc2 against 1176 s at ea6cb87 with the same sessions, and the run does not
+show why. 54 of them are search sessions that hold 504
 search tasks, one session for every data slew of a pin, data edge, side state
 and clock slew, so the models load once per session. The other 83 are 77
 delay-table sessions and one capacitance session per job. The 504 tasks
@@ -93,7 +101,14 @@ Unseen-point playback runs one session per unseen pair, pulse and side
 state: 56 for the plain dfxtp_1 and dlxtp_1 and 32 for the extracted
 dfxtp_1. The signoff faults step plays back dfrtp_4 and dlxtp_1, sweeps
 dfxtp_1's contour densely, and runs unseen-point playback on dfxtp_1, each on
-a clean and a patched copy of the project.
+a clean and a patched copy of the project, and the fifth fault plays back
+dfxtp_1's device tables on both copies.
+
+The device tables of the plain dfxtp_1 take 16 sessions, two a device, and
+table playback one more. The tests grew from 183 s to 260 s. On a clean
+clone the second opinion on the tables builds one device table first, whose
+two sessions took 8 s and 48 s when run alone; the rest of the growth was
+not broken down.
 
 The 2-core time of cc330b1 was not measured in full, because by the estimate
 below it would take longer than this machine could be spared. The rebuild of

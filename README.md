@@ -16,7 +16,7 @@ This release characterises six sequential cells at tt_025C_1v80 from the kit's S
 | signoff | 1.6c | `signoff` on PATH, the project's sign-off (below) |
 | sky130A | the kit under /opt/pdk on the CI machine | `$PDK_ROOT/sky130A`: the combined models (libs.tech/combined/sky130.lib.spice), the cells' SPICE netlists and layouts, and the shipped Liberty headers |
 
-`.ci/run` prints these versions in its step "tool versions", and the figures above are those that its clean-clone run at ea6cb87 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
+`.ci/run` prints these versions in its step "tool versions", and the figures above are those that its clean-clone runs at ea6cb87 and bdbedc2 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
 
 ## Install and quick start
 
@@ -301,4 +301,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, writes the device tables of the plain dfxtp_1 and plays them back, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step. The run takes 1694 s on 8 cores (clean clone at ea6cb87), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, writes the device tables of the plain dfxtp_1 and plays them back, runs the mapping check and both signoff configurations with their faults, and guards the pending list. doc/ci_budget.rst gives the measured time of each step. The run takes 2019 s on 8 cores (clean clone at bdbedc2), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
