@@ -225,17 +225,15 @@ def cores():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
-def pool(jobs, workers=None, label="task", decks=None, cache=None, held=None):
+def pool(jobs, workers=None, label="task", decks=None, cache=None):
     """Results of each (function, arguments) job, in order, on one worker per core, with progress. Given the deck of
-    every job and the cache, or the count that a store of its own already holds, it first says how many of the
-    sessions need not run."""
+    every job and the cache, it first says how many of the sessions the cache already holds."""
     workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or cores()
     started, results = time.time(), [None] * len(jobs)
     if decks is not None:
         if len(decks) != len(jobs):
             raise SpiceError(f"{label}: {len(decks)} decks for {len(jobs)} sessions")
         held = sum(stored_path(deck, cache).exists() for deck in decks)
-    if held is not None:
         print(f"{label}: {len(jobs)} ngspice sessions, {held} of them already in the cache ({cache}), "
               f"{len(jobs) - held} to run on {workers} workers", flush=True)
     else:

@@ -82,3 +82,39 @@ def test_junction_jump_lands_on_its_own_side(tmp_path):
     plain_below, plain_above = capacitance_of(0.5, -0.46, -0.45, 1), capacitance_of(0.5, -0.44, -0.45, 1)
     assert below - plain_below == pytest.approx(float(junction_of(np.array(0.01), 0)), rel=1e-6)
     assert above - plain_above == pytest.approx(float(junction_of(np.array(-0.01), 0)), rel=1e-6)
+
+
+def test_only_stale_devices_are_swept(tmp_path, monkeypatch, capsys):
+    """A device whose table file holds its decks' hashes is read back, and the count says so."""
+    corner = open_corner("tt_025C_1v80")
+    digests = {(device, quantity): sweep.spice.cache_key(sweep.deck(sweep.Sweep(device, corner, quantity)))
+               for device in (NFET, PFET) for quantity in ("current", "capacitance")}
+
+    # Write the n-channel file as its decks would, and leave the p-channel one out
+    path = fake_tables(NFET, corner, sweep.table_path(tmp_path / "devices", corner, NFET))
+    with np.load(path, allow_pickle=False) as archive:
+        fields = {name: archive[name] for name in archive.files}
+    fields["current_deck_sha256"] = np.array(digests[(NFET, "current")])
+    fields["capacitance_deck_sha256"] = np.array(digests[(NFET, "capacitance")])
+    np.savez_compressed(path, **fields)
+
+    # Sweep by writing made-up values instead of running ngspice
+    swept = []
+
+    def fake_sweep(task, build):
+        swept.append(task.name)
+        made = DeviceTable(fake_tables(task.device, corner, tmp_path / f"{task.device.stem}.npz"))
+        values = made.current_grid.values if task.quantity == "current" else np.concatenate(
+            [made.capacitance_grid.values, made.junction_grid.values], axis=-1)
+        result = sweep.Swept(task, values, digests[(task.device, task.quantity)], 0.0, task.name)
+        if task.quantity == "current":
+            result.junctions = [made.junctions[0][0], made.junctions[0][1], made.junctions[1][0], made.junctions[1][1]]
+        return result
+
+    monkeypatch.setattr(sweep, "run_sweep", fake_sweep)
+    paths = sweep.tables_for([NFET, PFET], corner, tmp_path, workers=1)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "4 ngspice sessions, 2 of them already in the table files" in printed and "2 to run" in printed
+    assert sorted(swept) == sorted(sweep.Sweep(PFET, corner, quantity).name for quantity in ("current", "capacitance"))
+    assert sweep.stored_digests(paths[PFET]) == (digests[(PFET, "current")], digests[(PFET, "capacitance")])

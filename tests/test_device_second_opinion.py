@@ -1,8 +1,5 @@
 """Second opinion on device tables"""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +9,11 @@ from onsetcontour.devices.sweep import DeviceKey, tables_for
 from onsetcontour.devices.table import DeviceTable
 from onsetcontour.kit import corner as open_corner
 from onsetcontour.kit import kit as open_kit
+from test_second_opinion import measured, printed, simulate, within
 
 DEVICE = DeviceKey("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 CORNER = "tt_025C_1v80"
 BUILD = Path(__file__).resolve().parent.parent / "build"
-CASES = Path(__file__).parent / "cases" / "device_second_opinion"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 GATE_VOLTS = 1.5
 LOAD_OHMS = 2000.0
@@ -41,61 +37,6 @@ STEP_NS = 0.001
 CAPACITANCE_BOUND = 0.03
 # Leakage and unsettled charge may add at most this fraction to the charge of a ramp
 RESIDUE_BOUND = 1e-3
-
-
-def within(measured, reference, fraction):
-    return abs(measured - reference) <= fraction * abs(reference)
-
-
-# ngspice session
-
-def simulate(template, folder, values):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-
-    # Write the deck and its settings
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text((CASES / template).read_text().format(**values))
-
-    # Run one session
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran over 120 s on {template}")
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "@end" not in done.stdout.split():
-        pytest.fail(f"ngspice stopped early on {template} (exit {done.returncode}), see {folder / 'deck.log'}")
-
-    # Fail on a transient that stopped short, because its measures read a partial waveform
-    for line in (done.stdout + done.stderr).splitlines():
-        if "simulation(s) aborted" in line or "Timestep too small" in line:
-            pytest.fail(f"a transient stopped early on {template}: {line.strip()}, see {folder / 'deck.log'}")
-    return printed(done.stdout)
-
-
-def printed(output):
-    # Read "@name value" lines, where a failed measure leaves the value out
-    values = {}
-    for line in output.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("@") or words[0] == "@end":
-            continue
-        try:
-            values[words[0][1:]] = float(words[1]) if len(words) == 2 else None
-        except ValueError:
-            values[words[0][1:]] = None
-    return values
-
-
-def measured(values, name):
-    value = values.get(name)
-    if value is None:
-        pytest.fail(f"ngspice printed no value for {name}, so the analysis or its measure failed")
-    return value
 
 
 def device_values(conditions):
@@ -126,9 +67,9 @@ def test_drain_current(tmp_path, table):
     supply = conditions.vdd
     print(f"simulating the operating point with the gate at {GATE_VOLTS:g} V and the drain fed from "
           f"{supply:g} V through {LOAD_OHMS:g} Ohm")
-    values = simulate("drain_current.sp", tmp_path / "current", device_values(conditions) | {
-        "supply": f"{supply:g}", "gate": f"{GATE_VOLTS:g}", "load": f"{LOAD_OHMS:g}"})
-    drain_voltage = measured(values, "drain_voltage")
+    values = printed(simulate("device_drain_current.sp", tmp_path / "current", device_values(conditions) | {
+        "supply": f"{supply:g}", "gate": f"{GATE_VOLTS:g}", "load": f"{LOAD_OHMS:g}"}), 0)
+    drain_voltage = measured(values, ("drain_voltage",))
     assert 0.0 < drain_voltage < supply, f"the drain sits at {drain_voltage:g} V, outside the supply"
 
     # Compare the hand figure with the table
@@ -179,13 +120,13 @@ def test_gate_capacitance(tmp_path, table):
             (fall, RAMP_HIGH), (fall + RAMP_NS, RAMP_LOW)]
     print(f"simulating the gate ramping {RAMP_LOW:g} to {RAMP_HIGH:g} V in {RAMP_NS:g} ns and back, "
           f"drain at {DRAIN_VOLTS:g} V")
-    values = simulate("gate_charge.sp", tmp_path / "charge", device_values(conditions) | {
+    values = printed(simulate("device_gate_charge.sp", tmp_path / "charge", device_values(conditions) | {
         "ramp": " ".join(f"{time:g}n {volts:g}" for time, volts in ramp), "drain": f"{DRAIN_VOLTS:g}",
         "step": f"{STEP_NS:g}n", "stop": f"{stop:g}n",
         "rise_from": f"{rise - LEAD_NS / 2:g}n", "rise_to": f"{rise + RAMP_NS + SETTLE_NS:g}n",
-        "fall_from": f"{fall - LEAD_NS / 2:g}n", "fall_to": f"{fall + RAMP_NS + SETTLE_NS:g}n"})
-    rise_charge = measured(values, "rise_charge")
-    fall_charge = measured(values, "fall_charge")
+        "fall_from": f"{fall - LEAD_NS / 2:g}n", "fall_to": f"{fall + RAMP_NS + SETTLE_NS:g}n"}), 0)
+    rise_charge = measured(values, ("rise_charge",))
+    fall_charge = measured(values, ("fall_charge",))
 
     # Check the sign of the source current. ngspice gives the current into the + terminal through
     # the source, so the source that charges the gate reads negative.
@@ -196,7 +137,7 @@ def test_gate_capacitance(tmp_path, table):
 
     # Check that leakage and settling add nothing
     for name in ("rise", "fall"):
-        residue = measured(values, f"{name}_residue") * (RAMP_NS + SETTLE_NS + LEAD_NS / 2) * 1e-9
+        residue = measured(values, (f"{name}_residue",)) * (RAMP_NS + SETTLE_NS + LEAD_NS / 2) * 1e-9
         assert abs(residue) <= RESIDUE_BOUND * abs(rise_charge), \
             f"the gate current left after the {name} could carry {residue:g} C over the window"
 
@@ -231,8 +172,8 @@ def test_gate_capacitance(tmp_path, table):
 
 def test_missing_values_fail():
     print("\nchecking that a missing, empty or unparsed value fails")
-    values = printed("@drain_voltage 1.55\n@rise_charge\n@fall_charge -1.2e-17x\n@end\n")
-    assert measured(values, "drain_voltage") == 1.55
+    values = printed("@drain_voltage 1.55\n@rise_charge\n@fall_charge -1.2e-17x\n@end\n", 0)
+    assert measured(values, ("drain_voltage",)) == 1.55
     for name in ("rise_charge", "fall_charge", "rise_residue"):
-        with pytest.raises(pytest.fail.Exception, match="printed no value"):
-            measured(values, name)
+        with pytest.raises(AssertionError, match="printed no value"):
+            measured(values, (name,))

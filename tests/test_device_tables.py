@@ -152,24 +152,16 @@ def test_capacitances_against_hand_values(device, point):
     assert device.capacitances(*point) == near(capacitances_by_hand(*point))
 
 
+@pytest.mark.parametrize("quantity, axes, inside", [("current", CURRENT_AXES, [0.3, 0.2, -0.4]),
+                                                     ("capacitances", CAPACITANCE_AXES, [0.2, 0.5, -0.1])])
 @pytest.mark.parametrize("axis", range(3))
 @pytest.mark.parametrize("end", [0, -1])
-def test_current_outside_the_grid_by_a_millivolt(device, axis, end):
-    point = [0.3, 0.2, -0.4]
-    point[axis] = CURRENT_AXES[axis][end] + (0.001 if end else -0.001)
+def test_outside_the_grid_by_a_millivolt(device, quantity, axes, inside, axis, end):
+    point = list(inside)
+    point[axis] = axes[axis][end] + (0.001 if end else -0.001)
     with pytest.raises(TableError) as caught:
-        device.current(*point)
-    assert_names_the_point(str(caught.value), CURRENT_AXES[axis], table.AXES[axis], point)
-
-
-@pytest.mark.parametrize("axis", range(3))
-@pytest.mark.parametrize("end", [0, -1])
-def test_capacitances_outside_the_grid_by_a_millivolt(device, axis, end):
-    point = [0.2, 0.5, -0.1]
-    point[axis] = CAPACITANCE_AXES[axis][end] + (0.001 if end else -0.001)
-    with pytest.raises(TableError) as caught:
-        device.capacitances(*point)
-    assert_names_the_point(str(caught.value), CAPACITANCE_AXES[axis], table.AXES[axis], point)
+        getattr(device, quantity)(*point)
+    assert_names_the_point(str(caught.value), axes[axis], table.AXES[axis], point)
 
 
 def test_array_inputs_match_scalar_calls(device):

@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import characterise, project, spice
 from ..spice import SpiceError
-from .sweep import OMEGA, DeviceKey, copies, device_tables, full_drive, inventory
+from .sweep import FREQUENCY, OMEGA, DeviceKey, copies, device_tables, full_drive
 from .table import AXES, TERMINALS, DeviceTable, TableError
 
 FRACTION = 0.05
@@ -103,7 +103,7 @@ def deck(corner, tables):
     models, model_files = spice.model_lines(corner.process)
     lines, drains, branches = [], [], []
     for at, table in enumerate(tables):
-        device = _key(table)
+        device = DeviceKey(table.model, table.width_um, table.length_um, table.geometry)
         for number, point in enumerate(points(table)):
             tag = f"{at}_{number}"
             nodes = {"gate": f"g_{tag}", "drain": f"d_{tag}", "source": "0", "bulk": f"b_{tag}"}
@@ -116,12 +116,8 @@ def deck(corner, tables):
             drains.append(copy_branches[TERMINALS.index("drain")])
     values = {"title": f"table playback at {corner.name}, {len(tables)} devices", "models": models,
               "temp": f"{corner.temp:g}", "options": spice.OPTIONS, "copies": "\n".join(lines), "drains": " ".join(drains),
-              "branches": " ".join(branches), "frequency": f"{OMEGA / (2 * math.pi):g}"}
+              "branches": " ".join(branches), "frequency": f"{FREQUENCY:g}"}
     return spice.Deck(f"table-playback-{corner.name}", spice.render("device_playback.sp", values), model_files)
-
-
-def _key(table):
-    return DeviceKey(table.model, table.width_um, table.length_um, table.geometry)
 
 
 def read_session(text, tables):
@@ -176,14 +172,14 @@ def table_playback(netlist, corner, report, build=Path("build"), workers=None):
     """Play every device table of a job back against fresh ngspice operating points and write the report; the status
     is 1 when any value misses."""
     name = characterise.run_name("check tables")
-    paths = device_tables(netlist, corner, build, workers)
-    tables = [DeviceTable(paths[device]) for device in inventory(netlist)]
+    paths = list(device_tables(netlist, corner, build, workers).values())
+    tables = [DeviceTable(path) for path in paths]
     found = deck(corner, tables)
     print(f"table playback: {sum(len(points(table)) for table in tables)} operating points of {len(tables)} devices "
           "in one ngspice session", flush=True)
     text, cached = spice.run(found, Path(build) / "runs" / found.name, Path(build) / "cache")
-    played = [judge(table, paths[_key(table)], current, capacitance)
-              for table, (current, capacitance) in zip(tables, read_session(text, tables))]
+    played = [judge(table, path, current, capacitance)
+              for table, path, (current, capacitance) in zip(tables, paths, read_session(text, tables))]
 
     write_report(Path(report), netlist, corner, played, name, cached)
     for device in played:

@@ -2,7 +2,6 @@
 
 import math
 import time
-import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -305,10 +304,8 @@ def table_path(devices, corner, device):
 def stored_digests(path):
     """The deck hashes a table file was made from, or None where there is no readable file."""
     try:
-        DeviceTable(path)
-        with np.load(path, allow_pickle=False) as archive:
-            return str(archive["current_deck_sha256"]), str(archive["capacitance_deck_sha256"])
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+        return DeviceTable(path).digests
+    except TableError:
         return None
 
 
@@ -357,8 +354,9 @@ def tables_for(found, corner, build=Path("build"), workers=None):
         wanted = tuple(spice.cache_key(deck(Sweep(device, corner, quantity))) for quantity in ("current", "capacitance"))
         if stored_digests(path) != wanted:
             sweeps += [Sweep(device, corner, quantity) for quantity in ("current", "capacitance")]
-    swept = spice.pool([(run_sweep, (sweep, build)) for sweep in sweeps], workers, label="device tables",
-                       cache=devices / corner.name, held=2 * len(found) - len(sweeps)) if sweeps else []
+    print(f"device tables: {2 * len(found)} ngspice sessions, {2 * len(found) - len(sweeps)} of them already in the "
+          f"table files under {devices / corner.name}, {len(sweeps)} to run", flush=True)
+    swept = spice.pool([(run_sweep, (sweep, build)) for sweep in sweeps], workers, label="device tables") if sweeps else []
     by_device = {}
     for result in swept:
         by_device.setdefault(result.sweep.device, {})[result.sweep.quantity] = result

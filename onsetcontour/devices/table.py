@@ -45,6 +45,7 @@ class DeviceTable:
         self.polarity = int(data["polarity"])
         self.corner = str(data["corner"])
         self.vdd = float(data["vdd"])
+        self.digests = (str(data["current_deck_sha256"]), str(data["capacitance_deck_sha256"]))
         self.name = f"{self.model} w={self.width_um:g} l={self.length_um:g}" + (
             " " + " ".join(f"{key}={value:g}" for key, value in zip(("ad", "pd", "as", "ps"), self.geometry))
             if self.geometry else "")
