@@ -3,6 +3,9 @@
 * d-infinity, the 10% push-out limits, the last capturing skews, the settling windows on
 * both sides and the contour crossings along rays from (s_inf, h_inf). Where the output
 * stands, the measured quantity is its largest excursion from its rail.
+* Limits and rays are bisected on a fixed grid of limit_step, so that any bracket that
+* holds a crossing gives the same point. A predicted bracket, one grid step either side
+* of a committed crossing, is tried first where the task gives one.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -69,6 +72,10 @@ let t_save = task_t_save[$&task]
 let origin_s = task_origin_s[$&task]
 let origin_h = task_origin_h[$&task]
 let ray_span = task_ray_span[$&task]
+let pred_s = task_pred_s[$&task]
+let has_s = task_has_s[$&task]
+let pred_h = task_pred_h[$&task]
+let has_h = task_has_h[$&task]
 {{clock_settings}}
 
 * Hand tran its end and save times at 15 digits, as a literal line would, and keep the loop's 12.
@@ -147,6 +154,26 @@ let p2 = 0
 let vp = 0
 let c1 = 0
 let c2 = 0
+let begin = 0
+let known = 0
+let pg = 0
+let has_floor = 0
+let nfloor = 0
+let nb = 0
+let nk = 0
+let nd = 0
+let reach_steps = 1
+let lo_pass = 0
+let hi_pass = 0
+let hi_known = 0
+let judge_now = 0
+let go_up = 0
+let go_down = 0
+let fall_back = 0
+let skip = 0
+let gl = 0
+let gh = 0
+let at = 0
 
 echo "@task $&task"
 while done = 0
@@ -295,8 +322,96 @@ while done = 0
   echo "@pt $&phase $&skew $&d $&tsettle $&qext $&captures $&passes $&within"
   let count = count + 1
 
+  * predicted bracket: both ends first, then the reach doubled at most doublings_max times
+  * toward the crossing; a bracket that holds it goes on to the grid bisection (k = 2), and
+  * one that still misses falls back to the wide bracket of the same search
+  let skip = 0
+  if nb = 1
+    let skip = 1
+    let judge_now = 1
+    if nk = 0
+      let lo_pass = passes
+      if hi_known = 0
+        let judge_now = 0
+        let nk = 1
+        let skew = hi
+      end
+    else
+      let hi_pass = passes
+    end
+    if judge_now = 1
+      let go_up = 0
+      let go_down = 0
+      if lo_pass = 0
+        if hi_pass = 1
+          echo "@bracket $&phase $&pg $&nd 0"
+          let nb = 0
+          let skip = 0
+          let k = 2
+        else
+          let go_up = 1
+        end
+      else
+        if hi_pass = 0
+          echo "@abort the predicted bracket of phase $&phase passes at its lower end and fails at its upper end"
+          let done = 1
+        else
+          let go_down = 1
+        end
+      end
+      if go_up + go_down > 0
+        let fall_back = 0
+        if nd >= doublings_max
+          let fall_back = 1
+        end
+        if go_down = 1
+          if has_floor = 1
+            if lo <= nfloor
+              let fall_back = 1
+            end
+          end
+        end
+        if fall_back = 1
+          echo "@bracket $&phase $&pg $&nd 1"
+          let nb = 0
+          let k = 0
+          if ray_point = 1
+            let skew = r0
+            let span = ray_span
+            let doublings = 0
+          else
+            let skew = low_end
+          end
+        else
+          let nd = nd + 1
+          let reach_steps = 2*reach_steps
+          if go_up = 1
+            let lo = hi
+            let lo_pass = 0
+            let hi = (pg + reach_steps)*limit_step
+            let nk = 1
+            let skew = hi
+          else
+            let hi = lo
+            let hi_pass = 1
+            let hi_known = 1
+            let lo = (pg - reach_steps)*limit_step
+            if has_floor = 1
+              if lo < nfloor
+                let lo = nfloor
+              end
+            end
+            let nk = 0
+            let skew = lo
+          end
+        end
+      end
+    end
+  end
+
   * contour ray: lower end, upper end doubled at most doublings_max times, then bisection
   * An origin that passes is the ray's point: behind it each limit alone fails.
+  if skip = 0
   if ray_point = 1
     let next_ray = 0
     if k = 0
@@ -316,7 +431,7 @@ while done = 0
       else
         let lo = skew
         let k = 1
-        let skew = r0 + span
+        let skew = -floor(-(r0 + span)/limit_step)*limit_step
       end
     else
       if k = 1
@@ -331,7 +446,7 @@ while done = 0
           else
             let doublings = doublings + 1
             let span = 2*span
-            let skew = r0 + span
+            let skew = -floor(-(r0 + span)/limit_step)*limit_step
           end
         end
       else
@@ -342,11 +457,13 @@ while done = 0
         end
       end
       if k = 2
-        if hi - lo <= limit_step
+        let gl = floor(lo/limit_step + 0.001)
+        let gh = floor(hi/limit_step + 0.5)
+        if gh - gl <= 1
           echo "@ray $&ray 1 $&r0 $&lo $&hi"
           let next_ray = 1
         else
-          let skew = (lo + hi)/2
+          let skew = floor((gl + gh)/2)*limit_step
         end
       end
     end
@@ -375,11 +492,15 @@ while done = 0
     let phase = 1
     let base = 0
     let k = 0
-    let low_end = s_low
-    let high_end = s_far
+    let low_end = floor(s_low/limit_step)*limit_step
+    let high_end = -floor(-s_far/limit_step)*limit_step
     let capture_lo = low_end - 1
     let capture_hi = high_end + 1
     let skew = low_end
+    let begin = 1
+    let known = has_s
+    let pg = pred_s
+    let has_floor = 0
   else
 
   * limit bisection, ends first
@@ -417,8 +538,10 @@ while done = 0
         end
       end
       let k = k + 1
-      let skew = (lo + hi)/2
-      if hi - lo <= limit_step
+      let gl = floor(lo/limit_step + 0.001)
+      let gh = floor(hi/limit_step + 0.5)
+      let skew = floor((gl + gh)/2)*limit_step
+      if gh - gl <= 1
         let found_limit = hi
         if low_captures = 1
           echo "@abort the lower end captures"
@@ -513,6 +636,7 @@ while done = 0
   end
   end
   end
+  end
 
   * side done
   if phase - base = 5
@@ -529,11 +653,15 @@ while done = 0
       let phase = 6
       let base = 5
       let k = 0
-      let low_end = h_low
-      let high_end = h_high
+      let low_end = floor(h_low/limit_step)*limit_step
+      let high_end = -floor(-h_high/limit_step)*limit_step
       let capture_lo = low_end - 1
       let capture_hi = high_end + 1
       let skew = low_end
+      let begin = 1
+      let known = has_h
+      let pg = pred_h
+      let has_floor = 0
     else
       let h_inf = found_limit
       let start_ray = 1
@@ -567,6 +695,32 @@ while done = 0
       let doublings = 0
       let k = 0
       let skew = r0
+      let at = task*n_rays + ray
+      let begin = 1
+      let known = task_ray_known[$&at]
+      let pg = task_ray_pred[$&at]
+      let has_floor = 1
+      let nfloor = r0
+    end
+  end
+
+  * start the predicted bracket of a search that begins here
+  if begin = 1
+    let begin = 0
+    if known = 1
+      let nb = 1
+      let nk = 0
+      let nd = 0
+      let reach_steps = 1
+      let hi_known = 0
+      let lo = (pg - 1)*limit_step
+      if has_floor = 1
+        if lo < nfloor
+          let lo = nfloor
+        end
+      end
+      let hi = (pg + 1)*limit_step
+      let skew = lo
     end
   end
   if count >= max_runs

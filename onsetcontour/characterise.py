@@ -30,6 +30,8 @@ CONTOUR_COLUMNS = [
     "cell", "pin", "data_edge", "state", "output", "clock_slew_ns", "data_slew_ns", "angle_deg", "fixed_hold_ps",
     "origin_setup_ps", "origin_hold_ps", "status", "r0_ps", "fail_radius_ps", "radius_ps", "setup_ps", "hold_ps", "transients",
 ]
+LIMIT_COLUMNS = ["cell", "pin", "data_edge", "state", "output", "clock_slew_ns", "data_slew_ns", "s_inf_ps", "h_inf_ps",
+                 "transients"]
 TABLE_COLUMNS = ["related", "state", "slew_ns", "load_pf", "table", "value_ps"]
 CAPACITANCE_COLUMNS = ["pin", "rise_ff", "fall_ff"]
 STATUSES = ("crossing", "origin", "none", "below")
@@ -221,6 +223,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
             same_limits(windows_results, [result for result in searches
                                           if slews.is_kit_pair(header, result.task.clock_slew, result.task.data_slew)])
         write_contour(folder / f"{job.cell}.contour.csv", rays_found, name)
+        write_limits(folder / f"{job.cell}.limits.csv", searches, name)
         write_contour_report(reports / f"{job.cell}.contour.md", job, netlist, searches, rays_found, name)
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
         write_capacitances(folder / f"{job.cell}.capacitance.csv", capacitances, name)
@@ -411,6 +414,27 @@ def write_contour(path, searches, name):
                                  _ps3(found.radius) if crossing else "", _ps3(found.setup) if crossing else "",
                                  _ps3(found.hold) if crossing else "", found.transients])
     return path
+
+
+def write_limits(path, searches, name):
+    """s_inf and h_inf of every search task, at every slew pair and side state."""
+    with _csv(path, name, LIMIT_COLUMNS) as writer:
+        for result in _by_task(searches):
+            task = result.task
+            writer.writerow([task.cell, task.pin, task.edge, task.state.label, task.outcome, f"{task.clock_slew:g}",
+                             f"{task.data_slew:g}", _ps6(result.setup.limit), _ps6(result.hold.limit), result.transients])
+    return path
+
+
+def read_limits(path):
+    """s_inf and h_inf in seconds, keyed by (pin, data edge, clock slew, data slew, state)."""
+    found = {}
+    for row in _read_rows(path, LIMIT_COLUMNS):
+        key = (row["pin"], row["data_edge"], _number(path, row, "clock_slew_ns"), _number(path, row, "data_slew_ns"), row["state"])
+        if key in found:
+            raise ValueError(f"{path}: more than one row for {key}")
+        found[key] = (_number(path, row, "s_inf_ps", 1e-12), _number(path, row, "h_inf_ps", 1e-12))
+    return found
 
 
 @dataclasses.dataclass(frozen=True)

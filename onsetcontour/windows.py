@@ -132,6 +132,40 @@ CONTOUR = tuple(Ray(angle) for angle in RAY_ANGLES)
 EQUAL_SLACK_RAY = (Ray(EQUAL_SLACK),)
 
 
+@dataclass(frozen=True)
+class Prediction:
+    """Committed crossings of a task that place its narrow brackets, in seconds: s_inf, h_inf and the radius of each
+    ray, None where nothing is committed. Only the brackets come from them; every point is simulated."""
+    setup: float | None = None
+    hold: float | None = None
+    rays: tuple = ()
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """How a predicted bracket went: the grid step it was centred on, how often its reach doubled, and whether the
+    search fell back to the wide bracket."""
+    predicted: int
+    doublings: int
+    fell_back: bool
+
+    @property
+    def missed(self):
+        return self.doublings > 0 or self.fell_back
+
+
+def grid_index(value, where):
+    """The grid step of a committed crossing. Crossings found on the grid are whole steps; an older result between
+    steps gives the nearest, and the bracket around it still holds the crossing."""
+    if value is None or not math.isfinite(value):
+        raise SpiceError(f"{where}: no finite value to centre a bracket on")
+    return round(value / LIMIT_RESOLUTION)
+
+
+def on_grid(value):
+    return abs(value / LIMIT_RESOLUTION - round(value / LIMIT_RESOLUTION)) <= 1e-6
+
+
 def least_setup_rays(holds):
     """Rays along the setup axis at fixed holds: each crossing is the least setup that passes at that hold."""
     return tuple(Ray(0.0, hold) for hold in holds)
@@ -152,6 +186,7 @@ class Task:
     state: cellbook.State = cellbook.ALONE[0]
     rays: tuple = ()
     origin: tuple | None = None
+    predicted: Prediction | None = None
 
     @property
     def name(self):
@@ -169,7 +204,21 @@ class Task:
         return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-{self.edge}-"
                 f"{self.clock_slew:g}-{data}" + ("" if self.windows else "-limits") + rays
                 + ("" if self.origin is None else "-common")
+                + ("" if self.predicted is None else "-predicted")
                 + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
+
+    def limit_prediction(self, side):
+        """The grid step that centres the bracket of s_inf (side 0) or h_inf (side 1), or None. A windows search
+        keeps the wide bracket, because its last-capture search needs the wide bracket's far points."""
+        if self.predicted is None or self.windows:
+            return None
+        value = (self.predicted.setup, self.predicted.hold)[side]
+        return None if value is None else grid_index(value, f"{self.name} {('setup', 'hold')[side]}")
+
+    def ray_prediction(self, at):
+        if self.predicted is None or at >= len(self.predicted.rays) or self.predicted.rays[at] is None:
+            return None
+        return grid_index(self.predicted.rays[at], f"{self.name} ray {self.rays[at].label}")
 
     @property
     def several_states(self):
@@ -204,11 +253,11 @@ class Task:
 GROUP_FIELDS = ("cell", "pin", "data edge", "side state", "clock slew", "netlist", "corner", "header", "windows flag",
                 "rays", "origin given", "output load")
 PER_TASK = ("tc", "tdata", "lead_capture", "lead_return", "s_far", "s_low", "h_capture", "h_low", "h_high", "t_none",
-            "t_end", "t_save", "origin_s", "origin_h", "ray_span")
+            "t_end", "t_save", "origin_s", "origin_h", "ray_span", "pred_s", "has_s", "pred_h", "has_h")
 
 
 def group_key(task):
-    """What the tasks of one session share: everything but the data slew and the origin's value."""
+    """What the tasks of one session share: everything but the data slew, the origin's value and the predictions."""
     return (task.cell, task.pin, task.edge, task.state, task.clock_slew, task.netlist, task.corner, task.header,
             task.windows, task.rays, task.origin is not None, task.output_load)
 
@@ -258,6 +307,11 @@ def deck(tasks):
     corners = len(settings[0]["clock"])
     columns = {name: [values[name] for values in settings] for name in PER_TASK}
     columns |= {f"clock_{k}": [values["clock"][k] for values in settings] for k in range(1, corners)}
+
+    # Lay the ray predictions out task by task, n_rays each
+    rays = [task.ray_prediction(at) for task in tasks for at in range(len(first.rays))]
+    columns["ray_pred"] = [f"{0 if step is None else step}" for step in rays]
+    columns["ray_known"] = [f"{0 if step is None else 1}" for step in rays]
 
     values = dict(shared[0])
     values["title"] = (f"{first.cell} {first.pin} {first.edge} search, {first.state.label}, {first.corner.name}, "
@@ -329,6 +383,9 @@ def _task_values(task):
              "t_save": max(0.0, save_from - 0.1e-9), "origin_s": origin[0], "origin_h": origin[1],
              "ray_span": RAY_REACH + 2 * shape.data_ramp}
     found = {name: spice.seconds(value) for name, value in times.items()}
+    for side, name in ((0, "s"), (1, "h")):
+        step = task.limit_prediction(side)
+        found[f"pred_{name}"], found[f"has_{name}"] = f"{0 if step is None else step}", f"{0 if step is None else 1}"
     found["clock"] = [spice.seconds(snap(time)) for time, _ in clock_points(shape, task.corner.vdd, cell.active)]
     found["clock_pwl"] = clock_pwl(shape, task.corner.vdd, cell.active)
     return found
@@ -405,6 +462,8 @@ class Side:
     edge: float
     delay_min: float
     delay_max: float
+    bracket: Bracket | None = None
+    transients: int = 0
 
 
 @dataclass
@@ -420,6 +479,7 @@ class Crossing:
     radius: float
     status: str
     transients: int
+    bracket: Bracket | None = None
 
     @property
     def setup(self):
@@ -450,14 +510,33 @@ class SearchResult:
             crossings = (f", equal slack ({equal[0].setup * 1e12:.2f}, {equal[0].hold * 1e12:.2f}) ps"
                          + (" at the origin" if equal[0].status == "origin" else "")
                          if equal[0].status in ("crossing", "origin") else f", 45 degree ray {equal[0].status}")
+        brackets = self.brackets()
+        missed = sum(bracket.missed for bracket in brackets)
+        predicted = f", {len(brackets)} predicted brackets, {missed} missed" if brackets else ""
         return (f"{settled}, s_inf {self.setup.limit * 1e12:.2f} ps, h_inf {self.hold.limit * 1e12:.2f} ps{crossings}, "
-                f"{self.transients} transients" + (" (cached)" if self.cached else ""))
+                f"{self.transients} transients{predicted}" + (" (cached)" if self.cached else ""))
+
+    def brackets(self):
+        """The predicted brackets of the search: both limits, then the rays."""
+        found = [self.setup.bracket, self.hold.bracket] + [crossing.bracket for crossing in self.rays]
+        return [bracket for bracket in found if bracket is not None]
+
+    def crossings(self):
+        """(transients, bracket) of every bisection the search ran: both limits and every ray."""
+        return [(self.setup.transients, self.setup.bracket), (self.hold.transients, self.hold.bracket)] + \
+            [(crossing.transients, crossing.bracket) for crossing in self.rays]
 
 
 def judge(task, text):
     """The search result from ngspice's printed lines, each judged again here."""
-    records, points = spice.loop_records(task.name, text, {"@side", "@ray"})
+    records, points = spice.loop_records(task.name, text, {"@side", "@ray", "@bracket"})
     sides = [record for record in records if record.tag == "@side"]
+    brackets = {}
+    for record in records:
+        if record.tag == "@bracket":
+            if len(record.words) != 4 or record.number(0) in brackets:
+                raise SpiceError(f"{task.name}: a garbled or repeated predicted bracket: {record.line}")
+            brackets[record.number(0)] = record
 
     levels = task.thresholds
     rises = task.outcome == "rise"
@@ -488,8 +567,11 @@ def judge(task, text):
     if len(sides) != 2:
         raise SpiceError(f"{task.name}: {len(sides)} sides were reported, two were expected")
 
-    found = [_side(task, judged, base, record) for base, record in zip((0, 5), sides)]
-    crossings = _rays(task, judged, [record for record in records if record.tag == "@ray"], found[0].limit, found[1].limit)
+    found = [_side(task, judged, base, record, brackets) for base, record in zip((0, 5), sides)]
+    crossings = _rays(task, judged, [record for record in records if record.tag == "@ray"], found[0].limit, found[1].limit,
+                      brackets)
+    if brackets:
+        raise SpiceError(f"{task.name}: a predicted bracket was reported for phase {min(brackets):g}, which had none")
     return SearchResult(task.name, task, d_inf, *found, transients=len(judged), points=judged, rays=crossings)
 
 
@@ -527,15 +609,19 @@ def _split(points, test, name, resolution, what):
     return least
 
 
-def _side(task, points, base, record):
+def _side(task, points, base, record, brackets=None):
     name = f"{task.name} {'setup' if base == 0 else 'hold'}"
     mine = [point for point in points if base < point.phase <= base + 5]
     bisection = [point for point in mine if point.phase == base + 1]
+    printed = None if brackets is None else brackets.pop(base + 1, None)
+    bracket = _predicted(name, task.limit_prediction(0 if base == 0 else 1), bisection, None, printed)[0]
     limit = _split(bisection, lambda point: point.passes, name, LIMIT_RESOLUTION, "10% push-out")
+    if not on_grid(limit.skew):
+        raise SpiceError(f"{name}: the limit {limit.skew * 1e12:.4f} ps lies off the {LIMIT_RESOLUTION * 1e12:g} ps grid")
     if not task.windows:
         if len(mine) != len(bisection) or not math.isclose(record.number(2), limit.skew, rel_tol=0, abs_tol=1e-16):
             raise SpiceError(f"{name}: ngspice closed the limits-only search with {record.line}")
-        return Side(limit.skew, *[math.nan] * 5)
+        return Side(limit.skew, *[math.nan] * 5, bracket=bracket, transients=len(bisection))
     capture = _split([point for point in mine if point.phase in (base + 1, base + 2)], lambda point: point.captures,
                      name, LIMIT_RESOLUTION, "capture")
     samples = [limit] + [point for point in mine if point.phase in (base + 3, base + 4, base + 5)]
@@ -554,7 +640,67 @@ def _side(task, points, base, record):
     ours = [points[0].delay, limit.skew, capture.skew, edge]
     if any(not math.isclose(a, b, rel_tol=0, abs_tol=1e-16) for a, b in zip(reported, ours)):
         raise SpiceError(f"{name}: ngspice closed with {reported}, Python finds {ours}")
-    return Side(limit.skew, capture.skew, capture.delay, edge, min(inside), max(inside))
+    return Side(limit.skew, capture.skew, capture.delay, edge, min(inside), max(inside), transients=len(bisection))
+
+
+def replay(name, predicted, points, floor=None):
+    """The narrow bracket as the deck runs it from the predicted grid step: both ends one step either side, then the
+    reach doubled toward the crossing at most RAY_DOUBLINGS times. The points must be exactly those the rule gives.
+    Returns the bracket and how many of the points it used; the rest belong to the wide bracket after a fall-back."""
+    used = 0
+
+    def run(skew):
+        nonlocal used
+        if used >= len(points):
+            raise SpiceError(f"{name}: the predicted bracket stopped after {used} points")
+        point = points[used]
+        if not math.isclose(point.skew, skew, rel_tol=1e-9, abs_tol=1e-18):
+            raise SpiceError(f"{name}: point {used + 1} of the predicted bracket ran at {point.skew * 1e12:.4f} ps, "
+                             f"where the bracket puts it at {skew * 1e12:.4f} ps")
+        used += 1
+        return point.passes
+
+    def clamp(value):
+        return value if floor is None else max(value, floor)
+
+    # Run both ends, then widen toward the side that holds the crossing
+    reach, doublings = 1, 0
+    low, high = clamp((predicted - 1) * LIMIT_RESOLUTION), (predicted + 1) * LIMIT_RESOLUTION
+    low_passes = run(low)
+    high_passes = run(high)
+    while True:
+        if not low_passes and high_passes:
+            return Bracket(predicted, doublings, False), used
+        if low_passes and not high_passes:
+            raise SpiceError(f"{name}: the predicted bracket passes at its lower end and fails at its upper end")
+        up = not low_passes
+        if doublings >= RAY_DOUBLINGS or (not up and floor is not None and low <= floor):
+            return Bracket(predicted, doublings, True), used
+        doublings += 1
+        reach *= 2
+        if up:
+            low, high = high, (predicted + reach) * LIMIT_RESOLUTION
+            high_passes = run(high)
+        else:
+            low, high = clamp((predicted - reach) * LIMIT_RESOLUTION), low
+            low_passes = run(low)
+
+
+def _predicted(name, predicted, points, floor, record):
+    """The predicted bracket of one search, replayed from its points and held to the deck's closing record, and the
+    points left to the wide bracket."""
+    if predicted is None:
+        if record is not None:
+            raise SpiceError(f"{name}: ngspice reported a predicted bracket where none was given: {record.line}")
+        return None, points
+    if record is None:
+        raise SpiceError(f"{name}: a bracket was predicted, but ngspice reported none")
+    bracket, used = replay(name, predicted, points, floor)
+    printed = (int(record.number(1)), int(record.number(2)), record.number(3) == 1)
+    if printed != (bracket.predicted, bracket.doublings, bracket.fell_back):
+        raise SpiceError(f"{name}: ngspice closed the predicted bracket with {record.line}, Python finds step "
+                         f"{bracket.predicted}, {bracket.doublings} doublings{', fallen back' if bracket.fell_back else ''}")
+    return bracket, points[used:] if bracket.fell_back else []
 
 
 def ray_start(origin, ray, data_ramp):
@@ -564,7 +710,7 @@ def ray_start(origin, ray, data_ramp):
     return max(0.0, -(s0 + h0 + data_ramp) / slope)
 
 
-def _rays(task, points, records, s_inf, h_inf):
+def _rays(task, points, records, s_inf, h_inf, brackets):
     """Every ray's crossing, judged again from its points."""
     if len(records) != len(task.rays):
         raise SpiceError(f"{task.name}: {len(records)} rays were reported, {len(task.rays)} were asked for")
@@ -584,28 +730,36 @@ def _rays(task, points, records, s_inf, h_inf):
         start, fail, radius = (record.number(place) for place in (2, 3, 4))
         mine = [point for point in points if point.phase == 11 + at]
         r0 = ray_start(origin, ray, shape.data_ramp)
-        if not mine or not math.isclose(mine[0].skew, r0, rel_tol=1e-9, abs_tol=1e-17) or not math.isclose(start, r0, rel_tol=1e-9, abs_tol=1e-17):
+        if not math.isclose(start, r0, rel_tol=1e-9, abs_tol=1e-17):
             raise SpiceError(f"{name}: the lower end is not at r0 = {r0 * 1e12:.4f} ps: {record.line}")
+        bracket, wide = _predicted(name, task.ray_prediction(at), mine, r0, brackets.pop(11 + at, None))
+        if wide and not math.isclose(wide[0].skew, r0, rel_tol=1e-9, abs_tol=1e-17):
+            raise SpiceError(f"{name}: the lower end is not at r0 = {r0 * 1e12:.4f} ps: {record.line}")
+        if not mine or (not wide and (bracket is None or status != "crossing")):
+            raise SpiceError(f"{name}: the points do not hold the ray that ngspice closed with {record.line}")
         ray_origin = (origin[0], origin[1] if ray.hold is None else ray.hold)
         if status == "origin":
-            if r0 != 0 or len(mine) != 1 or not mine[0].passes:
+            if r0 != 0 or len(wide) != 1 or not wide[0].passes:
                 raise SpiceError(f"{name}: the origin was reported as the point, but the points disagree: {record.line}")
             fail, radius = math.nan, 0.0
         elif status == "below":
-            if task.origin is None or r0 == 0 or len(mine) != 1 or not mine[0].passes:
+            if task.origin is None or r0 == 0 or len(wide) != 1 or not wide[0].passes:
                 raise SpiceError(f"{name}: the lower end passes: {record.line}")
         elif status == "none":
-            if any(point.passes for point in mine) or len(mine) != 2 + RAY_DOUBLINGS:
+            if any(point.passes for point in mine) or len(wide) != 2 + RAY_DOUBLINGS:
                 raise SpiceError(f"{name}: no crossing was reported, but the points disagree: {record.line}")
             radius = math.nan
         else:
-            if mine[0].passes:
+            if wide and wide[0].passes:
                 raise SpiceError(f"{name}: the lower end passes")
             least = _split(mine, lambda point: point.passes, name, LIMIT_RESOLUTION, "ray")
+            if not on_grid(least.skew):
+                raise SpiceError(f"{name}: the crossing {least.skew * 1e12:.4f} ps lies off the "
+                                 f"{LIMIT_RESOLUTION * 1e12:g} ps grid")
             worst = max(point.skew for point in mine if not point.passes)
             if not (math.isclose(least.skew, radius, rel_tol=0, abs_tol=1e-16) and math.isclose(worst, fail, rel_tol=0, abs_tol=1e-16)):
                 raise SpiceError(f"{name}: ngspice closed the ray with {record.line}, Python finds {worst:.6g} to {least.skew:.6g}")
-        found.append(Crossing(ray, ray_origin, r0, fail, radius, status, len(mine)))
+        found.append(Crossing(ray, ray_origin, r0, fail, radius, status, len(mine), bracket))
     return found
 
 

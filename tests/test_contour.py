@@ -155,22 +155,32 @@ def limit_lines(s_inf=S_INF, h_inf=H_INF):
             pt(6, h_inf - STEP, False), pt(6, h_inf, True), f"@side 5 1.7e-10 {h_inf!r} 0 0"]
 
 
+def grid_up(value, resolution=STEP):
+    return -math.floor(-value / resolution) * resolution
+
+
 def ray_lines(index, r0, radius, span=1e-9, resolution=STEP):
-    """One ray as the deck runs it: the failing lower end, the passing upper end, then bisection."""
+    """One ray as the deck runs it: the failing lower end, the passing upper end on the grid, then bisection on the
+    grid."""
     phase = 11 + index
-    lines = [pt(phase, r0, r0 >= radius), pt(phase, r0 + span, True)]
-    low, high = r0, r0 + span
-    while high - low > resolution:
-        middle = (low + high) / 2
-        lines.append(pt(phase, middle, middle >= radius))
-        low, high = (low, middle) if middle >= radius else (middle, high)
+    low, high = r0, grid_up(r0 + span, resolution)
+    lines = [pt(phase, low, low >= radius), pt(phase, high, True)]
+    below, above = math.floor(low / resolution + 0.001), round(high / resolution)
+    while above - below > 1:
+        middle = (below + above) // 2
+        passes = middle * resolution >= radius
+        lines.append(pt(phase, middle * resolution, passes))
+        if passes:
+            above, high = middle, middle * resolution
+        else:
+            below, low = middle, middle * resolution
     return lines + [f"@ray {index} 1 {r0!r} {low!r} {high!r}"]
 
 
 def none_lines(index, r0, span=1e-9):
     """A ray that fails at the lower end and at every doubling of its upper end."""
     phase = 11 + index
-    ends = [r0] + [r0 + span * 2 ** doubling for doubling in range(windows.RAY_DOUBLINGS + 1)]
+    ends = [r0] + [grid_up(r0 + span * 2 ** doubling) for doubling in range(windows.RAY_DOUBLINGS + 1)]
     return [pt(phase, end, False) for end in ends] + [f"@ray {index} 0 {r0!r} {ends[-1]!r} {ends[-1]!r}"]
 
 
@@ -278,9 +288,9 @@ def test_non_monotone_ray_is_an_error():
 
 
 def test_wide_ray_bracket_is_an_error():
-    print("judge: a ray bisection stopped at 0.49 ps is an error")
+    print("judge: a ray bisection stopped at 0.5 ps is an error")
     lines = ray_lines(0, 0.0, 31.3 * PS, resolution=0.5 * PS)
-    with pytest.raises(SpiceError, match="stopped 0.488 ps wide"):
+    with pytest.raises(SpiceError, match="stopped 0.500 ps wide"):
         judged([Ray(45.0)], lines)
 
 
