@@ -1,0 +1,103 @@
+# Checks and sign-off
+
+The written libraries are signed off by `signoff run signoff/plain.toml` and `signoff run signoff/extracted.toml`, whose verdict the [README](../README.md#sign-off) describes. The project's own checks play its results back against fresh ngspice runs, or map the libraries in Yosys, and each has the bound given in its section.
+
+## Sign-off details
+
+The locked specification names a Liberty glob for every corner. A corner whose cells are not characterised yet gets a library file with the corner's header and no cell, so that signoff can judge the corners that have cells, and each missing cell stands on signoff/pending by name. A cell whose model misses the kit median (25% plain, 10% extracted) is left out of its corner's library, and its pending row gives the measured median and the run that made it.
+
+The project's own accuracy checks never stand on the pending list. They are constraint playback, unseen-point playback, contour agreement, solver agreement, window playback, table playback and the timed path. A part that is not built yet is listed under its own key (for example `onsetcontour:solver`), and its check comes with it. `onsetcontour pending` fails CI on a row whose key names or covers one of these checks, on a row with no reason or a reason under three words, on a missing list, on a committed ray with no crossing that stands on no row, and on a contour row that names a ray that crosses.
+
+Both configurations set `[models] differs` for setup and hold, because the written constraints are the equal-slack point and not the independent limits that signoff would otherwise compare against. signoff then checks that each written setup and hold is long enough for the cell to work, and constraint playback checks that it is tight.
+
+### Kit medians
+
+Against the kit's delay and transition tables at tt_025C_1v80, signoff measured the medians below. The plain cells were written by `onsetcontour characterise` on 2026-12-22 at 21:25 UTC on the tree committed as d6d4916, and the extracted dfxtp_1 on the same tree. The plain figures are the per-cell medians of the delay and transition rows of models/reference.tt_025C_1v80.csv, which `signoff run signoff/plain.toml --only liberty,logic,arcs,reference` wrote with all six plain cells in the library, and the extracted one from the clean-clone run of .ci/run at d6d4916. The bound is 25% for plain models and 10% for extracted ones.
+
+| cell | netlist | entries | median error |
+|---|---|---|---|
+| dfxtp_1 | plain | 196 | 24.6% |
+| dfrtp_4 | plain | 294 | 20.1% |
+| sdfxtp_1 | plain | 196 | 25.3% (left out) |
+| edfxtp_1 | plain | 196 | 23.1% |
+| dlxtp_1 | plain | 392 | 19.3% |
+| dlclkp_2 | plain | 196 | 12.9% |
+| dfxtp_1 | extracted | 196 | 5.25% |
+
+The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The five plain cells that are written give a corner median of 19.45% over 1274 entries, by signoff in a clean-clone run of .ci/run at d6d4916. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
+
+### Faults
+
+plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug.
+
+| fault | what the patch breaks | caught by |
+|---|---|---|
+| contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback` on dfrtp_4 at 0.01/0.01 ns, after `onsetcontour liberty` writes the library again from the committed results |
+| latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 |
+| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen` on dfxtp_1, after `onsetcontour liberty` writes the library again |
+| master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement` against the committed contour |
+| solver_cap_pf | the device table reader takes the capacitances, written in fF, as pF | `onsetcontour check tables` on dfxtp_1 at tt_025C_1v80, on a value (every capacitance reads 1000 times too large) |
+
+The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
+
+## Window playback
+
+Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
+
+## Contour agreement
+
+Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair again, both data edges and all seven rays, with decks/pulse_check.sp, a deck of its own that builds the pulse and judges each point without the search deck's code. It runs the job's own netlist, named in the report by its sha256. Along each ray it samples every 2 ps over ±12 ps of radius around the committed crossing, then bisects to 0.25 ps between the last failing sample and the first passing sample after it. The crossing found must lie within 3 ps of the committed one along the ray, and a sweep with no fail-then-pass bracket fails. CI runs it for the plain and the extracted netlist (`onsetcontour check agreement --netlist extracted`).
+
+## Constraint playback
+
+Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name, so a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle point of its index (0.5/0.307 ns on the plain index of seven data slews, 0.5/0.5 ns on the extracted one of eight), and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
+
+## Unseen-point playback
+
+Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included. The pair is the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition) and runs the data pulse along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states, and the bound is |t*| ≤ 3 ps. A t* outside the sweep, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md.
+
+CI runs it on dfxtp_1 (plain and extracted) and dlxtp_1 (plain). The other written cells were played back by the same command with every round of the [constraint index](method.md#constraint-index). Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails.
+
+For the plain dfxtp_1 the kit's index gave these t* (ps), from `onsetcontour check unseen` on the libraries landed at 4445aa5:
+
+| clock/data (ns) | rising data | falling data |
+|---|---|---|
+| 0.0707/0.0707 | 6.37 | −1.50 |
+| 0.0707/0.866 | 5.37 | 7.00 |
+| 0.866/0.0707 | 2.00 | −1.75 |
+| 0.866/0.866 | 4.75 | 10.00 |
+
+## Table playback
+
+Table playback (`onsetcontour check tables`) reads each device's tables through the product's reader and compares them with ngspice operating points that no table used, all of them in one ngspice session (decks/device_playback.sp). The tables are described under [Device tables](method.md#device-tables). Every point lies off every grid line of both tables, and a p-channel device takes the voltages mirrored.
+
+| point | Vgs (V) | Vds (V) | Vbs (V) |
+|---|---|---|---|
+| saturation | 1.23 | 1.47 | −0.27 |
+| linear | 1.57 | 0.13 | −0.43 |
+| cut-off | 0.12 | 1.33 | −0.64 |
+| reverse, drain below source | 0.93 | −0.77 | −0.36 |
+| held off, gate a supply low | −1.57 | 0.86 | −1.43 |
+| first interval of every axis | first + 0.03 | first + 0.04 | first + 0.03 |
+| last interval of every axis | last − 0.03 | last − 0.02 | last − 0.04 |
+| full drive, on the grid | supply | supply | 0 |
+
+Full drive sets the floors. A current passes within 5% of ngspice's or 1% of the device's on-current, whichever is larger, and a capacitance within 5% or 1% of the gate capacitance at full drive. CI runs it on the eight devices of the plain dfxtp_1 at tt_025C_1v80, and all pass. The worst of each quantity over those devices, by its error against its bound, is given below.
+
+| quantity | device | point | ngspice | table | error | bound |
+|---|---|---|---|---|---|---|
+| current | special_nfet_01v8 w=0.36 | linear | 45.14 uA | 44.90 uA | 0.235 uA | 2.257 uA |
+| gate capacitance | pfet_01v8_hvt w=1 | linear | 1.317 fF | 1.314 fF | 0.0032 fF | 0.066 fF |
+| drain capacitance | pfet_01v8_hvt w=1 | linear | 0.8649 fF | 0.8568 fF | 0.0081 fF | 0.043 fF |
+| source capacitance | pfet_01v8_hvt w=0.42 | reverse | 0.1271 fF | 0.1274 fF | 0.00024 fF | 0.0064 fF |
+| bulk capacitance | pfet_01v8_hvt w=1 | held off | 0.7739 fF | 0.7752 fF | 0.0013 fF | 0.039 fF |
+
+The extracted dfxtp_1's 24 devices were played back by command and all pass (reports/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.table_playback.md). tests/test_device_second_opinion.py checks one current and one gate capacitance by hand. The nfet w=0.42 with its gate at 1.5 V and its drain fed through 2 kΩ from 1.8 V draws (1.8 V − Vd)/R = 122.875 uA against 122.875 uA from the table, and a 50 mV gate step at 0.925 V moves 26.32 aC, 0.5263 fF against 0.5257 fF from the table.
+
+## Mapping check
+
+The mapping check gives Yosys a small design of the project's own for each cell kind (tests/cases/mapping/) with each written Liberty, and maps its storage element with `dfflibmap -liberty`, or `clockgate -liberty` for the clock gate. A library passes when Yosys exits 0 with no error line and the mapped design holds the library cell and nothing else. The designs hold no logic, so an inverter that dfflibmap adds for a wrong clock, clear or enable polarity fails the check. Before a kind is judged, the same design is mapped with a probe library that holds only the kind's function. This Yosys (0.69) finds no internal cell for the scan flip-flop's next_state "(D&!SCE) | (SCD&SCE)", so sdfxtp_1 is listed as not mappable on signoff/pending and is never counted as a pass. The clock gate's gated register stays a `$_DFF_P_`, because a clock-gate library holds no flip-flop, and it is not judged. reports/mapping.md holds the last run.
+
+## Tests and CI
+
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, writes the device tables of the plain dfxtp_1 and plays them back, runs the mapping check and both signoff configurations with their faults, and guards the pending list. [doc/ci_budget.rst](ci_budget.rst) gives the measured time of each step. The run takes 2019 s on 8 cores (clean clone at bdbedc2), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.

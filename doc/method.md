@@ -1,0 +1,116 @@
+# Method
+
+onsetcontour searches each constrained pin of the cells below for the setup and hold skews at which a data pulse stops passing, and writes the equal-slack point of that contour to Liberty. The [usage](usage.md) page gives the commands that run it.
+
+## What is characterised
+
+| cell | class | related pin | constrained pins (side states) | output |
+|---|---|---|---|---|
+| dfxtp_1 | flip-flop | CLK rising | D | Q |
+| dfrtp_4 | flip-flop with reset | CLK rising | D (RESET_B high) | Q |
+| sdfxtp_1 | scan flip-flop | CLK rising | D (SCE low, SCD low or high), SCD (SCE high, D low or high), SCE (D and SCD differ, either way) | Q |
+| edfxtp_1 | enable flip-flop | CLK rising | D (DE high), DE (D and the stored Q differ, either way) | Q |
+| dlxtp_1 | latch | GATE falling | D | Q |
+| dlclkp_2 | clock gate | CLK rising | GATE | GCLK |
+
+Every constrained pin is searched for both data edges at each pair of clock and data slews of the corner's constraint index, and in every side state that its neighbours allow. For each search it finds the figures below.
+
+| figure | meaning |
+|---|---|
+| d∞ | delay with the data edge one full ramp plus 2 ns before the active edge (clock to output, or D to Q for the latch) |
+| s∞ | setup skew at which the delay has pushed out by the degrade percentage (10%) |
+| h∞ | hold skew at the same limit, with the capture edge far before the active edge |
+| δ1 to δ4 | setup and hold skews beyond which every sample lies within 1% of d∞ (or 1 ps) |
+| [dmin, dmax] | extreme sampled delays between the 10% limit and the window edge |
+| last capture | the smallest skew at which the cell still captures, and its delay |
+| contour | seven points where pass turns to fail, along rays from (s∞, h∞) at 6.43°, 19.29°, 32.14°, 45°, 57.86°, 70.71° and 83.57° from the setup axis |
+| (S_eq, H_eq) | the equal-slack point, where the 45° ray crosses the contour and setup and hold have each given up the same time against s∞ and h∞ |
+
+Skews are measured between 50% crossings. The setup skew is positive when data arrives before the active edge, and the hold skew is positive when data leaves after it. Every constraint run uses the smallest load of the cell's delay table (0.5 fF at tt_025C_1v80), where the 10% limit is tightest. The window definitions follow Section 2 of "Efficient Timing Analysis for CMOS Circuits Considering Data Dependent Delays".
+
+Each task knows from the cell's next-state function whether the captured value switches the output or leaves it standing. A falling GATE leaves GCLK low, and a falling DE leaves Q holding when D and Q differ. Where the output stands, a point passes while the output stays within 10% of the supply of its rail from the start of the active clock ramp to the end of the run, and the windows are measured on that excursion instead of a delay (within 1% of the supply of its settled value). The latch is transparent while GATE is high, so its delay runs from the data edge (D to Q), and on its hold side Q must stand at the captured value after GATE falls.
+
+The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The constraint tables keep the kit's three clock slews and add data slews to the kit's three, on a template of the project's own (see [Constraint index](#constraint-index)). The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point of its pulse. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+
+| arc | timing_type | side states tried (the slowest is written) |
+|---|---|---|
+| CLK to Q of the four flip-flops | rising_edge | RESET_B high, DE high, SCE low with SCD low or high, SCE high with D low or high |
+| RESET_B to Q of dfrtp_4 | clear | CLK low or high, each with D high or low |
+| D to Q of dlxtp_1 | combinational | GATE high |
+| GATE to Q of dlxtp_1 | rising_edge | D set while GATE is low |
+| CLK to GCLK of dlclkp_2 | combinational | GATE high |
+
+signoff's medians of the delay and transition tables against the kit's are given under [Kit medians](checks.md#kit-medians).
+
+## Contour figures
+
+The contour of every constrained pin, data edge, side state and slew pair of the kit's index of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the contour files, contour reports and Liberty of that release. The committed ones were written again with the added slews of the [constraint index](#constraint-index) by `onsetcontour characterise --contour-only --origins results` at 0fa5094 (07:40 UTC, every written job) and at c3d56e5 (07:57 UTC, edfxtp_1 with its added clock slew) on 2026-12-23, for the five plain cells that are written and the extracted dfxtp_1. Every ray at the kit's pairs came out exactly as in the 721ad72 run, and the delay tables equal the earlier ones except dfrtp_4's clear arc, which now tries D low too. At the added slew pairs only the 45° ray is searched: 324 plain and 36 extracted rays, of which 320 and 36 crossed and 4 of dlxtp_1 ended at the origin. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks.
+
+For the plain dfxtp_1 at the 0.01/0.01 ns pair the points are, in ps:
+
+| ray | rising data (S, H) | falling data (S, H) |
+|---|---|---|
+| origin (s∞, h∞) | (35.85, −37.98) | (83.44, −20.35) |
+| 6.43° | (111.97, −29.40) | (165.86, −11.07) |
+| 19.29° | (85.18, −20.72) | (127.37, −4.98) |
+| 32.14° | (72.94, −14.67) | (114.43, −0.88) |
+| 45° (equal slack) | (64.28, −9.55) | (106.63, 2.84) |
+| 57.86° | (56.91, −4.47) | (101.00, 7.60) |
+| 70.71° | (49.41, 0.77) | (96.22, 16.20) |
+| 83.57° | (40.90, 6.81) | (88.77, 26.96) |
+
+The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap. At the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling.
+
+reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
+
+## How a search runs
+
+A task is one data edge of one constrained pin, side state, clock slew and data slew. One ngspice session runs every data slew of a pin, data edge, side state and clock slew that shares its windows, rays and kind of origin, so the models load once for up to eleven tasks. An outer control loop sets each task's edge times, end time and clock source from vectors, prints `@task K`, runs the task's search loop, and prints `@done K`, and Python splits the session's lines into one block per task and judges each block alone. A task prints the same lines in a session of several as in a session of its own. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform, and so is one whose log warns of a PWL source whose corner times do not rise, because ngspice then runs a stimulus other than the one the point names. With slow data the lower end of the hold bracket would start the return ramp exactly where the capture ramp ends, so at that one point the return starts one 10 fs grid step later. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
+
+Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection to 0.25 ps, after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
+
+The contour rays run in the same session, after both limits. A ray at angle θ from the setup axis holds the points (s∞ + r cos θ, h∞ + r sin θ). It starts at r0 = max(0, −(s∞ + h∞ + one full data ramp) / (cos θ + sin θ)), where the pulse has vanished, and that lower end must fail. A lower end at the vanished pulse that passes is an error. Where r0 is 0 and the origin itself passes, the origin is the ray's point, recorded as "origin". Behind it the setup or the hold alone is short of its own limit, which signoff checks on its own. The plain dlxtp_1 shows this with rising data at the 1.5/0.5 ns pair, where the pulse at (s∞, h∞) gives a D-to-Q delay of 283.41 ps against a limit of 283.76 ps, less than the 283.71 ps of the setup search without a return edge. The upper end lies at r0 + 400 ps + two full data ramps and doubles its distance from r0, at most four times, while it fails. The crossing is then bisected to 0.25 ps, and the passing end is the reported point. A ray whose upper end still fails after four doublings is written to the results as "none", is never reported as a point, and must stand on signoff/pending under `onsetcontour:contour:` with its cell, pin, edge, slews and angle, which `onsetcontour pending` checks. Where the two ramps of a pulse overlap, the pulse is the lower of them (a rising pulse) or the higher (a falling pulse), so its peak falls short of the rail. A ray point whose setup reaches past the task's fixed clock edge moves the active clock edge out, so that every data edge stays clear of the earlier clock edge that stores the starting value.
+
+A pin with several side states runs its rays in a second session per state and clock slew, from the common origin (the larger s∞ and the larger h∞ over the states). The outermost crossing of each ray among the states passes in all of them. A state whose lower end already passes there lies inside the others and is recorded as "below".
+
+`onsetcontour least-setup` bisects the setup at fixed holds with the same deck and pass rule. Each hold is a ray along the setup axis from (s∞, H). Over several side states it takes the largest of the states' least setups. At the equal-slack hold of dfxtp_1 (rising data, 0.01/0.01 ns, H = −9.55 ps) it gave 64.21 ps against S_eq = 64.28 ps, within the 0.25 ps resolution of both searches.
+
+## Constraint index
+
+The kit's constraint tables at tt_025C_1v80 hold three clock slews and three data slews (0.01, 0.5 and 1.5 ns). Read between those points by bilinear interpolation, as OpenSTA reads them, they fall short of the contour, because the equal-slack offset bends with data slew. It grows from 28 ps at 0.01 ns to 100 to 230 ps once the two ramps of the pulse overlap. Every written constraint table therefore keeps the kit's nine points and adds slews between them, on a template of the project's own (onsetcontour_constraint_3x8, for example). Each table carries its own index_1 and index_2, and the added slews are listed per job in onsetcontour/slews.py.
+
+| job | index_1, clock (ns) | index_2, data (ns) |
+|---|---|---|
+| dfxtp_1, dfrtp_4 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dlxtp_1 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| dlclkp_2 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| edfxtp_1 (plain) | 0.01, 0.0707, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.658, 0.866, 1.14, 1.5 |
+| dfxtp_1 (extracted) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+
+A point is added where [unseen-point playback](checks.md#unseen-point-playback) misses at a pair. The interval that holds the pair is split at the geometric mean of its ends, to three significant digits (`slews.split`, and `slews.next_points` for a round of data splits). At most eight slews are added to an axis. The data axis is split first, because the bend follows the data slew. The index was grown in four rounds.
+
+| round | index it started from | what it found | slews added |
+|---|---|---|---|
+| 1 | the kit's 3 × 3 (libraries landed at 4445aa5) | t* up to 10.00 ps on the plain dfxtp_1 and beyond 12 ps on the extracted one, in both data intervals | 0.0707 and 0.866, the means of the kit's two data intervals |
+| 2 | round 1's index, not played back | a limits-only run of dfxtp_1 (plain and extracted) and dlxtp_1 at nine data slews (0.01 to 1.5 ns, under build/, not committed) put the next misses at 0.188 ns and, for the extracted cell, at 1.14 ns | 0.188, then 0.307, the means of [0.0707, 0.5] and [0.188, 0.5], and 1.14 for the extracted dfxtp_1 |
+| 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
+| 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
+
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs.
+
+## Device tables
+
+The transient solver, which is not built yet, is to know the devices only through tables. `onsetcontour devices` takes every distinct device of the job's netlist, by model, W and L and, where the netlist gives them, its drain and source areas and perimeters, so that an extraction or a changed length gets tables of its own with no list of names. Each device is swept at the corner's process, temperature and supply in two ngspice sessions, one for the current and one for the capacitances, and its tables are written to one numpy archive under build/devices/CORNER/. The archive holds the units (uA and fF), the axes, the corner, the model, W, L, the diffusion and the hash of each deck, so a later run sweeps only a device whose deck changed. The source is grounded, and a p-channel device takes the Vbs axis mirrored (−0.3 V to supply + 0.1 V), so that its source can sit a full supply below its n-well.
+
+| table | axes | step | how ngspice gives it |
+|---|---|---|---|
+| drain current | Vgs and Vds from −(supply + 0.1 V) to supply + 0.1 V, Vbs from −(supply + 0.1 V) to +0.3 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs (decks/device_current.sp) |
+| gate, drain, source and bulk capacitance, less the junctions | the same | 0.1 V | an AC solve at 100 MHz at every point, with four copies of the device at each gate voltage, each with one terminal driven by a 0 V source at 90°, so that the real part of its current is ωC (decks/device_capacitance.sp) |
+| junction voltages | the same | 0.1 V | the model's own Vbs and Vds behind the series resistances at every point |
+| drain and source junction capacitance | the junction voltage | 20 mV, from 0.1 mV either side of zero | the operating point with drain and source grounded and the bulk stepped |
+
+The reader (`DeviceTable`) converts the units once, interpolates multilinearly inside the grid, and refuses a point outside it with an error that names the device, the terminal voltages and the axis. It adds the junctions back at the junction voltage that its own table gives, reading each side of zero from its own points. The model's junction capacitance jumps as its voltage crosses zero (the drain of pfet_01v8_hvt w=1 l=0.15 from 0.155 to 0.248 fF), and in a conducting device that point lies up to 74 mV from the terminal voltages, so a plain 0.1 V grid read one cell 30% off ([design review](design_review.rst), case 12). A file whose unit is missing, unknown or garbled is refused, and so is one whose table disagrees with its axes or holds a value that is not finite.
+
+The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. A device takes 57 s on one core, 8 s for the current and 48 s for the capacitances, most of which goes to reading each gate voltage's junction values in the control loop. The eight plain dfxtp_1 devices took 73 s on 8 cores (`onsetcontour check tables` on the sweep code that 6f84205 committed), and the 24 extracted ones 225 s on 6 workers with two other sessions running (`onsetcontour check tables --netlist extracted --workers 6` at 6f84205).
+
+[Table playback](checks.md#table-playback) checks the tables against ngspice.
