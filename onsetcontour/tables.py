@@ -233,17 +233,29 @@ def stimulus(task):
     return signals, timed, measures[-1][1] + phase
 
 
-def _sources(cell, signals, vdd):
+def _waveforms(cell, signals, vdd):
+    """The (node, PWL points, level) of every input, with the points of a moving input or the level of a steady one."""
     nodes = cell.nodes(None)
-    lines = []
+    found = []
     for pin in cell.inputs:
         start, events = signals[pin]
-        shape = f"pwl({_ramps(events, vdd, start)})" if events else f"{start * vdd:g}"
-        lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {shape}")
+        found.append((nodes[pin], _ramps(events, vdd, start), None) if events else (nodes[pin], None, f"{start * vdd:g}"))
+    return found
+
+
+def _sources(cell, signals, vdd):
+    lines = [f"v{node} {node} 0 " + (f"pwl({points})" if points else level)
+             for node, points, level in _waveforms(cell, signals, vdd)]
     return "\n".join(lines)
 
 
 def row_deck(task):
+    values, includes, measures = _row_values(task)
+    return spice.Deck(task.name, spice.render("arc_delay.sp", values), includes), measures
+
+
+def _row_values(task):
+    """The values of arc_delay.sp for one row, its included files and its measures."""
     header, vdd, cell = task.header, task.corner.vdd, cellbook.cell(task.cell)
     arc, state = arc_state(task.cell, task.related, task.state)
     signals, measures, end = stimulus(task)
@@ -274,7 +286,7 @@ def row_deck(task):
         "printed": " ".join(f"$&{name}" for name in names),
         "tran": f"1p {spice.seconds(end)} {spice.seconds(saved_from)} {spice.seconds(TRAN_MAX_STEP)}",
     }
-    return spice.Deck(task.name, spice.render("arc_delay.sp", values), includes), measures
+    return values, includes, measures
 
 
 def row_judge(task, text, measures):
@@ -317,6 +329,185 @@ def run_row(task, build=Path("build")):
     row = row_judge(task, text, measures)
     row.cached = cached
     return row
+
+
+# Sessions of every slew of one arc and side state
+
+ROW_GROUP_FIELDS = ("cell", "related pin", "side state", "corner", "netlist", "header", "loads")
+
+# Each row's tran and meas lines are written out as arc_delay.sp writes them, not taken from vectors, because
+# ngspice rounds a substituted vector to csnumprec digits and would move the run's end and measure times.
+ROW_BLOCK = """* slew {{slew}}
+echo "@row {{row}}"
+{{alters}}
+let k = 0
+while k < length(loads)
+  let c = loads[k]
+  alter cload = $&c
+
+  * run with every measured value at the sentinel
+  destroy all
+{{sentinels}}
+  tran {{tran}}
+{{measures}}
+  echo "@tab $&k $&c {{printed}}"
+  let k = k + 1
+end
+echo "@done {{row}}"
+"""
+
+
+@dataclass
+class RowSession:
+    """The rows of one session, in the order of its tasks."""
+    name: str
+    rows: list
+    cached: bool = False
+
+    def summary(self):
+        first = self.rows[0]
+        table = next(iter(first.tables))
+        spans = [f"{row.tables[table][0] * 1e12:.1f} to {row.tables[table][-1] * 1e12:.1f} ps at slew {row.slew:g}"
+                 for row in self.rows[:1] + self.rows[1:][-1:]]
+        count = f"{len(self.rows)} slew" + ("s" if len(self.rows) > 1 else "")
+        return (f"{first.related} {first.state} {table} {count}, {', '.join(spans)}"
+                + (" (cached)" if self.cached else ""))
+
+
+def row_group_key(task):
+    """What the rows of one session share: everything but the input slew."""
+    return (task.cell, task.related, task.state, task.corner, task.netlist, task.header, task.loads)
+
+
+def row_groups(tasks):
+    """The row tasks gathered into sessions, in the order of each session's first task."""
+    found = []
+    for task in tasks:
+        key = row_group_key(task)
+        if mine := next((members for members in found if row_group_key(members[0]) == key), None):
+            mine.append(task)
+        else:
+            found.append([task])
+    return [tuple(members) for members in found]
+
+
+def one_row_group(tasks):
+    """The row tasks of one session, refused where a task differs from the first in a shared field or repeats a slew."""
+    tasks = (tasks,) if isinstance(tasks, RowTask) else tuple(tasks)
+    if not tasks:
+        raise SpiceError("a delay session needs at least one row")
+    key = row_group_key(tasks[0])
+    for task in tasks[1:]:
+        if differ := [field for field, mine, first in zip(ROW_GROUP_FIELDS, row_group_key(task), key) if mine != first]:
+            raise SpiceError(f"{tasks[0].name}: the row at slew {task.slew:g} cannot share its session, "
+                             f"because its {', '.join(differ)} differs")
+    slews = [task.slew for task in tasks]
+    if repeated := sorted({slew for slew in slews if slews.count(slew) > 1}):
+        raise SpiceError(f"{tasks[0].name}: slew {', '.join(f'{slew:g}' for slew in repeated)} appears twice in one session")
+    return tasks
+
+
+def rows_name(tasks):
+    tasks = one_row_group(tasks)
+    first = tasks[0]
+    return (f"{first.cell.split('__')[-1]}-{first.netlist.source}-{first.corner.name}-delays-"
+            f"{first.related.lower()}-{first.state}-{'+'.join(f'{task.slew:g}' for task in tasks)}")
+
+
+def pwl_alter(node, points):
+    """The control line that gives the source of node new PWL points."""
+    if any(word.startswith("-") for word in points.split()):
+        raise SpiceError(f"v{node}: a negative PWL value, which alter would read as a subtraction: {points}")
+    return f"alter @v{node}[pwl] = [ {points} ]"
+
+
+def rows_deck(tasks):
+    return _rows_deck(tasks)[0]
+
+
+def _rows_deck(tasks):
+    """One ngspice session for every slew of a group, and the measures of each row."""
+    tasks = one_row_group(tasks)
+    name, first = rows_name(tasks), tasks[0]
+    cell, vdd = cellbook.cell(first.cell), first.corner.vdd
+    arc, state = arc_state(first.cell, first.related, first.state)
+
+    # Check that every slew moves the same inputs and holds the others at the same levels
+    waveforms = [_waveforms(cell, stimulus(task)[0], vdd) for task in tasks]
+    steady = [[(node, points is None, level) for node, points, level in found] for found in waveforms]
+    for task, mine in zip(tasks[1:], steady[1:]):
+        if mine != steady[0]:
+            raise SpiceError(f"{name}: the row at slew {task.slew:g} moves or holds other inputs than the first")
+
+    # Write each row with its own PWL points, tran line and measures
+    parts = [_row_values(task) for task in tasks]
+    rows = []
+    for at, (task, found, (values, _, _)) in enumerate(zip(tasks, waveforms, parts)):
+        alters = [pwl_alter(node, points) for node, points, _ in found if points is not None]
+        mine = {key: values[key] for key in ("sentinels", "tran", "measures", "printed")}
+        rows.append(spice.render(ROW_BLOCK, {"slew": f"{task.slew:g}", "row": at, "alters": "\n".join(alters), **mine}))
+
+    # Build the circuit from the first row
+    values, includes, _ = parts[0]
+    values = {key: values[key] for key in ("models", "netlist", "temp", "options", "vdd", "instance", "sources", "loads")}
+    values["title"] = (f"{first.cell} {arc.related} to {cell.output} {arc.timing_type}, {state.label}, {first.corner.name}, "
+                       f"slews {' '.join(f'{task.slew:g}' for task in tasks)} {first.header.time_unit}")
+    values["rows"] = "\n".join(rows)
+    return spice.Deck(name, spice.render("arc_delays.sp", values), includes), [timed for _, _, timed in parts]
+
+
+def _row_number(name, record, count):
+    number = record.number(0)
+    if len(record.words) != 1 or number != int(number) or not 0 <= number < count:
+        raise SpiceError(f"{name}: {record.line} names no row of the {count} in the session")
+    return int(number)
+
+
+def rows_judge(tasks, text, measures):
+    """Each row's @tab lines, taken from between its @row and @done lines and judged as a session of its own."""
+    tasks = one_row_group(tasks)
+    name = rows_name(tasks)
+    records = spice.parse(text, {"@row", "@tab", "@done", "@end"})
+    if not records or records[-1].tag != "@end":
+        raise SpiceError(f"{name}: the session printed no @end line")
+
+    # Split the lines by row, every row opened and closed once and in order
+    lines, opened, closed = [[] for _ in tasks], None, 0
+    for record in records[:-1]:
+        if record.tag == "@row":
+            at = _row_number(name, record, len(tasks))
+            if opened is not None:
+                raise SpiceError(f"{name}: row {at} opens before row {opened} is done")
+            if at != closed:
+                raise SpiceError(f"{name}: row {at} opens where row {closed} is due")
+            opened = at
+        elif record.tag == "@done":
+            at = _row_number(name, record, len(tasks))
+            if at != opened:
+                raise SpiceError(f"{name}: {record.line} closes a row that is not open")
+            opened, closed = None, closed + 1
+        elif record.tag == "@tab":
+            if opened is None:
+                raise SpiceError(f"{name}: a table line outside the row markers: {record.line}")
+            lines[opened].append(record.line)
+        else:
+            raise SpiceError(f"{name}: @end before the last line of the session")
+    if opened is not None or closed != len(tasks):
+        raise SpiceError(f"{name}: the session closed {closed} of its {len(tasks)} rows")
+    if len(measures) != len(tasks):
+        raise SpiceError(f"{name}: measures of {len(measures)} rows for {len(tasks)} rows")
+    return [row_judge(task, "\n".join([*mine, "@end"]), timed) for task, mine, timed in zip(tasks, lines, measures)]
+
+
+def run_rows(tasks, build=Path("build")):
+    """The rows of one group, run in one ngspice session, in the order of its tasks."""
+    tasks = one_row_group(tasks)
+    deck, measures = _rows_deck(tasks)
+    text, cached = spice.run(deck, Path(build) / "runs" / deck.name, Path(build) / "cache")
+    rows = rows_judge(tasks, text, measures)
+    for row in rows:
+        row.cached = cached
+    return RowSession(deck.name, rows, cached)
 
 
 # Liberty timing groups
