@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import characterise, kit, project, spice, windows
 from .cells import cell as cell_named
+from .cells import resolve
 from .header import read_header
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -70,12 +71,76 @@ def contour(source="plain", build=Path("build/benchmark"), report=None):
     return 0
 
 
+def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=None):
+    """Run the rebuild's search sessions of the jobs twice from empty caches, once with the wide bracket and once with
+    brackets predicted from the committed results, and report transients per bisection and per task, the missed
+    brackets, CPU seconds, and whether both runs found the same points."""
+    name = characterise.run_name("benchmark rebuild")
+    runs = {}
+    for label, predict in (("wide", None), ("predicted", results)):
+        folder = Path(build) / f"rebuild-{label}"
+        shutil.rmtree(folder / "cache", ignore_errors=True)
+        sessions = []
+        for job in jobs:
+            sessions += [session for session in characterise.plan(job, folder, False, windows.EQUAL_SLACK_RAY, results, predict)[2]
+                         if session[0] is windows.run_group]
+        before, started = child_cpu(), time.time()
+        found = spice.pool(sessions, workers, label=f"benchmark rebuild, {label}")
+        if any(session.cached for session in found):
+            raise spice.SpiceError(f"a {label} session came from the cache, so its time says nothing")
+        searches = [result for session in found for result in session.results]
+        runs[label] = (searches, len(sessions), child_cpu() - before, time.time() - started)
+        print(f"benchmark: {label}: {characterise.bracket_summary(searches)}", flush=True)
+
+    # Hold the two runs to the same points
+    def points(searches):
+        return {result.task.named("x").replace("-predicted", "") + f" {result.task.data_slew:g}":
+                (result.setup.limit, result.hold.limit, tuple(found.radius for found in result.rays)) for result in searches}
+    wide, predicted = points(runs["wide"][0]), points(runs["predicted"][0])
+    differ = sorted(key for key in wide if wide[key] != predicted.get(key))
+    if set(wide) != set(predicted):
+        raise spice.SpiceError("the wide and predicted runs did not search the same tasks")
+
+    lines = [f"# Rebuild benchmark, {', '.join(f'{job.cell.split(chr(95) * 2)[-1]} ({job.source})' for job in jobs)} at {CORNER}",
+             "", f"Made by {name}, each run from an empty cache.", "",
+             "Both runs search the tasks that the CI rebuild searches (s∞, h∞ and the 45° ray at every slew pair of the "
+             "constraint index, each pin with several side states from its committed common origin), by ngspice alone. The "
+             "wide run bisects every crossing from the wide bracket; the predicted run starts from a bracket one 0.25 ps grid "
+             "step either side of the committed crossing. CPU seconds are those of the ngspice processes, model loads included.",
+             "", "| run | sessions | tasks | transients | a task | bisections | transients a bisection | predicted | missed | "
+             "fell back | CPU (s) | wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for label, (searches, sessions, cpu, wall) in runs.items():
+        crossings = [found for result in searches for found in result.crossings()]
+        brackets = [bracket for _, bracket in crossings if bracket is not None]
+        transients = sum(result.transients for result in searches)
+        lines.append(f"| {label} | {sessions} | {len(searches)} | {transients} | {transients / len(searches):.1f} | "
+                     f"{len(crossings)} | {sum(count for count, _ in crossings) / len(crossings):.2f} | {len(brackets)} | "
+                     f"{sum(bracket.missed for bracket in brackets)} | {sum(bracket.fell_back for bracket in brackets)} | "
+                     f"{cpu:.0f} | {wall:.0f} |")
+    lines += ["", f"The transients a task count the settled point too. {len(wide) - len(differ)} of {len(wide)} tasks found "
+              "the same s∞, h∞ and 45° point in both runs" + (f"; these differ: {', '.join(differ)}." if differ else "."), ""]
+    if report:
+        project.write_report(report, "\n".join(lines))
+        print(f"benchmark: wrote {report}", flush=True)
+    print(lines[-2], flush=True)
+    return 1 if differ else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onsetcontour.benchmark", description="contour search benchmark")
     parser.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
-    parser.add_argument("--report", type=Path, default=None, help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md")
+    parser.add_argument("--rebuild", action="store_true",
+                        help="the rebuild's searches with the wide and with predicted brackets, side by side")
+    parser.add_argument("--cell", action="append", help="with --rebuild: cell name, full or short (default: dfxtp_1)")
+    parser.add_argument("--workers", type=int, default=None, help="with --rebuild: parallel ngspice sessions")
+    parser.add_argument("--report", type=Path, default=None,
+                        help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md, or rebuild_benchmark.md")
     arguments = parser.parse_args(argv)
     root = project.root()
+    if arguments.rebuild:
+        jobs = [characterise.Job(resolve(cell), CORNER, arguments.netlist) for cell in arguments.cell or [CELL]]
+        report = arguments.report or root / "reports" / arguments.netlist / CORNER / "rebuild_benchmark.md"
+        return rebuild(jobs, root / "results", build=root / "build" / "benchmark", report=report, workers=arguments.workers)
     report = arguments.report or root / "reports" / arguments.netlist / CORNER / "contour_benchmark.md"
     return contour(arguments.netlist, build=root / "build" / "benchmark", report=report)
 

@@ -82,7 +82,30 @@ def seeded_origins(job, seeds):
     return found
 
 
-def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
+def committed_crossings(job, folder):
+    """The job's committed limits and contour under folder, which place the narrow brackets of a run with predicted
+    brackets; a missing or garbled file is an error that names it."""
+    if folder is None:
+        return None
+    base = Path(folder) / job.source / job.corner
+    return read_limits(base / f"{job.cell}.limits.csv"), read_contour(base / f"{job.cell}.contour.csv")
+
+
+def prediction(committed, pin, edge, clock, data, state, rays):
+    """The committed s_inf, h_inf and ray radii of one search, None where nothing was committed. A ray whose
+    committed status is not a crossing keeps the wide bracket."""
+    if committed is None:
+        return None
+    limits, contour = committed
+    setup, hold = limits.get((pin, edge, clock, data, state.label), (None, None))
+    radii = []
+    for ray in rays:
+        point = None if ray.hold is not None else contour.get((pin, edge, clock, data, state.label, round(ray.angle, 3), None))
+        radii.append(point.radius if point is not None and point.status == "crossing" else None)
+    return windows.Prediction(setup, hold, tuple(radii))
+
+
+def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None, predict=None):
     """Every first-stage session of a job, the longest first. A search session runs every data slew of one pin,
     data edge, side state and clock slew that shares its windows and rays. A pin with one side state runs its rays
     in the same session. A pin with several runs them from the common origin: in the same session where the job's
@@ -95,22 +118,27 @@ def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None):
         raise ValueError(f"unknown netlist {job.source!r}: onsetcontour knows {', '.join(NETLISTS)}")
     netlist = NETLISTS[job.source](job.cell, Path(build))
     origins = seeded_origins(job, seeds)
+    committed = committed_crossings(job, predict)
 
     index_1, index_2 = slews.constraint_index(header, job.cell, job.source)
 
     def task(item, state, edge, clock, data):
         origin = origins.get((item.pin, edge, clock, data)) if len(item.states) > 1 else None
         kit_pair = slews.is_kit_pair(header, clock, data)
+        chosen = rays_at(header, clock, data, rays)
+
+        # Predict every ray the pin needs, so that a second stage from the common origin has them too
+        predicted = prediction(committed, item.pin, edge, clock, data, state, chosen)
         return windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows and kit_pair,
-                            state=state, rays=rays_at(header, clock, data, rays) if len(item.states) == 1 or origin else (),
-                            origin=origin)
+                            state=state, rays=chosen if len(item.states) == 1 or origin else (), origin=origin,
+                            predicted=predicted)
 
     searches = [task(item, state, edge, clock, data) for item in cell.constrained for state in item.states
                 for edge in EDGES for clock in index_1 for data in index_2]
     searches.sort(key=task_order)
     rows = tables.row_tasks(job.cell, corner, header, netlist)
     sessions = [(windows.run_group, (group, build)) for group in longest_first(windows.groups(searches))]
-    sessions += [(tables.run_row, (task, build)) for task in rows]
+    sessions += [(tables.run_rows, (group, build)) for group in tables.row_groups(rows)]
     sessions += [(tables.run_capacitance, (tables.CapacitanceTask(job.cell, corner, header, netlist), build))]
     return header, netlist, sessions
 
@@ -171,8 +199,8 @@ def session_deck(function, arguments):
     """The deck that a planned session runs, rendered without running it, so that the cache can be asked first."""
     if function is windows.run_group:
         return windows.deck(windows.one_group(arguments[0]))
-    if function is tables.run_row:
-        return tables.row_deck(arguments[0])[0]
+    if function is tables.run_rows:
+        return tables.rows_deck(arguments[0])
     if function is tables.run_capacitance:
         return tables.capacitance_deck(arguments[0])
     raise ValueError(f"no deck is known for the session function {function.__name__}")
@@ -185,12 +213,13 @@ def run_sessions(sessions, build, workers, label):
 
 
 def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None,
-                 committed=None):
+                 committed=None, predict=None):
     """Run the jobs and write their results, reports and Liberty under out. The limits of a run without windows are
-    checked against the windows results under out, or where out holds none, under committed (the project's results)."""
+    checked against the windows results under out, or where out holds none, under committed (the project's results).
+    With predict, each bisection starts from a narrow bracket around the crossing committed under that folder."""
     started = time.time()
     name = run_name()
-    planned = [plan(job, build, with_windows, rays, seeds) for job in jobs]
+    planned = [plan(job, build, with_windows, rays, seeds, predict) for job in jobs]
     sessions = [session for _, _, found in planned for session in found]
     several = any(len(item.states) > 1 for job in jobs for item in cellbook.cell(job.cell).constrained)
     print(f"characterise: {len(jobs)} job{'s' if len(jobs) > 1 else ''}, {len(sessions)} ngspice sessions"
@@ -204,11 +233,11 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
     crossed = iter(run_sessions([(windows.run_group, (group, build)) for groups in later for group in groups], build, workers,
                                 "common origin")) if any(later) else iter(())
 
-    written = []
+    written, every = [], []
     for job, (header, netlist, found), results_of_job, groups in zip(jobs, planned, mine, later):
         searches = [result for result in results_of_job if isinstance(result, windows.SearchResult)]
         rays_found = [result for result in searches if result.task.rays] + searched([next(crossed) for _ in groups])
-        rows = [result for result in results_of_job if isinstance(result, tables.Row)]
+        rows = [row for result in results_of_job if isinstance(result, tables.RowSession) for row in result.rows]
         capacitances = next(result for result in results_of_job if isinstance(result, tables.Capacitances))
         folder = Path(out) / "results" / job.source / job.corner
         reports = Path(out) / "reports" / job.source / job.corner
@@ -228,8 +257,22 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
         write_capacitances(folder / f"{job.cell}.capacitance.csv", capacitances, name)
         written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
+        every.append(searches + [result for result in rays_found if result.task.origin is not None])
     print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
+    if predict is not None:
+        print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)
     return written
+
+
+def bracket_summary(searches):
+    """Transients per crossing and per task, with the predicted brackets that missed and those that fell back."""
+    crossings = [found for result in searches for found in result.crossings()]
+    brackets = [bracket for _, bracket in crossings if bracket is not None]
+    transients = sum(result.transients for result in searches)
+    return (f"{len(searches)} search tasks, {transients} transients ({transients / max(len(searches), 1):.1f} a task), "
+            f"{len(crossings)} bisections ({sum(count for count, _ in crossings) / max(len(crossings), 1):.2f} transients each), "
+            f"{len(brackets)} of them from predicted brackets, {sum(bracket.missed for bracket in brackets)} missed, "
+            f"{sum(bracket.fell_back for bracket in brackets)} fell back to the wide bracket")
 
 
 def write_liberty(job, results, out, name=None):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kit as kits
 from . import contour_check, mapping, pending, playback, project, unseen
-from .cells import CELLS, resolve
+from .cells import resolve
 from . import windows
 from .characterise import NETLISTS, Job, characterise, least_setup_run, write_corner_headers, write_liberty
 from .devices import playback as table_playback
@@ -16,10 +16,11 @@ from .kit import KitError
 from .netlist import NetlistError, extract_cells
 from .spice import SpiceError
 
-# The plain sdfxtp_1 misses the kit median at tt, so its library is not written (signoff/pending)
-LEFT_OUT = {("sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80", "plain")}
-SAMPLE = [(cell, "tt_025C_1v80", "plain") for cell in CELLS if (cell, "tt_025C_1v80", "plain") not in LEFT_OUT]
-SAMPLE += [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
+# The fixed sample that CI rebuilds and signoff's [[rebuilt]] entries name. Cells and corners added later do not join
+# it. The plain sdfxtp_1 misses the kit median at tt, so its library is not written (signoff/pending).
+SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"),
+          ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"),
+          ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
 OUT = "build/characterised"
@@ -49,6 +50,10 @@ def main(argv=None):
     run.add_argument("--origins", type=Path, default=None,
                      help="results folder whose contour files give the common origins of pins with several side states, "
                           "so that their rays run in the first session (the origins are checked against the limits found)")
+    run.add_argument("--predict", type=Path, default=None,
+                     help="results folder whose limits and contour files place a narrow bracket one 0.25 ps grid step "
+                          "either side of each committed crossing; ngspice runs both ends, a wrong bracket is doubled at most "
+                          "four times and then the wide bracket is searched, so the points equal those of a run without it")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
     extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")
@@ -237,7 +242,8 @@ def _characterise(arguments, root, build):
     with_windows = not (arguments.limits_only or arguments.contour_only)
     print(f"onsetcontour: writing liberty/, results/ and reports/ under {out}"
           + (", over the committed files" if arguments.in_place else ""), flush=True)
-    written = characterise(jobs, out, build, with_windows, arguments.workers, rays, arguments.origins, committed=root / "results")
+    written = characterise(jobs, out, build, with_windows, arguments.workers, rays, arguments.origins, committed=root / "results",
+                           predict=arguments.predict)
     print(f"onsetcontour: wrote {len(written)} Liberty files under {out / 'liberty'}", flush=True)
     return 0
 

@@ -20,18 +20,23 @@ def committed_rows():
 
 
 def test_ray_transients_match_a_hand_count():
-    print("figures: each committed ray at 0.01/0.01 ns ran both ends and one bisection step per halving to 0.25 ps")
+    print("figures: each committed ray at 0.01/0.01 ns ran both ends and one grid bisection step per halving of the "
+          "0.25 ps steps between them")
     header = read_header("sky130hd", "tt_025C_1v80", CELL)
     rows = committed_rows()
     assert len(rows) == 2 * len(windows.RAY_ANGLES)
+    step = windows.LIMIT_RESOLUTION
     for row in rows:
         assert row["status"] == "crossing"
         ramp = header.ramp(0.01, row["data_edge"]) * header.time_scale
-        span = windows.RAY_REACH + 2 * ramp
-        halvings = math.ceil(math.log2(span / windows.LIMIT_RESOLUTION))
+        r0 = float(row["r0_ps"]) * 1e-12
+        steps = math.ceil((r0 + windows.RAY_REACH + 2 * ramp) / step) - math.floor(r0 / step + 0.001)
+
+        # Halving a bracket of n steps at its lower middle takes floor(log2 n) or ceil(log2 n) runs
+        fewest, most = 2 + math.floor(math.log2(steps)), 2 + math.ceil(math.log2(steps))
         print(f"figures: {row['data_edge']} {float(row['angle_deg']):.2f} degrees: {row['transients']} transients, "
-              f"hand count {2 + halvings}")
-        assert int(row["transients"]) == 2 + halvings
+              f"hand count {fewest} to {most} for {steps} steps")
+        assert fewest <= int(row["transients"]) <= most
 
 
 def test_least_setup_at_the_equal_slack_hold_meets_the_contour(tmp_path):

@@ -12,7 +12,10 @@ Every command finds the project from its installed package, so it reads and writ
 | `--contour-only` | s∞, h∞ and the seven rays without the windows. The limits must equal the windows results already written under the output folder or, where it holds none, the committed ones, or the run stops |
 | `--limits-only` | s∞, h∞ and the 45° crossing only, which is what the Liberty needs. The limits at the kit's pairs are checked as with `--contour-only` |
 | `--cell NAME`, `--corner NAME`, `--netlist plain\|extracted` | other jobs. A cell is named in full or by its short name (dfxtp_1), and a cell that the project does not characterise is refused with the list of the six |
-| `--sample` | the fixed sample that the committed files hold: the five written plain cells and the extracted dfxtp_1 at tt_025C_1v80, several hours on 2 cores |
+| `--sample` | the fixed sample that the committed files hold and CI rebuilds: the plain dfxtp_1, dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 and the extracted dfxtp_1 at tt_025C_1v80, a named list that later cells and corners do not join. With windows and every ray, several hours on 2 cores |
+| `--origins DIR` | takes the common origin of each pin with several side states from the contour files under DIR (results for the committed ones), so that its rays run in the first session. The origin is checked against the limits found |
+| `--predict DIR` | starts each bisection from a narrow bracket around the crossing committed under DIR (results for the committed ones), as [the method](method.md#grid-bisection-and-predicted-brackets) describes. A missing or garbled limits or contour file stops the run and names the file |
+| `--workers N` | parallel ngspice sessions (default one per core) |
 | `--out DIR` | writes liberty/, results/ and reports/ under DIR (default build/characterised/) |
 | `--in-place` | writes over the project's committed liberty/, results/ and reports/. Without it, an `--out` that names the project's root is refused |
 | `--build DIR` | netlists, run folders and the ngspice cache (default build/) |
@@ -33,6 +36,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
+| `python3 -m onsetcontour.benchmark --rebuild [--cell NAME] [--netlist plain\|extracted]` | runs the CI rebuild's searches of a job (default the plain dfxtp_1) twice from empty caches, with the wide and with predicted brackets, and reports transients per bisection and per task, the missed brackets and CPU seconds, and whether both found the same points |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
 `onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them. The solver's device tables and their table playback are built.
@@ -51,11 +55,13 @@ An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, becau
 | results/NETLIST/CORNER/CELL.csv | d∞, s∞, h∞, windows and last capture of every task, behind the Liberty |
 | reports/NETLIST/CORNER/CELL.md | the windows table and the run that made it |
 | results/NETLIST/CORNER/CELL.contour.csv | every ray of every task: origin, status, lower end, failing and passing radius, and the point (S, H) |
+| results/NETLIST/CORNER/CELL.limits.csv | s∞ and h∞ of every search task, at every slew pair and side state, which `--predict` reads |
 | results/NETLIST/CORNER/CELL.tables.csv, CELL.capacitance.csv | the delay, transition and capacitance values behind the Liberty |
 | reports/NETLIST/CORNER/CELL.contour.md | s∞, h∞, the equal-slack point and its offset for every task |
 | reports/NETLIST/tt_025C_1v80/window_playback.md | the last window playback |
 | reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
 | reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
+| reports/NETLIST/tt_025C_1v80/rebuild_benchmark.md | the last benchmark of the rebuild's searches, wide and predicted |
 | reports/NETLIST/CORNER/CELL.table_playback.md | the last table playback of the cell's devices |
 | build/devices/CORNER/MODEL__wW_lL[__adA_pdP_asA_psP].npz | the device tables, not committed |
 | decks/ | ngspice deck templates |
@@ -81,5 +87,6 @@ The symbols are those of [the method](method.md#what-is-characterised).
 | CELL.contour.csv | r0_ps, fail_radius_ps, radius_ps | r0, the last failing radius, and r of the crossing |
 | CELL.contour.csv | setup_ps, hold_ps | the point (S, H), which on the 45° ray is (S_eq, H_eq) |
 | CELL.contour.csv | fixed_hold_ps | the hold H of a least-setup ray, blank on a contour ray |
+| CELL.limits.csv | s_inf_ps, h_inf_ps | s∞, h∞ of every task, the added slew pairs included |
 | CELL.tables.csv | table, value_ps | cell_rise, cell_fall, rise_transition and fall_transition at one slew and load |
 | CELL.capacitance.csv | rise_ff, fall_ff | the input's rise_capacitance and fall_capacitance |
