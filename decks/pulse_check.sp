@@ -1,7 +1,8 @@
 * {{title}}
-* Pulse check of one data edge at one slew pair: the settled point, then each listed
-* (S, H) point, and where a segment asks for it a bisection between its last failing and
-* first passing radius. Every point prints one @pt line for Python to judge.
+* Pulse check of one data edge at one clock slew, for each part (one data slew) in turn:
+* the settled point, then each listed (S, H) point, and where a segment asks for it a
+* bisection between its last failing and first passing radius. Every point prints one
+* @pt line for Python to judge.
 
 {{models}}
 .include {{netlist}}
@@ -16,40 +17,13 @@ vdata data 0 pwl(0 {{old}} 1 {{old}})
 cload out 0 {{load}}
 
 .control
-* point and segment lists
-* compose reads "a -b" as one subtraction, so signed lists arrive shifted positive, and
-* each list ends with one unused value because a vector of one value cannot be indexed
-let shift = {{shift}}
-compose shifted_s values {{point_setup}}
-compose shifted_h values {{point_hold}}
-compose shifted_r values {{point_radius}}
-compose point_segment values {{point_segment}}
-compose shifted_s0 values {{segment_setup}}
-compose shifted_h0 values {{segment_hold}}
-compose segment_cos values {{segment_cos}}
-compose segment_sin values {{segment_sin}}
-compose segment_bisect values {{segment_bisect}}
-compose segment_last values {{segment_last}}
-let point_s = shifted_s - shift
-let point_h = shifted_h - shift
-let point_r = shifted_r - shift
-let segment_s0 = shifted_s0 - shift
-let segment_h0 = shifted_h0 - shift
-
 * check settings
-let n = {{points}}
 let old = {{old}}
 let new = {{new}}
 let pre = {{preset}}
 let preset_at = {{preset_at}}
 let preset_done = {{preset_done}}
-let tc = {{tc}}
-let tdata = {{data_ramp}}
-let lead_capture = {{lead_capture}}
-let lead_return = {{lead_return}}
 let clock_lead = {{clock_lead}}
-let s_far = {{s_far}}
-let t_none = {{t_none}}
 let grid = {{time_grid}}
 let resolution = {{resolution}}
 let degrade = {{degrade}}
@@ -58,10 +32,59 @@ let from_data = {{from_data}}
 let half = {{half}}
 let max_runs = {{max_runs}}
 
-* loop state, declared before the first run so that destroy all keeps it
+* Set every vector element by element with one unused element at the end, because compose
+* reads "a -b" as one subtraction and makes a scalar of a single value.
+* points and segments of every part, the segment of a point counted within its part
+{{point_vectors}}
+
+* Signed lists arrive shifted positive and lose the shift here. A bisection of a 2 ps step
+* stops exactly at its resolution, so the last bits of a radius decide whether one more
+* point runs, and this form keeps the bits that the committed agreement reports were made with.
+let shift = {{shift}}
+let point_s = shifted_s - shift
+let point_h = shifted_h - shift
+let point_r = shifted_r - shift
+let segment_s0 = shifted_s0 - shift
+let segment_h0 = shifted_h0 - shift
+
+* part settings, one element a part
+let n_parts = {{n_parts}}
+{{part_vectors}}
+
+* each part in turn, its body left unindented
+let part = 0
+while part < n_parts
+
+* settings of this part
+let tc = part_tc[$&part]
+let tdata = part_tdata[$&part]
+let lead_capture = part_lead_capture[$&part]
+let lead_return = part_lead_return[$&part]
+let s_far = part_s_far[$&part]
+let t_none = part_t_none[$&part]
+let t_end = part_t_end[$&part]
+let t_save = part_t_save[$&part]
+let first_point = part_first_point[$&part]
+let first_segment = part_first_segment[$&part]
+let n = part_points[$&part]
+{{clock_settings}}
+
+* Hand tran its end and save times at 15 digits, as a literal line would. meas gets t_end
+* by vector name, which it rounds as it rounds a literal.
+set csnumprec = 15
+set t_end_text = "$&t_end"
+set t_save_text = "$&t_save"
+set csnumprec = 12
+
+* clock of this part's geometry
+{{clock_alter}}
+
+* loop state, set afresh for each part and declared before the first run so that destroy all keeps it
 let mode = 0
 let k = 0
+let point = 0
 let g = 0
+let segment = 0
 let r = 0
 let s = 0
 let h = 0
@@ -92,6 +115,7 @@ let tq = {{sentinel}}
 let tsettle = {{sentinel}}
 let qext = {{sentinel}}
 
+echo "@task $&part"
 while done = 0
   * skews of this point
   if mode = 0
@@ -99,14 +123,16 @@ while done = 0
     let te2 = t_none
   else
     if mode = 1
-      let g = point_segment[$&k]
-      let r = point_r[$&k]
-      let s = point_s[$&k]
-      let h = point_h[$&k]
+      let point = first_point + k
+      let g = point_segment[$&point]
+      let segment = first_segment + g
+      let r = point_r[$&point]
+      let s = point_s[$&point]
+      let h = point_h[$&point]
     else
       let r = (lo + hi)/2
-      let s = segment_s0[$&g] + r*segment_cos[$&g]
-      let h = segment_h0[$&g] + r*segment_sin[$&g]
+      let s = segment_s0[$&segment] + r*segment_cos[$&segment]
+      let h = segment_h0[$&segment] + r*segment_sin[$&segment]
     end
     let te1 = tc - s
     let te2 = tc + h
@@ -142,14 +168,14 @@ while done = 0
   let tq = {{sentinel}}
   let tsettle = {{sentinel}}
   let qext = {{sentinel}}
-  tran {{tran}}
+  tran 1p $t_end_text $t_save_text {{max_step}}
   if standing = 1
-    meas tran qext {{extreme}} v(out) from=$&tfrom to={{t_end}}
+    meas tran qext {{extreme}} v(out) from=$&tfrom to=t_end
   else
     meas tran tq when v(out)={{out_threshold}} {{out_edge}}=1 from=$&tfrom
     meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from=$&tfrom
     if tsettle > 0
-      meas tran qext {{extreme}} v(out) from=$&tsettle to={{t_end}}
+      meas tran qext {{extreme}} v(out) from=$&tsettle to=t_end
     end
   end
 
@@ -213,11 +239,11 @@ while done = 0
       end
     end
     let closing = 0
-    if k = segment_last[$&g]
+    if k = segment_last[$&segment]
       let closing = 1
     end
     if closing = 1
-      if segment_bisect[$&g] = 1
+      if segment_bisect[$&segment] = 1
         if have_fail = 1
           if have_pass = 1
             let mode = 2
@@ -263,6 +289,9 @@ while done = 0
       let done = 1
     end
   end
+end
+echo "@done $&part"
+let part = part + 1
 end
 echo "@end"
 quit

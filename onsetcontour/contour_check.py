@@ -3,7 +3,7 @@
 import dataclasses
 import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -63,11 +63,15 @@ class Session:
 
     @property
     def name(self):
+        return self.named(f"{self.data_slew:g}")
+
+    def named(self, data):
+        """The session's name with data in place of its data slew."""
         cell = cellbook.cell(self.cell)
         sides = ("".join(f"-{pin.lower()}{level}" for pin, level in self.state.sides)
                  if len(cell.constrained_pin(self.pin).states) > 1 else "")
         return (f"{self.purpose}-{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-"
-                f"{self.edge}-clk{self.active}-{self.clock_slew:g}-{self.data_slew:g}")
+                f"{self.edge}-clk{self.active}-{self.clock_slew:g}-{data}")
 
     @property
     def task(self):
@@ -112,15 +116,6 @@ class SessionResult:
 
 # Deck
 
-def _signed(values):
-    """A list for compose, shifted positive, with one unused value at the end."""
-    return " ".join(f"{value + SHIFT:.15g}" for value in (*values, 0.0))
-
-
-def _plain(values):
-    return " ".join(f"{value:.15g}" for value in (*values, 0.0))
-
-
 def layout(session):
     """Every listed point as (segment, radius, S, H), with the search's own clock geometry moved out so that the
     largest setup fits, and the session's run length."""
@@ -141,62 +136,201 @@ def layout(session):
     return moved, points
 
 
-def deck(session):
+PER_PART = ("tc", "tdata", "lead_capture", "lead_return", "s_far", "t_none", "t_end", "t_save")
+
+
+def deck(sessions):
+    """One ngspice run for a group of sessions, which plays each session in turn as a part of its own."""
+    sessions = one_group(sessions)
+    first = sessions[0]
+    name = group_name(sessions)
+
+    # Check that the circuit and loop settings are the same for every part
+    shared = [_shared_values(session) for session in sessions]
+    if differ := sorted({key for values in shared[1:] for key in values if values[key] != shared[0][key]}):
+        raise CheckError(f"{name}: the sessions differ in {', '.join(differ)}, which their run shares")
+
+    # Gather the points and segments of every part into one list each
+    parts = [_part_values(session) for session in sessions]
+    lists = {key: [] for key in parts[0]["lists"]}
+    columns = {key: [part[key] for part in parts] for key in PER_PART}
+    columns |= {"first_point": [], "points": [], "first_segment": []}
+    for part in parts:
+        columns["first_point"].append(len(lists["shifted_s"]))
+        columns["points"].append(len(part["lists"]["shifted_s"]))
+        columns["first_segment"].append(len(lists["shifted_s0"]))
+        for key in lists:
+            lists[key] += part["lists"][key]
+    corners = len(parts[0]["clock"])
+    columns |= {f"clock_{k}": [part["clock"][k] for part in parts] for k in range(1, corners)}
+
+    values = dict(shared[0])
+    values["title"] = (f"{first.purpose} of {first.cell} {first.pin} {first.edge} pulse, {first.state.label}, clock "
+                       f"{first.active} {first.clock_slew:g} data {' '.join(f'{session.data_slew:g}' for session in sessions)} "
+                       f"{first.header.time_unit}, {first.corner.name}")
+    values["clock_pwl"] = parts[0]["clock_pwl"]
+    values["n_parts"] = len(sessions)
+    values["shift"] = f"{SHIFT:g}"
+    values["point_vectors"] = windows.task_vectors(lists, "")
+    values["part_vectors"] = windows.task_vectors(columns, "part_")
+    values["clock_settings"] = "\n".join(f"let clock_{k} = part_clock_{k}[$&part]" for k in range(1, corners))
+    _, model_files = spice.model_lines(first.corner.process)
+    return spice.Deck(name, spice.render("pulse_check.sp", values), [first.netlist.path, *model_files])
+
+
+def _shared_values(session):
+    """The deck values of a session that every part of its run holds in common."""
     cell = cellbook.cell(session.cell)
     task = session.task
-    shape, points = layout(session)
-    if not points:
-        raise CheckError(f"{session.name}: no point to run")
+    shape = windows.geometry(session.header, session.clock_slew, session.data_slew, session.edge, session.active)
     vdd, rises = session.corner.vdd, session.edge == "rise"
     levels = task.thresholds
     outcome = task.outcome
     preset = dict(session.state.preset)
-    models, model_files = spice.model_lines(session.corner.process)
+    models, _ = spice.model_lines(session.corner.process)
     preset_at = shape.first_clock - shape.clock_lead + shape.clock_ramp + windows.PRESET_AFTER
-    side_lines = windows.side_sources(cell, task, preset_at, vdd)
-    t_none = shape.t_end + shape.lead_return + windows.MARGIN
-    last = {}
-    for at, (segment, *_rest) in enumerate(points):
-        last[segment] = at
-    save_from = min(shape.tc - shape.clock_lead, shape.tc - shape.s_far - shape.lead_capture) - 0.1e-9
-
-    values = {
-        "title": f"{session.purpose} of {session.cell} {session.pin} {session.edge} pulse, {session.state.label}, "
-                 f"clock {session.active} {session.clock_slew:g} data {session.data_slew:g} {session.header.time_unit}, "
-                 f"{session.corner.name}",
+    return {
         "models": models, "netlist": session.netlist.path.resolve(), "temp": f"{session.corner.temp:g}",
         "options": spice.OPTIONS, "vdd": f"{vdd:g}", "instance": cell.instance(session.netlist.ports, session.pin),
-        "clock_pwl": windows.clock_pwl(shape, vdd, session.active), "sides": "\n".join(side_lines),
+        "sides": "\n".join(windows.side_sources(cell, task, preset_at, vdd)),
         "load": f"{task.load:.6g}", "old": f"{0 if rises else vdd:g}", "new": f"{vdd if rises else 0:g}",
         "preset": f"{preset.get(session.pin, 0 if rises else 1) * vdd:g}",
         "preset_at": spice.seconds(windows.snap(preset_at)),
         "preset_done": spice.seconds(windows.snap(preset_at + windows.PRESET_RAMP)),
-        "shift": f"{SHIFT:g}",
-        "point_setup": _signed([shape.s_far if setup is None else setup for _, _, setup, _ in points]),
-        "point_hold": _signed([t_none - shape.tc if hold is None else hold for _, _, _, hold in points]),
-        "point_radius": _signed([radius for _, radius, _, _ in points]),
-        "point_segment": _plain([segment for segment, *_ in points]),
-        "segment_setup": _signed([shape.s_far if segment.origin[0] is None else segment.origin[0] for segment in session.segments]),
-        "segment_hold": _signed([t_none - shape.tc if segment.origin[1] is None else segment.origin[1]
-                                 for segment in session.segments]),
-        "segment_cos": _plain([math.cos(math.radians(segment.angle)) for segment in session.segments]),
-        "segment_sin": _plain([math.sin(math.radians(segment.angle)) for segment in session.segments]),
-        "segment_bisect": _plain([int(segment.bisect) for segment in session.segments]),
-        "segment_last": _plain([last.get(at, -1) for at in range(len(session.segments))]),
-        "points": len(points), "tc": spice.seconds(shape.tc), "data_ramp": spice.seconds(shape.data_ramp),
-        "lead_capture": spice.seconds(shape.lead_capture), "lead_return": spice.seconds(shape.lead_return),
-        "clock_lead": spice.seconds(shape.clock_lead), "s_far": spice.seconds(shape.s_far),
-        "t_none": spice.seconds(t_none), "t_end": spice.seconds(shape.t_end), "time_grid": f"{windows.TIME_GRID:g}",
+        "clock_lead": spice.seconds(shape.clock_lead), "time_grid": f"{windows.TIME_GRID:g}",
         "resolution": spice.seconds(RESOLUTION), "degrade": f"{session.header.degrade_pct:g}",
         "standing": int(task.standing), "from_data": int(cell.kind == "latch"), "half": f"{levels['half']:.6g}",
-        "max_runs": MAX_RUNS, "sentinel": f"{SENTINEL:g}",
-        "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, save_from))} {spice.seconds(windows.TRAN_MAX_STEP)}",
+        "max_runs": MAX_RUNS, "sentinel": f"{SENTINEL:g}", "max_step": spice.seconds(windows.TRAN_MAX_STEP),
         "out_threshold": f"{levels['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
         "out_edge": "rise" if outcome == "rise" else "fall", "extreme": "min" if outcome in ("rise", "high") else "max",
         "band_test": ">=" if outcome == "rise" else "<=", "excursion": f"{vdd:g} - qext" if outcome == "high" else "qext",
         "stand_limit": f"{levels['stand_limit']:.6g}",
+        "clock_alter": windows.clock_alter(shape, vdd, session.active),
     }
-    return spice.Deck(session.name, spice.render("pulse_check.sp", values), [session.netlist.path, *model_files])
+
+
+def _part_values(session):
+    """The deck values that one part sets for itself: its times, clock corners, points and segments, as deck text."""
+    shape, listed = layout(session)
+    if not listed:
+        raise CheckError(f"{session.name}: no point to run")
+    vdd = session.corner.vdd
+    t_none = shape.t_end + shape.lead_return + windows.MARGIN
+    save_from = min(shape.tc - shape.clock_lead, shape.tc - shape.s_far - shape.lead_capture) - 0.1e-9
+    times = {"tc": shape.tc, "tdata": shape.data_ramp, "lead_capture": shape.lead_capture,
+             "lead_return": shape.lead_return, "s_far": shape.s_far, "t_none": t_none, "t_end": shape.t_end,
+             "t_save": max(0.0, save_from)}
+    found = {name: spice.seconds(value) for name, value in times.items()}
+    found["clock"] = [spice.seconds(windows.snap(time)) for time, _ in windows.clock_points(shape, vdd, session.active)]
+    found["clock_pwl"] = windows.clock_pwl(shape, vdd, session.active)
+
+    last = {}
+    for at, (segment, *_rest) in enumerate(listed):
+        last[segment] = at
+
+    # A missing setup puts the capture edge at s_far, and a missing hold puts no return edge in the run
+    found["lists"] = {
+        "shifted_s": _shifted(shape.s_far if setup is None else setup for _, _, setup, _ in listed),
+        "shifted_h": _shifted(t_none - shape.tc if hold is None else hold for _, _, _, hold in listed),
+        "shifted_r": _shifted(radius for _, radius, _, _ in listed),
+        "point_segment": [segment for segment, *_ in listed],
+        "shifted_s0": _shifted(shape.s_far if segment.origin[0] is None else segment.origin[0] for segment in session.segments),
+        "shifted_h0": _shifted(t_none - shape.tc if segment.origin[1] is None else segment.origin[1]
+                               for segment in session.segments),
+        "segment_cos": [f"{math.cos(math.radians(segment.angle)):.15g}" for segment in session.segments],
+        "segment_sin": [f"{math.sin(math.radians(segment.angle)):.15g}" for segment in session.segments],
+        "segment_bisect": [int(segment.bisect) for segment in session.segments],
+        "segment_last": [last.get(at, -1) for at in range(len(session.segments))],
+    }
+    return found
+
+
+def _shifted(values):
+    return [f"{value + SHIFT:.15g}" for value in values]
+
+
+# Sessions run together
+
+GROUP_FIELDS = ("purpose", "cell", "pin", "data edge", "side state", "clock slew", "corner", "header", "netlist",
+                "active clock edge")
+
+
+def group_key(session):
+    """What the sessions of one ngspice run share: everything but the data slew and the segments."""
+    return (session.purpose, session.cell, session.pin, session.edge, session.state, session.clock_slew, session.corner,
+            session.header, session.netlist, session.active)
+
+
+def groups(sessions):
+    """The sessions gathered into ngspice runs, in the order of each run's first session."""
+    found = []
+    for session in sessions:
+        key = group_key(session)
+        if mine := next((members for members in found if group_key(members[0]) == key), None):
+            mine.append(session)
+        else:
+            found.append([session])
+    return [tuple(members) for members in found]
+
+
+def one_group(sessions):
+    """The sessions of one ngspice run, refused where any of them differs from the first in a shared field."""
+    sessions = (sessions,) if isinstance(sessions, Session) else tuple(sessions)
+    if not sessions:
+        raise CheckError("an ngspice run needs at least one session")
+    key = group_key(sessions[0])
+    for session in sessions[1:]:
+        if differ := [name for name, mine, first in zip(GROUP_FIELDS, group_key(session), key) if mine != first]:
+            raise CheckError(f"{sessions[0].name}: the session at data slew {session.data_slew:g} cannot share its run, "
+                             f"because its {', '.join(differ)} differs")
+    return sessions
+
+
+def group_name(sessions):
+    sessions = one_group(sessions)
+    return sessions[0].named("+".join(f"{session.data_slew:g}" for session in sessions))
+
+
+def split(sessions, text):
+    """Each part's printed lines from a run of several, closed with @end as a run of that part alone closes them."""
+    name = group_name(sessions)
+    blocks, current, ended = [], None, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("@"):
+            continue
+        if ended:
+            raise SpiceError(f"{name}: ngspice printed after its @end: {line}")
+        if words[0] == "@task":
+            if current is not None or len(blocks) >= len(sessions) or _index(words) != len(blocks):
+                raise SpiceError(f"{name}: {line} came where part {len(blocks)} was to "
+                                 f"{'begin' if current is None else 'close'}")
+            current = []
+        elif words[0] == "@done":
+            if current is None or _index(words) != len(blocks):
+                raise SpiceError(f"{name}: {line} closes no open part")
+            blocks.append("\n".join([*current, "@end"]) + "\n")
+            current = None
+        elif words[0] == "@end":
+            if current is not None:
+                raise SpiceError(f"{name}: the run ended inside part {len(blocks)}")
+            ended = True
+        elif current is None:
+            raise SpiceError(f"{name}: a line outside every part: {line}")
+        else:
+            current.append(line)
+    if not ended:
+        raise SpiceError(f"{name}: the run printed no @end line")
+    if len(blocks) != len(sessions):
+        raise SpiceError(f"{name}: {len(blocks)} parts were reported, {len(sessions)} were run")
+    return blocks
+
+
+def _index(words):
+    try:
+        return int(words[1])
+    except (IndexError, ValueError):
+        return None
 
 
 # Judging
@@ -291,11 +425,32 @@ def _bracket(session, segment, listed, mine, record, status):
     return SegmentResult(segment, mine, status, lo, hi)
 
 
+@dataclass
+class Run:
+    """The results of one ngspice run, one for each of its sessions in their order."""
+    name: str
+    results: list
+    cached: bool = False
+
+    def summary(self):
+        several = "s" if len(self.results) > 1 else ""
+        slews = ", ".join(f"{result.session.data_slew:g}" for result in self.results)
+        return (f"{len(self.results)} part{several} at data slew{several} {slews}, "
+                f"{sum(result.transients for result in self.results)} transients" + (" (cached)" if self.cached else ""))
+
+
+def run_group(sessions, build=Path("build")):
+    sessions = one_group(sessions)
+    played = deck(sessions)
+    text, cached = spice.run(played, Path(build) / "runs" / played.name, Path(build) / "cache")
+    results = [judge(session, part) for session, part in zip(sessions, split(sessions, text))]
+    for result in results:
+        result.cached = cached
+    return Run(played.name, results, cached)
+
+
 def run_session(session, build=Path("build")):
-    text, cached = spice.run(deck(session), Path(build) / "runs" / session.name, Path(build) / "cache")
-    result = judge(session, text)
-    result.cached = cached
-    return result
+    return run_group([session], build).results[0]
 
 
 # Contour agreement

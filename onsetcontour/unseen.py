@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cells as cellbook
 from . import characterise, kit as kits, project, spice
-from .contour_check import CheckError, Segment, Session, pulses, run_session
+from .contour_check import CheckError, Segment, Session, groups, pulses, run_group
 from .header import read_header
 from .interpolate import InterpolationError, bilinear, unseen_pairs
 
@@ -63,7 +63,7 @@ def line(probe):
 
 
 def sessions(found_pulses, corner, source, build=Path("build")):
-    """A session per unseen pair, pulse and side state."""
+    """A session per unseen pair, pulse and side state. Those that differ only in data slew share one ngspice run."""
     planned = []
     for pulse in found_pulses:
         cell = cellbook.cell(pulse.cell)
@@ -144,7 +144,9 @@ def report(path, cell_name, source, corner, library, found, transients, sessions
              "interval's ends on each axis, by bilinear interpolation of the written setup and hold. ngspice then runs the "
              f"pulse along the 45° line (S + t, H + t), every {STEP * 1e12:g} ps of t over ±{REACH * 1e12:g} ps, and bisects to "
              "0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the "
-             f"largest over the pin's side states. The bound is |t*| ≤ {BOUND * 1e12:g} ps. Slews are in ns, times in ps.", "",
+             f"largest over the pin's side states. The bound is |t*| ≤ {BOUND * 1e12:g} ps. The pairs of one pulse, side state "
+             "and clock slew run in one ngspice session, each data slew with its own settled point. Slews are in ns, times "
+             "in ps.", "",
              "| pulse | clock slew | data slew | S read | H read | t* | verdict |", "|---|---|---|---|---|---|---|"]
     for verdict in found:
         probe = verdict.probe
@@ -174,18 +176,25 @@ def unseen_playback(source="plain", corner_name="tt_025C_1v80", cells=None, libe
             raise CheckError(f"{path} holds no setup or hold group of {path.stem}")
         by_cell[path] = found
     planned = [(path, entry) for path, found in by_cell.items() for entry in sessions(found, corner, source, build)]
-    results = spice.pool([(run_session, (session, build)) for _, (_, session) in planned], workers, label="unseen playback")
+    runs = groups([session for _, (_, session) in planned])
+    played = spice.pool([(run_group, (members, build)) for members in runs], workers, label="unseen playback")
+
+    # Hand each session its own result, in the planned order
+    by_session = {id(session): result for members, run in zip(runs, played, strict=True)
+                  for session, result in zip(members, run.results, strict=True)}
+    results = [by_session[id(session)] for _, (_, session) in planned]
 
     failed = 0
     for path in by_cell:
         mine = [(entry, result) for (owner, entry), result in zip(planned, results) if owner == path]
+        cell_runs = sum(members[0].cell == path.stem for members in runs)
         found = verdicts([entry for entry, _ in mine], [result for _, result in mine])
         for verdict in found:
             print(f"unseen playback: {verdict.probe.label}: S {_ps(verdict.probe.setup)} H {_ps(verdict.probe.hold)} ps, "
                   f"t* {_ps(verdict.worst)} ps of ±{BOUND * 1e12:g}: {'pass' if verdict.passed else 'FAIL'}"
                   f"{' (' + verdict.problem + ')' if verdict.problem else ''}", flush=True)
         written = report(Path(reports) / source / corner.name / f"{path.stem}.unseen.md", path.stem, source, corner, path.name,
-                         found, sum(result.transients for _, result in mine), len(mine), time.time() - started)
+                         found, sum(result.transients for _, result in mine), cell_runs, time.time() - started)
         passed = sum(verdict.passed for verdict in found)
         print(f"unseen playback: {path.stem}: {passed} of {len(found)} unseen pairs within ±{BOUND * 1e12:g} ps ({written})",
               flush=True)

@@ -391,14 +391,14 @@ def _task_values(task):
     return found
 
 
-def task_vectors(columns):
-    """Control-loop vectors of the per-task settings, one element a task and one unused at the end, because compose
+def task_vectors(columns, prefix="task_"):
+    """Control-loop vectors of per-task settings, one element a value and one unused at the end, because compose
     makes a scalar of a single value. Every element is set with let, since compose reads a negative number as a
     subtraction."""
     lines = []
     for name, values in columns.items():
-        lines.append(f"compose task_{name} values {' '.join('0' for _ in range(len(values) + 1))}")
-        lines += [f"let task_{name}[{at}] = {value}" for at, value in enumerate(values)]
+        lines.append(f"compose {prefix}{name} values {' '.join('0' for _ in range(len(values) + 1))}")
+        lines += [f"let {prefix}{name}[{at}] = {value}" for at, value in enumerate(values)]
     return "\n".join(lines)
 
 

@@ -6,11 +6,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import kit, unseen
+from onsetcontour import cells, kit, spice, unseen
 from onsetcontour.contour_check import CheckError, Pulse, Sample, SegmentResult, pulses
 from onsetcontour.interpolate import bilinear
 
-CASES = Path(__file__).resolve().parent / "cases" / "contour_check"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "contour_check"
 INDEX = [0.01, 0.5, 1.5]
 SETUP = (INDEX, INDEX, [[0.05, 0.12, 0.31], [0.04, 0.11, 0.29], [0.07, 0.15, 0.36]])
 HOLD = (INDEX, INDEX, [[-0.02, -0.09, -0.25], [0.01, -0.05, -0.21], [0.03, -0.04, -0.18]])
@@ -161,3 +162,63 @@ def test_verdicts_group_the_states_of_one_probe():
     assert len(found) == 1 and found[0].worst == pytest.approx(3.5e-12) and not found[0].passed
     with pytest.raises(ValueError):
         unseen.verdicts(planned, results[:1])
+
+
+# Runs of several data slews
+
+def test_each_pair_gets_the_result_of_its_own_part(tmp_path, monkeypatch):
+    print("unseen playback: edfxtp_1's pairs, ngspice replaced, a run for each pulse, side state and clock slew; "
+          "every row gets the t* of its own pair and the worst of its states")
+    cell = "sky130_fd_sc_hd__edfxtp_1"
+    states = {item.pin: item.states for item in cells.cell(cell).constrained}
+    given = {}
+
+    # Fake runs: t* is (clock + data slew) x 0.1 ps, and 0.5 ps more in each later side state
+    def played(jobs, workers=None, label="task"):
+        given["jobs"] = jobs
+        runs = []
+        for function, (members, _build) in jobs:
+            assert function is unseen.run_group
+            results = []
+            for session in members:
+                offset = (session.clock_slew + session.data_slew) * 1e-13 + 0.5e-12 * states[session.pin].index(session.state)
+                found = SegmentResult(session.segments[0], [], "crossing", radius=offset * math.sqrt(2))
+                results.append(SimpleNamespace(session=session, segments=[found], transients=29))
+            runs.append(SimpleNamespace(results=results))
+        return runs
+
+    monkeypatch.setattr(spice, "pool", played)
+    assert unseen.unseen_playback("plain", "tt_025C_1v80", [cell], liberty=ROOT / "liberty", reports=tmp_path,
+                                  build=tmp_path) == 0
+    jobs = given["jobs"]
+    for _, (members, _build) in jobs:
+        assert len({(session.pin, session.edge, session.state, session.clock_slew) for session in members}) == 1
+        assert len({session.data_slew for session in members}) == len(members) > 1
+
+    # Check every row against its own pair
+    planned = unseen.sessions(pulses(ROOT / "liberty" / "plain" / "tt_025C_1v80" / f"{cell}.lib"), kit.corner("tt_025C_1v80"),
+                              "plain", tmp_path)
+    probes = list({id(probe): probe for probe, _ in planned}.values())
+    text = (tmp_path / "plain" / "tt_025C_1v80" / f"{cell}.unseen.md").read_text()
+    rows = [line.split("|")[6].strip() for line in text.splitlines() if line.startswith("| D")]
+    expected = [f"{((probe.clock + probe.data) * 0.1 + 0.5 * (len(states[probe.pulse.pin]) - 1)):.2f}" for probe in probes]
+    assert rows == expected
+    assert f"{29 * len(planned)} transients in {len(jobs)} sessions" in text and len(jobs) < len(planned)
+
+
+def test_a_run_that_drops_a_part_fails(tmp_path, monkeypatch):
+    print("unseen playback: a run that hands back one result fewer than its parts is an error, never a pass")
+
+    def short(jobs, workers=None, label="task"):
+        runs = []
+        for _, (members, _build) in jobs:
+            results = [SimpleNamespace(session=session, segments=[SegmentResult(session.segments[0], [], "crossing", radius=0.0)],
+                                       transients=29) for session in members]
+            runs.append(SimpleNamespace(results=results[:-1] if len(runs) == 1 else results))
+        return runs
+
+    monkeypatch.setattr(spice, "pool", short)
+    with pytest.raises(ValueError):
+        unseen.unseen_playback("plain", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"], liberty=ROOT / "liberty",
+                               reports=tmp_path, build=tmp_path)
+    assert not list(tmp_path.glob("**/*.unseen.md"))
