@@ -3,7 +3,8 @@
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
-.option klu method=gear reltol=1e-4
+* The search decks' tolerances, because with the defaults a data corner can stop the run with a time step too small
+.option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 
 * Supply and clock
 vpwr vpwr 0 {vdd}
