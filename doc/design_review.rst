@@ -350,3 +350,59 @@ fixed.
        Vds behind the series resistances). The reader adds the junctions
        back and reads each side of zero from its own points, so the jump
        lands where ngspice puts it. All eight devices then pass.
+
+Fourth round
+------------
+
+A fourth review read the plan with the work items that extend it and found
+five serious cases. The two below concern the CI budget and the predicted
+brackets of the rebuild, and are fixed. The other three (side states,
+findings, timed paths) belong to parts that the pending list names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 1
+     - CI could not fit 60 minutes on 2 cores, and the sample grew by
+       itself.
+     - The rebuild spent about 49 transients a task on bisections from
+       brackets hundreds of ps wide, 9,500 of the run's 12,322 CPU seconds
+       at b33f5eb. The sample was every committed library at tt, so each
+       new extraction would have joined it.
+     - Limits and rays are bisected on a fixed 0.25 ps grid, and the
+       rebuild starts each bisection from a bracket one grid step either
+       side of the committed crossing (``--predict results``). The sample is
+       a named list of six jobs (``cli.SAMPLE``), and the ``[[rebuilt]]``
+       entries of ``signoff/plain.toml`` and ``signoff/extracted.toml`` name
+       their files. Delay rows and unseen pairs share sessions.
+       ``.ci/run`` prints the CPU seconds of every step.
+     - The clean-clone runs of ``.ci/run`` on 2 and 8 cores in
+       ``doc/ci_budget.rst``, each step with its wall and CPU seconds, and
+       the rebuild benchmark
+       (reports/plain/tt_025C_1v80/rebuild_benchmark.md). signoff's rebuilt
+       check holds the predicted rebuild to the committed Liberty, which the
+       wide search wrote.
+   * - 2
+     - A predicted bracket that ran out of doublings ended the search.
+     - A one-step bracket doubled four times reaches 4 ps, short of the
+       6 ps or more that master_length moves the contour, so that fault
+       would have stopped on the count limit and not on a value.
+     - After four doublings the search falls back to the wide bracket,
+       whose search alone may end in "no crossing". A passing end of a
+       predicted bracket is a counted miss, and only a passing r0 of the
+       wide bracket is an error. Python replays each bracket from its
+       points.
+     - ``tests/test_brackets.py``: a crossing inside the bracket, just past
+       each end (one doubling), far past each end (four doublings, then the
+       wide bracket), a passing predicted lower end, a ray clamped at r0,
+       records that disagree with the points, and missing or garbled
+       committed files. Its ngspice case shifts each prediction of two
+       dfxtp_1 tasks and gets the committed points. The master_length patch,
+       run by command through the predicted rebuild, fell back to the wide
+       bracket and stopped on a moved s∞ (doc/checks.md, Faults).

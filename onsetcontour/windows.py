@@ -814,8 +814,12 @@ class Session:
     def summary(self):
         several = "s" if len(self.results) > 1 else ""
         slews = ", ".join(f"{result.task.data_slew:g}" for result in self.results)
+        brackets = [bracket for result in self.results for bracket in result.brackets()]
+        predicted = (f", {sum(bracket.missed for bracket in brackets)} of {len(brackets)} predicted brackets missed, "
+                     f"{sum(bracket.fell_back for bracket in brackets)} fell back" if brackets else "")
         return (f"{len(self.results)} task{several} at data slew{several} {slews}, "
-                f"{sum(result.transients for result in self.results)} transients" + (" (cached)" if self.cached else ""))
+                f"{sum(result.transients for result in self.results)} transients{predicted}"
+                + (" (cached)" if self.cached else ""))
 
 
 def run_group(tasks, build=Path("build")):

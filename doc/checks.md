@@ -40,6 +40,8 @@ plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose fir
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 
+The master_length patch was also run by command through the predicted rebuild, on a patched clone at ba38953 (`python3 -m onsetcontour characterise --cell dfxtp_1 --limits-only --origins results --predict results`). Its 48 tasks took 2,893 transients (60 a task against 10 on a clean copy), because the moved crossings lie beyond the predicted brackets and their four doublings, and the searches fell back to the wide bracket. The run then stopped on a value: s∞ of rising data at 1.5/1.5 ns came out at 150.000 ps against the committed 114.500 ps.
+
 ## Window playback
 
 Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).

@@ -46,22 +46,33 @@ signoff's medians of the delay and transition tables against the kit's are given
 
 The contour of every constrained pin, data edge, side state and slew pair of the kit's index of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the contour files, contour reports and Liberty of that release. The committed ones were written again with the added slews of the [constraint index](#constraint-index) by `onsetcontour characterise --contour-only --origins results` at 0fa5094 (07:40 UTC, every written job) and at c3d56e5 (07:57 UTC, edfxtp_1 with its added clock slew) on 2026-12-23, for the five plain cells that are written and the extracted dfxtp_1. Every ray at the kit's pairs came out exactly as in the 721ad72 run, and the delay tables equal the earlier ones except dfrtp_4's clear arc, which now tries D low too. At the added slew pairs only the 45° ray is searched: 324 plain and 36 extracted rays, of which 320 and 36 crossed and 4 of dlxtp_1 ended at the origin. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks.
 
-For the plain dfxtp_1 at the 0.01/0.01 ns pair the points are, in ps:
+Those files came from a bisection that halved its bracket down to 0.25 ps, and the [grid bisection](#grid-bisection-and-predicted-brackets) moves a point by up to one grid step. The committed results, reports and Liberty of the fixed sample were therefore written again by `onsetcontour characterise --sample --in-place` at 3ce025a, with the wide bracket, windows and every ray, between 22:22 and 00:21 UTC on 2026-12-23 (185 + 28 sessions in 7116 s on 6 workers of this 8-core machine). Every one of the 1206 plain rays of the five written cells and the 162 extracted rays crossed, except the same 18 rays of dlxtp_1 that end at the origin. A written setup or hold moved by 0.277 ps at most (plain dfxtp_1, setup rise_constraint at 0.01/0.866 ns), and by 0.06 to 0.07 ps at the median of each library. The delay, transition and capacitance values did not change.
+
+For the plain dfxtp_1 at the 0.01/0.01 ns pair the points of that run are, in ps:
 
 | ray | rising data (S, H) | falling data (S, H) |
 |---|---|---|
-| origin (s∞, h∞) | (35.85, −37.98) | (83.44, −20.35) |
-| 6.43° | (111.97, −29.40) | (165.86, −11.07) |
-| 19.29° | (85.18, −20.72) | (127.37, −4.98) |
-| 32.14° | (72.94, −14.67) | (114.43, −0.88) |
-| 45° (equal slack) | (64.28, −9.55) | (106.63, 2.84) |
-| 57.86° | (56.91, −4.47) | (101.00, 7.60) |
-| 70.71° | (49.41, 0.77) | (96.22, 16.20) |
-| 83.57° | (40.90, 6.81) | (88.77, 26.96) |
+| origin (s∞, h∞) | (36.00, −38.00) | (83.50, −20.50) |
+| 6.43° | (112.27, −29.41) | (166.47, −11.15) |
+| 19.29° | (85.32, −20.74) | (127.86, −4.98) |
+| 32.14° | (73.04, −14.72) | (114.62, −0.95) |
+| 45° (equal slack) | (64.46, −9.54) | (106.66, 2.66) |
+| 57.86° | (57.01, −4.55) | (101.06, 7.44) |
+| 70.71° | (49.54, 0.70) | (96.30, 16.07) |
+| 83.57° | (41.04, 6.72) | (88.85, 26.95) |
 
-The equal-slack offset there is 28.43 ps for rising data and 23.19 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap. At the 1.5/1.5 ns pair the offset is 187.73 ps (rising) and 230.26 ps (falling). Each crossing took 13 transients at the 0.01 ns data slew and up to 17 at the slower ones, where the upper end lies farther out. No upper end needed doubling.
+The equal-slack offset there is 28.46 ps for rising data and 23.16 ps for falling data, on both axes. With slow data it grows to 100 to 230 ps, because the two ramps of a pulse overlap. At the 1.5/1.5 ns pair the offset is 187.74 ps (rising) and 230.34 ps (falling). From the wide bracket each crossing took 13 transients at the 0.01 ns data slew and 12 to 17 over the whole index, where the upper end lies farther out. No upper end needed doubling.
 
-reports/plain/tt_025C_1v80/contour_benchmark.md gives the baseline that the solver is to improve on: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
+reports/plain/tt_025C_1v80/contour_benchmark.md gave the first baseline, before the grid search: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
+
+reports/plain/tt_025C_1v80/rebuild_benchmark.md is the baseline that the solver's brackets are measured against. It runs the 48 search tasks of the CI rebuild of the plain dfxtp_1 (s∞, h∞ and the 45° ray at every slew pair of its index) twice from empty caches, side by side in one run (`python3 -m onsetcontour.benchmark --rebuild --workers 2` at 81038db, with the unseen-point playback of every library running beside it on this 8-core machine):
+
+| run | transients a task | transients a bisection | predicted brackets missed | CPU (s) |
+|---|---|---|---|---|
+| wide bracket | 48.2 | 15.72 | | 1569 |
+| predicted from the committed result | 10.0 | 3.00 | 0 of 144 | 273 |
+
+Both runs found the same s∞, h∞ and 45° point in all 48 tasks. The transients a task count the settled point too.
 
 ## How a search runs
 
@@ -79,7 +90,7 @@ With `--predict FOLDER`, each ray and each limit search of a task without window
 
 A pin with several side states runs its rays in a second session per state and clock slew, from the common origin (the larger s∞ and the larger h∞ over the states). The outermost crossing of each ray among the states passes in all of them. A state whose lower end already passes there lies inside the others and is recorded as "below".
 
-`onsetcontour least-setup` bisects the setup at fixed holds with the same deck and pass rule. Each hold is a ray along the setup axis from (s∞, H). Over several side states it takes the largest of the states' least setups. At the equal-slack hold of dfxtp_1 (rising data, 0.01/0.01 ns, H = −9.55 ps) it gave 64.21 ps against S_eq = 64.28 ps, within the 0.25 ps resolution of both searches.
+`onsetcontour least-setup` bisects the setup at fixed holds with the same deck and pass rule. Each hold is a ray along the setup axis from (s∞, H). Over several side states it takes the largest of the states' least setups. At the equal-slack hold of dfxtp_1 (rising data, 0.01/0.01 ns, H = −9.54 ps) it gave 64.25 ps against S_eq = 64.46 ps (tests/test_contour_figures.py at 81038db), within the 0.25 ps resolution of both searches, which lie on grids of their own (setup along the axis, radius along 45°).
 
 ## Constraint index
 
@@ -102,7 +113,7 @@ A point is added where [unseen-point playback](checks.md#unseen-point-playback) 
 | 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
 | 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
 
-Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs.
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs. After the sample was written again under the grid search, `onsetcontour check unseen` on every written library at ba38953 (plain and extracted, 260 pairs) passed again, with t* between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.62 and 2.12 ps. The two dlxtp_1 pairs at 3.00 ps read 3.00 ps again.
 
 ## Device tables
 

@@ -1,130 +1,130 @@
 # Unseen-point playback, sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour check unseen at c3d56e5 with local changes, ngspice 45, 8 cores, 2026-12-23 08:12 UTC, from sky130_fd_sc_hd__edfxtp_1.lib.
+Made by onsetcontour check unseen at 81038db with local changes, ngspice 45, 8 cores, 2026-12-24 00:50 UTC, from sky130_fd_sc_hd__edfxtp_1.lib.
 
-Each constraint pulse is read at one slew pair inside every interval of its index, the geometric mean of the interval's ends on each axis, by bilinear interpolation of the written setup and hold. ngspice then runs the pulse along the 45° line (S + t, H + t), every 1 ps of t over ±12 ps, and bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states. The bound is |t*| ≤ 3 ps. Slews are in ns, times in ps.
+Each constraint pulse is read at one slew pair inside every interval of its index, the geometric mean of the interval's ends on each axis, by bilinear interpolation of the written setup and hold. ngspice then runs the pulse along the 45° line (S + t, H + t), every 1 ps of t over ±12 ps, and bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states. The bound is |t*| ≤ 3 ps. The pairs of one pulse, side state and clock slew run in one ngspice session, each data slew with its own settled point. Slews are in ns, times in ps.
 
 | pulse | clock slew | data slew | S read | H read | t* | verdict |
 |---|---|---|---|---|---|---|
-| D rise, when DE | 0.02659 | 0.01631 | 133.17 | -42.03 | 0.12 | pass |
-| D rise, when DE | 0.02659 | 0.04337 | 148.59 | -44.85 | -0.25 | pass |
-| D rise, when DE | 0.02659 | 0.09017 | 177.09 | -49.66 | 0.38 | pass |
-| D rise, when DE | 0.02659 | 0.147 | 209.98 | -57.45 | 0.62 | pass |
-| D rise, when DE | 0.02659 | 0.2402 | 255.30 | -73.45 | 0.88 | pass |
-| D rise, when DE | 0.02659 | 0.3918 | 312.42 | -99.92 | 1.12 | pass |
-| D rise, when DE | 0.02659 | 0.5736 | 365.93 | -129.57 | 0.50 | pass |
-| D rise, when DE | 0.02659 | 0.7549 | 405.87 | -156.39 | 0.62 | pass |
-| D rise, when DE | 0.02659 | 0.9936 | 447.04 | -189.18 | 0.62 | pass |
-| D rise, when DE | 0.02659 | 1.308 | 488.07 | -229.41 | 0.75 | pass |
-| D rise, when DE | 0.188 | 0.01631 | 116.41 | -26.00 | 0.25 | pass |
-| D rise, when DE | 0.188 | 0.04337 | 131.82 | -28.83 | -0.12 | pass |
-| D rise, when DE | 0.188 | 0.09017 | 160.29 | -33.69 | 0.50 | pass |
-| D rise, when DE | 0.188 | 0.147 | 192.77 | -41.57 | 0.50 | pass |
-| D rise, when DE | 0.188 | 0.2402 | 237.26 | -57.55 | 0.62 | pass |
-| D rise, when DE | 0.188 | 0.3918 | 293.38 | -83.80 | 0.75 | pass |
-| D rise, when DE | 0.188 | 0.5736 | 346.30 | -113.48 | 0.12 | pass |
-| D rise, when DE | 0.188 | 0.7549 | 386.23 | -140.66 | 0.12 | pass |
-| D rise, when DE | 0.188 | 0.9936 | 427.57 | -174.00 | 0.12 | pass |
-| D rise, when DE | 0.188 | 1.308 | 468.93 | -215.02 | 0.25 | pass |
-| D rise, when DE | 0.866 | 0.01631 | 111.73 | -12.58 | 0.50 | pass |
-| D rise, when DE | 0.866 | 0.04337 | 126.02 | -16.55 | -0.12 | pass |
-| D rise, when DE | 0.866 | 0.09017 | 152.68 | -23.15 | 0.12 | pass |
-| D rise, when DE | 0.866 | 0.147 | 183.77 | -31.80 | 0.62 | pass |
-| D rise, when DE | 0.866 | 0.2402 | 226.51 | -47.81 | 0.62 | pass |
-| D rise, when DE | 0.866 | 0.3918 | 280.68 | -74.04 | 0.62 | pass |
-| D rise, when DE | 0.866 | 0.5736 | 332.23 | -104.21 | -0.12 | pass |
-| D rise, when DE | 0.866 | 0.7549 | 371.64 | -132.32 | -0.12 | pass |
-| D rise, when DE | 0.866 | 0.9936 | 413.14 | -167.29 | -0.12 | pass |
-| D rise, when DE | 0.866 | 1.308 | 455.27 | -210.62 | 0.00 | pass |
-| D fall, when DE | 0.02659 | 0.01631 | 200.86 | -17.82 | 0.38 | pass |
-| D fall, when DE | 0.02659 | 0.04337 | 214.09 | -22.64 | -0.50 | pass |
-| D fall, when DE | 0.02659 | 0.09017 | 242.96 | -26.49 | 0.00 | pass |
-| D fall, when DE | 0.02659 | 0.147 | 283.52 | -25.07 | 0.00 | pass |
-| D fall, when DE | 0.02659 | 0.2402 | 346.75 | -21.09 | 1.25 | pass |
-| D fall, when DE | 0.02659 | 0.3918 | 433.87 | -16.91 | 1.62 | pass |
-| D fall, when DE | 0.02659 | 0.5736 | 522.36 | -12.37 | 0.75 | pass |
-| D fall, when DE | 0.02659 | 0.7549 | 596.02 | -6.58 | 0.62 | pass |
-| D fall, when DE | 0.02659 | 0.9936 | 681.00 | 2.58 | 0.62 | pass |
-| D fall, when DE | 0.02659 | 1.308 | 779.37 | 16.99 | 0.62 | pass |
-| D fall, when DE | 0.188 | 0.01631 | 177.96 | -0.37 | 0.88 | pass |
-| D fall, when DE | 0.188 | 0.04337 | 191.58 | -4.74 | -0.12 | pass |
-| D fall, when DE | 0.188 | 0.09017 | 220.90 | -7.94 | -0.25 | pass |
-| D fall, when DE | 0.188 | 0.147 | 261.52 | -5.99 | -0.88 | pass |
-| D fall, when DE | 0.188 | 0.2402 | 324.60 | -1.33 | -0.62 | pass |
-| D fall, when DE | 0.188 | 0.3918 | 411.44 | 3.28 | -0.88 | pass |
-| D fall, when DE | 0.188 | 0.5736 | 499.71 | 7.77 | -1.50 | pass |
-| D fall, when DE | 0.188 | 0.7549 | 573.14 | 13.10 | -0.75 | pass |
-| D fall, when DE | 0.188 | 0.9936 | 658.15 | 21.69 | 0.00 | pass |
-| D fall, when DE | 0.188 | 1.308 | 756.87 | 35.63 | 0.62 | pass |
-| D fall, when DE | 0.866 | 0.01631 | 166.48 | 12.18 | 1.62 | pass |
-| D fall, when DE | 0.866 | 0.04337 | 180.10 | 7.87 | 0.75 | pass |
-| D fall, when DE | 0.866 | 0.09017 | 209.04 | 4.56 | 0.38 | pass |
-| D fall, when DE | 0.866 | 0.147 | 249.53 | 6.75 | 0.12 | pass |
-| D fall, when DE | 0.866 | 0.2402 | 312.65 | 12.28 | 1.12 | pass |
-| D fall, when DE | 0.866 | 0.3918 | 399.14 | 18.19 | 1.88 | pass |
-| D fall, when DE | 0.866 | 0.5736 | 486.70 | 23.38 | 1.38 | pass |
-| D fall, when DE | 0.866 | 0.7549 | 559.68 | 28.47 | 1.50 | pass |
-| D fall, when DE | 0.866 | 0.9936 | 644.69 | 36.18 | -0.12 | pass |
-| D fall, when DE | 0.866 | 1.308 | 743.79 | 48.24 | -2.25 | pass |
-| DE rise | 0.02659 | 0.01631 | 228.91 | -57.94 | 0.62 | pass |
-| DE rise | 0.02659 | 0.04337 | 237.65 | -69.41 | 0.75 | pass |
-| DE rise | 0.02659 | 0.09017 | 249.68 | -88.78 | 0.38 | pass |
-| DE rise | 0.02659 | 0.147 | 262.53 | -105.48 | -2.38 | pass |
-| DE rise | 0.02659 | 0.2402 | 286.80 | -118.67 | 0.50 | pass |
-| DE rise | 0.02659 | 0.3918 | 322.11 | -129.29 | 0.88 | pass |
-| DE rise | 0.02659 | 0.5736 | 354.30 | -141.06 | 0.50 | pass |
-| DE rise | 0.02659 | 0.7549 | 377.53 | -152.69 | 0.62 | pass |
-| DE rise | 0.02659 | 0.9936 | 400.66 | -168.38 | 0.62 | pass |
-| DE rise | 0.02659 | 1.308 | 425.07 | -192.24 | 0.75 | pass |
-| DE rise | 0.188 | 0.01631 | 204.63 | -38.57 | 1.12 | pass |
-| DE rise | 0.188 | 0.04337 | 213.20 | -49.80 | 1.12 | pass |
-| DE rise | 0.188 | 0.09017 | 224.82 | -68.77 | 0.75 | pass |
-| DE rise | 0.188 | 0.147 | 238.52 | -84.55 | -2.62 | pass |
-| DE rise | 0.188 | 0.2402 | 264.45 | -97.42 | 1.25 | pass |
-| DE rise | 0.188 | 0.3918 | 300.25 | -109.35 | 0.88 | pass |
-| DE rise | 0.188 | 0.5736 | 332.23 | -121.83 | 0.00 | pass |
-| DE rise | 0.188 | 0.7549 | 355.45 | -133.92 | -0.12 | pass |
-| DE rise | 0.188 | 0.9936 | 379.83 | -151.26 | -0.12 | pass |
-| DE rise | 0.188 | 1.308 | 406.81 | -178.06 | -0.12 | pass |
-| DE rise | 0.866 | 0.01631 | 179.10 | -15.24 | 1.00 | pass |
-| DE rise | 0.866 | 0.04337 | 187.27 | -26.24 | 1.12 | pass |
-| DE rise | 0.866 | 0.09017 | 197.94 | -44.35 | 0.75 | pass |
-| DE rise | 0.866 | 0.147 | 212.07 | -59.52 | -2.25 | pass |
-| DE rise | 0.866 | 0.2402 | 240.60 | -73.59 | 1.00 | pass |
-| DE rise | 0.866 | 0.3918 | 280.81 | -90.70 | 0.88 | pass |
-| DE rise | 0.866 | 0.5736 | 317.89 | -110.03 | 0.12 | pass |
-| DE rise | 0.866 | 0.7549 | 345.95 | -128.40 | -0.12 | pass |
-| DE rise | 0.866 | 0.9936 | 376.04 | -152.81 | -0.25 | pass |
-| DE rise | 0.866 | 1.308 | 406.87 | -184.92 | -0.38 | pass |
-| DE fall | 0.02659 | 0.01631 | 186.83 | -15.41 | 0.38 | pass |
-| DE fall | 0.02659 | 0.04337 | 201.53 | -19.37 | -0.12 | pass |
-| DE fall | 0.02659 | 0.09017 | 228.41 | -23.18 | 0.00 | pass |
-| DE fall | 0.02659 | 0.147 | 263.37 | -23.52 | 0.25 | pass |
-| DE fall | 0.02659 | 0.2402 | 318.43 | -22.02 | 0.75 | pass |
-| DE fall | 0.02659 | 0.3918 | 397.01 | -19.42 | 1.12 | pass |
-| DE fall | 0.02659 | 0.5736 | 479.50 | -15.86 | 0.62 | pass |
-| DE fall | 0.02659 | 0.7549 | 550.15 | -11.34 | 0.62 | pass |
-| DE fall | 0.02659 | 0.9936 | 630.30 | -1.92 | 0.62 | pass |
-| DE fall | 0.02659 | 1.308 | 718.36 | 17.05 | 0.62 | pass |
-| DE fall | 0.188 | 0.01631 | 169.60 | 0.50 | 1.00 | pass |
-| DE fall | 0.188 | 0.04337 | 184.49 | -3.54 | 0.62 | pass |
-| DE fall | 0.188 | 0.09017 | 211.82 | -7.63 | 0.50 | pass |
-| DE fall | 0.188 | 0.147 | 246.67 | -8.05 | 0.12 | pass |
-| DE fall | 0.188 | 0.2402 | 300.93 | -5.61 | -0.50 | pass |
-| DE fall | 0.188 | 0.3918 | 378.72 | -1.80 | -0.75 | pass |
-| DE fall | 0.188 | 0.5736 | 460.21 | 2.87 | -1.38 | pass |
-| DE fall | 0.188 | 0.7549 | 528.71 | 9.40 | -1.12 | pass |
-| DE fall | 0.188 | 0.9936 | 606.48 | 20.82 | -0.75 | pass |
-| DE fall | 0.188 | 1.308 | 693.47 | 40.63 | -0.25 | pass |
-| DE fall | 0.866 | 0.01631 | 171.06 | 7.33 | 1.25 | pass |
-| DE fall | 0.866 | 0.04337 | 186.29 | 2.69 | 0.88 | pass |
-| DE fall | 0.866 | 0.09017 | 214.00 | -2.30 | 0.62 | pass |
-| DE fall | 0.866 | 0.147 | 247.65 | -2.04 | 0.50 | pass |
-| DE fall | 0.866 | 0.2402 | 297.97 | 4.06 | 0.75 | pass |
-| DE fall | 0.866 | 0.3918 | 369.60 | 14.43 | 1.62 | pass |
-| DE fall | 0.866 | 0.5736 | 444.03 | 26.80 | 1.62 | pass |
-| DE fall | 0.866 | 0.7549 | 505.26 | 40.90 | 2.25 | pass |
-| DE fall | 0.866 | 0.9936 | 578.08 | 57.39 | 2.75 | pass |
-| DE fall | 0.866 | 1.308 | 664.53 | 78.31 | 2.25 | pass |
+| D rise, when DE | 0.02659 | 0.01631 | 133.16 | -42.09 | 0.12 | pass |
+| D rise, when DE | 0.02659 | 0.04337 | 148.56 | -44.87 | -0.12 | pass |
+| D rise, when DE | 0.02659 | 0.09017 | 177.11 | -49.70 | 0.50 | pass |
+| D rise, when DE | 0.02659 | 0.147 | 209.95 | -57.41 | 0.62 | pass |
+| D rise, when DE | 0.02659 | 0.2402 | 255.29 | -73.48 | 0.88 | pass |
+| D rise, when DE | 0.02659 | 0.3918 | 312.46 | -99.96 | 1.12 | pass |
+| D rise, when DE | 0.02659 | 0.5736 | 365.93 | -129.49 | 0.50 | pass |
+| D rise, when DE | 0.02659 | 0.7549 | 405.85 | -156.42 | 0.62 | pass |
+| D rise, when DE | 0.02659 | 0.9936 | 447.07 | -189.17 | 0.62 | pass |
+| D rise, when DE | 0.02659 | 1.308 | 488.15 | -229.32 | 0.62 | pass |
+| D rise, when DE | 0.188 | 0.01631 | 116.53 | -25.89 | 0.12 | pass |
+| D rise, when DE | 0.188 | 0.04337 | 131.96 | -28.76 | -0.12 | pass |
+| D rise, when DE | 0.188 | 0.09017 | 160.36 | -33.72 | 0.50 | pass |
+| D rise, when DE | 0.188 | 0.147 | 192.78 | -41.57 | 0.50 | pass |
+| D rise, when DE | 0.188 | 0.2402 | 237.30 | -57.49 | 0.62 | pass |
+| D rise, when DE | 0.188 | 0.3918 | 293.48 | -83.76 | 0.62 | pass |
+| D rise, when DE | 0.188 | 0.5736 | 346.40 | -113.45 | 0.00 | pass |
+| D rise, when DE | 0.188 | 0.7549 | 386.26 | -140.61 | 0.12 | pass |
+| D rise, when DE | 0.188 | 0.9936 | 427.54 | -173.90 | 0.12 | pass |
+| D rise, when DE | 0.188 | 1.308 | 468.98 | -214.90 | 0.25 | pass |
+| D rise, when DE | 0.866 | 0.01631 | 111.83 | -12.52 | 0.50 | pass |
+| D rise, when DE | 0.866 | 0.04337 | 126.09 | -16.55 | -0.12 | pass |
+| D rise, when DE | 0.866 | 0.09017 | 152.73 | -23.15 | 0.12 | pass |
+| D rise, when DE | 0.866 | 0.147 | 183.82 | -31.74 | 0.50 | pass |
+| D rise, when DE | 0.866 | 0.2402 | 226.56 | -47.73 | 0.62 | pass |
+| D rise, when DE | 0.866 | 0.3918 | 280.71 | -73.98 | 0.50 | pass |
+| D rise, when DE | 0.866 | 0.5736 | 332.29 | -104.21 | -0.12 | pass |
+| D rise, when DE | 0.866 | 0.7549 | 371.68 | -132.30 | -0.12 | pass |
+| D rise, when DE | 0.866 | 0.9936 | 413.14 | -167.31 | -0.12 | pass |
+| D rise, when DE | 0.866 | 1.308 | 455.34 | -210.62 | 0.00 | pass |
+| D fall, when DE | 0.02659 | 0.01631 | 201.01 | -17.82 | 0.38 | pass |
+| D fall, when DE | 0.02659 | 0.04337 | 214.23 | -22.57 | -0.62 | pass |
+| D fall, when DE | 0.02659 | 0.09017 | 242.97 | -26.50 | 0.00 | pass |
+| D fall, when DE | 0.02659 | 0.147 | 283.43 | -25.08 | 0.12 | pass |
+| D fall, when DE | 0.02659 | 0.2402 | 346.65 | -20.97 | 1.25 | pass |
+| D fall, when DE | 0.02659 | 0.3918 | 433.84 | -16.81 | 1.62 | pass |
+| D fall, when DE | 0.02659 | 0.5736 | 522.37 | -12.34 | 0.62 | pass |
+| D fall, when DE | 0.02659 | 0.7549 | 595.95 | -6.55 | 0.62 | pass |
+| D fall, when DE | 0.02659 | 0.9936 | 680.99 | 2.58 | 0.62 | pass |
+| D fall, when DE | 0.02659 | 1.308 | 779.38 | 17.04 | 0.62 | pass |
+| D fall, when DE | 0.188 | 0.01631 | 178.11 | -0.36 | 0.75 | pass |
+| D fall, when DE | 0.188 | 0.04337 | 191.77 | -4.67 | -0.25 | pass |
+| D fall, when DE | 0.188 | 0.09017 | 220.97 | -7.89 | -0.38 | pass |
+| D fall, when DE | 0.188 | 0.147 | 261.54 | -5.91 | -1.00 | pass |
+| D fall, when DE | 0.188 | 0.2402 | 324.58 | -1.18 | -0.62 | pass |
+| D fall, when DE | 0.188 | 0.3918 | 411.39 | 3.39 | -0.88 | pass |
+| D fall, when DE | 0.188 | 0.5736 | 499.66 | 7.85 | -1.50 | pass |
+| D fall, when DE | 0.188 | 0.7549 | 573.08 | 13.17 | -0.75 | pass |
+| D fall, when DE | 0.188 | 0.9936 | 658.12 | 21.73 | 0.00 | pass |
+| D fall, when DE | 0.188 | 1.308 | 756.88 | 35.66 | 0.62 | pass |
+| D fall, when DE | 0.866 | 0.01631 | 166.55 | 12.18 | 1.50 | pass |
+| D fall, when DE | 0.866 | 0.04337 | 180.17 | 7.92 | 0.62 | pass |
+| D fall, when DE | 0.866 | 0.09017 | 209.10 | 4.64 | 0.25 | pass |
+| D fall, when DE | 0.866 | 0.147 | 249.57 | 6.85 | 0.00 | pass |
+| D fall, when DE | 0.866 | 0.2402 | 312.67 | 12.38 | 1.12 | pass |
+| D fall, when DE | 0.866 | 0.3918 | 399.07 | 18.23 | 1.88 | pass |
+| D fall, when DE | 0.866 | 0.5736 | 486.66 | 23.41 | 1.38 | pass |
+| D fall, when DE | 0.866 | 0.7549 | 559.68 | 28.45 | 1.50 | pass |
+| D fall, when DE | 0.866 | 0.9936 | 644.72 | 36.18 | -0.12 | pass |
+| D fall, when DE | 0.866 | 1.308 | 743.78 | 48.29 | -2.25 | pass |
+| DE rise | 0.02659 | 0.01631 | 228.95 | -57.99 | 0.62 | pass |
+| DE rise | 0.02659 | 0.04337 | 237.59 | -69.46 | 0.75 | pass |
+| DE rise | 0.02659 | 0.09017 | 249.68 | -88.71 | 0.25 | pass |
+| DE rise | 0.02659 | 0.147 | 262.64 | -105.41 | -2.50 | pass |
+| DE rise | 0.02659 | 0.2402 | 286.85 | -118.59 | 0.50 | pass |
+| DE rise | 0.02659 | 0.3918 | 322.12 | -129.19 | 0.75 | pass |
+| DE rise | 0.02659 | 0.5736 | 354.41 | -141.01 | 0.38 | pass |
+| DE rise | 0.02659 | 0.7549 | 377.72 | -152.67 | 0.50 | pass |
+| DE rise | 0.02659 | 0.9936 | 400.74 | -168.35 | 0.62 | pass |
+| DE rise | 0.02659 | 1.308 | 425.06 | -192.19 | 0.62 | pass |
+| DE rise | 0.188 | 0.01631 | 204.60 | -38.46 | 1.00 | pass |
+| DE rise | 0.188 | 0.04337 | 213.04 | -49.81 | 1.12 | pass |
+| DE rise | 0.188 | 0.09017 | 224.77 | -68.74 | 0.75 | pass |
+| DE rise | 0.188 | 0.147 | 238.55 | -84.47 | -2.62 | pass |
+| DE rise | 0.188 | 0.2402 | 264.48 | -97.34 | 1.25 | pass |
+| DE rise | 0.188 | 0.3918 | 300.31 | -109.28 | 0.75 | pass |
+| DE rise | 0.188 | 0.5736 | 332.36 | -121.84 | -0.12 | pass |
+| DE rise | 0.188 | 0.7549 | 355.59 | -133.96 | -0.12 | pass |
+| DE rise | 0.188 | 0.9936 | 379.94 | -151.23 | -0.25 | pass |
+| DE rise | 0.188 | 1.308 | 406.89 | -178.06 | -0.12 | pass |
+| DE rise | 0.866 | 0.01631 | 179.15 | -15.15 | 1.00 | pass |
+| DE rise | 0.866 | 0.04337 | 187.26 | -26.22 | 1.12 | pass |
+| DE rise | 0.866 | 0.09017 | 198.05 | -44.43 | 0.75 | pass |
+| DE rise | 0.866 | 0.147 | 212.17 | -59.54 | -2.25 | pass |
+| DE rise | 0.866 | 0.2402 | 240.65 | -73.58 | 1.00 | pass |
+| DE rise | 0.866 | 0.3918 | 280.87 | -90.68 | 0.88 | pass |
+| DE rise | 0.866 | 0.5736 | 317.92 | -109.96 | 0.00 | pass |
+| DE rise | 0.866 | 0.7549 | 345.95 | -128.35 | -0.12 | pass |
+| DE rise | 0.866 | 0.9936 | 376.06 | -152.80 | -0.25 | pass |
+| DE rise | 0.866 | 1.308 | 406.99 | -184.96 | -0.38 | pass |
+| DE fall | 0.02659 | 0.01631 | 186.83 | -15.42 | 0.38 | pass |
+| DE fall | 0.02659 | 0.04337 | 201.42 | -19.34 | -0.12 | pass |
+| DE fall | 0.02659 | 0.09017 | 228.37 | -23.14 | 0.00 | pass |
+| DE fall | 0.02659 | 0.147 | 263.41 | -23.53 | 0.12 | pass |
+| DE fall | 0.02659 | 0.2402 | 318.46 | -21.99 | 0.62 | pass |
+| DE fall | 0.02659 | 0.3918 | 397.02 | -19.39 | 1.12 | pass |
+| DE fall | 0.02659 | 0.5736 | 479.60 | -15.84 | 0.50 | pass |
+| DE fall | 0.02659 | 0.7549 | 550.14 | -11.28 | 0.62 | pass |
+| DE fall | 0.02659 | 0.9936 | 630.23 | -1.89 | 0.62 | pass |
+| DE fall | 0.02659 | 1.308 | 718.39 | 17.11 | 0.50 | pass |
+| DE fall | 0.188 | 0.01631 | 169.63 | 0.48 | 1.00 | pass |
+| DE fall | 0.188 | 0.04337 | 184.44 | -3.56 | 0.62 | pass |
+| DE fall | 0.188 | 0.09017 | 211.71 | -7.62 | 0.50 | pass |
+| DE fall | 0.188 | 0.147 | 246.59 | -8.04 | 0.12 | pass |
+| DE fall | 0.188 | 0.2402 | 300.91 | -5.58 | -0.50 | pass |
+| DE fall | 0.188 | 0.3918 | 378.78 | -1.70 | -0.88 | pass |
+| DE fall | 0.188 | 0.5736 | 460.33 | 2.95 | -1.38 | pass |
+| DE fall | 0.188 | 0.7549 | 528.78 | 9.45 | -1.12 | pass |
+| DE fall | 0.188 | 0.9936 | 606.53 | 20.81 | -0.75 | pass |
+| DE fall | 0.188 | 1.308 | 693.50 | 40.57 | -0.25 | pass |
+| DE fall | 0.866 | 0.01631 | 171.10 | 7.38 | 1.12 | pass |
+| DE fall | 0.866 | 0.04337 | 186.30 | 2.73 | 0.88 | pass |
+| DE fall | 0.866 | 0.09017 | 213.96 | -2.29 | 0.62 | pass |
+| DE fall | 0.866 | 0.147 | 247.54 | -2.00 | 0.50 | pass |
+| DE fall | 0.866 | 0.2402 | 297.93 | 4.14 | 0.75 | pass |
+| DE fall | 0.866 | 0.3918 | 369.68 | 14.52 | 1.50 | pass |
+| DE fall | 0.866 | 0.5736 | 444.09 | 26.81 | 1.62 | pass |
+| DE fall | 0.866 | 0.7549 | 505.26 | 40.89 | 2.25 | pass |
+| DE fall | 0.866 | 0.9936 | 578.10 | 57.49 | 2.62 | pass |
+| DE fall | 0.866 | 1.308 | 664.52 | 78.41 | 2.12 | pass |
 
-120 of 120 unseen pairs pass. 5055 transients in 180 sessions, 1 s.
+120 of 120 unseen pairs pass. 5055 transients in 18 sessions, 1350 s.
