@@ -263,14 +263,7 @@ def group_key(session):
 
 def groups(sessions):
     """The sessions gathered into ngspice runs, in the order of each run's first session."""
-    found = []
-    for session in sessions:
-        key = group_key(session)
-        if mine := next((members for members in found if group_key(members[0]) == key), None):
-            mine.append(session)
-        else:
-            found.append([session])
-    return [tuple(members) for members in found]
+    return spice.gather(sessions, group_key)
 
 
 def one_group(sessions):
@@ -293,44 +286,7 @@ def group_name(sessions):
 
 def split(sessions, text):
     """Each part's printed lines from a run of several, closed with @end as a run of that part alone closes them."""
-    name = group_name(sessions)
-    blocks, current, ended = [], None, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("@"):
-            continue
-        if ended:
-            raise SpiceError(f"{name}: ngspice printed after its @end: {line}")
-        if words[0] == "@task":
-            if current is not None or len(blocks) >= len(sessions) or _index(words) != len(blocks):
-                raise SpiceError(f"{name}: {line} came where part {len(blocks)} was to "
-                                 f"{'begin' if current is None else 'close'}")
-            current = []
-        elif words[0] == "@done":
-            if current is None or _index(words) != len(blocks):
-                raise SpiceError(f"{name}: {line} closes no open part")
-            blocks.append("\n".join([*current, "@end"]) + "\n")
-            current = None
-        elif words[0] == "@end":
-            if current is not None:
-                raise SpiceError(f"{name}: the run ended inside part {len(blocks)}")
-            ended = True
-        elif current is None:
-            raise SpiceError(f"{name}: a line outside every part: {line}")
-        else:
-            current.append(line)
-    if not ended:
-        raise SpiceError(f"{name}: the run printed no @end line")
-    if len(blocks) != len(sessions):
-        raise SpiceError(f"{name}: {len(blocks)} parts were reported, {len(sessions)} were run")
-    return blocks
-
-
-def _index(words):
-    try:
-        return int(words[1])
-    except (IndexError, ValueError):
-        return None
+    return spice.split_blocks(group_name(sessions), len(sessions), text, "part", "run")
 
 
 # Judging

@@ -150,6 +150,61 @@ def loop_records(name, text, tags):
     return records, points
 
 
+def gather(items, key):
+    """The items grouped by equal keys, each group in the order of its first item, as tuples. Keys are compared, not
+    hashed, because they hold headers and netlists."""
+    found = []
+    for item in items:
+        mine = key(item)
+        if group := next((members for members in found if key(members[0]) == mine), None):
+            group.append(item)
+        else:
+            found.append([item])
+    return [tuple(members) for members in found]
+
+
+def split_blocks(name, count, text, part="task", session="session"):
+    """Each part's printed lines from a session of several, between its @task K and @done K lines, closed with @end as
+    a session of that part alone closes them."""
+    blocks, current, ended = [], None, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("@"):
+            continue
+        if ended:
+            raise SpiceError(f"{name}: ngspice printed after its @end: {line}")
+        if words[0] == "@task":
+            if current is not None or len(blocks) >= count or _index(words) != len(blocks):
+                raise SpiceError(f"{name}: {line} came where {part} {len(blocks)} was to "
+                                 f"{'begin' if current is None else 'close'}")
+            current = []
+        elif words[0] == "@done":
+            if current is None or _index(words) != len(blocks):
+                raise SpiceError(f"{name}: {line} closes no open {part}")
+            blocks.append("\n".join([*current, "@end"]) + "\n")
+            current = None
+        elif words[0] == "@end":
+            if current is not None:
+                raise SpiceError(f"{name}: the {session} ended inside {part} {len(blocks)}")
+            ended = True
+        elif current is None:
+            raise SpiceError(f"{name}: a line outside every {part}: {line}")
+        else:
+            current.append(line)
+    if not ended:
+        raise SpiceError(f"{name}: the {session} printed no @end line")
+    if len(blocks) != count:
+        raise SpiceError(f"{name}: {len(blocks)} {part}s were reported, {count} were run")
+    return blocks
+
+
+def _index(words):
+    try:
+        return int(words[1])
+    except (IndexError, ValueError):
+        return None
+
+
 def stored_path(deck, cache):
     """Where the cache keeps the printed output of a deck."""
     key = cache_key(deck)

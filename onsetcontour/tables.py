@@ -381,14 +381,7 @@ def row_group_key(task):
 
 def row_groups(tasks):
     """The row tasks gathered into sessions, in the order of each session's first task."""
-    found = []
-    for task in tasks:
-        key = row_group_key(task)
-        if mine := next((members for members in found if row_group_key(members[0]) == key), None):
-            mine.append(task)
-        else:
-            found.append([task])
-    return [tuple(members) for members in found]
+    return spice.gather(tasks, row_group_key)
 
 
 def one_row_group(tasks):

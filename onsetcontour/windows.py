@@ -264,14 +264,7 @@ def group_key(task):
 
 def groups(tasks):
     """The tasks gathered into sessions, in the order of each session's first task."""
-    found = []
-    for task in tasks:
-        key = group_key(task)
-        if mine := next((members for members in found if group_key(members[0]) == key), None):
-            mine.append(task)
-        else:
-            found.append([task])
-    return [tuple(members) for members in found]
+    return spice.gather(tasks, group_key)
 
 
 def one_group(tasks):
@@ -765,43 +758,7 @@ def _rays(task, points, records, s_inf, h_inf, brackets):
 
 def split(tasks, text):
     """Each task's printed lines from a session of several, closed with @end as a session of its own would close them."""
-    blocks, current, ended = [], None, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("@"):
-            continue
-        if ended:
-            raise SpiceError(f"{session_name(tasks)}: ngspice printed after its @end: {line}")
-        if words[0] == "@task":
-            if current is not None or len(blocks) >= len(tasks) or _index(words) != len(blocks):
-                raise SpiceError(f"{session_name(tasks)}: {line} came where task {len(blocks)} was to "
-                                 f"{'begin' if current is None else 'close'}")
-            current = []
-        elif words[0] == "@done":
-            if current is None or _index(words) != len(blocks):
-                raise SpiceError(f"{session_name(tasks)}: {line} closes no open task")
-            blocks.append("\n".join([*current, "@end"]) + "\n")
-            current = None
-        elif words[0] == "@end":
-            if current is not None:
-                raise SpiceError(f"{session_name(tasks)}: the session ended inside task {len(blocks)}")
-            ended = True
-        elif current is None:
-            raise SpiceError(f"{session_name(tasks)}: a line outside every task: {line}")
-        else:
-            current.append(line)
-    if not ended:
-        raise SpiceError(f"{session_name(tasks)}: the session printed no @end line")
-    if len(blocks) != len(tasks):
-        raise SpiceError(f"{session_name(tasks)}: {len(blocks)} tasks were reported, {len(tasks)} were run")
-    return blocks
-
-
-def _index(words):
-    try:
-        return int(words[1])
-    except (IndexError, ValueError):
-        return None
+    return spice.split_blocks(session_name(tasks), len(tasks), text)
 
 
 @dataclass
