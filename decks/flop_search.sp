@@ -4,8 +4,8 @@
 * both sides and the contour crossings along rays from (s_inf, h_inf). Where the output
 * stands, the measured quantity is its largest excursion from its rail.
 * Limits and rays are bisected on a fixed grid of limit_step, so that any bracket that
-* holds a crossing gives the same point. A predicted bracket, one grid step either side
-* of a committed crossing, is tried first where the task gives one.
+* holds a crossing gives the same point. Where the task gives a committed crossing, its
+* predicted bracket (the crossing and the grid step below it) is tried first.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -388,7 +388,7 @@ while done = 0
           if go_up = 1
             let lo = hi
             let lo_pass = 0
-            let hi = (pg + reach_steps)*limit_step
+            let hi = (pg + reach_steps - 1)*limit_step
             let nk = 1
             let skew = hi
           else
@@ -719,7 +719,7 @@ while done = 0
           let lo = nfloor
         end
       end
-      let hi = (pg + 1)*limit_step
+      let hi = pg*limit_step
       let skew = lo
     end
   end

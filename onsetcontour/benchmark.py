@@ -105,8 +105,8 @@ def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=N
              "", f"Made by {name}, each run from an empty cache.", "",
              "Both runs search the tasks that the CI rebuild searches (s∞, h∞ and the 45° ray at every slew pair of the "
              "constraint index, each pin with several side states from its committed common origin), by ngspice alone. The "
-             "wide run bisects every crossing from the wide bracket; the predicted run starts from a bracket one 0.25 ps grid "
-             "step either side of the committed crossing. CPU seconds are those of the ngspice processes, model loads included.",
+             "wide run bisects every crossing from the wide bracket; the predicted run starts from a bracket of the committed "
+             "crossing and the 0.25 ps grid step below it. CPU seconds are those of the ngspice processes, model loads included.",
              "", "| run | sessions | tasks | transients | a task | bisections | transients a bisection | predicted | missed | "
              "fell back | CPU (s) | wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for label, (searches, sessions, cpu, wall) in runs.items():

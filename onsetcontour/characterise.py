@@ -257,7 +257,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
         write_capacitances(folder / f"{job.cell}.capacitance.csv", capacitances, name)
         written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
-        every.append(searches + [result for result in rays_found if result.task.origin is not None])
+        every.append(searches + [result for result in rays_found if not any(result is search for search in searches)])
     print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
     if predict is not None:
         print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)

@@ -51,9 +51,9 @@ def main(argv=None):
                      help="results folder whose contour files give the common origins of pins with several side states, "
                           "so that their rays run in the first session (the origins are checked against the limits found)")
     run.add_argument("--predict", type=Path, default=None,
-                     help="results folder whose limits and contour files place a narrow bracket one 0.25 ps grid step "
-                          "either side of each committed crossing; ngspice runs both ends, a wrong bracket is doubled at most "
-                          "four times and then the wide bracket is searched, so the points equal those of a run without it")
+                     help="results folder whose limits and contour files place a narrow bracket at each committed "
+                          "crossing and the 0.25 ps grid step below it; ngspice runs both ends, a wrong bracket is doubled at "
+                          "most four times and then the wide bracket is searched, so the points equal those of a run without it")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
     extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")

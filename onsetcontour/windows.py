@@ -637,7 +637,7 @@ def _side(task, points, base, record, brackets=None):
 
 
 def replay(name, predicted, points, floor=None):
-    """The narrow bracket as the deck runs it from the predicted grid step: both ends one step either side, then the
+    """The narrow bracket as the deck runs it from the predicted grid step: the step and the one below it, then the
     reach doubled toward the crossing at most RAY_DOUBLINGS times. The points must be exactly those the rule gives.
     Returns the bracket and how many of the points it used; the rest belong to the wide bracket after a fall-back."""
     used = 0
@@ -658,7 +658,7 @@ def replay(name, predicted, points, floor=None):
 
     # Run both ends, then widen toward the side that holds the crossing
     reach, doublings = 1, 0
-    low, high = clamp((predicted - 1) * LIMIT_RESOLUTION), (predicted + 1) * LIMIT_RESOLUTION
+    low, high = clamp((predicted - 1) * LIMIT_RESOLUTION), predicted * LIMIT_RESOLUTION
     low_passes = run(low)
     high_passes = run(high)
     while True:
@@ -672,7 +672,7 @@ def replay(name, predicted, points, floor=None):
         doublings += 1
         reach *= 2
         if up:
-            low, high = high, (predicted + reach) * LIMIT_RESOLUTION
+            low, high = high, (predicted + reach - 1) * LIMIT_RESOLUTION
             high_passes = run(high)
         else:
             low, high = clamp((predicted - reach) * LIMIT_RESOLUTION), low

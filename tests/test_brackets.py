@@ -45,14 +45,14 @@ def search(phase, crossing, low_end, high_end, predicted=None, floor=None):
     if predicted is not None:
         reach, doublings = 1, 0
         low = (predicted - 1) * STEP if floor is None else max((predicted - 1) * STEP, floor)
-        high = (predicted + 1) * STEP
+        high = predicted * STEP
         low_passes, high_passes = run(low), run(high)
         while low_passes or not high_passes:
             if doublings == windows.RAY_DOUBLINGS or (low_passes and floor is not None and low <= floor):
                 break
             doublings, reach = doublings + 1, 2 * reach
             if not low_passes:
-                low, high = high, (predicted + reach) * STEP
+                low, high = high, (predicted + reach - 1) * STEP
                 high_passes = run(high)
             else:
                 low, high = (predicted - reach) * STEP, low
@@ -114,9 +114,9 @@ def figures(result):
 # Brackets against the wide search
 
 CASES = {
-    "inside": (0, 0, False, 3),
+    "inside": (0, 0, False, 2),
     "just below the lower end": (1, 1, False, 3),
-    "just above the upper end": (-2, 1, False, 3),
+    "just above the upper end": (-1, 1, False, 3),
     "far above the upper end": (-40, 4, True, None),
     "far below the lower end": (40, 4, True, None),
 }
@@ -163,7 +163,7 @@ def test_a_ray_bracket_stops_at_the_vanished_pulse():
     lines = limits_and_ray()[:-2]
     lines = [line for line in lines if not line.startswith("@pt 11")]
     predicted = Prediction(None, None, (STEP,))
-    lines += [pt(11, 0.0, True), pt(11, 2 * STEP, True), "@bracket 11 1 0 1", pt(11, 0.0, True), "@ray 0 3 0 0 0", "@end"]
+    lines += [pt(11, 0.0, True), pt(11, STEP, True), "@bracket 11 1 0 1", pt(11, 0.0, True), "@ray 0 3 0 0 0", "@end"]
     found = judged(predicted, lines=lines)
     assert found.rays[0].status == "origin" and found.rays[0].bracket.fell_back
 
@@ -172,8 +172,10 @@ def test_a_ray_bracket_stops_at_the_vanished_pulse():
 
 def test_a_bracket_record_that_the_points_do_not_give_is_an_error():
     print("brackets: ngspice reporting no doubling where the points show one is an error")
-    predicted = Prediction(S_INF - 2 * STEP, None, (None,))
-    lines = [line.replace("@bracket 1 158 1 0", "@bracket 1 158 0 0") for line in limits_and_ray(predicted)]
+    predicted = Prediction(S_INF - STEP, None, (None,))
+    lines = limits_and_ray(predicted)
+    assert "@bracket 1 159 1 0" in lines
+    lines = [line.replace("@bracket 1 159 1 0", "@bracket 1 159 0 0") for line in lines]
     with pytest.raises(SpiceError, match="closed the predicted bracket"):
         judged(predicted, lines=lines)
 
@@ -182,8 +184,8 @@ def test_a_bracket_point_off_the_rule_is_an_error():
     print("brackets: a predicted upper end run one step too far out is an error")
     predicted = Prediction(S_INF, None, (None,))
     lines = limits_and_ray(predicted)
-    at = lines.index(pt(1, S_INF + STEP, True))
-    lines[at] = pt(1, S_INF + 2 * STEP, True)
+    at = lines.index(pt(1, S_INF, True))
+    lines[at] = pt(1, S_INF + STEP, True)
     with pytest.raises(SpiceError, match="where the bracket puts it"):
         judged(predicted, lines=lines)
 
@@ -208,7 +210,7 @@ def test_a_bracket_that_passes_below_and_fails_above_is_an_error():
     predicted = Prediction(S_INF, None, (None,))
     lines = limits_and_ray(predicted)
     at = lines.index(pt(1, S_INF - STEP, False))
-    lines[at], lines[at + 1] = pt(1, S_INF - STEP, True), pt(1, S_INF + STEP, False)
+    lines[at], lines[at + 1] = pt(1, S_INF - STEP, True), pt(1, S_INF, False)
     with pytest.raises(SpiceError, match="passes at its lower end and fails at its upper end"):
         judged(predicted, lines=lines)
 
@@ -303,8 +305,8 @@ def test_predicted_brackets_in_ngspice_give_the_committed_points(tmp_path):
     limits, contour = characterise.committed_crossings(job, ROOT / "results")
     state = characterise.cellbook.cell(cell).constrained_pin("D").states[0]
 
-    # Shift each prediction in steps: inside, a passing lower end, far below and far above the crossing, just
-    # below the upper end
+    # Shift each prediction in steps: exact, a passing lower end, far below and far above the crossing, two steps
+    # short of it
     offsets = {0.01: (0, 1, -40), 0.0707: (-2, 40, 1)}
     tasks, expected = [], []
     for data, (setup, hold, ray) in offsets.items():
@@ -321,7 +323,7 @@ def test_predicted_brackets_in_ngspice_give_the_committed_points(tmp_path):
         counts = result.crossings()
         for (count, bracket), offset in zip(counts, (setup, hold, ray)):
             assert bracket.fell_back is (abs(offset) == 40)
-            assert bracket.missed is (offset not in (0, -1))
+            assert bracket.missed is (offset != 0)
             if abs(offset) != 40:
                 assert count <= 5
 

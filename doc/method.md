@@ -86,7 +86,7 @@ The contour rays run in the same session, after both limits. A ray at angle θ f
 
 Limits and ray crossings are bisected on a fixed grid of 0.25 ps. s∞ and h∞ are whole multiples of 0.25 ps of skew, and a ray's crossing is a whole multiple of 0.25 ps of radius. Each step runs the grid point at or just below the middle of the bracket, and the search ends when its failing and passing ends lie one step apart. The passing end is then the least grid point that passes, from whatever bracket the search started, as long as the bracket holds the crossing. The ends of the wide bracket are moved out to the grid (the lower limit end down, the upper ends up), except a ray's lower end r0, which stays where the pulse vanishes.
 
-With `--predict FOLDER`, each ray and each limit search of a task without windows starts from a narrow bracket one grid step either side of the crossing committed under FOLDER (s∞ and h∞ from CELL.limits.csv, the rays from CELL.contour.csv). Both ends are simulated first. Where both fail, the upper end moves out to 2, 4, 8 and then 16 steps past the prediction, and where both pass, the lower end moves down in the same way (on a ray, never below r0). Each wrong bracket is counted as a miss, and a passing predicted lower end is a miss, never an error. A bracket that still misses after four doublings falls back to the wide bracket, whose search may end in "no crossing" as it would without a prediction. No value is taken from a prediction, so every written point is a simulated passing end whose failing neighbour lies one grid step below it. Python replays every predicted bracket from its points and holds the deck's closing `@bracket` line to the replay. A search with windows keeps the wide bracket for its limits, because its last-capture search needs the far points that the wide bracket simulates. The CI rebuild runs with `--predict results`.
+With `--predict FOLDER`, each ray and each limit search of a task without windows starts from a narrow bracket at the crossing committed under FOLDER (s∞ and h∞ from CELL.limits.csv, the rays from CELL.contour.csv): the committed passing grid point and the grid point one step below it, which lie on either side of the crossing where it has not moved. Both ends are simulated, so a crossing that has not moved costs two transients and its bisection is then closed. Where both ends fail, the upper end moves out to 1, 3, 7 and then 15 steps above the prediction, and where both pass, the lower end moves down to 2, 4, 8 and then 16 steps below it (on a ray, never below r0). Each wrong bracket is counted as a miss, and a passing predicted lower end is a miss, never an error. A bracket that still misses after four doublings falls back to the wide bracket, whose search may end in "no crossing" as it would without a prediction. No value is taken from a prediction, so every written point is a simulated passing end whose failing neighbour lies one grid step below it. Python replays every predicted bracket from its points and holds the deck's closing `@bracket` line to the replay. A search with windows keeps the wide bracket for its limits, because its last-capture search needs the far points that the wide bracket simulates. The CI rebuild runs with `--predict results`.
 
 A pin with several side states runs its rays in a second session per state and clock slew, from the common origin (the larger s∞ and the larger h∞ over the states). The outermost crossing of each ray among the states passes in all of them. A state whose lower end already passes there lies inside the others and is recorded as "below".
 
