@@ -1,128 +1,154 @@
 CI budget
 =========
 
-The statement of work bounds ``.ci/run`` at 60 minutes on a 2-core machine,
-and the current run misses that bound (signoff/pending,
-``onsetcontour:budget:ci_two_cores``). The table gives the wall time of each
-step, as ``.ci/run`` printed it, on clean clones with an empty ``HOME``. The
-first column is commit bdbedc2 on every core of this 8-core machine. The
-second column is the last 2-core measurement, commit 721ad72 under
-``taskset -c 6,7``, from before the constraint index grew. It is kept for
-comparison and does not describe bdbedc2. Both runs found the pip packages
-already in the Python installation and installed no Debian package.
+The specification bounds ``.ci/run`` at 60 minutes on a 2-core machine, and no
+CI run lands past 120 minutes. Every step of ``.ci/run`` prints its wall time
+and the CPU seconds of every process it waited for, ngspice sessions under the
+worker pools included, read from the shell's own ``/proc`` entry. The table
+gives both for a clean clone of bc3f335 with an empty ``HOME``, the whole run
+pinned to two cores of this otherwise idle 8-core machine with
+``taskset -c 0,1`` (2026-12-24, 01:37 to 02:53 UTC). The run was green. It
+took 4523 s, which misses the 60-minute bound by 923 s and keeps 1877 s below
+the 90 minutes that a 2-core run must stay under. The miss stands on
+signoff/pending (``onsetcontour:budget:ci_two_cores``). The run found the pip
+packages already in the Python installation and installed no Debian package.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15
+   :widths: 56 14 14
 
    * - Step
-     - 8 cores at bdbedc2 (s)
-     - 2 cores at 721ad72 (s)
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
    * - Debian packages (git, patch)
      - 0
      - 0
-   * - Tools and PDK present, and their versions
+   * - Tools and PDK present
      - 0
      - 0
-   * - Tests (``pip install -e . && python3 -m pytest -v``)
-     - 260
-     - 167
-   * - Extract dfxtp_1 and dlclkp_2 with Magic
-     - 2
-     - 2
-   * - Device tables of dfxtp_1 at tt_025C_1v80 (``onsetcontour devices``)
-     - 64
-     - not in that run
-   * - Table playback, plain (``onsetcontour check tables``)
-     - 6
-     - not in that run
-   * - Rebuild the sample (``onsetcontour characterise --sample --limits-only --origins results``)
-     - 1340
-     - 2374
-   * - Rebuild the plain and extracted corner headers
-     - 2
-     - 2
-   * - Window playback, plain
-     - 18
-     - 38
-   * - Contour agreement, plain
-     - 31
-     - 35
-   * - Constraint playback, plain
-     - 15
-     - 48
-   * - Window playback, extracted
-     - 22
-     - 43
-   * - Contour agreement, extracted
-     - 30
-     - 35
-   * - Constraint playback, extracted
-     - 6
-     - 10
-   * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1)
-     - 71
-     - not in that run
-   * - Unseen-point playback, extracted (dfxtp_1)
-     - 53
-     - not in that run
-   * - Mapping check
+   * - Tool versions
      - 2
      - 1
-   * - ``signoff run signoff/plain.toml`` (with its five faults)
-     - 94
-     - 98
-   * - ``signoff run signoff/extracted.toml``
+   * - Tests (``pip install -e . && python3 -m pytest -v``, 801 tests)
+     - 657
+     - 854
+   * - Extract dfxtp_1 and dlclkp_2 with Magic
      - 3
      - 4
+   * - Device tables of dfxtp_1 at tt_025C_1v80 (16 sessions)
+     - 333
+     - 643
+   * - Table playback, plain
+     - 11
+     - 11
+   * - Rebuild the sample (``--limits-only --origins results --predict results``, 71 sessions)
+     - 1907
+     - 3778
+   * - Rebuild the plain corner headers
+     - 3
+     - 3
+   * - Rebuild the extracted corner headers
+     - 2
+     - 3
+   * - Window playback, plain
+     - 68
+     - 121
+   * - Contour agreement, plain
+     - 63
+     - 119
+   * - Constraint playback, plain
+     - 87
+     - 167
+   * - Window playback, extracted
+     - 79
+     - 142
+   * - Contour agreement, extracted
+     - 71
+     - 126
+   * - Constraint playback, extracted
+     - 27
+     - 49
+   * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1, 8 sessions)
+     - 394
+     - 752
+   * - Unseen-point playback, extracted (dfxtp_1, 4 sessions)
+     - 282
+     - 529
+   * - Mapping check
+     - 3
+     - 4
+   * - ``signoff run signoff/plain.toml`` (with its five faults)
+     - 521
+     - 989
+   * - ``signoff run signoff/extracted.toml``
+     - 9
+     - 13
    * - Pending list guard
-     - 0
-     - 0
+     - 1
+     - 2
    * - Whole run
-     - 2019
-     - 2857
+     - 4523
+     - 8310
 
-The rebuild is the step that scales with cells, slews and cores. At bdbedc2,
-as at ea6cb87 and cc330b1, it runs 137 ngspice sessions. It took 1340 s at
-bdbedc2 against 1176 s at ea6cb87 with the same sessions, and the run does not
-show why. 54 of them are search sessions that hold 504
-search tasks, one session for every data slew of a pin, data edge, side state
-and clock slew, so the models load once per session. The other 83 are 77
-delay-table sessions and one capacitance session per job. The 504 tasks
-cover both data edges at every slew pair of the grown constraint index, in
-every side state of every constrained pin of the five written plain cells and
-of the extracted dfxtp_1. edfxtp_1 alone holds 264 of them, because its
-index has four clock slews and eleven data slews and its DE pin has two side
-states. Each task finds s∞ and h∞ and then the 45° ray. ``--origins results``
-takes the common origin of the DE pin from the committed contour file, so
-those rays run in the first session.
+Allowances
+----------
 
-Unseen-point playback runs one session per unseen pair, pulse and side
-state: 56 for the plain dfxtp_1 and dlxtp_1 and 32 for the extracted
-dfxtp_1. The signoff faults step plays back dfrtp_4 and dlxtp_1, sweeps
-dfxtp_1's contour densely, and runs unseen-point playback on dfxtp_1, each on
-a clean and a patched copy of the project, and the fifth fault plays back
-dfxtp_1's device tables on both copies.
+Each step's 2-core wall time above is its allowance. A change that makes a
+step slower measures the whole run on 2 cores again before it lands. A new
+step, such as the playback at ss_n40C_1v60, ss_125C_1v60 and ss_100C_1v60
+that the corner work asks for, joins ``.ci/run`` only with a measured 2-core
+time and only while the sum stays within 60 minutes. Today the sum is over
+the bound, so such a step runs by command, with its report committed and a
+row here naming it.
 
-The device tables of the plain dfxtp_1 take 16 sessions, two a device, and
-table playback one more. The tests grew from 183 s to 260 s. On a clean
-clone the second opinion on the tables builds one device table first, whose
-two sessions took 8 s and 48 s when run alone; the rest of the growth was
-not broken down.
+The rebuild
+-----------
 
-The 2-core time of cc330b1 was not measured in full, because by the estimate
-below it would take longer than this machine could be spared. The rebuild of
-the plain dfxtp_1 alone (``--cell sky130_fd_sc_hd__dfxtp_1``, 48 tasks in 6
-search sessions and 8 table sessions) was measured under ``taskset -c 6,7``
-instead, at cc330b1 from an empty cache. It took 388 s of wall time and
-771 s of CPU time, and wrote a Liberty equal to the committed one. The 504
-tasks of the whole rebuild are 10.5 times its 48, and 8 cores busy for the
-1195 s of the 8-core rebuild are 9560 CPU seconds, so the whole rebuild would
-take about 4000 to 4800 s on 2 cores, and the whole run about 85 to 100
-minutes. These are estimates from those two runs, not a measurement. The
-grouped search sessions cut the model loads from one per task to one per
-session (a 22% cut of CPU time on the dfxtp_1 rebuild), and the rest of the
-growth comes from the added slews, which the unseen-point gate needs.
+The rebuild runs 71 ngspice sessions: 54 search sessions that hold the 504
+search tasks of the sample (both data edges at every slew pair of the grown
+constraint index, in every side state of every constrained pin of the five
+written plain cells and of the extracted dfxtp_1), 11 delay sessions, one
+for every arc and side state of a cell with all its slews, and one
+capacitance session a job. Each search task finds s∞ and h∞ and then the 45°
+ray, and ``--predict results`` starts every bisection from the committed
+crossing and the 0.25 ps grid step below it. In the run above the 504 tasks
+took 3522 transients, 7.0 a task and 2.00 a bisection. 1506 of the 1512
+bisections started from a predicted bracket (the other six are dlxtp_1 rays
+whose committed point is the origin), and none missed. signoff's rebuilt
+check then found the rebuilt Liberty equal to the committed one, which the
+wide search wrote.
+
+Before this change the rebuild ran 137 sessions (54 search sessions, 77 delay
+sessions of one slew each and 6 capacitance sessions), about 49 transients a
+task from brackets hundreds of ps wide. At b33f5eb the clean-clone run took
+1965 s on 8 cores and 12,322 CPU seconds, 9500 of them in the rebuild. At
+bdbedc2 the run took 2019 s on 8 cores, the rebuild 1340 s of it. The last
+2-core run before this change, at 721ad72 under ``taskset -c 6,7`` and before
+the constraint index grew, took 2857 s, the rebuild 2374 s of it.
+
+CPU seconds on this machine read about a quarter higher when all eight
+cores are busy. The search session of dfxtp_1 with falling data at the
+0.5 ns clock slew (8 tasks, 80 transients) ran for 68 s inside the 8-core run
+at 48af3cb and took 54.7 s of CPU when run again alone on one core of the idle
+machine. Compare CPU seconds of runs at the same core count only.
+
+Where the time goes
+-------------------
+
+The rebuild takes 42% of the 2-core run, mostly edfxtp_1's 264 tasks and the
+delay sessions. The tests take 657 s, of which the ngspice cases are the
+larger part (their durations were not broken down). ``signoff run
+signoff/plain.toml`` spends 494 s on its faults, each of which runs a check
+on a clean and on a patched copy, and the kit_index_only fault runs
+unseen-point playback of dfxtp_1 twice. The device tables take 16 sessions,
+two a device, and most of each capacitance session goes to reading each gate
+voltage's junction values in the control loop. These are the places where
+the next savings can be sought: none of them was changed here.
+
+Unseen-point playback now runs one session per pulse, side state and clock
+slew, with each data slew a part of its own: 8 sessions for the plain
+dfxtp_1 and dlxtp_1 (56 before) and 4 for the extracted dfxtp_1 (32
+before), the same 812 transients a cell and the same t* to the femtosecond.
 
 Single-cell runs on 2 cores
 ---------------------------
@@ -131,7 +157,8 @@ The README's quick start and the other modes of ``onsetcontour characterise``
 for one cell, each on a clean clone or a fresh build folder with an empty
 ngspice cache, pinned to cores 6 and 7 of this otherwise idle 8-core machine
 with ``taskset -c 6,7``. Each run is the plain dfxtp_1 at tt_025C_1v80, 20
-ngspice sessions (12 search sessions and 8 table sessions).
+ngspice sessions (12 search sessions and 8 table sessions). They predate the
+grid search and the grouped delay sessions.
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,7 @@ They judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, an
 | `onsetcontour check tables` | table playback |
 | `onsetcontour check mapping` | mapping check |
 | `onsetcontour pending` | prints and checks signoff/pending |
-| `python3 -m onsetcontour.benchmark` | benchmarks the contour search |
+| `python3 -m onsetcontour.benchmark` | benchmarks the contour search, or with `--rebuild` the CI rebuild's searches with wide and with predicted brackets |
 
 ## Documentation
 

@@ -40,7 +40,7 @@ plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose fir
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 
-The master_length patch was also run by command through the predicted rebuild, on a patched clone at ba38953 (`python3 -m onsetcontour characterise --cell dfxtp_1 --limits-only --origins results --predict results`). Its 48 tasks took 2,893 transients (60 a task against 10 on a clean copy), because the moved crossings lie beyond the predicted brackets and their four doublings, and the searches fell back to the wide bracket. The run then stopped on a value: s∞ of rising data at 1.5/1.5 ns came out at 150.000 ps against the committed 114.500 ps.
+The master_length patch was also run by command through the predicted rebuild, on a patched clone at ba38953 (`python3 -m onsetcontour characterise --cell dfxtp_1 --limits-only --origins results --predict results`). Its 48 tasks took 2,893 transients (60 a task, where the clean copy took 10 with the bracket of that commit, one step either side of the committed crossing), because the moved crossings lie beyond the predicted brackets and their four doublings, and the searches fell back to the wide bracket. The run then stopped on a value: s∞ of rising data at 1.5/1.5 ns came out at 150.000 ps against the committed 114.500 ps.
 
 ## Window playback
 
@@ -102,4 +102,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests and CI
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, rebuilds the sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray (which signoff compares with the committed one), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, writes the device tables of the plain dfxtp_1 and plays them back, runs the mapping check and both signoff configurations with their faults, and guards the pending list. [doc/ci_budget.rst](ci_budget.rst) gives the measured time of each step. The run takes 2019 s on 8 cores (clean clone at bdbedc2), in which the rebuild's limits at the kit's pairs equal the committed windows results of every job, and misses its bound of 60 minutes on 2 cores, by an estimate of 85 to 100 minutes, which stands on signoff/pending.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of bc3f335 on 2 cores, which was green in 4523 s: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing. The run misses its bound of 60 minutes on 2 cores, which stands on signoff/pending.

@@ -65,12 +65,12 @@ The equal-slack offset there is 28.46 ps for rising data and 23.16 ps for fallin
 
 reports/plain/tt_025C_1v80/contour_benchmark.md gave the first baseline, before the grid search: 13.0 ngspice transients and 4.36 CPU seconds per confirmed crossing for the two dfxtp_1 sessions at the 0.01/0.01 ns pair, the model load and the limit searches included (`python3 -m onsetcontour.benchmark` at 964ca84, pinned to one core of an otherwise idle machine). The same benchmark gave 5.79 s with all eight cores busy, so CPU seconds depend on the load of the machine and transients do not.
 
-reports/plain/tt_025C_1v80/rebuild_benchmark.md is the baseline that the solver's brackets are measured against. It runs the 48 search tasks of the CI rebuild of the plain dfxtp_1 (s∞, h∞ and the 45° ray at every slew pair of its index) twice from empty caches, side by side in one run (`python3 -m onsetcontour.benchmark --rebuild --workers 2` at 81038db, with the unseen-point playback of every library running beside it on this 8-core machine):
+reports/plain/tt_025C_1v80/rebuild_benchmark.md is the baseline that the solver's brackets are measured against. It runs the 48 search tasks of the CI rebuild of the plain dfxtp_1 (s∞, h∞ and the 45° ray at every slew pair of its index) twice from empty caches, side by side in one run (`python3 -m onsetcontour.benchmark --rebuild --workers 6` at bc3f335, on this otherwise idle 8-core machine):
 
 | run | transients a task | transients a bisection | predicted brackets missed | CPU (s) |
 |---|---|---|---|---|
-| wide bracket | 48.2 | 15.72 | | 1569 |
-| predicted from the committed result | 10.0 | 3.00 | 0 of 144 | 273 |
+| wide bracket | 48.2 | 15.72 | | 1647 |
+| predicted from the committed result | 7.0 | 2.00 | 0 of 144 | 291 |
 
 Both runs found the same s∞, h∞ and 45° point in all 48 tasks. The transients a task count the settled point too.
 
