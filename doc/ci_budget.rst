@@ -12,83 +12,136 @@ took 4523 s, which misses the 60-minute bound by 923 s and keeps 1877 s below
 the 90 minutes that a 2-core run must stay under. The miss stands on
 signoff/pending (``onsetcontour:budget:ci_two_cores``). The run found the pip
 packages already in the Python installation and installed no Debian package.
+The 8-core columns are a clean-clone run of 19c5714 on every core of the same
+machine (03:03 to 03:44 UTC), also green, whose code equals bc3f335's: the
+commit between them changed documents and the text of the budget row on the
+pending list only. CPU seconds of the two runs differ for the reason given
+under The rebuild.
 
 .. list-table::
    :header-rows: 1
-   :widths: 56 14 14
+   :widths: 48 13 13 13 13
 
    * - Step
      - 2 cores, wall (s)
      - 2 cores, CPU (s)
+     - 8 cores, wall (s)
+     - 8 cores, CPU (s)
    * - Debian packages (git, patch)
+     - 0
+     - 0
      - 0
      - 0
    * - Tools and PDK present
      - 0
      - 0
+     - 0
+     - 0
    * - Tool versions
      - 2
      - 1
+     - 2
+     - 2
    * - Tests (``pip install -e . && python3 -m pytest -v``, 801 tests)
      - 657
      - 854
+     - 648
+     - 843
    * - Extract dfxtp_1 and dlclkp_2 with Magic
      - 3
      - 4
+     - 2
+     - 3
    * - Device tables of dfxtp_1 at tt_025C_1v80 (16 sessions)
      - 333
      - 643
+     - 130
+     - 855
    * - Table playback, plain
      - 11
      - 11
+     - 14
+     - 15
    * - Rebuild the sample (``--limits-only --origins results --predict results``, 71 sessions)
      - 1907
      - 3778
+     - 735
+     - 5531
    * - Rebuild the plain corner headers
      - 3
      - 3
+     - 3
+     - 4
    * - Rebuild the extracted corner headers
+     - 2
+     - 3
      - 2
      - 3
    * - Window playback, plain
      - 68
      - 121
+     - 46
+     - 154
    * - Contour agreement, plain
      - 63
      - 119
+     - 69
+     - 136
    * - Constraint playback, plain
      - 87
      - 167
+     - 34
+     - 224
    * - Window playback, extracted
      - 79
      - 142
+     - 53
+     - 177
    * - Contour agreement, extracted
      - 71
      - 126
+     - 83
+     - 147
    * - Constraint playback, extracted
      - 27
      - 49
+     - 18
+     - 54
    * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1, 8 sessions)
      - 394
      - 752
+     - 162
+     - 971
    * - Unseen-point playback, extracted (dfxtp_1, 4 sessions)
      - 282
      - 529
+     - 183
+     - 634
    * - Mapping check
+     - 3
+     - 4
      - 3
      - 4
    * - ``signoff run signoff/plain.toml`` (with its five faults)
      - 521
      - 989
+     - 239
+     - 1275
    * - ``signoff run signoff/extracted.toml``
      - 9
+     - 13
+     - 7
      - 13
    * - Pending list guard
      - 1
      - 2
+     - 2
+     - 3
    * - Whole run
      - 4523
      - 8310
+     - 2435
+     - 11048
 
 Allowances
 ----------
