@@ -94,10 +94,12 @@ def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=N
 
     # Hold the two runs to the same points
     def points(searches):
-        return {result.task.named("x").replace("-predicted", "") + f" {result.task.data_slew:g}":
+        return {(result.task.cell, result.task.netlist.source, result.task.pin, result.task.state.label, result.task.edge,
+                 result.task.clock_slew, result.task.data_slew):
                 (result.setup.limit, result.hold.limit, tuple(found.radius for found in result.rays)) for result in searches}
     wide, predicted = points(runs["wide"][0]), points(runs["predicted"][0])
-    differ = sorted(key for key in wide if wide[key] != predicted.get(key))
+    differ = [" ".join(f"{part:g}" if isinstance(part, float) else part for part in key)
+              for key in sorted(wide) if wide[key] != predicted.get(key)]
     if set(wide) != set(predicted):
         raise spice.SpiceError("the wide and predicted runs did not search the same tasks")
 

@@ -236,7 +236,8 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
     written, every = [], []
     for job, (header, netlist, found), results_of_job, groups in zip(jobs, planned, mine, later):
         searches = [result for result in results_of_job if isinstance(result, windows.SearchResult)]
-        rays_found = [result for result in searches if result.task.rays] + searched([next(crossed) for _ in groups])
+        common = searched([next(crossed) for _ in groups])
+        rays_found = [result for result in searches if result.task.rays] + common
         rows = [row for result in results_of_job if isinstance(result, tables.RowSession) for row in result.rows]
         capacitances = next(result for result in results_of_job if isinstance(result, tables.Capacitances))
         folder = Path(out) / "results" / job.source / job.corner
@@ -257,7 +258,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         write_tables(folder / f"{job.cell}.tables.csv", header, rows, name)
         write_capacitances(folder / f"{job.cell}.capacitance.csv", capacitances, name)
         written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
-        every.append(searches + [result for result in rays_found if not any(result is search for search in searches)])
+        every.append(searches + common)
     print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
     if predict is not None:
         print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)
