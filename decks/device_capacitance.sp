@@ -1,12 +1,14 @@
 * {{title}}
-* Terminal capacitances of one device over Vgs, Vds and Vbs, with the source grounded.
-* Every gate voltage has four copies of the device. Each copy has one terminal driven
-* through its own 0 V source with a 90 degree AC excitation and the others held, so
-* the real part of that source's current is omega times the terminal's capacitance
-* to everything else, overlap and junctions included. One AC solve a (Vds, Vbs) point
-* prints one @c line, and per gate voltage eight values: the drain and source junction
-* capacitances, the model's own Vbs and Vds behind the series resistances (its
-* junction voltages), then the gate, drain, source and bulk copies.
+* Capacitance matrix of one device over Vgs, Vds and Vbs, with the source grounded.
+* Every gate voltage has three copies of the device, one each for the gate, drain and
+* source. Each copy has that terminal driven through its own 0 V source with a 90 degree
+* AC excitation and the other two held through 0 V sources, so the real part of each
+* source's current is omega times one entry of the matrix, overlap and junctions
+* included. The bulk row and column follow in Python from charge conservation. One AC
+* solve a (Vds, Vbs) point prints one @c line, and per gate voltage thirteen values: the
+* drain and source junction capacitances, the model's own Vbs and Vds behind the series
+* resistances (its junction voltages), then the gate, drain and source currents of the
+* gate copy, the drain copy and the source copy in turn.
 
 {{models}}
 .temp {{temp}}
@@ -18,8 +20,13 @@ vbulk bulk 0 0
 {{copies}}
 
 .control
+* Keep only the source currents that the @c lines print, which cuts the session by a third
+save {{saved}}
+
 * sweep settings
-let drain_values = {{drain_first}} + {{drain_step}} * vector({{drain_count}})
+* compose reads "a -b" as one subtraction, so the drain list arrives shifted positive
+compose drain_shifted values {{drain_shifted}}
+let drain_values = drain_shifted - {{shift}}
 let bulk_values = {{bulk_first}} + {{bulk_step}} * vector({{bulk_count}})
 let n = 0
 let m = 0

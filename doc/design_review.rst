@@ -86,7 +86,8 @@ Serious findings
        ``tests/test_device_roundtrip.py::test_transmission_gate_held_off_reads``
        reads an n- and a p-channel table at four held-off states, and table
        playback's point "held off, gate a supply low" compares one with
-       ngspice. The solver's miss log is not built yet.
+       ngspice. The solver names every refused point with its device, nodes
+       and time (solver round, case 2).
    * - 5
      - Mode changes kept the wrong reference.
      - ss_125C_1v60 took the header of ss_100C_1v60 and wrote 100 C. The
@@ -406,3 +407,67 @@ findings, timed paths) belong to parts that the pending list names.
        dfxtp_1 tasks and gets the committed points. The master_length patch,
        run by command through the predicted rebuild, fell back to the wide
        bracket and stopped on a moved s∞ (doc/checks.md, Faults).
+
+Solver round
+------------
+
+Building the transient solver against ngspice on the plain dfxtp_1 at
+tt_025C_1v80 found four serious cases in the device tables and the solver
+equations, each shown by an ngspice run of the same stimulus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 1
+     - Terminal capacitances to ground leave out the coupling between
+       terminals.
+     - With each terminal's own capacitance grounded, the solver's settled
+       clock-to-Q of rising data was 147.7 ps against ngspice's 168.0 ps
+       (−12%).
+     - The capacitance deck measures the gate, drain and source block of
+       the capacitance matrix (three copies a gate voltage, the other
+       terminals held through 0 V sources), and the bulk row and column
+       follow from charge conservation. The same settled delay then read
+       168.1 ps, and 169.9 ps once the solver stepped on charges (case 4).
+     - ``tests/test_device_tables.py::test_bulk_row_and_column_by_hand``,
+       table playback of the bulk capacitance against ngspice's own bulk
+       copy, and solver agreement.
+   * - 2
+     - A grid of ±(supply + 0.1 V) is too narrow for the solver.
+     - In ngspice at 10 ps edges, a_27_47# overshoots to 1.98 V, the node
+       between X10 and X2 is bootstrapped to 2.28 V and a_1017_47# falls to
+       −0.34 V, so devices see Vds of 2.28 V and a forward Vbs of 0.48 V.
+       The solver stopped at the first clock edge.
+     - Currents span ±(supply + 0.6 V), capacitances add points at 0.25,
+       0.4 and 0.6 V past the supply, and Vbs runs to 0.5 V forward. A
+       Newton iterate that leaves the tables halves the step, and a
+       converged point outside them stops the run with the device, its
+       nodes and the time.
+     - ``tests/test_device_tables.py::test_current_axis_reaches_past_the_bootstrapped_nodes``
+       and ``tests/test_solver.py::test_a_device_outside_its_table_fails``.
+   * - 3
+     - Taking the drain current to leave through the source moves the drain
+       junction's leakage onto the source node.
+     - The node between X10 and X2, held only by pA leakage, settled at
+       0 V in the solver and at 1.80 V in ngspice, and the next clock edge
+       pushed it to −0.5 V, off the tables.
+     - The current deck reads the source's own 0 V source as well, the
+       tables hold both currents, and the solver returns their sum through
+       the bulk.
+     - ``tests/test_device_tables.py::test_currents_land_gate_fastest``
+       with a source current that differs from the drain's, and solver
+       agreement on falling data.
+   * - 4
+     - Stepping on C·dV does not conserve charge on a floating node.
+     - With capacitances in place of charges, the same node drifted within
+       one clock cycle.
+     - Charges are integrated from the capacitance matrix when the tables
+       are loaded, and the solver steps on them.
+     - ``tests/test_solver.py`` (RC ramp against its hand solution) and
+       solver agreement.

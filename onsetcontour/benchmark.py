@@ -7,10 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, project, spice, windows
+from . import characterise, kit, playback, project, spice, windows
 from .cells import cell as cell_named
 from .cells import resolve
 from .header import read_header
+from .solver import batch
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -128,6 +129,60 @@ def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=N
     return 1 if differ else 0
 
 
+def solver(build=Path("build/benchmark"), report=None, skews=12):
+    """CPU seconds per solver transient and per ngspice transient at the same dfxtp_1 points, one after the other in
+    one run, and the solver's batch throughput. ngspice's cost a transient is the difference between a session of
+    skews + 1 transients and one of 2, so the model load falls out."""
+    name = characterise.run_name("benchmark solver")
+    shutil.rmtree(Path(build) / "cache", ignore_errors=True)
+    job = characterise.Job(CELL, CORNER, "plain")
+    _, netlist, planned = characterise.plan(job, Path(build))
+    task = next(task for function, arguments in planned if function is windows.run_group for task in arguments[0]
+                if task.edge == "rise" and (task.clock_slew, task.data_slew) == PAIR)
+    committed = characterise.read_results(Path("results") / "plain" / CORNER / f"{CELL}.csv")
+    row = next(values for key, values in committed.items() if key[:4] == ("D", "rise") + PAIR)
+    points = [row["s_inf_ps"] + (row["setup_window_ps"] - row["s_inf_ps"]) * (at + 0.5) / skews for at in range(skews)]
+    devices = Path("build") / "devices"
+
+    # ngspice: two sessions of the window playback deck, 2 and skews + 1 transients
+    measured = {}
+    for count in (1, skews):
+        before = child_cpu()
+        playback.session(task, "setup", points[:count], Path(build))
+        measured[count] = child_cpu() - before
+        print(f"benchmark: ngspice session of {count + 1} transients in {measured[count]:.1f} CPU s", flush=True)
+    ngspice = (measured[skews] - measured[1]) / (skews - 1)
+
+    # Solver: the settled point alone, then the settled point and every skew in one batch
+    found = {}
+    for count in (1, skews):
+        before = time.process_time()
+        batch.solve(task, [("setup", skew) for skew in points[:count]], devices)
+        found[count] = time.process_time() - before
+        print(f"benchmark: solver batch of {count + 1} transients in {found[count]:.1f} CPU s", flush=True)
+    single = found[1] / 2
+    batched = found[skews] / (skews + 1)
+    lines = [f"# Solver benchmark, {CELL}, plain netlist, {CORNER}", "", f"Made by {name}.", "",
+             f"The D rising task at clock and data slew {PAIR[0]:g}/{PAIR[1]:g} ns: the settled point and {skews} setup "
+             f"skews spread from s∞ to the window's edge, simulated once by ngspice (decks/window_playback.sp) and once "
+             "by the solver, one after the other in this run. ngspice's cost a transient is the difference between its "
+             f"sessions of {skews + 1} and 2 transients over {skews - 1}, so the model load is left out. The solver's is "
+             "its CPU time over its transients, with the batch of 2 standing for one transient at a time.", "",
+             "| | CPU s a transient |", "|---|---|",
+             f"| ngspice, model load left out | {ngspice:.2f} |",
+             f"| ngspice session of 2, model load included | {measured[1] / 2:.2f} |",
+             f"| solver, batch of 2 | {single:.2f} |",
+             f"| solver, batch of {skews + 1} | {batched:.2f} |", "",
+             f"The solver's batch of {skews + 1} ran {(skews + 1) / found[skews]:.2f} skews a CPU second, and one of "
+             f"its transients cost as much as {batched / ngspice:.2f} ngspice transients with the model load left out. "
+             "Most of a batch's time is spent once a step for all its members, so a larger batch costs less a skew."]
+    text = "\n".join(lines) + "\n"
+    if report is not None:
+        project.write_report(Path(report), text, same=lambda body: body)
+    print(text, flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onsetcontour.benchmark", description="contour search benchmark")
     parser.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
@@ -135,10 +190,16 @@ def main(argv=None):
                         help="the rebuild's searches with the wide and with predicted brackets, side by side")
     parser.add_argument("--cell", action="append", help="with --rebuild: cell name, full or short (default: dfxtp_1)")
     parser.add_argument("--workers", type=int, default=None, help="with --rebuild: parallel ngspice sessions")
+    parser.add_argument("--solver", action="store_true",
+                        help="CPU seconds a transient of the solver and of ngspice at the same dfxtp_1 points")
     parser.add_argument("--report", type=Path, default=None,
-                        help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md, or rebuild_benchmark.md")
+                        help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md, rebuild_benchmark.md or "
+                             "solver_benchmark.md")
     arguments = parser.parse_args(argv)
     root = project.root()
+    if arguments.solver:
+        report = arguments.report or root / "reports" / "plain" / CORNER / "solver_benchmark.md"
+        return solver(build=root / "build" / "benchmark", report=report)
     if arguments.rebuild:
         jobs = [characterise.Job(resolve(cell), CORNER, arguments.netlist) for cell in arguments.cell or [CELL]]
         report = arguments.report or root / "reports" / arguments.netlist / CORNER / "rebuild_benchmark.md"

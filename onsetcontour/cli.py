@@ -14,6 +14,8 @@ from .devices import sweep as device_sweep
 from .header import HeaderError
 from .kit import KitError
 from .netlist import NetlistError, extract_cells
+from .solver import agreement as solver_agreement
+from .solver.circuit import SolverError
 from .spice import SpiceError
 
 # The fixed sample that CI rebuilds and signoff's [[rebuilt]] entries name. Cells and corners added later do not join
@@ -92,12 +94,13 @@ def main(argv=None):
     listed.add_argument("file", nargs="?", type=Path, default=None, help="default: the project's signoff/pending")
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping", "tables"],
+    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping", "tables", "solver"],
                        help="windows: play the committed windows back at unused skews; agreement: sweep each committed contour "
                             "crossing of dfxtp_1 densely; playback: run each written setup and hold pulse and the pulse 2 ps inward; "
                             "unseen: play each written constraint table between its index points; "
                             "mapping: map a small design with each written Liberty in Yosys; "
-                            "tables: read every device table of a cell against fresh ngspice operating points")
+                            "tables: read every device table of a cell against fresh ngspice operating points; "
+                            "solver: the transient solver's clock-to-Q of dfxtp_1 against ngspice at unused skews")
     check.add_argument("--cell", action="append",
                        help="playback, unseen and tables: cell name, full or short (repeatable); default: every written "
                             "cell, and dfxtp_1 for tables")
@@ -113,7 +116,7 @@ def main(argv=None):
 
     try:
         return _command(parser, check, arguments, argv)
-    except (KitError, HeaderError, NetlistError, SpiceError, ValueError, contour_check.CheckError,
+    except (KitError, HeaderError, NetlistError, SpiceError, SolverError, ValueError, contour_check.CheckError,
             mapping.MappingError, pending.PendingError) as error:
         print(f"onsetcontour: {error}", file=sys.stderr)
         return 1
@@ -166,6 +169,15 @@ def _command(parser, check, arguments, argv):
         return 2
 
     reports = _given(arguments, "out", root / "reports")
+    if arguments.name == "solver":
+        if arguments.cell or arguments.corner or (arguments.pair and len(arguments.pair) > 1):
+            raise ValueError("check solver runs dfxtp_1 at tt_025C_1v80 at one slew pair, so it takes no --cell or --corner")
+        pair = tuple(arguments.pair[0]) if arguments.pair else solver_agreement.PAIR
+        folder = Path(arguments.netlist) / solver_agreement.CORNER
+        return solver_agreement.solver_agreement(
+            arguments.netlist, root / "results" / folder / f"{solver_agreement.CELL}.csv",
+            report=reports / folder / "solver_agreement.md" if not arguments.pair else None, build=build,
+            workers=arguments.workers, pair=pair)
     if arguments.name == "tables":
         if arguments.pair:
             raise ValueError("check tables reads devices at operating points, so it takes no --pair")

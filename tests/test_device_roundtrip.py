@@ -28,14 +28,18 @@ def fake_tables(device, corner, path):
     """A table file written by the product's writer from made-up sweep results."""
     grid = sweep.axes(corner.vdd, device.polarity)
     gate, drain, bulk = np.meshgrid(*grid["current"], indexing="ij")
-    current = sweep.Swept(sweep.Sweep(device, corner, "current"), current_of(gate, drain, bulk), "a" * 64, 0.0)
+    drain_current = current_of(gate, drain, bulk)
+    current = sweep.Swept(sweep.Sweep(device, corner, "current"),
+                          np.stack([drain_current, -drain_current + 1e-12], axis=-1), "a" * 64, 0.0)
     voltages = np.sort(sweep.junction_axis(corner.vdd, device.polarity))
     current.junctions = [voltages, junction_of(voltages, 0), voltages, junction_of(voltages, 1)]
 
     # Capacitances less their junctions, with the junction voltages taken as the terminal ones
     gate, drain, bulk = np.meshgrid(*grid["capacitance"], indexing="ij")
     values = np.stack([capacitance_of(gate, drain, bulk, at) for at in range(len(TERMINALS))]
-                      + [bulk - drain, bulk], axis=-1)
+                      + [bulk - drain, bulk]
+                      + [capacitance_of(gate, drain, bulk, row) if row == column else -0.1e-15 * (row + 2 * column + 1) + 0 * gate
+                         for row in range(len(TERMINALS)) for column in range(len(TERMINALS))], axis=-1)
     capacitance = sweep.Swept(sweep.Sweep(device, corner, "capacitance"), values, "b" * 64, 0.0)
     return sweep.write_table(path, device, corner, current, capacitance)
 
@@ -65,13 +69,13 @@ def test_round_trip_keeps_units_axes_and_names(tmp_path):
         assert str(archive["capacitance_unit"]) == "fF"
         assert str(archive["corner"]) == "ss_n40C_1v60"
         assert float(archive["vdd"]) == 1.6
-        assert archive["current_vgs"][0] == pytest.approx(-1.7)
-        assert archive["current_vbs"][-1] == pytest.approx(0.3)
+        assert archive["current_vgs"][0] == pytest.approx(-2.2)
+        assert archive["current_vbs"][-1] == pytest.approx(0.5)
     table = DeviceTable(path)
     assert table.name == "sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"
     assert float(table.current(1.0, 1.0, 0.0)) == pytest.approx(current_of(1.0, 1.0, 0.0), rel=1e-9)
-    with pytest.raises(TableError, match="vgs lies outside its grid -1.7 to 1.7 V"):
-        table.current(1.75, 0.0, 0.0)
+    with pytest.raises(TableError, match="vgs lies outside its grid -2.2 to 2.2 V"):
+        table.current(2.25, 0.0, 0.0)
 
 
 def test_junction_jump_lands_on_its_own_side(tmp_path):
@@ -104,8 +108,9 @@ def test_only_stale_devices_are_swept(tmp_path, monkeypatch, capsys):
     def fake_sweep(task, build):
         swept.append(task.name)
         made = DeviceTable(fake_tables(task.device, corner, tmp_path / f"{task.device.stem}.npz"))
-        values = made.current_grid.values if task.quantity == "current" else np.concatenate(
-            [made.capacitance_grid.values, made.junction_grid.values], axis=-1)
+        values = np.stack([made.current_grid.values, made.source_grid.values], axis=-1) if task.quantity == "current" else np.concatenate(
+            [made.capacitance_grid.values, made.junction_grid.values,
+             made.coupling_grid.values.reshape(made.coupling_grid.values.shape[:3] + (-1,))], axis=-1)
         result = sweep.Swept(task, values, digests[(task.device, task.quantity)], 0.0, task.name)
         if task.quantity == "current":
             result.junctions = [made.junctions[0][0], made.junctions[0][1], made.junctions[1][0], made.junctions[1][1]]

@@ -34,6 +34,13 @@ def capacitance_fF(vgs, vds, vbs, terminal):
     return 1 + (terminal + 1) * vgs ** 2 + 0.5 * math.sin(vds + terminal) + 0.2 * (terminal + 1) * vbs ** 3 + 0.13 * vgs * vds
 
 
+def coupling_fF(vgs, vds, vbs, row, column):
+    """Each terminal's own capacitance on the diagonal, and couplings that differ by row and column off it."""
+    if row == column:
+        return capacitance_fF(vgs, vds, vbs, row)
+    return -(0.1 * (row + 1) + 0.03 * (column + 2) + 0.2 * vgs ** 2 * (row + 1) + 0.07 * vds * (column + 1) + 0.05 * vbs)
+
+
 def near(expected, rel=1e-12):
     """Relative closeness only, because pytest's default floor of 1e-12 would pass any femtofarad."""
     return pytest.approx(expected, rel=rel, abs=0)
@@ -50,7 +57,10 @@ def fields(**changes):
              "process": np.array("tt"), "temp": np.array(25.0), "vdd": np.array(1.8),
              "current_unit": np.array("uA"), "capacitance_unit": np.array("fF"),
              "current": on_grid(current_uA, CURRENT_AXES),
+             "source_current": -on_grid(current_uA, CURRENT_AXES) + 0.001,
              "capacitance": np.stack([on_grid(capacitance_fF, CAPACITANCE_AXES, k) for k in range(4)], axis=-1),
+             "coupling": np.stack([np.stack([on_grid(coupling_fF, CAPACITANCE_AXES, row, column) for column in range(4)],
+                                            axis=-1) for row in range(4)], axis=-2),
              "junction_voltage": np.stack([on_grid(lambda g, d, b: b - d, CAPACITANCE_AXES),
                                            on_grid(lambda g, d, b: b, CAPACITANCE_AXES)], axis=-1),
              "drain_junction_voltage": JUNCTION_AXIS, "drain_junction": DRAIN_JUNCTION,
@@ -331,15 +341,31 @@ def drain_current(i, j, n):
     return 1e-6 * (1 + i + 10 * j + 100 * n)
 
 
+def source_current(i, j, n):
+    """A source current that is not the drain current's negative, as a junction leakage makes it."""
+    return -drain_current(i, j, n) + 1e-12 * (1 + i + 2 * j + 3 * n)
+
+
 def current_lines():
-    return [f"@id {n} " + " ".join(f"{drain_current(i, j, n):.10e}" for j in range(len(DRAIN)) for i in range(len(GATE)))
-            for n in range(len(BULK))]
+    lines = []
+    for n in range(len(BULK)):
+        lines.append(f"@id {n} " + " ".join(f"{drain_current(i, j, n):.10e}" for j in range(len(DRAIN)) for i in range(len(GATE))))
+        lines.append(f"@is {n} " + " ".join(f"{source_current(i, j, n):.10e}" for j in range(len(DRAIN)) for i in range(len(GATE))))
+    return lines
 
 
 def cap_parts(i, m, n):
     """Stored capacitances, both junctions and the internal Vbs and Vds at one point."""
     stored = [1e-15 * (k + 1) + 1e-17 * (i + 3 * m + 7 * n) for k in range(4)]
     return stored, 0.5e-15 + 1e-18 * (i + m), 0.4e-15 + 1e-18 * n, -0.1 - 0.01 * n - 0.001 * i, 0.02 * m - 0.003
+
+
+def coupling_parts(i, m, n):
+    """A capacitance matrix less its junctions whose entries all differ, with cap_parts on its diagonal."""
+    stored = cap_parts(i, m, n)[0]
+    block = np.array([[-1e-16 * (1 + row + 4 * column) - 1e-18 * (i + m + n) for column in range(3)] for row in range(3)])
+    block[np.diag_indices(3)] = stored[:3]
+    return sweep.full_matrix(block)
 
 
 def capacitance_lines():
@@ -350,8 +376,16 @@ def capacitance_lines():
             words = []
             for i in range(len(gate)):
                 stored, capbd, capbs, vbs, vds = cap_parts(i, m, n)
-                currents = [stored[0], stored[1] + capbd, stored[2] + capbs, stored[3] + capbd + capbs]
-                words += [capbd, capbs, vbs, vds] + [OMEGA * value for value in currents]
+                matrix = coupling_parts(i, m, n)
+                matrix[1, 1] += capbd
+                matrix[2, 2] += capbs
+                matrix[3, 3] += capbd + capbs
+                matrix[1, 3] -= capbd
+                matrix[3, 1] -= capbd
+                matrix[2, 3] -= capbs
+                matrix[3, 2] -= capbs
+                # gate, drain and source driven in turn, each with the three currents, then the bulk copy
+                words += [capbd, capbs, vbs, vds] + [OMEGA * matrix[row, column] for column in range(3) for row in range(3)]
             lines.append(f"@c {n} {m} " + " ".join(f"{word:.12e}" for word in words))
     return lines
 
@@ -362,20 +396,33 @@ def text(lines):
 
 def test_currents_land_gate_fastest(small_axes):
     values = sweep.read_sweep(swept("current"), text(current_lines()))
-    assert values.shape == (3, 4, 2)
-    for at in np.ndindex(values.shape):
-        assert values[at] == near(drain_current(*at), rel=1e-9)
+    assert values.shape == (3, 4, 2, 2)
+    for at in np.ndindex(values.shape[:3]):
+        assert values[at][0] == near(drain_current(*at), rel=1e-9)
+        assert values[at][1] == near(source_current(*at), rel=1e-9)
 
 
 @pytest.mark.parametrize("model, polarity", [(MODEL, 1), ("sky130_fd_pr__pfet_01v8_hvt", -1)])
 def test_capacitances_land_less_their_junctions(small_axes, model, polarity):
     values = sweep.read_sweep(swept("capacitance", model), text(capacitance_lines()))
-    assert values.shape == (2, 3, 2, 6)
+    assert values.shape == (2, 3, 2, 22)
     for i, m, n in np.ndindex(values.shape[:3]):
         stored, _, _, vbs, vds = cap_parts(i, m, n)
-        assert values[i, m, n, :4] == near(stored, rel=1e-9)
+        assert values[i, m, n, :3] == near(stored[:3], rel=1e-9)
+        assert values[i, m, n, 3] == near(coupling_parts(i, m, n)[3, 3], rel=1e-9)
+        assert values[i, m, n, 6:] == near(coupling_parts(i, m, n).ravel(), rel=1e-9)
         assert values[i, m, n, 4] == near(polarity * (vbs - vds), rel=1e-9)
         assert values[i, m, n, 5] == near(polarity * vbs, rel=1e-9)
+
+
+def test_bulk_row_and_column_by_hand():
+    """The bulk entries of a gate, drain and source block whose entries all differ, worked by hand."""
+    block = np.array([[2.0, -0.7, -0.5], [-0.6, 1.5, -0.2], [-0.9, -0.1, 1.3]])
+    matrix = sweep.full_matrix(block)
+    assert matrix[:3, 3].tolist() == pytest.approx([-0.8, -0.7, -0.3])
+    assert matrix[3, :3].tolist() == pytest.approx([-0.5, -0.7, -0.6])
+    assert matrix[3, 3] == pytest.approx(1.8)
+    assert matrix.sum(axis=0) == pytest.approx(np.zeros(4)) and matrix.sum(axis=1) == pytest.approx(np.zeros(4))
 
 
 def drop(lines, at):
@@ -409,7 +456,13 @@ GARBLED = {
 }
 
 
-@pytest.mark.parametrize("garble", GARBLED.values(), ids=GARBLED.keys())
+# The current session prints an @id and an @is line a bulk step, so its two @id lines are 0 and 2
+GARBLED_CURRENT = GARBLED | {"out of order": lambda lines: swap(lines, 0, 2),
+                             "source lines out of order": lambda lines: swap(lines, 1, 3),
+                             "missing source line": lambda lines: drop(lines, 3)}
+
+
+@pytest.mark.parametrize("garble", GARBLED_CURRENT.values(), ids=GARBLED_CURRENT.keys())
 def test_garbled_current_lines_are_refused(small_axes, garble):
     with pytest.raises(SpiceError):
         sweep.read_sweep(swept("current"), text(garble(current_lines())))
@@ -417,7 +470,7 @@ def test_garbled_current_lines_are_refused(small_axes, garble):
 
 def test_the_sentinel_is_refused(small_axes):
     lines = current_lines()
-    lines[1] = "@id 1 -999"
+    lines[2] = "@id 1 -999"
     with pytest.raises(SpiceError, match="stopped short"):
         sweep.read_sweep(swept("current"), text(lines))
 
@@ -495,8 +548,8 @@ def test_symmetric_axis():
 @pytest.mark.parametrize("vdd", [1.6, 1.8, 1.95])
 def test_bulk_axis_both_polarities(vdd):
     n_axis, p_axis = sweep.bulk_axis(vdd, 1), sweep.bulk_axis(vdd, -1)
-    assert n_axis[-1] == 0.3 and n_axis[0] <= -(vdd + 0.1) + 1e-9
-    assert p_axis[0] == -0.3 and p_axis[-1] >= vdd + 0.1 - 1e-9
+    assert n_axis[-1] == 0.5 and n_axis[0] <= -(vdd + 0.5) + 1e-9
+    assert p_axis[0] == -0.5 and p_axis[-1] >= vdd + 0.5 - 1e-9
     assert np.array_equal(p_axis, -n_axis[::-1])
     for axis in (n_axis, p_axis):
         assert np.allclose(np.diff(axis), 0.1, atol=1e-12) and 0.0 in set(axis)
@@ -504,8 +557,22 @@ def test_bulk_axis_both_polarities(vdd):
 
 
 def test_bulk_axis_at_1v8():
-    assert sweep.bulk_axis(1.8, 1) == pytest.approx(np.round(np.arange(-19, 4) * 0.1, 6), abs=1e-12)
-    assert sweep.bulk_axis(1.8, -1) == pytest.approx(np.round(np.arange(-3, 20) * 0.1, 6), abs=1e-12)
+    assert sweep.bulk_axis(1.8, 1) == pytest.approx(np.round(np.arange(-23, 6) * 0.1, 6), abs=1e-12)
+    assert sweep.bulk_axis(1.8, -1) == pytest.approx(np.round(np.arange(-5, 24) * 0.1, 6), abs=1e-12)
+
+
+def test_capacitance_axis_at_1v8():
+    """The 0.1 V grid over +-1.9 V and the outer points at 2.05, 2.2 and 2.4 V on both sides."""
+    axis = sweep.capacitance_axis(1.8)
+    assert axis[:4] == pytest.approx([-2.4, -2.2, -2.05, -1.9]) and axis[-4:] == pytest.approx([1.9, 2.05, 2.2, 2.4])
+    assert len(axis) == 45 and np.allclose(np.diff(axis[3:-3]), 0.1)
+
+
+def test_current_axis_reaches_past_the_bootstrapped_nodes():
+    """Vds of 2.28 V and Vgs of 1.97 V lie inside the current grid at 1.8 V."""
+    gate, drain, bulk = sweep.axes(1.8, 1)["current"]
+    assert gate[0] == pytest.approx(-2.4) and drain[-1] == pytest.approx(2.4) and len(gate) == 97
+    assert bulk[0] == pytest.approx(-2.3) and bulk[-1] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("model, polarity", [("sky130_fd_pr__nfet_01v8", 1), ("sky130_fd_pr__special_nfet_01v8", 1),

@@ -15,9 +15,21 @@ CURRENT_STEP = 0.05
 CAPACITANCE_STEP = 0.1
 BULK_STEP = 0.1
 MARGIN = 0.1
-FORWARD_BULK = 0.3
+FORWARD_BULK = 0.5
+# The solver meets nodes well past the rails: a floating node between two off devices is bootstrapped to 2.28 V and
+# an inverted clock overshoots to 1.98 V at a 10 ps clock edge (dfxtp_1 at tt_025C_1v80), so a device sees Vds up
+# to 2.28 V, Vgs to 1.97 V and a forward Vbs of 0.48 V. Currents cover 0.6 V past the supply at the fine step, and
+# capacitances add these points past the supply to their 0.1 V grid.
+CURRENT_MARGIN = 0.6
+BULK_MARGIN = 0.5
+OUTER = (0.25, 0.4, 0.6)
+# compose reads "a -b" as one subtraction, so a list with negative values goes to the deck shifted positive
+SHIFT = 10.0
 JUNCTION_STEP = 0.02
 STRADDLE = 1e-4
+# The terminals whose couplings the capacitance deck measures; the bulk's follow from them
+SENSED = ("gate", "drain", "source")
+CAPACITANCE_WORDS = len(SENSED) ** 2
 
 # What each gate voltage's copies print ahead of their four AC currents: both junction capacitances and the model's
 # own Vbs and Vds behind the series resistances, in the model's n-channel sense
@@ -82,18 +94,24 @@ def inventory(netlist):
 
 # Axes
 
-def symmetric_axis(vdd, step):
+def symmetric_axis(vdd, step, margin=MARGIN):
     """From -(vdd + margin) to +(vdd + margin) in steps, at whole millivolts."""
-    count = round(2 * (vdd + MARGIN) / step)
-    if not math.isclose(count * step, 2 * (vdd + MARGIN), abs_tol=1e-9):
+    count = round(2 * (vdd + margin) / step)
+    if not math.isclose(count * step, 2 * (vdd + margin), abs_tol=1e-9):
         raise TableError(f"a supply of {vdd:g} V does not fit a grid of {step:g} V")
-    return np.round(-(vdd + MARGIN) + step * np.arange(count + 1), 6)
+    return np.round(-(vdd + margin) + step * np.arange(count + 1), 6)
+
+
+def capacitance_axis(vdd):
+    """The 0.1 V grid over +-(vdd + margin) with the outer points beyond it on either side."""
+    outer = np.round(vdd + np.array(OUTER), 6)
+    return np.concatenate([-outer[::-1], symmetric_axis(vdd, CAPACITANCE_STEP), outer])
 
 
 def bulk_axis(vdd, polarity):
-    """Vbs from +0.3 V down to -(vdd + margin) or beyond, in 0.1 V steps, mirrored for a p-channel device so that it
+    """Vbs from 0.5 V forward down to -(vdd + 0.5 V), in 0.1 V steps, mirrored for a p-channel device so that it
     covers a source a full supply below its n-well."""
-    count = math.ceil((FORWARD_BULK + vdd + MARGIN) / BULK_STEP - 1e-9)
+    count = math.ceil((FORWARD_BULK + vdd + BULK_MARGIN) / BULK_STEP - 1e-9)
     axis = np.round(FORWARD_BULK - BULK_STEP * np.arange(count + 1), 6)[::-1]
     return axis if polarity > 0 else np.round(-axis[::-1], 6)
 
@@ -101,8 +119,8 @@ def bulk_axis(vdd, polarity):
 def axes(vdd, polarity):
     """Current and capacitance axes of a device at a supply, as {quantity: (vgs, vds, vbs)}."""
     bulk = bulk_axis(vdd, polarity)
-    return {"current": (symmetric_axis(vdd, CURRENT_STEP),) * 2 + (bulk,),
-            "capacitance": (symmetric_axis(vdd, CAPACITANCE_STEP),) * 2 + (bulk,)}
+    return {"current": (symmetric_axis(vdd, CURRENT_STEP, CURRENT_MARGIN),) * 2 + (bulk,),
+            "capacitance": (capacitance_axis(vdd),) * 2 + (bulk,)}
 
 
 def junction_counts(vdd, polarity):
@@ -146,7 +164,7 @@ def deck(sweep):
     values |= {"bulk_first": f"{bulk[0]:g}", "bulk_step": f"{bulk[1] - bulk[0]:.6g}", "bulk_count": len(bulk)}
     if sweep.quantity == "current":
         reverse, forward = junction_counts(sweep.corner.vdd, sweep.device.polarity)
-        values |= {"device": sweep.device.line("xdevice", "drain", "gate", "0", "bulk"), "points": len(gate) * len(drain),
+        values |= {"device": sweep.device.line("xdevice", "drain", "gate", "source", "bulk"), "points": len(gate) * len(drain),
                    "first": f"{gate[0]:g}", "last": f"{gate[-1]:g}", "step": f"{CURRENT_STEP:g}", "sentinel": f"{SENTINEL:g}",
                    "instance": f"m.xdevice.m{sweep.device.model}", "straddle": f"{STRADDLE:g}",
                    "junction_step": f"{JUNCTION_STEP:g}", "reverse_count": reverse, "forward_count": forward}
@@ -156,7 +174,7 @@ def deck(sweep):
         for at, voltage in enumerate(gate):
             lines.append(f"vbias{at} bias{at} 0 {voltage:g}")
             copy_lines, copy_branches = copies(sweep.device, f"{at}", {"gate": f"bias{at}", "drain": "drain", "source": "0",
-                                                                        "bulk": "bulk"})
+                                                                        "bulk": "bulk"}, sensed=True)
             lines += copy_lines
             instance = f"m.xgate_{at}.m{sweep.device.model}"
             for name, parameter in JUNCTION_READS:
@@ -166,24 +184,51 @@ def deck(sweep):
             words += copy_branches
         values |= {"copies": "\n".join(lines), "declarations": "\n".join(declarations), "reads": "\n".join(reads),
                    "words": " ".join(words), "frequency": f"{FREQUENCY:g}",
-                   "drain_first": f"{drain[0]:g}", "drain_step": f"{CAPACITANCE_STEP:g}", "drain_count": len(drain)}
+                   "saved": " ".join(word.removeprefix("$&") for word in words if word.endswith("#branch")),
+                   "drain_shifted": " ".join(f"{value + SHIFT:.6g}" for value in drain), "shift": f"{SHIFT:g}",
+                   "drain_count": len(drain)}
         template = "device_capacitance.sp"
     else:
         raise TableError(f"no sweep of {sweep.quantity!r}")
     return spice.Deck(sweep.name, spice.render(template, values), model_files)
 
 
-def copies(device, tag, nodes):
+def copies(device, tag, nodes, sensed=False):
     """Four copies of a device at one bias, each with one terminal driven through its own AC source, and the
-    echo words that print the sources' currents in the order of TERMINALS."""
+    echo words that print the sources' currents in the order of TERMINALS. Where sensed, only the gate, drain and
+    source copies are made, each reaching its other two of those terminals through 0 V sources too, and the words
+    give, for each of the three driven in turn, the gate, drain and source currents."""
     lines, branches = [], []
-    for terminal in TERMINALS:
+    for terminal in SENSED if sensed else TERMINALS:
         own = {**nodes, terminal: f"{terminal}_{tag}"}
         source = f"vac_{terminal}_{tag}"
         lines.append(f"{source} {own[terminal]} {nodes[terminal]} dc 0 ac 1 90")
+        senses = {terminal: source}
+        if sensed:
+            for other in SENSED:
+                if other != terminal:
+                    own[other] = f"{other}_{terminal}_{tag}"
+                    senses[other] = f"vsense_{other}_{terminal}_{tag}"
+                    lines.append(f"{senses[other]} {own[other]} {nodes[other]} 0")
         lines.append(device.line(f"x{terminal}_{tag}", own["drain"], own["gate"], own["source"], own["bulk"]))
-        branches.append(f"$&{source}#branch")
+        if sensed:
+            branches += [f"$&{senses[other]}#branch" for other in SENSED]
+        else:
+            branches.append(f"$&{source}#branch")
     return lines, branches
+
+
+def full_matrix(block):
+    """The 4 x 4 capacitance matrix from its gate, drain and source block (rows the charge, columns the voltage,
+    along two last axes). Charge is conserved and a common shift of all four voltages moves no charge, so every row
+    and column sums to zero, which gives the bulk row and column."""
+    shape = block.shape[:-2]
+    matrix = np.zeros(shape + (4, 4))
+    matrix[..., :3, :3] = block
+    matrix[..., :3, 3] = -block.sum(axis=-1)
+    matrix[..., 3, :3] = -block.sum(axis=-2)
+    matrix[..., 3, 3] = block.sum(axis=(-2, -1))
+    return matrix
 
 
 # Sessions
@@ -218,15 +263,23 @@ def read_sweep(sweep, text):
     """The values of one sweep session's @ lines, every line in its place and every value a number. Capacitances
     come less their junctions, which the reader adds back from the junction table."""
     gate, drain, bulk = axes(sweep.corner.vdd, sweep.device.polarity)[sweep.quantity]
-    tag = "@id" if sweep.quantity == "current" else "@c"
-    records = [record for record in spice.parse(text, {"@id", "@j", "@c", "@end"}) if record.tag == tag]
+    if sweep.quantity == "current":
+        # Drain and source terminal currents, each with its own junction's leakage to the bulk
+        return np.stack([_read_lines(sweep, text, tag, (len(gate), len(drain), len(bulk))) for tag in ("@id", "@is")],
+                        axis=-1)
+    return _read_lines(sweep, text, "@c", (len(gate), len(drain), len(bulk)))
+
+
+def _read_lines(sweep, text, tag, shape):
+    gate, drain, bulk = (range(length) for length in shape)
+    records = [record for record in spice.parse(text, {"@id", "@is", "@j", "@c", "@end"}) if record.tag == tag]
     if sweep.quantity == "current":
         values, expected = np.empty((len(gate), len(drain), len(bulk))), [(n,) for n in range(len(bulk))]
         width = len(gate) * len(drain)
     else:
-        values = np.empty((len(gate), len(drain), len(bulk), len(TERMINALS) + 2))
+        values = np.empty((len(gate), len(drain), len(bulk), len(TERMINALS) + 2 + len(TERMINALS) ** 2))
         expected = [(n, m) for n in range(len(bulk)) for m in range(len(drain))]
-        width = len(gate) * (len(JUNCTION_READS) + len(TERMINALS))
+        width = len(gate) * (len(JUNCTION_READS) + CAPACITANCE_WORDS)
     if len(records) != len(expected):
         raise SpiceError(f"{sweep.name}: {len(records)} {tag} lines, {len(expected)} expected")
     for record, place in zip(records, expected):
@@ -251,16 +304,22 @@ def read_sweep(sweep, text):
 
         # Keep each terminal's capacitance less its junctions as ngspice took them at this point, and the junction
         # voltages behind the series resistances, with the device's own sign
-        row = row.reshape(len(gate), len(JUNCTION_READS) + len(TERMINALS))
+        row = row.reshape(len(gate), len(JUNCTION_READS) + CAPACITANCE_WORDS)
         drain_junction, source_junction, internal_bs, internal_ds = row[:, :len(JUNCTION_READS)].T
-        found = row[:, len(JUNCTION_READS):] / OMEGA
-        found[:, 1] -= drain_junction
-        found[:, 2] -= source_junction
-        found[:, 3] -= drain_junction + source_junction
+
+        # Rows of the matrix are the terminal whose charge moves, columns the driven terminal
+        block = row[:, len(JUNCTION_READS):].reshape(len(gate), len(SENSED), len(SENSED))
+        matrix = full_matrix(np.swapaxes(block, 1, 2) / OMEGA)
+        for junction, side in ((drain_junction, 1), (source_junction, 2)):
+            matrix[:, side, side] -= junction
+            matrix[:, 3, 3] -= junction
+            matrix[:, side, 3] += junction
+            matrix[:, 3, side] += junction
         polarity = sweep.device.polarity
-        values[:, place[1], place[0], :len(TERMINALS)] = found
+        values[:, place[1], place[0], :len(TERMINALS)] = np.diagonal(matrix, axis1=1, axis2=2)
         values[:, place[1], place[0], len(TERMINALS)] = polarity * (internal_bs - internal_ds)
         values[:, place[1], place[0], len(TERMINALS) + 1] = polarity * internal_bs
+        values[:, place[1], place[0], len(TERMINALS) + 2:] = matrix.reshape(len(gate), -1)
     return values
 
 
@@ -269,7 +328,7 @@ def read_junctions(sweep, text):
     bulk less drain or source with the device's sign, each sorted by voltage: (drain voltages, drain values, source
     voltages, source values)."""
     axis = junction_axis(sweep.corner.vdd, sweep.device.polarity)
-    records = [record for record in spice.parse(text, {"@id", "@j", "@c", "@end"}) if record.tag == "@j"]
+    records = [record for record in spice.parse(text, {"@id", "@is", "@j", "@c", "@end"}) if record.tag == "@j"]
     if len(records) != len(axis):
         raise SpiceError(f"{sweep.name}: {len(records)} @j lines, {len(axis)} expected")
     values = np.empty((len(axis), 4))
@@ -314,16 +373,20 @@ def write_table(path, device, corner, current, capacitance):
     the hash of each deck that made them. The capacitance table holds each terminal's capacitance less its junctions.
     The junctions have tables of their own against their voltage behind the series resistances, and that voltage has
     a table over the grid, so that the jump of the junction capacitance at zero bias lands where ngspice puts it
-    instead of being smeared over a grid cell."""
+    instead of being smeared over a grid cell. The coupling table holds the whole matrix on the same grid, the charge
+    of each terminal against the voltage of each, less the junctions, so its diagonal is the capacitance table."""
     grid = axes(corner.vdd, device.polarity)
     drain_voltages, drain_values, source_voltages, source_values = current.junctions
     fields = {"model": np.array(device.model), "width_um": np.array(device.width_um), "length_um": np.array(device.length_um),
               "geometry": np.array(device.geometry, dtype=float), "polarity": np.array(device.polarity),
               "corner": np.array(corner.name), "process": np.array(corner.process), "temp": np.array(corner.temp),
               "vdd": np.array(corner.vdd), "current_unit": np.array(CURRENT_UNIT),
-              "capacitance_unit": np.array(CAPACITANCE_UNIT), "current": current.values * CURRENT_SCALE,
+              "capacitance_unit": np.array(CAPACITANCE_UNIT), "current": current.values[..., 0] * CURRENT_SCALE,
+              "source_current": current.values[..., 1] * CURRENT_SCALE,
               "capacitance": capacitance.values[..., :len(TERMINALS)] * CAPACITANCE_SCALE,
-              "junction_voltage": capacitance.values[..., len(TERMINALS):],
+              "junction_voltage": capacitance.values[..., len(TERMINALS):len(TERMINALS) + 2],
+              "coupling": capacitance.values[..., len(TERMINALS) + 2:].reshape(capacitance.values.shape[:3] + (len(TERMINALS),) * 2)
+              * CAPACITANCE_SCALE,
               "drain_junction_voltage": drain_voltages, "drain_junction": drain_values * CAPACITANCE_SCALE,
               "source_junction_voltage": source_voltages, "source_junction": source_values * CAPACITANCE_SCALE,
               "current_deck_sha256": np.array(current.digest), "capacitance_deck_sha256": np.array(capacitance.digest)}

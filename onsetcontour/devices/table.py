@@ -12,13 +12,15 @@ TERMINALS = ("gate", "drain", "source", "bulk")
 AXES = ("vgs", "vds", "vbs")
 GEOMETRY = ("drain_area_um2", "drain_perimeter_um", "source_area_um2", "source_perimeter_um")
 FIELDS = ("model", "width_um", "length_um", "geometry", "polarity", "corner", "process", "temp", "vdd",
-          "current_unit", "capacitance_unit", "current", "capacitance", "junction_voltage",
+          "current_unit", "capacitance_unit", "current", "source_current", "capacitance", "coupling", "junction_voltage",
           "drain_junction_voltage", "drain_junction", "source_junction_voltage", "source_junction",
           "current_deck_sha256", "capacitance_deck_sha256",
           *(f"current_{axis}" for axis in AXES), *(f"capacitance_{axis}" for axis in AXES))
 
 # Grid lines are at whole millivolts, so a point this close to one is read as on it
 ON_LINE = 1e-9
+# The eight corners of a grid cell, by whether each axis takes its upper line
+UPPERS = np.array([[(corner >> axis) & 1 for axis in range(3)] for corner in range(8)])
 
 
 class TableError(ValueError):
@@ -54,7 +56,9 @@ class DeviceTable:
         current_scale = _unit(self.path, data, "current_unit", CURRENT_UNITS)
         capacitance_scale = _unit(self.path, data, "capacitance_unit", CAPACITANCE_UNITS)
         self.current_grid = _grid(self.path, data, "current", current_scale, ())
+        self.source_grid = _grid(self.path, data, "current", current_scale, (), "source_current")
         self.capacitance_grid = _grid(self.path, data, "capacitance", capacitance_scale, (len(TERMINALS),))
+        self.coupling_grid = _grid(self.path, data, "capacitance", capacitance_scale, (len(TERMINALS),) * 2, "coupling")
         self.junction_grid = _grid(self.path, data, "capacitance", 1.0, (2,), "junction_voltage")
         self.junctions = [_junction(self.path, data, name, capacitance_scale) for name in ("drain", "source")]
 
@@ -62,12 +66,35 @@ class DeviceTable:
         """Current into the drain in A, at terminal voltages against the source in V (scalars or arrays)."""
         return self._read(self.current_grid, "current", vgs, vds, vbs)
 
+    def current_slopes(self, vgs, vds, vbs):
+        """Current into the drain in A and its slopes against Vgs, Vds and Vbs in S along a last axis of three, from
+        the same multilinear reading as current(): the slope is constant within a grid cell."""
+        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
+        shape = points[0].shape
+        indices, fractions = self._cell(self.current_grid, "current", [point.ravel() for point in points])
+        found, slopes = multilinear_slopes(self.current_grid, indices, fractions)
+        return found.reshape(shape), slopes.reshape(shape + (len(AXES),))
+
     def capacitances(self, vgs, vds, vbs):
         """Gate, drain, source and bulk capacitances in F, junctions included, along a last axis of four."""
         found = self._read(self.capacitance_grid, "capacitance", vgs, vds, vbs)
         voltages = self._read(self.junction_grid, "junction voltage", vgs, vds, vbs)
         drain, source = (self._junction(at, voltages[..., at]) for at in range(2))
         return found + np.stack([np.zeros_like(drain), drain, source, drain + source], axis=-1)
+
+    def capacitance_matrix(self, vgs, vds, vbs):
+        """The capacitance matrix in F along two last axes of four (gate, drain, source, bulk): the row is the terminal
+        whose charge moves and the column the terminal whose voltage moves. The junctions are stamped between drain
+        or source and bulk."""
+        found = self._read(self.coupling_grid, "capacitance", vgs, vds, vbs)
+        voltages = self._read(self.junction_grid, "junction voltage", vgs, vds, vbs)
+        for at, side in ((0, 1), (1, 2)):
+            junction = self._junction(at, voltages[..., at])
+            found[..., side, side] += junction
+            found[..., 3, 3] += junction
+            found[..., side, 3] -= junction
+            found[..., 3, side] -= junction
+        return found
 
     def _junction(self, at, voltages):
         axis, values = self.junctions[at]
@@ -86,7 +113,12 @@ class DeviceTable:
     def _read(self, grid, quantity, vgs, vds, vbs):
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
         shape = points[0].shape
-        flat = [point.ravel() for point in points]
+        indices, fractions = self._cell(grid, quantity, [point.ravel() for point in points])
+        found = multilinear(grid.values, indices, fractions)
+        return found.reshape(shape + found.shape[1:])
+
+    def _cell(self, grid, quantity, flat):
+        """Each point's interval and place in it on every axis; a point outside the grid is refused."""
         indices, fractions = [], []
         for axis, name, values in zip(grid.axes, AXES, flat):
             index, fraction = _locate(axis, values)
@@ -97,8 +129,7 @@ class DeviceTable:
                                  f"{name} lies outside its grid {axis[0]:g} to {axis[-1]:g} V")
             indices.append(index)
             fractions.append(fraction)
-        found = multilinear(grid.values, indices, fractions)
-        return found.reshape(shape + found.shape[1:])
+        return indices, fractions
 
 
 def multilinear(values, indices, fractions):
@@ -116,6 +147,22 @@ def multilinear(values, indices, fractions):
     return result
 
 
+def multilinear_slopes(grid, indices, fractions):
+    """Values of a three-axis grid between its lines and their slopes along each axis, as multilinear() reads them."""
+    steps = [axis[index + 1] - axis[index] for axis, index in zip(grid.axes, indices)]
+    found = np.zeros(len(indices[0]))
+    slopes = np.zeros((len(indices[0]), len(indices)))
+    for corner in range(1 << len(indices)):
+        uppers = [(corner >> axis) & 1 for axis in range(len(indices))]
+        weights = [fraction if upper else 1.0 - fraction for fraction, upper in zip(fractions, uppers)]
+        picked = grid.values[tuple(index + upper for index, upper in zip(indices, uppers))]
+        found += weights[0] * weights[1] * weights[2] * picked
+        for axis, upper in enumerate(uppers):
+            others = np.prod([weight for at, weight in enumerate(weights) if at != axis], axis=0)
+            slopes[:, axis] += (1.0 if upper else -1.0) / steps[axis] * others * picked
+    return found, slopes
+
+
 def _locate(axis, values):
     """Interval and fraction of each value on a rising axis; the last interval holds a point on the last line, and a
     point outside the axis gets the interval -1."""
@@ -126,6 +173,143 @@ def _locate(axis, values):
     index = np.where(outside, 0, index)
     fraction = np.clip((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
     return np.where(outside, -1, index), fraction
+
+
+def charge_grid(table):
+    """Terminal charges (gate, drain, source, bulk) in C on the capacitance grid, from the capacitance matrix and the
+    junction tables, so that a solver stepping on charges conserves them. Each charge is integrated from the grid
+    point nearest zero bias along Vgs, then Vds, then Vbs by the trapezoidal rule; the junction charges are integrated
+    along their own voltage and stamped between drain or source and bulk."""
+    gate, drain, bulk = table.coupling_grid.axes
+    matrix = table.coupling_grid.values
+    reference = [int(np.argmin(np.abs(axis))) for axis in (gate, drain, bulk)]
+
+    def integral(values, axis, at):
+        steps = np.diff(axis)
+        shape = [1] * values.ndim
+        shape[at] = len(steps)
+        middle = 0.5 * (np.take(values, range(1, len(axis)), axis=at) + np.take(values, range(len(axis) - 1), axis=at))
+        total = np.concatenate([np.zeros_like(np.take(values, [0], axis=at)),
+                                np.cumsum(middle * steps.reshape(shape), axis=at)], axis=at)
+        return total - np.take(total, [reference[at]], axis=at)
+
+    # Intrinsic charges of gate, drain and source against Vgs, Vds and Vbs; the bulk's balances them
+    charges = np.zeros(matrix.shape[:3] + (4,))
+    g0, d0, b0 = reference
+    for row in range(3):
+        along_gate = integral(matrix[:, d0, b0, row, 0], gate, 0)
+        along_drain = integral(matrix[:, :, b0, row, 1], drain, 1)
+        along_bulk = integral(matrix[:, :, :, row, 3], bulk, 2)
+        charges[..., row] = along_gate[:, None, None] + along_drain[:, :, None] + along_bulk
+    charges[..., 3] = -charges[..., :3].sum(axis=-1)
+
+    # Junctions: the junction voltage is the bulk less the drain or source, so the charge on that side falls as it
+    # rises
+    voltages = table.junction_grid.values
+    for at, side in ((0, 1), (1, 2)):
+        axis, values = table.junctions[at]
+        ahead = table.polarity * axis > 0
+        fine = np.sort(np.concatenate([axis, np.linspace(axis[0], axis[-1], 4001)]))
+        forward = table.polarity * fine >= 0
+        capacitance = np.where(forward, np.interp(fine, axis[ahead], values[ahead]), np.interp(fine, axis[~ahead], values[~ahead]))
+        running = np.concatenate([[0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1]) * np.diff(fine))])
+        running -= np.interp(0.0, fine, running)
+        junction = -np.interp(voltages[..., at], fine, running)
+        charges[..., side] += junction
+        charges[..., 3] -= junction
+    return charges
+
+
+class Stack:
+    """Device tables on shared axes (one polarity at one corner), read together: each point names its table. It reads
+    exactly as each table's own current_slopes and capacitance_matrix do, with fewer numpy calls."""
+
+    def __init__(self, tables):
+        self.tables = list(tables)
+        first = self.tables[0]
+        for table in self.tables[1:]:
+            for name in ("current_grid", "coupling_grid", "junction_grid"):
+                if any(not np.array_equal(mine, theirs) for mine, theirs in zip(getattr(table, name).axes,
+                                                                                  getattr(first, name).axes)):
+                    raise TableError(f"{table.name} and {first.name}: their {name.split('_')[0]} axes differ")
+        self.current_axes = first.current_grid.axes
+        self.capacitance_axes = first.coupling_grid.axes
+        self.current = np.stack([np.stack([table.current_grid.values, table.source_grid.values], axis=-1)
+                                 for table in self.tables]).reshape(-1, 2)
+        cells = int(np.prod([len(axis) for axis in self.capacitance_axes]))
+        self.coupling = np.stack([table.coupling_grid.values for table in self.tables]).reshape(-1, 16)
+        self.junction_voltage = np.stack([table.junction_grid.values for table in self.tables]).reshape(-1, 2)
+        self.charge = np.stack([charge_grid(table) for table in self.tables]).reshape(-1, 4)
+        self.current_size = int(np.prod([len(axis) for axis in self.current_axes]))
+        self.capacitance_size = cells
+
+    def _corners(self, axes, size, which, points, quantity):
+        """Flat indices (points, 8) of the grid corners around each point, their weights, and the weights' slopes
+        along each axis (points, 8, 3)."""
+        lengths = [len(axis) for axis in axes]
+        indices, fractions, steps = [], [], []
+        for axis, name, values in zip(axes, AXES, points):
+            index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
+            outside = ~((values >= axis[0] - ON_LINE) & (values <= axis[-1] + ON_LINE))
+            if outside.any():
+                at = int(np.flatnonzero(outside)[0])
+                table = self.tables[which[at]]
+                voltages = ", ".join(f"{label} {point[at]:.6g} V" for label, point in zip(AXES, points))
+                raise TableError(f"{table.name} at {table.corner}: the {quantity} table has no point at {voltages}, "
+                                 f"because {name} lies outside its grid {axis[0]:g} to {axis[-1]:g} V")
+            step = axis[index + 1] - axis[index]
+            indices.append(index)
+            fractions.append(np.minimum(np.maximum((values - axis[index]) / step, 0.0), 1.0))
+            steps.append(step)
+        base = which * size + (indices[0] * lengths[1] + indices[1]) * lengths[2] + indices[2]
+        offsets = (UPPERS[:, 0] * lengths[1] + UPPERS[:, 1]) * lengths[2] + UPPERS[:, 2]
+        fractions = np.stack(fractions, axis=-1)[:, None, :]
+        factors = np.where(UPPERS, fractions, 1.0 - fractions)
+        first, second, third = factors[..., 0], factors[..., 1], factors[..., 2]
+        signs = np.where(UPPERS, 1.0, -1.0)
+        steps = np.stack(steps, axis=-1)[:, None, :]
+        slopes = np.stack([second * third, first * third, first * second], axis=-1) * signs / steps
+        return base[:, None] + offsets, first * second * third, slopes
+
+    def inside(self, vgs, vds, vbs):
+        """Whether each point lies inside both the current and the capacitance grid."""
+        found = np.ones(np.shape(vgs), dtype=bool)
+        for axes in (self.current_axes, self.capacitance_axes):
+            for axis, values in zip(axes, (vgs, vds, vbs)):
+                found &= (values >= axis[0] - ON_LINE) & (values <= axis[-1] + ON_LINE)
+        return found
+
+    def current_slopes(self, which, vgs, vds, vbs):
+        """Currents into the drain and the source (points, 2) of each point's own table, and their slopes against
+        Vgs, Vds and Vbs (points, 2, 3)."""
+        flat, weights, slopes = self._corners(self.current_axes, self.current_size, which, (vgs, vds, vbs), "current")
+        picked = self.current[flat]
+        return np.einsum("pc,pct->pt", weights, picked), np.einsum("pct,pca->pta", picked, slopes)
+
+    def charges(self, which, vgs, vds, vbs):
+        """Terminal charges (points, 4) of each point's own table and their slopes against Vgs, Vds and Vbs
+        (points, 4, 3)."""
+        flat, weights, slopes = self._corners(self.capacitance_axes, self.capacitance_size, which, (vgs, vds, vbs),
+                                              "capacitance")
+        picked = self.charge[flat]
+        return np.einsum("pc,pct->pt", weights, picked), np.einsum("pct,pca->pta", picked, slopes)
+
+    def capacitance_matrix(self, which, vgs, vds, vbs):
+        """Capacitance matrices (points, 4, 4) of each point's own table, junctions stamped."""
+        flat, weights, _ = self._corners(self.capacitance_axes, self.capacitance_size, which, (vgs, vds, vbs),
+                                         "capacitance")
+        found = np.einsum("pc,pcm->pm", weights, self.coupling[flat]).reshape(-1, 4, 4)
+        voltages = np.einsum("pc,pcm->pm", weights, self.junction_voltage[flat])
+        for at, side in ((0, 1), (1, 2)):
+            junction = np.empty(len(which))
+            for kind in np.unique(which):
+                mine = which == kind
+                junction[mine] = self.tables[kind]._junction(at, voltages[mine, at])
+            found[:, side, side] += junction
+            found[:, 3, 3] += junction
+            found[:, side, 3] -= junction
+            found[:, 3, side] -= junction
+        return found
 
 
 # Reading the file

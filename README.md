@@ -60,16 +60,17 @@ They judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, an
 | `onsetcontour check playback` | constraint playback |
 | `onsetcontour check unseen` | unseen-point playback |
 | `onsetcontour check tables` | table playback |
+| `onsetcontour check solver` | solver agreement: the transient solver against ngspice on dfxtp_1 |
 | `onsetcontour check mapping` | mapping check |
 | `onsetcontour pending` | prints and checks signoff/pending |
-| `python3 -m onsetcontour.benchmark` | benchmarks the contour search, or with `--rebuild` the CI rebuild's searches with wide and with predicted brackets |
+| `python3 -m onsetcontour.benchmark` | benchmarks the contour search, with `--rebuild` the CI rebuild's searches with wide and with predicted brackets, or with `--solver` the transient solver against ngspice |
 
 ## Documentation
 
 | page | contents |
 |---|---|
 | [doc/usage.md](doc/usage.md) | every command and option, the file layout and the CSV columns |
-| [doc/method.md](doc/method.md) | what is characterised, the contour figures of this release, how a search runs, the constraint index and the device tables |
+| [doc/method.md](doc/method.md) | what is characterised, the contour figures of this release, how a search runs, the constraint index, the device tables and the transient solver |
 | [doc/checks.md](doc/checks.md) | sign-off details, the kit medians, the faults, each check with its bound, and the tests and CI |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | the measured time of each step of `.ci/run` |
 | [doc/design_review.rst](doc/design_review.rst) | the findings of the design review and their fixes |

@@ -89,12 +89,25 @@ Full drive sets the floors. A current passes within 5% of ngspice's or 1% of the
 | quantity | device | point | ngspice | table | error | bound |
 |---|---|---|---|---|---|---|
 | current | special_nfet_01v8 w=0.36 | linear | 45.14 uA | 44.90 uA | 0.235 uA | 2.257 uA |
-| gate capacitance | pfet_01v8_hvt w=1 | linear | 1.317 fF | 1.314 fF | 0.0032 fF | 0.066 fF |
+| gate capacitance | pfet_01v8_hvt w=0.42 | last interval | 0.2660 fF | 0.2676 fF | 0.0015 fF | 0.013 fF |
 | drain capacitance | pfet_01v8_hvt w=1 | linear | 0.8649 fF | 0.8568 fF | 0.0081 fF | 0.043 fF |
 | source capacitance | pfet_01v8_hvt w=0.42 | reverse | 0.1271 fF | 0.1274 fF | 0.00024 fF | 0.0064 fF |
-| bulk capacitance | pfet_01v8_hvt w=1 | held off | 0.7739 fF | 0.7752 fF | 0.0013 fF | 0.039 fF |
+| bulk capacitance | pfet_01v8_hvt w=1 | last interval | 0.7803 fF | 0.7827 fF | 0.0024 fF | 0.039 fF |
+
+These figures come from `onsetcontour check tables` on the tables of this release (reports/plain/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.table_playback.md). The bulk capacitance that the reader gives is the one that charge conservation gives from the gate, drain and source couplings, and it is compared with ngspice's own bulk copy. The couplings between terminals and the source current are not played back point by point, and signoff/pending lists that. The solver agreement below holds them only through the cell's clock-to-Q.
 
 The extracted dfxtp_1's 24 devices were played back by command and all pass (reports/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.table_playback.md). tests/test_device_second_opinion.py checks one current and one gate capacitance by hand. The nfet w=0.42 with its gate at 1.5 V and its drain fed through 2 kΩ from 1.8 V draws (1.8 V − Vd)/R = 122.875 uA against 122.875 uA from the table, and a 50 mV gate step at 0.925 V moves 26.32 aC, 0.5263 fF against 0.5257 fF from the table.
+
+## Solver agreement
+
+Solver agreement (`onsetcontour check solver`) runs the [transient solver](method.md#transient-solver) on the plain dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for both data edges, and compares its clock-to-Q with ngspice's at skews that no bracket used. On each side it takes six skews from the committed 10% limit to the window's edge in the results file, each an odd multiple of 0.125 ps from the limit, so that none lies on the 0.25 ps grid of the limit search or the 0.5 ps grid of the window sweep, and the settled point. ngspice runs them with decks/window_playback.sp. The bound is 5% of ngspice's delay or 2 ps, whichever is larger, and a point where the solver's output does not capture, or where the solver stops with an error, fails. The check also reports the crossing error, the solver's own 10% limit (found on a 2 ps pass over ±8 ps around ngspice's, then in 0.25 ps steps) less ngspice's committed limit. That figure is not bounded. CI runs the check before the rebuild, and it writes reports/plain/tt_025C_1v80/solver_agreement.md.
+
+| data edge | worst point | ngspice | solver | error | bound | crossing error, setup / hold |
+|---|---|---|---|---|---|---|
+| rise | hold −35.125 ps | 182.38 ps | 184.84 ps | 2.46 ps | 9.12 ps | −0.50 / +0.50 ps |
+| fall | setup 84.875 ps | 162.07 ps | 163.34 ps | 1.27 ps | 8.10 ps | +0.50 / 0.00 ps |
+
+The settled delays differ by 1.84 ps (rise) and 0.23 ps (fall). The same check runs an inverter of the devices of dfxtp_1's output stage (decks/solver_inverter.sp) with a 20 ps input ramp and 2 fF of load in the solver and in ngspice (decks/inverter_check.sp), under the same bound: 16.37 ps against 16.33 ps for a rising input and 30.45 ps against 30.37 ps for a falling one. These figures come from `onsetcontour check solver` on the tree of this release, 28 of 28 points within bounds.
 
 ## Mapping check
 
@@ -102,4 +115,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests and CI
 
-`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of bc3f335 on 2 cores, which was green in 4523 s: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing. The run misses its bound of 60 minutes on 2 cores, which stands on signoff/pending.
+`python3 -m pytest -v` runs the unit tests and a few short ngspice sessions. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of bc3f335 on 2 cores, which was green in 4523 s: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing. The run misses its bound of 60 minutes on 2 cores, which stands on signoff/pending.

@@ -117,17 +117,33 @@ Round 2 was placed from that dense run and not from a playback of round 1's inde
 
 ## Device tables
 
-The transient solver, which is not built yet, is to know the devices only through tables. `onsetcontour devices` takes every distinct device of the job's netlist, by model, W and L and, where the netlist gives them, its drain and source areas and perimeters, so that an extraction or a changed length gets tables of its own with no list of names. Each device is swept at the corner's process, temperature and supply in two ngspice sessions, one for the current and one for the capacitances, and its tables are written to one numpy archive under build/devices/CORNER/. The archive holds the units (uA and fF), the axes, the corner, the model, W, L, the diffusion and the hash of each deck, so a later run sweeps only a device whose deck changed. The source is grounded, and a p-channel device takes the Vbs axis mirrored (−0.3 V to supply + 0.1 V), so that its source can sit a full supply below its n-well.
+The transient solver knows the devices only through tables. `onsetcontour devices` takes every distinct device of the job's netlist, by model, W and L and, where the netlist gives them, its drain and source areas and perimeters, so that an extraction or a changed length gets tables of its own with no list of names. Each device is swept at the corner's process, temperature and supply in two ngspice sessions, one for the currents and one for the capacitances, and its tables are written to one numpy archive under build/devices/CORNER/. The archive holds the units (uA and fF), the axes, the corner, the model, W, L, the diffusion and the hash of each deck, so a later run sweeps only a device whose deck changed. The source sits on its own 0 V source, and a p-channel device takes the Vbs axis mirrored, so that its source can sit a full supply below its n-well.
+
+The axes reach well past the rails, because the solver meets such nodes. In ngspice runs of the plain dfxtp_1 at tt_025C_1v80 with 10 ps edges, the node between X10 and X2 is bootstrapped to 2.28 V while both are off, the inverted clock overshoots to 1.98 V and a_1017_47# falls to −0.34 V, so a device sees Vds up to 2.28 V, Vgs up to 1.97 V and a forward Vbs of 0.48 V.
 
 | table | axes | step | how ngspice gives it |
 |---|---|---|---|
-| drain current | Vgs and Vds from −(supply + 0.1 V) to supply + 0.1 V, Vbs from −(supply + 0.1 V) to +0.3 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs (decks/device_current.sp) |
-| gate, drain, source and bulk capacitance, less the junctions | the same | 0.1 V | an AC solve at 100 MHz at every point, with four copies of the device at each gate voltage, each with one terminal driven by a 0 V source at 90°, so that the real part of its current is ωC (decks/device_capacitance.sp) |
-| junction voltages | the same | 0.1 V | the model's own Vbs and Vds behind the series resistances at every point |
+| drain and source current | Vgs and Vds from −(supply + 0.6 V) to supply + 0.6 V, Vbs from −(supply + 0.5 V) to +0.5 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs, reading the current of the drain's and of the source's 0 V source (decks/device_current.sp) |
+| capacitance matrix, less the junctions | Vgs and Vds on a 0.1 V grid over ±(supply + 0.1 V) with points at 0.25, 0.4 and 0.6 V past the supply on either side, Vbs as above | 0.1 V | an AC solve at 100 MHz at every point, with three copies of the device at each gate voltage, one each for the gate, drain and source, each with that terminal driven by a 0 V source at 90° and the other two held through 0 V sources, so that the real part of each current is ω times one entry (decks/device_capacitance.sp). The bulk's row and column follow from charge conservation |
+| junction voltages | the capacitance grid | | the model's own Vbs and Vds behind the series resistances at every point |
 | drain and source junction capacitance | the junction voltage | 20 mV, from 0.1 mV either side of zero | the operating point with drain and source grounded and the bulk stepped |
+
+The drain and source currents differ by the junctions' leakage to the bulk, a few pA for an off device. The solver needs both, because the floating node between two off p-channel devices is held by that leakage. With the drain current alone taken to leave through the source, the node between X10 and X2 settled at 0 V where ngspice puts it at 1.80 V, and a later clock edge pushed it past the tables.
 
 The reader (`DeviceTable`) converts the units once, interpolates multilinearly inside the grid, and refuses a point outside it with an error that names the device, the terminal voltages and the axis. It adds the junctions back at the junction voltage that its own table gives, reading each side of zero from its own points. The model's junction capacitance jumps as its voltage crosses zero (the drain of pfet_01v8_hvt w=1 l=0.15 from 0.155 to 0.248 fF), and in a conducting device that point lies up to 74 mV from the terminal voltages, so a plain 0.1 V grid read one cell 30% off ([design review](design_review.rst), case 12). A file whose unit is missing, unknown or garbled is refused, and so is one whose table disagrees with its axes or holds a value that is not finite.
 
-The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. A device takes 57 s on one core, 8 s for the current and 48 s for the capacitances, most of which goes to reading each gate voltage's junction values in the control loop. The eight plain dfxtp_1 devices took 73 s on 8 cores (`onsetcontour check tables` on the sweep code that 6f84205 committed), and the 24 extracted ones 225 s on 6 workers with two other sessions running (`onsetcontour check tables --netlist extracted --workers 6` at 6f84205).
+The six plain cells at one corner hold ten distinct devices, so ten table files. dfxtp_1 holds eight, and its extraction 24, one for each transistor, because every one has its own diffusion. On this 8-core machine the eight plain dfxtp_1 devices took 171 s (`onsetcontour devices` on the decks of this release): about 21 s a device for the currents and 100 s for the capacitances. The capacitance session saves only the source currents that it prints, which cut it from 180 s.
 
 [Table playback](checks.md#table-playback) checks the tables against ngspice.
+
+## Transient solver
+
+The solver (onsetcontour/solver/) simulates a cell from its device tables alone, to bracket the contour search later. It never reports a number of its own: ngspice confirms every point that the product writes, and the solver's brackets are not used by the search yet (signoff/pending).
+
+The circuit comes from the job's netlist through the project's netlist reader. The supply and every input are fixed nodes, and the clock and data sources are the piecewise-linear ramps of the search decks, from the same geometry code (onsetcontour/windows.py). The output carries the constraint load. Every device adds its drain and source currents at its terminals and returns their sum through its bulk, and four terminal charges. The charges are integrated from the capacitance matrix along Vgs, then Vds, then Vbs when the tables are loaded, with the junction charges added between drain or source and bulk, so the solver steps on charges and conserves them on a floating node. A solver that stepped on C·dV instead drifted on the node between X10 and X2 within one clock cycle.
+
+The solved node voltages satisfy the nodal equations (the supply and inputs, being ideal sources to ground, are known voltages, so their branch rows drop out). Each step is solved by Newton iteration with the voltage update damped to 0.3 V, converged when the update is under 1 µV and the residual under 1 pA. The trapezoidal rule integrates the charges, with a backward-Euler step after every breakpoint. Every corner of every input ramp is a breakpoint, and the step after it starts at 0.25 ps. The local truncation error is taken from the third divided difference of the last four points, held under 1 mV, and the step grows at most twofold and never past 50 ps. A step that does not converge, or whose iterate leaves the tables, is halved. After 12 halvings, or below 10⁻¹⁸ s, the run stops with an error that names the time and the node, or the device that left its tables with its terminal voltages. It never returns a delay. The operating point at time zero comes from pseudo-transient steps on 1 fF at every node, kept short for the first 2 ns so that a latch falls into a state rather than onto its balance point.
+
+A batch runs many skews of one task in numpy, each member with its own time grid, steps and breakpoints. The members share one run up to the earliest data corner of any of them, which is then copied to each. Each member's output is measured as the window decks measure it, and judged by the plan's pass rule against the solver's own settled delay.
+
+[Solver agreement](checks.md#solver-agreement) holds the solver to ngspice. reports/plain/tt_025C_1v80/solver_benchmark.md gives its cost beside ngspice's (`python3 -m onsetcontour.benchmark --solver`).

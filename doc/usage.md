@@ -33,13 +33,14 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys ([mapping check](checks.md#mapping-check)) |
 | `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
 | `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points ([table playback](checks.md#table-playback)) |
+| `onsetcontour check solver [--pair CLOCK DATA]` | runs the transient solver on the plain dfxtp_1 at tt_025C_1v80 against ngspice at skews that no bracket used ([solver agreement](checks.md#solver-agreement)); with `--pair` it writes no report |
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
 | `python3 -m onsetcontour.benchmark --rebuild [--cell NAME] [--netlist plain\|extracted]` | runs the CI rebuild's searches of a job (default the plain dfxtp_1) twice from empty caches, with the wide and with predicted brackets, and reports transients per bisection and per task, the missed brackets and CPU seconds, and whether both found the same points |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
-`onsetcontour findings`, the timed path check and the transient solver are not built yet, and signoff/pending lists them. The solver's device tables and their table playback are built.
+`onsetcontour findings` and the timed path check are not built yet, and signoff/pending lists them. The transient solver is built and held to ngspice, but the contour search does not use its brackets yet.
 
 Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run and in its elapsed seconds leaves the file as it was and says so. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
