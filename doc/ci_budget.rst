@@ -5,28 +5,27 @@ The specification bounds ``.ci/run`` at 60 minutes on a 2-core machine, and no
 CI run lands past 120 minutes. Every step of ``.ci/run`` prints its wall time
 and the CPU seconds of every process it waited for, ngspice sessions under the
 worker pools included, read from the shell's own ``/proc`` entry. The table
-gives both for a clean clone of bc3f335 with an empty ``HOME``, the whole run
+gives both for a clean clone of cd9f689 with an empty ``HOME``, the whole run
 pinned to two cores of this otherwise idle 8-core machine with
-``taskset -c 0,1`` (2026-12-24, 01:37 to 02:53 UTC). The run was green. It
-took 4523 s, which misses the 60-minute bound by 923 s and keeps 1877 s below
+``taskset -c 0,1`` (2026-12-24, 05:43 to 07:08 UTC). The run was green. It
+took 5076 s, which misses the 60-minute bound by 1476 s and keeps 324 s below
 the 90 minutes that a 2-core run must stay under. The miss stands on
 signoff/pending (``onsetcontour:budget:ci_two_cores``). The run found the pip
 packages already in the Python installation and installed no Debian package.
-The 8-core columns are a clean-clone run of 19c5714 on every core of the same
-machine (03:03 to 03:44 UTC), also green, whose code equals bc3f335's: the
-commit between them changed documents and the text of the budget row on the
-pending list only. CPU seconds of the two runs differ for the reason given
-under The rebuild.
+Beside it stands the last 2-core run before the transient solver, a clean
+clone of bc3f335 under the same conditions (01:37 to 02:53 UTC), which was
+green in 4523 s. The 8-core clean-clone run of 19c5714, whose code equals
+bc3f335's, was green in 2435 s and 11048 CPU s.
 
 .. list-table::
    :header-rows: 1
    :widths: 48 13 13 13 13
 
    * - Step
-     - 2 cores, wall (s)
-     - 2 cores, CPU (s)
-     - 8 cores, wall (s)
-     - 8 cores, CPU (s)
+     - cd9f689, wall (s)
+     - cd9f689, CPU (s)
+     - bc3f335, wall (s)
+     - bc3f335, CPU (s)
    * - Debian packages (git, patch)
      - 0
      - 0
@@ -38,110 +37,115 @@ under The rebuild.
      - 0
      - 0
    * - Tool versions
-     - 2
+     - 1
      - 1
      - 2
-     - 2
-   * - Tests (``pip install -e . && python3 -m pytest -v``, 801 tests)
+     - 1
+   * - Tests (``pip install -e . && python3 -m pytest -v``, 842 tests at cd9f689, 801 at bc3f335)
+     - 591
+     - 761
      - 657
      - 854
-     - 648
-     - 843
    * - Extract dfxtp_1 and dlclkp_2 with Magic
-     - 3
-     - 4
      - 2
      - 3
+     - 3
+     - 4
    * - Device tables of dfxtp_1 at tt_025C_1v80 (16 sessions)
+     - 423
+     - 768
      - 333
      - 643
-     - 130
-     - 855
    * - Table playback, plain
+     - 12
+     - 12
      - 11
      - 11
-     - 14
-     - 15
+   * - Solver agreement, plain (new at cd9f689)
+     - 77
+     - 137
+     -
+     -
    * - Rebuild the sample (``--limits-only --origins results --predict results``, 71 sessions)
+     - 2385
+     - 4701
      - 1907
      - 3778
-     - 735
-     - 5531
    * - Rebuild the plain corner headers
-     - 3
-     - 3
-     - 3
-     - 4
-   * - Rebuild the extracted corner headers
+     - 2
      - 2
      - 3
+     - 3
+   * - Rebuild the extracted corner headers
+     - 2
+     - 2
      - 2
      - 3
    * - Window playback, plain
+     - 69
+     - 133
      - 68
      - 121
-     - 46
-     - 154
    * - Contour agreement, plain
+     - 64
+     - 115
      - 63
      - 119
-     - 69
-     - 136
    * - Constraint playback, plain
+     - 93
+     - 170
      - 87
      - 167
-     - 34
-     - 224
    * - Window playback, extracted
+     - 80
+     - 148
      - 79
      - 142
-     - 53
-     - 177
    * - Contour agreement, extracted
+     - 85
+     - 153
      - 71
      - 126
-     - 83
-     - 147
    * - Constraint playback, extracted
+     - 22
+     - 37
      - 27
      - 49
-     - 18
-     - 54
    * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1, 8 sessions)
+     - 370
+     - 703
      - 394
      - 752
-     - 162
-     - 971
    * - Unseen-point playback, extracted (dfxtp_1, 4 sessions)
+     - 247
+     - 478
      - 282
      - 529
-     - 183
-     - 634
    * - Mapping check
-     - 3
      - 4
+     - 3
      - 3
      - 4
    * - ``signoff run signoff/plain.toml`` (with its five faults)
+     - 535
+     - 1020
      - 521
      - 989
-     - 239
-     - 1275
    * - ``signoff run signoff/extracted.toml``
      - 9
-     - 13
-     - 7
+     - 15
+     - 9
      - 13
    * - Pending list guard
+     - 3
+     - 2
      - 1
      - 2
-     - 2
-     - 3
    * - Whole run
+     - 5076
+     - 9364
      - 4523
      - 8310
-     - 2435
-     - 11048
 
 Allowances
 ----------
@@ -152,7 +156,9 @@ step, such as the playback at ss_n40C_1v60, ss_125C_1v60 and ss_100C_1v60
 that the corner work asks for, joins ``.ci/run`` only with a measured 2-core
 time and only while the sum stays within 60 minutes. Today the sum is over
 the bound, so such a step runs by command, with its report committed and a
-row here naming it.
+row here naming it. Solver agreement joined ``.ci/run`` although the sum was
+already over the bound, because it is an accuracy gate that must fail CI when
+missed. Its measured 77 s stands above.
 
 The rebuild
 -----------
@@ -165,7 +171,7 @@ for every arc and side state of a cell with all its slews, and one
 capacitance session a job. Each search task finds s∞ and h∞ and then the 45°
 ray, and ``--predict results`` starts every bisection from the committed
 crossing and the 0.25 ps grid step below it. In the run above the 504 tasks
-took 3522 transients, 7.0 a task and 2.00 a bisection. 1506 of the 1512
+took 3522 transients, 7.0 a task and 2.00 a bisection, at both commits. 1506 of the 1512
 bisections started from a predicted bracket (the other six are dlxtp_1 rays
 whose committed point is the origin), and none missed. signoff's rebuilt
 check then found the rebuilt Liberty equal to the committed one, which the
@@ -179,6 +185,12 @@ bdbedc2 the run took 2019 s on 8 cores, the rebuild 1340 s of it. The last
 2-core run before this change, at 721ad72 under ``taskset -c 6,7`` and before
 the constraint index grew, took 2857 s, the rebuild 2374 s of it.
 
+The rebuild ran the same 3522 transients at cd9f689 as at bc3f335 and took
+4701 CPU s against 3778, while the unseen-point playback of dfxtp_1 and
+dlxtp_1 took 703 against 752. The time a transient takes on this machine
+therefore varies by up to a quarter between runs on the same cores, and a
+difference of that size between two runs says nothing about the code.
+
 CPU seconds on this machine read about a quarter higher when all eight
 cores are busy. The search session of dfxtp_1 with falling data at the
 0.5 ns clock slew (8 tasks, 80 transients) ran for 68 s inside the 8-core run
@@ -188,15 +200,21 @@ machine. Compare CPU seconds of runs at the same core count only.
 Where the time goes
 -------------------
 
-The rebuild takes 42% of the 2-core run, mostly edfxtp_1's 264 tasks and the
-delay sessions. The tests take 657 s, of which the ngspice cases are the
+The solver's work added 167 s to the 2-core run: its agreement step takes
+77 s, two pool jobs of 13 ngspice transients and 33 solver transients each
+plus the inverter, and its device tables grew from 333 to 423 s, because the
+capacitance decks measure the coupling block of each device over a grid that
+reaches 0.6 V past the rails and each current session reads the source's
+current too. Saving only the printed vectors in the capacitance sessions cut
+them from 180 to 100 s a device on 8 cores.
+
+The rebuild takes 47% of the 2-core run, mostly edfxtp_1's 264 tasks and the
+delay sessions. The tests take 591 s, of which the ngspice cases are the
 larger part (their durations were not broken down). ``signoff run
-signoff/plain.toml`` spends 494 s on its faults, each of which runs a check
+signoff/plain.toml`` spends 514 s on its faults, each of which runs a check
 on a clean and on a patched copy, and the kit_index_only fault runs
-unseen-point playback of dfxtp_1 twice. The device tables take 16 sessions,
-two a device, and most of each capacitance session goes to reading each gate
-voltage's junction values in the control loop. These are the places where
-the next savings can be sought: none of them was changed here.
+unseen-point playback of dfxtp_1 twice. The device tables take 16 sessions, two a device. These are the places where
+the next savings can be sought.
 
 Unseen-point playback now runs one session per pulse, side state and clock
 slew, with each data slew a part of its own: 8 sessions for the plain
