@@ -4,8 +4,7 @@ import math
 
 import numpy as np
 import pytest
-from test_device_tables import (CAPACITANCE_AXES, CURRENT_AXES, DRAIN_JUNCTION, JUNCTION_AXIS, by_hand, coupling_fF,
-                                current_uA, junction_by_hand, write)
+from test_device_tables import CAPACITANCE_AXES, CURRENT_AXES, by_hand, current_uA, write
 
 from onsetcontour.devices.table import DeviceTable, Stack, TableError, charge_grid
 from onsetcontour.solver import agreement, transient
@@ -50,23 +49,26 @@ def test_stack_slopes_against_differences(tables, point):
 
 
 @pytest.mark.parametrize("point", POINTS)
-def test_stack_matrix_against_the_hand_values(tables, point):
-    """The stacked capacitance matrix is the coupling table by hand with both junctions stamped."""
+def test_stack_charges_against_the_hand_values(tables, point):
+    """The stacked charges are the charge grid read by hand between its lines, and their slopes are its differences
+    within the grid cell."""
     stack = Stack([tables[0]])
-    matrix = stack.capacitance_matrix(np.array([0]), *(np.array([value]) for value in point))[0]
-    vgs, vds, vbs = point
-    drain = junction_by_hand(DRAIN_JUNCTION, vbs - vds) * 1e-15
-    for row in range(4):
-        for column in range(4):
-            hand = by_hand(lambda g, d, b: coupling_fF(g, d, b, row, column), CAPACITANCE_AXES, *point) * 1e-15
-            if (row, column) in ((1, 1), (3, 3)):
-                hand += drain
-            if (row, column) in ((1, 3), (3, 1)):
-                hand -= drain
-            if row == column == 2 or row == column == 3 or (row, column) in ((2, 3), (3, 2)):
-                source = junction_by_hand(np.array([0.3, 0.7, 1.3, 1.9]), vbs) * 1e-15
-                hand += source if row == column else -source
-            assert matrix[row, column] == pytest.approx(hand, rel=1e-9), (row, column)
+    grid = charge_grid(tables[0])
+    axes = tables[0].coupling_grid.axes
+
+    def on_grid(g, d, b, terminal):
+        return grid[tuple(int(np.flatnonzero(np.isclose(axis, value))[0]) for axis, value in zip(axes, (g, d, b)))][terminal]
+
+    found, slopes = stack.charges(np.array([0]), *(np.array([value]) for value in point))
+    for terminal in range(4):
+        hand = by_hand(lambda g, d, b: on_grid(g, d, b, terminal), axes, *point)
+        assert found[0, terminal] == pytest.approx(hand, rel=1e-9, abs=1e-30)
+        for axis in range(3):
+            step = np.zeros(3)
+            step[axis] = 1e-6
+            above = by_hand(lambda g, d, b: on_grid(g, d, b, terminal), axes, *(np.array(point) + step))
+            below = by_hand(lambda g, d, b: on_grid(g, d, b, terminal), axes, *(np.array(point) - step))
+            assert slopes[0, terminal, axis] == pytest.approx((above - below) / 2e-6, rel=1e-6, abs=1e-24)
 
 
 def test_stack_refuses_a_point_outside_and_names_its_table(tables):

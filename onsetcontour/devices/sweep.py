@@ -262,17 +262,17 @@ def run_sweep(sweep, build):
 def read_sweep(sweep, text):
     """The values of one sweep session's @ lines, every line in its place and every value a number. Capacitances
     come less their junctions, which the reader adds back from the junction table."""
-    gate, drain, bulk = axes(sweep.corner.vdd, sweep.device.polarity)[sweep.quantity]
+    grid = axes(sweep.corner.vdd, sweep.device.polarity)[sweep.quantity]
+    records = spice.parse(text, {"@id", "@is", "@j", "@c", "@end"})
     if sweep.quantity == "current":
         # Drain and source terminal currents, each with its own junction's leakage to the bulk
-        return np.stack([_read_lines(sweep, text, tag, (len(gate), len(drain), len(bulk))) for tag in ("@id", "@is")],
-                        axis=-1)
-    return _read_lines(sweep, text, "@c", (len(gate), len(drain), len(bulk)))
+        return np.stack([_read_lines(sweep, records, tag, grid) for tag in ("@id", "@is")], axis=-1)
+    return _read_lines(sweep, records, "@c", grid)
 
 
-def _read_lines(sweep, text, tag, shape):
-    gate, drain, bulk = (range(length) for length in shape)
-    records = [record for record in spice.parse(text, {"@id", "@is", "@j", "@c", "@end"}) if record.tag == tag]
+def _read_lines(sweep, records, tag, grid):
+    gate, drain, bulk = grid
+    records = [record for record in records if record.tag == tag]
     if sweep.quantity == "current":
         values, expected = np.empty((len(gate), len(drain), len(bulk))), [(n,) for n in range(len(bulk))]
         width = len(gate) * len(drain)

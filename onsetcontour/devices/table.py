@@ -66,35 +66,12 @@ class DeviceTable:
         """Current into the drain in A, at terminal voltages against the source in V (scalars or arrays)."""
         return self._read(self.current_grid, "current", vgs, vds, vbs)
 
-    def current_slopes(self, vgs, vds, vbs):
-        """Current into the drain in A and its slopes against Vgs, Vds and Vbs in S along a last axis of three, from
-        the same multilinear reading as current(): the slope is constant within a grid cell."""
-        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
-        shape = points[0].shape
-        indices, fractions = self._cell(self.current_grid, "current", [point.ravel() for point in points])
-        found, slopes = multilinear_slopes(self.current_grid, indices, fractions)
-        return found.reshape(shape), slopes.reshape(shape + (len(AXES),))
-
     def capacitances(self, vgs, vds, vbs):
         """Gate, drain, source and bulk capacitances in F, junctions included, along a last axis of four."""
         found = self._read(self.capacitance_grid, "capacitance", vgs, vds, vbs)
         voltages = self._read(self.junction_grid, "junction voltage", vgs, vds, vbs)
         drain, source = (self._junction(at, voltages[..., at]) for at in range(2))
         return found + np.stack([np.zeros_like(drain), drain, source, drain + source], axis=-1)
-
-    def capacitance_matrix(self, vgs, vds, vbs):
-        """The capacitance matrix in F along two last axes of four (gate, drain, source, bulk): the row is the terminal
-        whose charge moves and the column the terminal whose voltage moves. The junctions are stamped between drain
-        or source and bulk."""
-        found = self._read(self.coupling_grid, "capacitance", vgs, vds, vbs)
-        voltages = self._read(self.junction_grid, "junction voltage", vgs, vds, vbs)
-        for at, side in ((0, 1), (1, 2)):
-            junction = self._junction(at, voltages[..., at])
-            found[..., side, side] += junction
-            found[..., 3, 3] += junction
-            found[..., side, 3] -= junction
-            found[..., 3, side] -= junction
-        return found
 
     def _junction(self, at, voltages):
         axis, values = self.junctions[at]
@@ -113,12 +90,7 @@ class DeviceTable:
     def _read(self, grid, quantity, vgs, vds, vbs):
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
         shape = points[0].shape
-        indices, fractions = self._cell(grid, quantity, [point.ravel() for point in points])
-        found = multilinear(grid.values, indices, fractions)
-        return found.reshape(shape + found.shape[1:])
-
-    def _cell(self, grid, quantity, flat):
-        """Each point's interval and place in it on every axis; a point outside the grid is refused."""
+        flat = [point.ravel() for point in points]
         indices, fractions = [], []
         for axis, name, values in zip(grid.axes, AXES, flat):
             index, fraction = _locate(axis, values)
@@ -129,7 +101,8 @@ class DeviceTable:
                                  f"{name} lies outside its grid {axis[0]:g} to {axis[-1]:g} V")
             indices.append(index)
             fractions.append(fraction)
-        return indices, fractions
+        found = multilinear(grid.values, indices, fractions)
+        return found.reshape(shape + found.shape[1:])
 
 
 def multilinear(values, indices, fractions):
@@ -145,22 +118,6 @@ def multilinear(values, indices, fractions):
         picked = values[tuple(at)]
         result = result + weight.reshape(weight.shape + (1,) * (picked.ndim - 1)) * picked
     return result
-
-
-def multilinear_slopes(grid, indices, fractions):
-    """Values of a three-axis grid between its lines and their slopes along each axis, as multilinear() reads them."""
-    steps = [axis[index + 1] - axis[index] for axis, index in zip(grid.axes, indices)]
-    found = np.zeros(len(indices[0]))
-    slopes = np.zeros((len(indices[0]), len(indices)))
-    for corner in range(1 << len(indices)):
-        uppers = [(corner >> axis) & 1 for axis in range(len(indices))]
-        weights = [fraction if upper else 1.0 - fraction for fraction, upper in zip(fractions, uppers)]
-        picked = grid.values[tuple(index + upper for index, upper in zip(indices, uppers))]
-        found += weights[0] * weights[1] * weights[2] * picked
-        for axis, upper in enumerate(uppers):
-            others = np.prod([weight for at, weight in enumerate(weights) if at != axis], axis=0)
-            slopes[:, axis] += (1.0 if upper else -1.0) / steps[axis] * others * picked
-    return found, slopes
 
 
 def _locate(axis, values):
@@ -195,7 +152,7 @@ def charge_grid(table):
 
     # Intrinsic charges of gate, drain and source against Vgs, Vds and Vbs; the bulk's balances them
     charges = np.zeros(matrix.shape[:3] + (4,))
-    g0, d0, b0 = reference
+    _, d0, b0 = reference
     for row in range(3):
         along_gate = integral(matrix[:, d0, b0, row, 0], gate, 0)
         along_drain = integral(matrix[:, :, b0, row, 1], drain, 1)
@@ -221,8 +178,9 @@ def charge_grid(table):
 
 
 class Stack:
-    """Device tables on shared axes (one polarity at one corner), read together: each point names its table. It reads
-    exactly as each table's own current_slopes and capacitance_matrix do, with fewer numpy calls."""
+    """Device tables on shared axes (one polarity at one corner), read together for the solver: each point names its
+    table. It reads the drain and source currents and the terminal charges multilinearly, as DeviceTable reads its
+    own tables, with their slopes, in a few numpy calls for every device of a circuit."""
 
     def __init__(self, tables):
         self.tables = list(tables)
@@ -236,12 +194,9 @@ class Stack:
         self.capacitance_axes = first.coupling_grid.axes
         self.current = np.stack([np.stack([table.current_grid.values, table.source_grid.values], axis=-1)
                                  for table in self.tables]).reshape(-1, 2)
-        cells = int(np.prod([len(axis) for axis in self.capacitance_axes]))
-        self.coupling = np.stack([table.coupling_grid.values for table in self.tables]).reshape(-1, 16)
-        self.junction_voltage = np.stack([table.junction_grid.values for table in self.tables]).reshape(-1, 2)
         self.charge = np.stack([charge_grid(table) for table in self.tables]).reshape(-1, 4)
         self.current_size = int(np.prod([len(axis) for axis in self.current_axes]))
-        self.capacitance_size = cells
+        self.capacitance_size = int(np.prod([len(axis) for axis in self.capacitance_axes]))
 
     def _corners(self, axes, size, which, points, quantity):
         """Flat indices (points, 8) of the grid corners around each point, their weights, and the weights' slopes
@@ -293,23 +248,6 @@ class Stack:
                                               "capacitance")
         picked = self.charge[flat]
         return np.einsum("pc,pct->pt", weights, picked), np.einsum("pct,pca->pta", picked, slopes)
-
-    def capacitance_matrix(self, which, vgs, vds, vbs):
-        """Capacitance matrices (points, 4, 4) of each point's own table, junctions stamped."""
-        flat, weights, _ = self._corners(self.capacitance_axes, self.capacitance_size, which, (vgs, vds, vbs),
-                                         "capacitance")
-        found = np.einsum("pc,pcm->pm", weights, self.coupling[flat]).reshape(-1, 4, 4)
-        voltages = np.einsum("pc,pcm->pm", weights, self.junction_voltage[flat])
-        for at, side in ((0, 1), (1, 2)):
-            junction = np.empty(len(which))
-            for kind in np.unique(which):
-                mine = which == kind
-                junction[mine] = self.tables[kind]._junction(at, voltages[mine, at])
-            found[:, side, side] += junction
-            found[:, 3, 3] += junction
-            found[:, side, 3] -= junction
-            found[:, 3, side] -= junction
-        return found
 
 
 # Reading the file

@@ -55,6 +55,10 @@ class Point:
     def passed(self):
         return not self.problems and math.isfinite(self.error) and self.error <= self.bound
 
+    @property
+    def verdict(self):
+        return "pass" if self.passed else "miss: " + ("; ".join(self.problems) or "outside the bound")
+
 
 @dataclass
 class Crossing:
@@ -312,18 +316,16 @@ def write_report(path, cell, corner, source, netlist, results_path, edges, name,
              "|---|---|---|---|---|---|---|---|"]
     for edge in edges:
         for point in edge.points:
-            verdict = "pass" if point.passed else "miss: " + ("; ".join(point.problems) or "outside the bound")
             lines.append(f"| {point.edge} | {point.side} | {point.skew * 1e12:.3f} | {_ps(point.ngspice)} | "
-                         f"{_ps(point.solver)} | {_ps(point.error)} | {_ps(point.bound)} | {verdict} |")
+                         f"{_ps(point.solver)} | {_ps(point.error)} | {_ps(point.bound)} | {point.verdict} |")
     lines += ["", "## Inverter", "",
               f"The inverter of decks/solver_inverter.sp (the devices of dfxtp_1's output stage) with a "
               f"{INVERTER_RAMP * 1e12:g} ps input ramp and {INVERTER_LOAD * 1e15:g} fF on its output, input 50% to output "
               "50%, under the same bound.", "",
               "| input | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict |", "|---|---|---|---|---|---|"]
     for point in inverter:
-        verdict = "pass" if point.passed else "miss: " + ("; ".join(point.problems) or "outside the bound")
         lines.append(f"| {point.side} | {_ps(point.ngspice)} | {_ps(point.solver)} | {_ps(point.error)} | "
-                     f"{_ps(point.bound)} | {verdict} |")
+                     f"{_ps(point.bound)} | {point.verdict} |")
     lines += ["", "## Crossing error", "",
               f"The solver's own 10% limit, found on a {COARSE_STEP * 1e12:g} ps pass over {COARSE_REACH * 1e12:g} ps "
               f"either side of ngspice's and then in {FINE_STEP * 1e12:g} ps steps, less ngspice's committed limit. "

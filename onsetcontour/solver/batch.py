@@ -90,12 +90,12 @@ def run_points(task, points, devices, t_end=None):
 
 
 def solve(task, points, devices=Path("build/devices")):
-    """The settled point and every (side, skew) point of a flip-flop task, judged by the pass rule with the solver's
-    own settled delay."""
+    """The settled point and every (side, skew) point of a flip-flop task in one batch, judged by the pass rule with
+    the solver's own settled delay."""
     started = time.time()
     rises = task.outcome == "rise"
     band = task.thresholds["band"]
-    shape, times, outputs, steps, iterations = run_points(task, [("settled", 0.0)], devices)
+    shape, times, outputs, steps, iterations = run_points(task, [("settled", 0.0), *points], devices)
     d_inf, settle, extreme = measure(task, shape, times[0], outputs[0])
     captured, _, _ = windows.verdicts(0, d_inf, settle, extreme, band, rises, d_inf, np.inf, 0.0)
     name = f"{task.name}-solver"
@@ -103,11 +103,8 @@ def solve(task, points, devices=Path("build/devices")):
         raise SolverError(f"{name}: the settled point does not capture under the solver")
     limit = (1 + task.header.degrade_pct / 100) * d_inf
     outcomes = []
-    if points:
-        shape, times, outputs, more_steps, more_iterations = run_points(task, points, devices)
-        steps, iterations = steps + more_steps, iterations + more_iterations
-        for (side, skew), moments, output in zip(points, times, outputs):
-            delay, settle, extreme = measure(task, shape, moments, output)
-            captures, passes, _ = windows.verdicts(1, delay, settle, extreme, band, rises, d_inf, limit, 0.0)
-            outcomes.append(Outcome(side, skew, delay, settle, extreme, captures, passes))
+    for (side, skew), moments, output in zip(points, times[1:], outputs[1:]):
+        delay, settle, extreme = measure(task, shape, moments, output)
+        captures, passes, _ = windows.verdicts(1, delay, settle, extreme, band, rises, d_inf, limit, 0.0)
+        outcomes.append(Outcome(side, skew, delay, settle, extreme, captures, passes))
     return Batch(name, d_inf, outcomes, len(points) + 1, steps, iterations, time.time() - started)

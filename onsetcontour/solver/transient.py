@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..devices.table import TableError
-from .circuit import GMIN, GROUND, SolverError
+from .circuit import GMIN, GROUND, SUPPLY, SolverError
 
 # Newton and step control
 MAX_ITERATIONS = 40
@@ -132,7 +132,8 @@ class Equations:
                 kind.stack.current_slopes(which, *biases)
                 kind.stack.charges(which, *biases)
             except TableError:
-                member = int(np.argmax(np.abs(values).max(axis=1)))
+                left = np.flatnonzero(~kind.stack.inside(*biases))
+                member = int(left[0]) if left.size else 0
                 nodes = ", ".join(f"{self.circuit.nodes[node]} {values[member, place]:.4f} V"
                                   for place, node in enumerate(terminals))
                 moment = np.atleast_1d(time)[member if np.size(time) > 1 else 0]
@@ -148,7 +149,7 @@ def _when(time):
 def source_levels(circuit, voltages, time):
     """Node voltages with the supply and every driven input set at each member's time."""
     voltages[:, GROUND] = 0.0
-    voltages[:, 1] = circuit.vdd
+    voltages[:, SUPPLY] = circuit.vdd
     for at, source in enumerate(circuit.sources):
         voltages[:, 2 + at] = source.at(time)
     return voltages

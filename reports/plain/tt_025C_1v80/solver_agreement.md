@@ -1,6 +1,6 @@
 # Solver agreement, sky130_fd_sc_hd__dfxtp_1, plain netlist, tt_025C_1v80
 
-Made by onsetcontour check solver at 1d85dc6 with local changes, ngspice 45, 8 cores, 2026-12-24 05:31 UTC.
+Made by onsetcontour check solver at c7fc435 with local changes, ngspice 45, 8 cores, 2026-12-24 08:01 UTC.
 
 The solver's clock-to-Q at clock slew 0.01 ns and data slew 0.01 ns against ngspice's, at 6 setup and 6 hold skews between the committed 10% limit and the window's edge in results/plain/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.csv, each an odd multiple of 0.125 ps from the limit, and at the settled point. The bound is 5% of ngspice's delay or 2 ps, whichever is larger. The netlist is sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f).
 
@@ -57,5 +57,5 @@ The solver's own 10% limit, found on a 2 ps pass over 8 ps either side of ngspic
 
 | data edge | solver transients | solver steps | solver time |
 |---|---|---|---|
-| rise | 33 | 9238 | 43 s |
-| fall | 33 | 9355 | 45 s |
+| rise | 33 | 9708 | 23 s |
+| fall | 33 | 9715 | 24 s |
