@@ -4,8 +4,8 @@
 * both sides and the contour crossings along rays from (s_inf, h_inf). Where the output
 * stands, the measured quantity is its largest excursion from its rail.
 * Limits and rays are bisected on a fixed grid of limit_step, so that any bracket that
-* holds a crossing gives the same point. Where the task gives a committed crossing, its
-* predicted bracket (the crossing and the grid step below it) is tried first.
+* holds a crossing gives the same point. Where the task gives a predicted crossing, its
+* narrow bracket (pred_reach grid steps below it to pred_reach - 1 above) is tried first.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 
 {{models}}
@@ -76,6 +76,7 @@ let pred_s = task_pred_s[$&task]
 let has_s = task_has_s[$&task]
 let pred_h = task_pred_h[$&task]
 let has_h = task_has_h[$&task]
+let pred_reach = task_pred_reach[$&task]
 {{clock_settings}}
 
 * Hand tran its end and save times at 15 digits, as a literal line would, and keep the loop's 12.
@@ -711,15 +712,15 @@ while done = 0
       let nb = 1
       let nk = 0
       let nd = 0
-      let reach_steps = 1
+      let reach_steps = pred_reach
       let hi_known = 0
-      let lo = (pg - 1)*limit_step
+      let lo = (pg - reach_steps)*limit_step
       if has_floor = 1
         if lo < nfloor
           let lo = nfloor
         end
       end
-      let hi = pg*limit_step
+      let hi = (pg + reach_steps - 1)*limit_step
       let skew = lo
     end
   end

@@ -471,3 +471,49 @@ equations, each shown by an ngspice run of the same stimulus.
        are loaded, and the solver steps on them.
      - ``tests/test_solver.py`` (RC ramp against its hand solution) and
        solver agreement.
+
+Bracket round
+-------------
+
+Found while the solver's own search was put in front of the contour search
+(issue 11), on the plain dfxtp_1 at tt_025C_1v80, 0.01/0.01 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Evidence
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The bulk axis ran 0.5 V forward, and the solver's search reaches
+       setup skews where a p-channel source rises further.
+     - At setup skews from 105 to 200 ps (D rising) the solver stopped with
+       pfet_01v8_hvt w=0.42 at Vbs −0.50 V; ngspice runs of the same points
+       put the node a_561_413# at 2.29 to 2.31 V under the 1.8 V n-well.
+     - The bulk axis runs 0.7 V forward.
+     - ``tests/test_device_roundtrip.py::test_round_trip_keeps_units_axes_and_names``
+       and ``onsetcontour check brackets``.
+   * - 2
+     - A bracket of one grid step cannot hold a solver crossing, whose
+       measured error is 0.5 ps.
+     - The agreement record gives crossing errors of −0.50, +0.50, +0.50
+       and 0.00 ps.
+     - A prediction carries its first reach in grid steps, one more than
+       the crossing error in whole steps (3 for 0.5 ps); the deck and its
+       Python replay run from reach steps below the prediction to reach − 1
+       above it, and double as before.
+     - ``tests/test_brackets.py::test_a_wider_first_bracket_gives_the_wide_search_point``,
+       ``tests/test_brackets.py::test_a_wider_bracket_in_ngspice_gives_the_committed_points``
+       and ``tests/test_solver_search.py``.
+   * - 3
+     - The solver's own search costs more CPU than the ngspice transients it
+       saves.
+     - ``onsetcontour check brackets`` on 8 cores: 481 and 488 solver
+       transients in 8 batches each, 128 and 131 CPU s, for the rise and
+       fall tasks; ngspice then ran 45 and 43 transients, where the wide
+       search committed 202 for the rising task.
+     - Not fixed: open on signoff/pending under
+       ``onsetcontour:solver:brackets``.
+     - Nothing yet.

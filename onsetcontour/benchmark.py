@@ -193,10 +193,16 @@ def main(argv=None):
     parser.add_argument("--solver", action="store_true",
                         help="CPU seconds a transient of the solver and of ngspice at the same dfxtp_1 points")
     parser.add_argument("--report", type=Path, default=None,
-                        help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md, rebuild_benchmark.md or "
-                             "solver_benchmark.md")
+                        help="default: reports/NETLIST/tt_025C_1v80/contour_benchmark.md, rebuild_benchmark.md, "
+                             "solver_benchmark.md or solver_brackets_benchmark.md")
+    parser.add_argument("--brackets", action="store_true",
+                        help="the fixed subset by ngspice alone and with solver brackets, side by side")
     arguments = parser.parse_args(argv)
     root = project.root()
+    if arguments.brackets:
+        from .solver import brackets
+        report = arguments.report or root / "reports" / arguments.netlist / CORNER / "solver_brackets_benchmark.md"
+        return brackets.benchmark(arguments.netlist, root / "results", build=root / "build" / "benchmark", report=report)
     if arguments.solver:
         report = arguments.report or root / "reports" / "plain" / CORNER / "solver_benchmark.md"
         return solver(build=root / "build" / "benchmark", report=report)

@@ -212,14 +212,73 @@ def run_sessions(sessions, build, workers, label):
     return spice.pool(sessions, workers, label=label, decks=decks, cache=Path(build) / "cache")
 
 
+def solver_record(job, folder):
+    """The solver agreement record of a job under a results folder, and why the job's searches cannot take solver
+    brackets from it (an empty reason where they can)."""
+    from .solver import agreement
+    path = agreement.record_path(Path(folder) / job.source / job.corner, job.cell)
+    record = agreement.read_record(path)
+    if record is None:
+        return None, f"no solver agreement record at {project.shown(path)}"
+    if not record.passed:
+        return record, f"its solver agreement misses ({record.reason})"
+    return record, ""
+
+
+def solver_brackets(jobs, planned, folder, build, workers=None):
+    """Put the solver's predictions on every search task of each job whose solver agreement in folder passes, with
+    a first reach from that job's measured crossing error; a job without one is searched by ngspice alone, and
+    says why. Returns the plans with the predictions and every forecast."""
+    from .devices import sweep as device_sweep
+    from .solver import search
+    chosen, forecasts = [], []
+    for job, (header, netlist, sessions) in zip(jobs, planned):
+        record, reason = solver_record(job, folder)
+        if reason:
+            print(f"solver brackets: {job.cell} ({job.source}, {job.corner}) is searched by ngspice alone: {reason}", flush=True)
+            chosen.append((header, netlist, sessions, []))
+            continue
+        tasks = [task for function, arguments in sessions if function is windows.run_group for task in arguments[0]]
+        print(f"solver brackets: {job.cell} ({job.source}, {job.corner}): crossing error {record.crossing_error * 1e12:.2f} ps "
+              f"in {project.shown(record.path)}, so each bracket first reaches {record.reach} grid steps below the "
+              f"solver's crossing and {record.reach - 1} above it; {len(tasks)} tasks", flush=True)
+        device_sweep.device_tables(netlist, tasks[0].corner, Path(build), workers)
+        found = spice.pool([(search.forecast, (task, Path(build) / "devices", record.reach)) for task in tasks], workers,
+                           label="solver brackets")
+        predicted = {id(task): forecast.prediction for task, forecast in zip(tasks, found)}
+        sessions = [(function, (tuple(dataclasses.replace(task, predicted=predicted[id(task)]) for task in arguments[0]),
+                                *arguments[1:])) if function is windows.run_group else (function, arguments)
+                    for function, arguments in sessions]
+        chosen.append((header, netlist, sessions, found))
+        forecasts += found
+    return chosen, forecasts
+
+
+def forecast_summary(forecasts):
+    """The solver's share of a run with solver brackets."""
+    rays = [ray for forecast in forecasts if forecast.prediction for ray in forecast.prediction.rays]
+    return (f"the solver predicted {sum(1 for forecast in forecasts if forecast.prediction)} of {len(forecasts)} tasks "
+            f"({sum(ray is not None for ray in rays)} of {len(rays)} rays) in {sum(f.members for f in forecasts)} solver "
+            f"transients and {sum(f.cpu for f in forecasts):.0f} CPU s"
+            + "".join(f"; {forecast.name}: {'; '.join(forecast.problems)}" for forecast in forecasts if forecast.problems))
+
+
 def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None,
-                 committed=None, predict=None):
+                 committed=None, predict=None, solver=None):
     """Run the jobs and write their results, reports and Liberty under out. The limits of a run without windows are
     checked against the windows results under out, or where out holds none, under committed (the project's results).
-    With predict, each bisection starts from a narrow bracket around the crossing committed under that folder."""
+    With predict, each bisection starts from a narrow bracket around the crossing committed under that folder. With
+    solver, a results folder, each job whose solver agreement record there passes starts its bisections from the
+    solver's crossings."""
     started = time.time()
     name = run_name()
+    if predict is not None and solver is not None:
+        raise ValueError("brackets come either from committed crossings or from the solver, not both")
     planned = [plan(job, build, with_windows, rays, seeds, predict) for job in jobs]
+    forecasts = []
+    if solver is not None:
+        extended, forecasts = solver_brackets(jobs, planned, solver, build, workers)
+        planned = [plan_of[:3] for plan_of in extended]
     sessions = [session for _, _, found in planned for session in found]
     several = any(len(item.states) > 1 for job in jobs for item in cellbook.cell(job.cell).constrained)
     print(f"characterise: {len(jobs)} job{'s' if len(jobs) > 1 else ''}, {len(sessions)} ngspice sessions"
@@ -260,8 +319,10 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
         every.append(searches + common)
     print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
-    if predict is not None:
+    if predict is not None or solver is not None:
         print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)
+    if solver is not None:
+        print(f"characterise: {forecast_summary(forecasts)}", flush=True)
     return written
 
 

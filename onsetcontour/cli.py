@@ -56,6 +56,10 @@ def main(argv=None):
                      help="results folder whose limits and contour files place a narrow bracket at each committed "
                           "crossing and the 0.25 ps grid step below it; ngspice runs both ends, a wrong bracket is doubled at "
                           "most four times and then the wide bracket is searched, so the points equal those of a run without it")
+    run.add_argument("--solver-brackets", action="store_true",
+                     help="start each bisection of a cell whose solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) "
+                          "passes from a bracket around the solver's crossing, as wide as the measured crossing error; "
+                          "ngspice runs both ends and every point, so the points equal those of a run without it")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
     extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")
@@ -94,13 +98,14 @@ def main(argv=None):
     listed.add_argument("file", nargs="?", type=Path, default=None, help="default: the project's signoff/pending")
     commands.add_parser("findings", help="kit setup and hold pairs against the contours")
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping", "tables", "solver"],
+    check.add_argument("name", choices=["windows", "agreement", "playback", "unseen", "mapping", "tables", "solver", "brackets"],
                        help="windows: play the committed windows back at unused skews; agreement: sweep each committed contour "
                             "crossing of dfxtp_1 densely; playback: run each written setup and hold pulse and the pulse 2 ps inward; "
                             "unseen: play each written constraint table between its index points; "
                             "mapping: map a small design with each written Liberty in Yosys; "
                             "tables: read every device table of a cell against fresh ngspice operating points; "
-                            "solver: the transient solver's clock-to-Q of dfxtp_1 against ngspice at unused skews")
+                            "solver: the transient solver's clock-to-Q of dfxtp_1 against ngspice at unused skews; "
+                            "brackets: the fixed subset searched from solver brackets, each point held to the committed one")
     check.add_argument("--cell", action="append",
                        help="playback, unseen and tables: cell name, full or short (repeatable); default: every written "
                             "cell, and dfxtp_1 for tables")
@@ -178,6 +183,14 @@ def _command(parser, check, arguments, argv):
             arguments.netlist, root / "results" / folder / f"{solver_agreement.CELL}.csv",
             report=reports / folder / "solver_agreement.md" if not arguments.pair else None, build=build,
             workers=arguments.workers, pair=pair)
+    if arguments.name == "brackets":
+        if arguments.cell or arguments.corner or arguments.pair:
+            raise ValueError("check brackets runs the fixed subset (dfxtp_1, tt_025C_1v80, 0.01/0.01 ns), so it takes no "
+                             "--cell, --corner or --pair")
+        from .solver import brackets
+        return brackets.bracket_check(arguments.netlist, root / "results",
+                                      report=reports / arguments.netlist / brackets.CORNER / "solver_brackets.md",
+                                      build=build, workers=arguments.workers)
     if arguments.name == "tables":
         if arguments.pair:
             raise ValueError("check tables reads devices at operating points, so it takes no --pair")
@@ -255,7 +268,7 @@ def _characterise(arguments, root, build):
     print(f"onsetcontour: writing liberty/, results/ and reports/ under {out}"
           + (", over the committed files" if arguments.in_place else ""), flush=True)
     written = characterise(jobs, out, build, with_windows, arguments.workers, rays, arguments.origins, committed=root / "results",
-                           predict=arguments.predict)
+                           predict=arguments.predict, solver=root / "results" if arguments.solver_brackets else None)
     print(f"onsetcontour: wrote {len(written)} Liberty files under {out / 'liberty'}", flush=True)
     return 0
 

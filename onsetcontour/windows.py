@@ -134,11 +134,20 @@ EQUAL_SLACK_RAY = (Ray(EQUAL_SLACK),)
 
 @dataclass(frozen=True)
 class Prediction:
-    """Committed crossings of a task that place its narrow brackets, in seconds: s_inf, h_inf and the radius of each
-    ray, None where nothing is committed. Only the brackets come from them; every point is simulated."""
+    """Predicted crossings of a task that place its narrow brackets, in seconds: s_inf, h_inf and the radius of each
+    ray, None where nothing is predicted. Only the brackets come from them; every point is simulated. reach is the
+    first bracket's reach in grid steps: it runs from reach steps below the predicted step to reach - 1 above it, so
+    a reach of n + 1 holds every crossing within n steps of the prediction. source says where the prediction came
+    from (the committed results or the solver)."""
     setup: float | None = None
     hold: float | None = None
     rays: tuple = ()
+    reach: int = 1
+    source: str = "committed"
+
+    def __post_init__(self):
+        if isinstance(self.reach, bool) or not isinstance(self.reach, int) or self.reach < 1:
+            raise SpiceError(f"a predicted bracket needs a reach of at least one whole grid step, not {self.reach!r}")
 
 
 @dataclass(frozen=True)
@@ -221,6 +230,11 @@ class Task:
         return grid_index(self.predicted.rays[at], f"{self.name} ray {self.rays[at].label}")
 
     @property
+    def reach(self):
+        """The first reach of the task's predicted brackets in grid steps."""
+        return 1 if self.predicted is None else self.predicted.reach
+
+    @property
     def several_states(self):
         return len(cellbook.cell(self.cell).constrained_pin(self.pin).states) > 1
 
@@ -253,7 +267,7 @@ class Task:
 GROUP_FIELDS = ("cell", "pin", "data edge", "side state", "clock slew", "netlist", "corner", "header", "windows flag",
                 "rays", "origin given", "output load")
 PER_TASK = ("tc", "tdata", "lead_capture", "lead_return", "s_far", "s_low", "h_capture", "h_low", "h_high", "t_none",
-            "t_end", "t_save", "origin_s", "origin_h", "ray_span", "pred_s", "has_s", "pred_h", "has_h")
+            "t_end", "t_save", "origin_s", "origin_h", "ray_span", "pred_s", "has_s", "pred_h", "has_h", "pred_reach")
 
 
 def group_key(task):
@@ -379,6 +393,7 @@ def _task_values(task):
     for side, name in ((0, "s"), (1, "h")):
         step = task.limit_prediction(side)
         found[f"pred_{name}"], found[f"has_{name}"] = f"{0 if step is None else step}", f"{0 if step is None else 1}"
+    found["pred_reach"] = f"{1 if task.predicted is None else task.predicted.reach}"
     found["clock"] = [spice.seconds(snap(time)) for time, _ in clock_points(shape, task.corner.vdd, cell.active)]
     found["clock_pwl"] = clock_pwl(shape, task.corner.vdd, cell.active)
     return found
@@ -607,7 +622,7 @@ def _side(task, points, base, record, brackets=None):
     mine = [point for point in points if base < point.phase <= base + 5]
     bisection = [point for point in mine if point.phase == base + 1]
     printed = None if brackets is None else brackets.pop(base + 1, None)
-    bracket = _predicted(name, task.limit_prediction(0 if base == 0 else 1), bisection, None, printed)[0]
+    bracket = _predicted(name, task.limit_prediction(0 if base == 0 else 1), bisection, None, printed, task.reach)[0]
     limit = _split(bisection, lambda point: point.passes, name, LIMIT_RESOLUTION, "10% push-out")
     if not on_grid(limit.skew):
         raise SpiceError(f"{name}: the limit {limit.skew * 1e12:.4f} ps lies off the {LIMIT_RESOLUTION * 1e12:g} ps grid")
@@ -636,10 +651,11 @@ def _side(task, points, base, record, brackets=None):
     return Side(limit.skew, capture.skew, capture.delay, edge, min(inside), max(inside), transients=len(bisection))
 
 
-def replay(name, predicted, points, floor=None):
-    """The narrow bracket as the deck runs it from the predicted grid step: the step and the one below it, then the
-    reach doubled toward the crossing at most RAY_DOUBLINGS times. The points must be exactly those the rule gives.
-    Returns the bracket and how many of the points it used; the rest belong to the wide bracket after a fall-back."""
+def replay(name, predicted, points, floor=None, reach=1):
+    """The narrow bracket as the deck runs it from the predicted grid step: from reach steps below the step to
+    reach - 1 above it (with a reach of 1, the step and the one below it), then the reach doubled toward the crossing
+    at most RAY_DOUBLINGS times. The points must be exactly those the rule gives. Returns the bracket and how many of
+    the points it used; the rest belong to the wide bracket after a fall-back."""
     used = 0
 
     def run(skew):
@@ -657,8 +673,8 @@ def replay(name, predicted, points, floor=None):
         return value if floor is None else max(value, floor)
 
     # Run both ends, then widen toward the side that holds the crossing
-    reach, doublings = 1, 0
-    low, high = clamp((predicted - 1) * LIMIT_RESOLUTION), predicted * LIMIT_RESOLUTION
+    doublings = 0
+    low, high = clamp((predicted - reach) * LIMIT_RESOLUTION), (predicted + reach - 1) * LIMIT_RESOLUTION
     low_passes = run(low)
     high_passes = run(high)
     while True:
@@ -679,7 +695,7 @@ def replay(name, predicted, points, floor=None):
             low_passes = run(low)
 
 
-def _predicted(name, predicted, points, floor, record):
+def _predicted(name, predicted, points, floor, record, reach=1):
     """The predicted bracket of one search, replayed from its points and held to the deck's closing record, and the
     points left to the wide bracket."""
     if predicted is None:
@@ -688,7 +704,7 @@ def _predicted(name, predicted, points, floor, record):
         return None, points
     if record is None:
         raise SpiceError(f"{name}: a bracket was predicted, but ngspice reported none")
-    bracket, used = replay(name, predicted, points, floor)
+    bracket, used = replay(name, predicted, points, floor, reach)
     printed = (int(record.number(1)), int(record.number(2)), record.number(3) == 1)
     if printed != (bracket.predicted, bracket.doublings, bracket.fell_back):
         raise SpiceError(f"{name}: ngspice closed the predicted bracket with {record.line}, Python finds step "
@@ -725,7 +741,7 @@ def _rays(task, points, records, s_inf, h_inf, brackets):
         r0 = ray_start(origin, ray, shape.data_ramp)
         if not math.isclose(start, r0, rel_tol=1e-9, abs_tol=1e-17):
             raise SpiceError(f"{name}: the lower end is not at r0 = {r0 * 1e12:.4f} ps: {record.line}")
-        bracket, wide = _predicted(name, task.ray_prediction(at), mine, r0, brackets.pop(11 + at, None))
+        bracket, wide = _predicted(name, task.ray_prediction(at), mine, r0, brackets.pop(11 + at, None), task.reach)
         if wide and not math.isclose(wide[0].skew, r0, rel_tol=1e-9, abs_tol=1e-17):
             raise SpiceError(f"{name}: the lower end is not at r0 = {r0 * 1e12:.4f} ps: {record.line}")
         if not mine or (not wide and (bracket is None or status != "crossing")):

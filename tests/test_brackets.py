@@ -30,10 +30,10 @@ def grid_up(value):
     return -math.floor(-value / STEP) * STEP
 
 
-def search(phase, crossing, low_end, high_end, predicted=None, floor=None):
+def search(phase, crossing, low_end, high_end, predicted=None, floor=None, first=1):
     """The points of one search as the deck runs them, for a cell that passes from crossing up: the predicted bracket
-    where one is given, the wide bracket where not or after a fall-back, then the grid bisection. Returns the lines
-    and the closing (fail, pass) ends."""
+    (first steps below the prediction to first - 1 above it) where one is given, the wide bracket where not or after
+    a fall-back, then the grid bisection. Returns the lines and the closing (fail, pass) ends."""
     lines = []
 
     def run(skew):
@@ -43,9 +43,9 @@ def search(phase, crossing, low_end, high_end, predicted=None, floor=None):
 
     fell_back = True
     if predicted is not None:
-        reach, doublings = 1, 0
-        low = (predicted - 1) * STEP if floor is None else max((predicted - 1) * STEP, floor)
-        high = predicted * STEP
+        reach, doublings = first, 0
+        low = (predicted - first) * STEP if floor is None else max((predicted - first) * STEP, floor)
+        high = (predicted + first - 1) * STEP
         low_passes, high_passes = run(low), run(high)
         while low_passes or not high_passes:
             if doublings == windows.RAY_DOUBLINGS or (low_passes and floor is not None and low <= floor):
@@ -86,14 +86,17 @@ def limits_and_ray(predicted=None, crossings=(S_INF, H_INF, RADIUS)):
         None if predicted.setup is None else round(predicted.setup / STEP),
         None if predicted.hold is None else round(predicted.hold / STEP),
         None if predicted.rays[0] is None else round(predicted.rays[0] / STEP))
+    first = 1 if predicted is None else predicted.reach
     lines = ["@pt 0 0 " + SETTLED]
-    setup, _, s_inf = search(1, crossings[0], math.floor(geometry.s_low / STEP) * STEP, grid_up(geometry.s_far), steps[0])
+    setup, _, s_inf = search(1, crossings[0], math.floor(geometry.s_low / STEP) * STEP, grid_up(geometry.s_far), steps[0],
+                             first=first)
     lines += setup + [f"@side 0 1.7e-10 {s_inf!r} 0 0"]
-    hold, _, h_inf = search(6, crossings[1], math.floor(geometry.h_low / STEP) * STEP, grid_up(geometry.h_high), steps[1])
+    hold, _, h_inf = search(6, crossings[1], math.floor(geometry.h_low / STEP) * STEP, grid_up(geometry.h_high), steps[1],
+                            first=first)
     lines += hold + [f"@side 5 1.7e-10 {h_inf!r} 0 0"]
     r0 = windows.ray_start((s_inf, h_inf), Ray(45.0), geometry.data_ramp)
     span = windows.RAY_REACH + 2 * geometry.data_ramp
-    ray, fail, radius = search(11, crossings[2], r0, grid_up(r0 + span), steps[2], floor=r0)
+    ray, fail, radius = search(11, crossings[2], r0, grid_up(r0 + span), steps[2], floor=r0, first=first)
     lines += ray + [f"@ray 0 1 {r0!r} {fail!r} {radius!r}"]
     return lines + ["@end"]
 
@@ -140,6 +143,47 @@ def test_a_predicted_bracket_gives_the_wide_search_point(case):
             assert count > 2 + windows.RAY_DOUBLINGS
     print(f"brackets: wide {wide.transients} transients, predicted {found.transients}")
     assert "3 predicted brackets" in found.summary()
+
+
+# A solver bracket of reach 3 holds a crossing up to 2 steps either side of the prediction
+WIDE_CASES = {
+    "on the prediction": (0, 0, False),
+    "two steps below it": (2, 0, False),
+    "two steps above it": (-2, 0, False),
+    "just past the lower end": (3, 1, False),
+    "just past the upper end": (-3, 1, False),
+    "far above": (-60, 4, True),
+}
+
+
+@pytest.mark.parametrize("case", WIDE_CASES)
+def test_a_wider_first_bracket_gives_the_wide_search_point(case):
+    offset, doublings, fell_back = WIDE_CASES[case]
+    print(f"brackets: reach 3, a prediction {offset:+d} steps from the crossing ({case}): {doublings} doublings"
+          f"{', then the wide bracket' if fell_back else ''}")
+    wide = judged(None)
+    found = judged(Prediction(S_INF + offset * STEP, H_INF + offset * STEP, (RADIUS + offset * STEP,), reach=3,
+                              source="solver"))
+    assert figures(found) == figures(wide)
+    for count, bracket in found.crossings():
+        assert bracket.doublings == doublings and bracket.fell_back is fell_back
+        assert bracket.missed is (doublings > 0)
+        if doublings == 0:
+            # both ends and a bisection of five steps
+            assert 3 <= count <= 5
+
+
+@pytest.mark.parametrize("reach", [0, -1, 1.5, True, None])
+def test_a_reach_that_is_not_a_whole_step_is_refused(reach):
+    with pytest.raises(SpiceError, match="reach of at least one whole grid step"):
+        Prediction(S_INF, H_INF, (RADIUS,), reach=reach)
+
+
+def test_each_task_hands_its_reach_to_the_deck():
+    assert windows._task_values(predicted_task(Prediction(S_INF, H_INF, (RADIUS,), reach=3)))["pred_reach"] == "3"
+    assert windows._task_values(predicted_task(None))["pred_reach"] == "1"
+    template = (ROOT / "decks" / "flop_search.sp").read_text()
+    assert "let pred_reach = task_pred_reach[$&task]" in template and "let reach_steps = pred_reach" in template
 
 
 def test_a_passing_predicted_lower_end_is_a_miss_not_an_error():
@@ -344,3 +388,23 @@ def test_bracket_summary_counts_each_kind_of_miss():
         assert text.startswith(f"4 search tasks, {transients} transients ({transients / 4:.1f} a task), "
                                f"12 bisections ({bisections / 12:.2f} transients each)")
         assert text.endswith("9 of them from predicted brackets, 2 missed, 1 fell back to the wide bracket")
+
+
+def test_a_wider_bracket_in_ngspice_gives_the_committed_points(tmp_path):
+    print("ngspice: dfxtp_1 rising data at 0.01/0.01 ns with brackets of reach 3: s_inf predicted two steps low "
+          "(held), h_inf three steps high (one doubling), the ray exact, against the committed points")
+    corner = kit.corner("tt_025C_1v80")
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    head = read_header("sky130hd", corner.name, cell)
+    netlist = plain_netlist(cell, tmp_path / "build")
+    limits, contour = characterise.committed_crossings(characterise.Job(cell, corner.name), ROOT / "results")
+    state = characterise.cellbook.cell(cell).constrained_pin("D").states[0]
+    s_inf, h_inf = limits[("D", "rise", 0.01, 0.01, state.label)]
+    radius = contour[("D", "rise", 0.01, 0.01, state.label, 45.0, None)].radius
+    predicted = Prediction(s_inf - 2 * STEP, h_inf + 3 * STEP, (radius,), reach=3, source="solver")
+    task = windows.Task(cell, "D", "rise", 0.01, 0.01, corner, head, netlist, False, rays=windows.EQUAL_SLACK_RAY,
+                        predicted=predicted)
+    result = windows.run_group([task], tmp_path / "build").results[0]
+    print(f"ngspice: {result.name}: {result.summary()}")
+    assert figures(result) == pytest.approx((s_inf, h_inf, radius), abs=1e-18)
+    assert [(bracket.doublings, bracket.fell_back) for bracket in result.brackets()] == [(0, False), (1, False), (0, False)]

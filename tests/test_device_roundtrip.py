@@ -70,7 +70,7 @@ def test_round_trip_keeps_units_axes_and_names(tmp_path):
         assert str(archive["corner"]) == "ss_n40C_1v60"
         assert float(archive["vdd"]) == 1.6
         assert archive["current_vgs"][0] == pytest.approx(-2.2)
-        assert archive["current_vbs"][-1] == pytest.approx(0.5)
+        assert archive["current_vbs"][-1] == pytest.approx(0.7)
     table = DeviceTable(path)
     assert table.name == "sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"
     assert float(table.current(1.0, 1.0, 0.0)) == pytest.approx(current_of(1.0, 1.0, 0.0), rel=1e-9)

@@ -15,11 +15,13 @@ CURRENT_STEP = 0.05
 CAPACITANCE_STEP = 0.1
 BULK_STEP = 0.1
 MARGIN = 0.1
-FORWARD_BULK = 0.5
+FORWARD_BULK = 0.7
 # The solver meets nodes well past the rails: a floating node between two off devices is bootstrapped to 2.28 V and
 # an inverted clock overshoots to 1.98 V at a 10 ps clock edge (dfxtp_1 at tt_025C_1v80), so a device sees Vds up
-# to 2.28 V, Vgs to 1.97 V and a forward Vbs of 0.48 V. Currents cover 0.6 V past the supply at the fine step, and
-# capacitances add these points past the supply to their 0.1 V grid.
+# to 2.28 V and Vgs to 1.97 V. At setup skews from 105 to 200 ps past the clock a p-channel source of dfxtp_1 rises
+# to 2.31 V under its 1.8 V n-well in ngspice, a forward Vbs of 0.51 V, so the bulk axis runs 0.7 V forward.
+# Currents cover 0.6 V past the supply at the fine step, and capacitances add these points past the supply to their
+# 0.1 V grid.
 CURRENT_MARGIN = 0.6
 BULK_MARGIN = 0.5
 OUTER = (0.25, 0.4, 0.6)
@@ -109,7 +111,7 @@ def capacitance_axis(vdd):
 
 
 def bulk_axis(vdd, polarity):
-    """Vbs from 0.5 V forward down to -(vdd + 0.5 V), in 0.1 V steps, mirrored for a p-channel device so that it
+    """Vbs from 0.7 V forward down to -(vdd + 0.5 V), in 0.1 V steps, mirrored for a p-channel device so that it
     covers a source a full supply below its n-well."""
     count = math.ceil((FORWARD_BULK + vdd + BULK_MARGIN) / BULK_STEP - 1e-9)
     axis = np.round(FORWARD_BULK - BULK_STEP * np.arange(count + 1), 6)[::-1]

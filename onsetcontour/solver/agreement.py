@@ -299,9 +299,75 @@ def solver_agreement(source="plain", results_path=None, report=None, build=Path(
               + ("; ".join(point.problems) or f"{_ps(point.error)} ps off, the bound is {_ps(point.bound)} ps"), flush=True)
     if report is not None:
         write_report(Path(report), cell, corner, source, netlist, results_path, edges, name, pair, inverter)
+        write_record(record_path(results_path.parent, cell), edges, inverter, name)
     print(f"solver agreement: {len(points) - len(failed)} of {len(points)} points within bounds"
           + (f", report {report}" if report is not None else ""), flush=True)
     return 1 if failed or not points else 0
+
+
+# The record that places the contour search's brackets
+
+RECORD_COLUMNS = ["kind", "data_edge", "side", "skew_ps", "ngspice_ps", "solver_ps", "error_ps", "bound_ps", "verdict"]
+
+
+def record_path(folder, cell):
+    """The agreement record of a cell beside its results: results/NETLIST/CORNER/CELL.solver.csv."""
+    return Path(folder) / f"{cell}.solver.csv"
+
+
+def write_record(path, edges, inverter, name):
+    """Every agreement point with its verdict and every crossing error, in ps, for the bracket planner."""
+    with characterise._csv(Path(path), name, RECORD_COLUMNS) as writer:
+        for point in [point for edge in edges for point in edge.points] + inverter:
+            writer.writerow(["point", point.edge, point.side, f"{point.skew * 1e12:.3f}", _ps(point.ngspice),
+                             _ps(point.solver), _ps(point.error), _ps(point.bound), point.verdict])
+        for crossing in [crossing for edge in edges for crossing in edge.crossings]:
+            writer.writerow(["crossing", crossing.edge, crossing.side, "", _ps(crossing.ngspice),
+                             "n/a" if crossing.problem else _ps(crossing.solver),
+                             "n/a" if crossing.problem else _ps(crossing.error), "", crossing.problem or "reported"])
+
+
+@dataclass(frozen=True)
+class Record:
+    """What a cell's agreement record says: whether every point passed, the largest crossing error, and why not."""
+    path: Path
+    passed: bool
+    crossing_error: float
+    reason: str = ""
+
+    @property
+    def reach(self):
+        """The first reach of a solver bracket in 0.25 ps grid steps: one more than the crossing error in whole steps,
+        so that the bracket holds every crossing within that error of the solver's."""
+        return math.ceil(self.crossing_error / windows.LIMIT_RESOLUTION - 1e-6) + 1
+
+
+def read_record(path):
+    """A cell's agreement record. A missing file is None (no agreement was run); a garbled one is an error."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    characterise.read_generator(path)
+    rows = characterise._read_rows(path, RECORD_COLUMNS)
+    points = [row for row in rows if row["kind"] == "point"]
+    crossings = [row for row in rows if row["kind"] == "crossing"]
+    if len(points) + len(crossings) != len(rows):
+        raise ValueError(f"{path}: a row of an unknown kind: {next(row for row in rows if row['kind'] not in ('point', 'crossing'))}")
+    if not points or not crossings:
+        raise ValueError(f"{path}: no {'points' if not points else 'crossings'}, so the record says nothing")
+    missed = [row for row in points if row["verdict"] != "pass"]
+    for row in points:
+        if row["verdict"] != "pass" and not row["verdict"].startswith("miss"):
+            raise ValueError(f"{path}: unknown verdict {row['verdict']!r} in {row}")
+    errors, unmeasured = [], []
+    for row in crossings:
+        if row["error_ps"] == "n/a":
+            unmeasured.append(f"{row['data_edge']} {row['side']}: {row['verdict']}")
+        else:
+            errors.append(abs(characterise._number(path, row, "error_ps", 1e-12)))
+    reasons = [f"{row['data_edge']} {row['side']} {row['skew_ps']} ps {row['verdict']} ({row['error_ps']} ps against "
+               f"{row['bound_ps']} ps)" for row in missed] + [f"no crossing error at {item}" for item in unmeasured]
+    return Record(path, not reasons, max(errors) if errors else math.nan, "; ".join(reasons))
 
 
 def write_report(path, cell, corner, source, netlist, results_path, edges, name, pair, inverter):

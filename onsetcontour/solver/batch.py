@@ -43,26 +43,33 @@ class Batch:
                 f"{self.seconds:.1f} s")
 
 
+def check_task(task):
+    """Refuse a task whose stimulus the solver does not build: a cell other than a flip-flop, or side inputs."""
+    cell = cellbook.cell(task.cell)
+    if cell.kind != "flop" or task.state.sides or task.state.preset:
+        raise SolverError(f"{task.name}: the solver drives the clock and data of a flip-flop alone so far")
+    return cell
+
+
 def task_circuit(task, points, devices):
     """The circuit of a task with the clock and one data pulse per (side, skew) point as batch members."""
-    cell = cellbook.cell(task.cell)
+    cell = check_task(task)
     shape = windows.geometry(task.header, task.clock_slew, task.data_slew, task.edge, cell.active)
-    if cell.kind != "flop" or task.state.sides:
-        raise SolverError(f"{task.name}: the solver drives the clock and data of a flip-flop alone so far")
     sources = [circuits.clock_source(shape, task.corner.vdd, len(points), cell.active),
                circuits.data_source(shape, task.corner.vdd, task.edge, points)]
     return circuits.build(task.netlist, cell, task.corner, devices, task.pin, task.load, sources), shape
 
 
-def measure(task, shape, times, output):
-    """Delay, settle time and extreme of one output wave, as the window decks measure them; SENTINEL where a
-    crossing is missing."""
+def measure(task, shape, times, output, edge=None):
+    """Delay, settle time and extreme of one output wave, as the search decks measure them from the active clock
+    edge (edge, where a ray point moved it; the task's own otherwise); SENTINEL where a crossing is missing."""
     levels = task.thresholds
     rising = task.outcome == "rise"
-    start = shape.tc - shape.clock_lead
+    edge = shape.tc if edge is None else edge
+    start = edge - shape.clock_lead
     crossed = transient.crossing(times, output, levels["out"], rising, start)
     settled = transient.crossing(times, output, levels["settle"], rising, start)
-    delay = SENTINEL if crossed is None else crossed - shape.tc
+    delay = SENTINEL if crossed is None else crossed - edge
     if settled is None:
         return delay, SENTINEL, SENTINEL
     after = output[np.searchsorted(times, settled):]
@@ -70,22 +77,30 @@ def measure(task, shape, times, output):
     return delay, settled, extreme
 
 
-def run_points(task, points, devices, t_end=None):
-    """Output waves of every point: the members share one run up to the earliest data corner of any of them, which
-    is then copied to each member."""
-    circuit, shape = task_circuit(task, points, devices)
-    t_end = shape.t_end if t_end is None else t_end
-    split = min(source.times[:, 1].min() for source in circuit.sources if source.node == "data")
+def run_circuit(circuit, members, t_end):
+    """Output waves of every member: the members share one run up to the first moment at which any source differs
+    between them, which is then copied to each member."""
+    split = min(min(circuits.common_until(source) for source in circuit.sources), t_end)
+    if split <= 0:
+        waves, _ = transient.run(circuit, members, t_end)
+        return list(waves.times), list(waves.outputs), int(waves.steps.sum()), int(waves.iterations.sum())
     first = [circuits.Source(source.node, source.times[:1], source.levels[:1]) for source in circuit.sources]
     single = circuits.Circuit(circuit.name, circuit.vdd, circuit.nodes, circuit.driven, circuit.kinds, circuit.linear,
                               circuit.output, first)
     head, state = transient.run(single, 1, split)
-    start = tuple(np.repeat(part, len(points), axis=0) for part in state)
-    waves, _ = transient.run(circuit, len(points), t_end, start)
+    start = tuple(np.repeat(part, members, axis=0) for part in state)
+    waves, _ = transient.run(circuit, members, t_end, start)
     times = [np.concatenate([head.times[0][:-1], moments]) for moments in waves.times]
     outputs = [np.concatenate([head.outputs[0][:-1], values]) for values in waves.outputs]
     steps = int(head.steps.sum() + waves.steps.sum())
     iterations = int(head.iterations.sum() + waves.iterations.sum())
+    return times, outputs, steps, iterations
+
+
+def run_points(task, points, devices, t_end=None):
+    """Output waves of every (side, skew) point, with the shape of the task."""
+    circuit, shape = task_circuit(task, points, devices)
+    times, outputs, steps, iterations = run_circuit(circuit, len(points), shape.t_end if t_end is None else t_end)
     return shape, times, outputs, steps, iterations
 
 

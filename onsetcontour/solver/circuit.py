@@ -187,3 +187,56 @@ def data_source(shape, vdd, edge, points):
         times.append([0.0, *corners])
         levels.append([old, old, new, new, old])
     return Source("data", np.array(times), np.array(levels))
+
+
+def ray_sources(shape, vdd, edge, points, active="rise"):
+    """The clock and data of the search deck's ray points, one member each (S, H) point: where S passes the hold
+    side's capture skew the active clock edge moves out by the difference, and where the two data ramps overlap the
+    pulse is the lower (or higher) of them with a one-step top, as decks/flop_search.sp builds it. Returns the two
+    sources and each member's active clock edge."""
+    old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    grid = windows.TIME_GRID
+    points_of_clock = windows.clock_points(shape, vdd, active)
+    clock_times, clock_levels, data_times, data_levels, edges = [], [], [], [], []
+    for setup, hold in points:
+        moved = shape.tc + max(setup - shape.h_capture, 0.0)
+        first, second = moved - setup, moved + hold
+        a1 = windows.snap(first - shape.lead_capture)
+        a2 = windows.snap(first - shape.lead_capture + shape.data_ramp)
+        b1 = windows.snap(second - shape.lead_return)
+        b2 = windows.snap(second - shape.lead_return + shape.data_ramp)
+        p1, p2, top = a2, b1, new
+        if b1 <= a2:
+            p1 = windows.snap((a1 + b2) / 2)
+            p2 = p1 + grid
+            top = old + (new - old) * (b2 - a1) / (2 * shape.data_ramp)
+            if b2 - a1 < 4 * grid:
+                p1, p2, b2, top = a1 + grid, a1 + 2 * grid, a1 + 3 * grid, old
+        corners = [a1, p1, p2, b2]
+        if not (0 < corners[0] < corners[1] < corners[2] < corners[3]):
+            raise SolverError(f"the ray point ({setup * 1e12:.2f}, {hold * 1e12:.2f}) ps gives data corners out of order")
+        data_times.append([0.0, *corners])
+        data_levels.append([old, old, top, top, old])
+        times = [windows.snap(time) for time, _ in points_of_clock]
+        times[-2] = windows.snap(moved - shape.clock_lead)
+        times[-1] = windows.snap(moved - shape.clock_lead + shape.clock_ramp)
+        clock_times.append(times)
+        clock_levels.append([level for _, level in points_of_clock])
+        edges.append(moved)
+    clock = Source("clk", np.array(clock_times), np.array(clock_levels, dtype=float))
+    data = Source("data", np.array(data_times), np.array(data_levels))
+    return clock, data, np.array(edges)
+
+
+def common_until(source):
+    """The time up to which every member of a source has the same wave: before the first corner at which the members
+    differ, where the wave stands level up to that corner, and at the corner before it otherwise."""
+    times, levels = source.times, source.levels
+    differ = ~(np.isclose(times, times[:1], rtol=0, atol=1e-18).all(axis=0) & (levels == levels[:1]).all(axis=0))
+    if not differ.any():
+        return np.inf
+    at = int(np.argmax(differ))
+    if at == 0:
+        return 0.0
+    level = (levels[:, at - 1] == levels[0, at - 1]).all() and (levels[:, at] == levels[:, at - 1]).all()
+    return float(times[:, at].min() if level else times[:, at - 1].min())

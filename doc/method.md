@@ -119,11 +119,11 @@ Round 2 was placed from that dense run and not from a playback of round 1's inde
 
 The transient solver knows the devices only through tables. `onsetcontour devices` takes every distinct device of the job's netlist, by model, W and L and, where the netlist gives them, its drain and source areas and perimeters, so that an extraction or a changed length gets tables of its own with no list of names. Each device is swept at the corner's process, temperature and supply in two ngspice sessions, one for the currents and one for the capacitances, and its tables are written to one numpy archive under build/devices/CORNER/. The archive holds the units (uA and fF), the axes, the corner, the model, W, L, the diffusion and the hash of each deck, so a later run sweeps only a device whose deck changed. The source sits on its own 0 V source, and a p-channel device takes the Vbs axis mirrored, so that its source can sit a full supply below its n-well.
 
-The axes reach well past the rails, because the solver meets such nodes. In ngspice runs of the plain dfxtp_1 at tt_025C_1v80 with 10 ps edges, the node between X10 and X2 is bootstrapped to 2.28 V while both are off, the inverted clock overshoots to 1.98 V and a_1017_47# falls to −0.34 V, so a device sees Vds up to 2.28 V, Vgs up to 1.97 V and a forward Vbs of 0.48 V.
+The axes reach well past the rails, because the solver meets such nodes. In ngspice runs of the plain dfxtp_1 at tt_025C_1v80 with 10 ps edges, the node between X10 and X2 is bootstrapped to 2.28 V while both are off, the inverted clock overshoots to 1.98 V and a_1017_47# falls to −0.34 V, so a device sees Vds up to 2.28 V and Vgs up to 1.97 V. At setup skews from 105 to 200 ps, where the solver's contour search reaches, a p-channel source of the same cell rises to 2.31 V under its 1.8 V n-well, a forward Vbs of 0.51 V (ngspice runs of the D-rise setup side at 0.01/0.01 ns).
 
 | table | axes | step | how ngspice gives it |
 |---|---|---|---|
-| drain and source current | Vgs and Vds from −(supply + 0.6 V) to supply + 0.6 V, Vbs from −(supply + 0.5 V) to +0.5 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs, reading the current of the drain's and of the source's 0 V source (decks/device_current.sp) |
+| drain and source current | Vgs and Vds from −(supply + 0.6 V) to supply + 0.6 V, Vbs from −(supply + 0.5 V) to +0.7 V | 50 mV, Vbs 0.1 V | a DC sweep of Vgs and Vds at each Vbs, reading the current of the drain's and of the source's 0 V source (decks/device_current.sp) |
 | capacitance matrix, less the junctions | Vgs and Vds on a 0.1 V grid over ±(supply + 0.1 V) with points at 0.25, 0.4 and 0.6 V past the supply on either side, Vbs as above | 0.1 V | an AC solve at 100 MHz at every point, with three copies of the device at each gate voltage, one each for the gate, drain and source, each with that terminal driven by a 0 V source at 90° and the other two held through 0 V sources, so that the real part of each current is ω times one entry (decks/device_capacitance.sp). The bulk's row and column follow from charge conservation |
 | junction voltages | the capacitance grid | | the model's own Vbs and Vds behind the series resistances at every point |
 | drain and source junction capacitance | the junction voltage | 20 mV, from 0.1 mV either side of zero | the operating point with drain and source grounded and the bulk stepped |

@@ -1,6 +1,6 @@
 # Solver agreement, sky130_fd_sc_hd__dfxtp_1, plain netlist, tt_025C_1v80
 
-Made by onsetcontour check solver at c7fc435 with local changes, ngspice 45, 8 cores, 2026-12-24 08:01 UTC.
+Made by onsetcontour check solver at 8cdc18c with local changes, ngspice 45, 8 cores, 2026-12-24 14:28 UTC.
 
 The solver's clock-to-Q at clock slew 0.01 ns and data slew 0.01 ns against ngspice's, at 6 setup and 6 hold skews between the committed 10% limit and the window's edge in results/plain/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.csv, each an odd multiple of 0.125 ps from the limit, and at the settled point. The bound is 5% of ngspice's delay or 2 ps, whichever is larger. The netlist is sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f).
 
@@ -12,20 +12,20 @@ The solver's clock-to-Q at clock slew 0.01 ns and data slew 0.01 ns against ngsp
 | rise | setup | 52.375 | 173.87 | 175.46 | 1.59 | 8.69 | pass |
 | rise | setup | 59.125 | 172.08 | 173.71 | 1.63 | 8.60 | pass |
 | rise | setup | 65.625 | 170.86 | 172.53 | 1.67 | 8.54 | pass |
-| rise | setup | 72.125 | 170.01 | 171.74 | 1.73 | 8.50 | pass |
-| rise | hold | -35.125 | 182.38 | 184.84 | 2.46 | 9.12 | pass |
-| rise | hold | -29.375 | 178.76 | 181.12 | 2.35 | 8.94 | pass |
+| rise | setup | 72.125 | 170.01 | 171.75 | 1.73 | 8.50 | pass |
+| rise | hold | -35.125 | 182.38 | 184.85 | 2.47 | 9.12 | pass |
+| rise | hold | -29.375 | 178.76 | 181.13 | 2.36 | 8.94 | pass |
 | rise | hold | -23.625 | 176.00 | 178.27 | 2.27 | 8.80 | pass |
-| rise | hold | -17.875 | 173.77 | 176.02 | 2.25 | 8.69 | pass |
+| rise | hold | -17.875 | 173.77 | 176.03 | 2.25 | 8.69 | pass |
 | rise | hold | -12.125 | 171.95 | 174.13 | 2.18 | 8.60 | pass |
 | rise | hold | -6.375 | 170.38 | 172.52 | 2.14 | 8.52 | pass |
 | fall | settled | 2016.667 | 150.13 | 150.37 | 0.23 | 7.51 | pass |
-| fall | setup | 84.875 | 162.07 | 163.34 | 1.27 | 8.10 | pass |
-| fall | setup | 87.875 | 158.09 | 159.02 | 0.94 | 7.90 | pass |
-| fall | setup | 90.875 | 155.61 | 156.33 | 0.72 | 7.78 | pass |
-| fall | setup | 93.875 | 153.95 | 154.50 | 0.55 | 7.70 | pass |
-| fall | setup | 96.875 | 152.78 | 153.24 | 0.47 | 7.64 | pass |
-| fall | setup | 99.875 | 151.92 | 152.32 | 0.40 | 7.60 | pass |
+| fall | setup | 84.875 | 162.07 | 163.30 | 1.23 | 8.10 | pass |
+| fall | setup | 87.875 | 158.09 | 159.02 | 0.93 | 7.90 | pass |
+| fall | setup | 90.875 | 155.61 | 156.31 | 0.70 | 7.78 | pass |
+| fall | setup | 93.875 | 153.95 | 154.49 | 0.55 | 7.70 | pass |
+| fall | setup | 96.875 | 152.78 | 153.23 | 0.46 | 7.64 | pass |
+| fall | setup | 99.875 | 151.92 | 152.32 | 0.39 | 7.60 | pass |
 | fall | hold | -20.125 | 162.64 | 162.07 | 0.57 | 8.13 | pass |
 | fall | hold | -19.375 | 159.02 | 158.70 | 0.32 | 7.95 | pass |
 | fall | hold | -18.625 | 156.35 | 156.17 | 0.18 | 7.82 | pass |
@@ -57,5 +57,5 @@ The solver's own 10% limit, found on a 2 ps pass over 8 ps either side of ngspic
 
 | data edge | solver transients | solver steps | solver time |
 |---|---|---|---|
-| rise | 33 | 9708 | 23 s |
-| fall | 33 | 9715 | 24 s |
+| rise | 33 | 8429 | 31 s |
+| fall | 33 | 8354 | 31 s |
