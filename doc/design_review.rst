@@ -512,8 +512,9 @@ Found while the solver's own search was put in front of the contour search
        saves.
      - ``onsetcontour check brackets`` on 8 cores: 481 and 488 solver
        transients in 8 batches each, 128 and 131 CPU s, for the rise and
-       fall tasks; ngspice then ran 45 and 43 transients, where the wide
-       search committed 202 for the rising task.
+       fall tasks; ngspice then ran 45 and 43 transients. The benchmark
+       (``python3 -m onsetcontour.benchmark --brackets`` at a1e6464) gives
+       15.74 CPU s a bisection with brackets against 6.04 by ngspice alone.
      - Not fixed: open on signoff/pending under
        ``onsetcontour:solver:brackets``.
      - Nothing yet.

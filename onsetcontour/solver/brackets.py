@@ -247,9 +247,9 @@ def benchmark(source="plain", results=Path("results"), build=Path("build/benchma
     cpu_ratio = alone.per_crossing()[2] / bracketed.per_crossing()[2]
     lines += ["", f"With brackets ngspice ran {ratio:.2f} times fewer transients a bisection; the plan's goal is at most 3 "
               f"against about 13, and this run gives {bracketed.per_crossing()[0]:.2f} against {alone.per_crossing()[0]:.2f}. "
-              f"Counting the solver's CPU time, a bisection cost {cpu_ratio:.2f} times "
-              f"{'less' if cpu_ratio >= 1 else 'as much'} as by ngspice alone"
-              + ("" if cpu_ratio >= 1 else f" ({1 / cpu_ratio:.2f} times more)") + ".",
+              "Counting the solver's CPU time, a bisection with brackets cost "
+              + (f"{cpu_ratio:.2f} times less CPU than" if cpu_ratio >= 1 else f"{1 / cpu_ratio:.2f} times as much CPU as")
+              + " one by ngspice alone.",
               f"Both runs found {'the same' if same else 'different'} points.", ""]
     project.write_report(Path(report), "\n".join(lines)) if report else None
     print("\n".join(lines[-3:]), flush=True)
