@@ -548,8 +548,8 @@ def test_symmetric_axis():
 @pytest.mark.parametrize("vdd", [1.6, 1.8, 1.95])
 def test_bulk_axis_both_polarities(vdd):
     n_axis, p_axis = sweep.bulk_axis(vdd, 1), sweep.bulk_axis(vdd, -1)
-    assert n_axis[-1] == 0.5 and n_axis[0] <= -(vdd + 0.5) + 1e-9
-    assert p_axis[0] == -0.5 and p_axis[-1] >= vdd + 0.5 - 1e-9
+    assert n_axis[-1] == 0.7 and n_axis[0] <= -(vdd + 0.5) + 1e-9
+    assert p_axis[0] == -0.7 and p_axis[-1] >= vdd + 0.5 - 1e-9
     assert np.array_equal(p_axis, -n_axis[::-1])
     for axis in (n_axis, p_axis):
         assert np.allclose(np.diff(axis), 0.1, atol=1e-12) and 0.0 in set(axis)
@@ -557,8 +557,8 @@ def test_bulk_axis_both_polarities(vdd):
 
 
 def test_bulk_axis_at_1v8():
-    assert sweep.bulk_axis(1.8, 1) == pytest.approx(np.round(np.arange(-23, 6) * 0.1, 6), abs=1e-12)
-    assert sweep.bulk_axis(1.8, -1) == pytest.approx(np.round(np.arange(-5, 24) * 0.1, 6), abs=1e-12)
+    assert sweep.bulk_axis(1.8, 1) == pytest.approx(np.round(np.arange(-23, 8) * 0.1, 6), abs=1e-12)
+    assert sweep.bulk_axis(1.8, -1) == pytest.approx(np.round(np.arange(-7, 24) * 0.1, 6), abs=1e-12)
 
 
 def test_capacitance_axis_at_1v8():
@@ -569,10 +569,12 @@ def test_capacitance_axis_at_1v8():
 
 
 def test_current_axis_reaches_past_the_bootstrapped_nodes():
-    """Vds of 2.28 V and Vgs of 1.97 V lie inside the current grid at 1.8 V."""
+    """Vds of 2.28 V, Vgs of 1.97 V and the forward Vbs of 0.51 V under a p-channel source at 2.31 V lie inside the
+    current grid at 1.8 V."""
     gate, drain, bulk = sweep.axes(1.8, 1)["current"]
     assert gate[0] == pytest.approx(-2.4) and drain[-1] == pytest.approx(2.4) and len(gate) == 97
-    assert bulk[0] == pytest.approx(-2.3) and bulk[-1] == pytest.approx(0.5)
+    assert bulk[0] == pytest.approx(-2.3) and bulk[-1] == pytest.approx(0.7)
+    assert sweep.axes(1.8, -1)["current"][2][0] <= -0.51
 
 
 @pytest.mark.parametrize("model, polarity", [("sky130_fd_pr__nfet_01v8", 1), ("sky130_fd_pr__special_nfet_01v8", 1),
