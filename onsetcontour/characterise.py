@@ -242,7 +242,7 @@ def solver_brackets(jobs, planned, folder, build, workers=None):
         print(f"solver brackets: {job.cell} ({job.source}, {job.corner}): crossing error {record.crossing_error * 1e12:.2f} ps "
               f"in {project.shown(record.path)}, so each bracket first reaches {record.reach} grid steps below the "
               f"solver's crossing and {record.reach - 1} above it; {len(tasks)} tasks", flush=True)
-        device_sweep.device_tables(netlist, tasks[0].corner, Path(build), workers)
+        device_sweep.device_tables(netlist, kits.corner(job.corner), Path(build), workers)
         found = spice.pool([(search.forecast, (task, Path(build) / "devices", record.reach)) for task in tasks], workers,
                            label="solver brackets")
         predicted = {id(task): forecast.prediction for task, forecast in zip(tasks, found)}

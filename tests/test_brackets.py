@@ -337,17 +337,21 @@ def test_a_garbled_limits_file_is_an_error(tmp_path, garble, message):
 
 # ngspice
 
-@pytest.mark.spice
-def test_predicted_brackets_in_ngspice_give_the_committed_points(tmp_path):
-    print("ngspice: dfxtp_1 rising data at 0.01 ns clock, data 0.01 and 0.0707 ns, each search predicted off its "
-          "committed crossing by a different amount, against the committed points of the wide search")
+def committed_dfxtp(tmp_path):
+    """The plain dfxtp_1 at tt_025C_1v80 with its committed limits and contour, for searches held to them."""
     corner = kit.corner("tt_025C_1v80")
     cell = "sky130_fd_sc_hd__dfxtp_1"
     head = read_header("sky130hd", corner.name, cell)
     netlist = plain_netlist(cell, tmp_path / "build")
-    job = characterise.Job(cell, corner.name)
-    limits, contour = characterise.committed_crossings(job, ROOT / "results")
+    limits, contour = characterise.committed_crossings(characterise.Job(cell, corner.name), ROOT / "results")
     state = characterise.cellbook.cell(cell).constrained_pin("D").states[0]
+    return corner, cell, head, netlist, limits, contour, state
+
+@pytest.mark.spice
+def test_predicted_brackets_in_ngspice_give_the_committed_points(tmp_path):
+    print("ngspice: dfxtp_1 rising data at 0.01 ns clock, data 0.01 and 0.0707 ns, each search predicted off its "
+          "committed crossing by a different amount, against the committed points of the wide search")
+    corner, cell, head, netlist, limits, contour, state = committed_dfxtp(tmp_path)
 
     # Shift each prediction in steps: exact, a passing lower end, far below and far above the crossing, two steps
     # short of it
@@ -390,15 +394,11 @@ def test_bracket_summary_counts_each_kind_of_miss():
         assert text.endswith("9 of them from predicted brackets, 2 missed, 1 fell back to the wide bracket")
 
 
+@pytest.mark.spice
 def test_a_wider_bracket_in_ngspice_gives_the_committed_points(tmp_path):
     print("ngspice: dfxtp_1 rising data at 0.01/0.01 ns with brackets of reach 3: s_inf predicted two steps low "
           "(held), h_inf three steps high (one doubling), the ray exact, against the committed points")
-    corner = kit.corner("tt_025C_1v80")
-    cell = "sky130_fd_sc_hd__dfxtp_1"
-    head = read_header("sky130hd", corner.name, cell)
-    netlist = plain_netlist(cell, tmp_path / "build")
-    limits, contour = characterise.committed_crossings(characterise.Job(cell, corner.name), ROOT / "results")
-    state = characterise.cellbook.cell(cell).constrained_pin("D").states[0]
+    corner, cell, head, netlist, limits, contour, state = committed_dfxtp(tmp_path)
     s_inf, h_inf = limits[("D", "rise", 0.01, 0.01, state.label)]
     radius = contour[("D", "rise", 0.01, 0.01, state.label, 45.0, None)].radius
     predicted = Prediction(s_inf - 2 * STEP, h_inf + 3 * STEP, (radius,), reach=3, source="solver")

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from onsetcontour.solver import agreement, search
@@ -81,3 +82,42 @@ def test_a_garbled_record_is_an_error(tmp_path, garble, message):
     path.write_text(text if isinstance(text, str) else "".join(text))
     with pytest.raises(ValueError, match=message):
         agreement.read_record(path)
+
+
+# Ray stimulus and the shared head of a batch
+
+from onsetcontour import windows  # noqa: E402
+from onsetcontour.solver import circuit as circuits  # noqa: E402
+from test_windows import header  # noqa: E402
+
+
+def test_ray_sources_follow_the_deck_by_hand():
+    shape = windows.geometry(header(), 0.01, 0.5, "rise")
+    vdd, grid = 1.8, windows.TIME_GRID
+    far = shape.h_capture + 30 * PS
+    clock, data, edges = circuits.ray_sources(shape, vdd, "rise", [(40 * PS, -20 * PS), (far, 5 * PS)])
+
+    # The first point keeps the clock; its ramps overlap, so the top is the lower of the two ramps
+    a1 = windows.snap(shape.tc - 40 * PS - shape.lead_capture)
+    b2 = windows.snap(shape.tc - 20 * PS - shape.lead_return + shape.data_ramp)
+    assert edges[0] == shape.tc
+    assert data.times[0][1] == a1 and data.times[0][4] == b2
+    assert data.levels[0][2] == pytest.approx(vdd * (b2 - a1) / (2 * shape.data_ramp))
+    assert data.times[0][3] - data.times[0][2] == pytest.approx(grid)
+
+    # The second moves the active clock edge out by S - h_capture and keeps the full swing
+    assert edges[1] == pytest.approx(shape.tc + 30 * PS)
+    assert clock.times[1][-2] == windows.snap(edges[1] - shape.clock_lead)
+    assert list(clock.times[1][:-2]) == list(clock.times[0][:-2])
+    assert data.levels[1][2] == vdd
+
+
+def test_members_share_the_run_up_to_their_first_difference():
+    same = circuits.Source("x", np.array([[0.0, 1.0, 2.0], [0.0, 1.0, 2.0]]), np.array([[0.0, 0.0, 1.0], [0.0, 0.0, 1.0]]))
+    assert circuits.common_until(same) == np.inf
+    moved = circuits.Source("x", np.array([[0.0, 3.0, 4.0], [0.0, 2.0, 4.0]]), np.array([[0.0, 0.0, 1.0], [0.0, 0.0, 1.0]]))
+    assert circuits.common_until(moved) == 2.0
+    ramp = circuits.Source("x", np.array([[0.0, 1.0, 3.0], [0.0, 1.0, 2.0]]), np.array([[0.0, 1.0, 1.0], [0.0, 0.5, 1.0]]))
+    assert circuits.common_until(ramp) == 0.0
+    start = circuits.Source("x", np.array([[0.0, 1.0], [0.0, 1.0]]), np.array([[0.0, 1.0], [1.0, 1.0]]))
+    assert circuits.common_until(start) == 0.0

@@ -1,15 +1,13 @@
 """Solver brackets on the fixed subset, held to the points that the search without them committed"""
 
-import dataclasses
 import math
-import resource
 import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import characterise, project, spice, windows
-from ..windows import LIMIT_RESOLUTION
+from ..benchmark import child_cpu
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -73,9 +71,9 @@ def compare(results, limits, contour):
     rows = []
     for result in results:
         task = result.task
+        # Keys as characterise.prediction reads them
         key = (task.pin, task.edge, task.clock_slew, task.data_slew, task.state.label)
-        committed = next((value for found, value in limits.items() if found[:2] == key[:2] and math.isclose(found[2], key[2])
-                          and math.isclose(found[3], key[3]) and found[4] == key[4]), None)
+        committed = limits.get(key)
         if committed is None:
             raise ValueError(f"{task.name}: the committed limits have no row for it")
         prediction = task.predicted
@@ -84,9 +82,7 @@ def compare(results, limits, contour):
             rows.append(Row(task.name, task.edge, ("s_inf", "h_inf")[side], guess, value.limit, committed[side], "crossing", "crossing",
                             value.transients, value.bracket))
         for at, crossing in enumerate(result.rays):
-            point = next((point for found, point in contour.items() if found[:2] == key[:2] and math.isclose(found[2], key[2])
-                          and math.isclose(found[3], key[3]) and found[4] == key[4]
-                          and math.isclose(found[5], round(crossing.ray.angle, 3)) and found[6] is None), None)
+            point = contour.get(key + (round(crossing.ray.angle, 3), None))
             if point is None:
                 raise ValueError(f"{task.name}: the committed contour has no ray at {crossing.ray.label} degrees")
             guess = None if prediction is None or at >= len(prediction.rays) else prediction.rays[at]
@@ -94,11 +90,6 @@ def compare(results, limits, contour):
             rows.append(Row(task.name, task.edge, f"ray {crossing.ray.label}", guess, crossing.radius if placed else None,
                             point.radius, crossing.status, point.status, crossing.transients, crossing.bracket))
     return rows
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 @dataclass
@@ -136,8 +127,8 @@ class Run:
 
 def run_fixed(source, build, workers=None, solver=None, label="brackets"):
     """Run the fixed subset, with the solver's brackets where solver names the results folder of the agreement
-    record, and ngspice alone where it is None. Forecasts and sessions run in this process one at a time when
-    workers is 1, so that their CPU seconds are counted apart."""
+    record, and ngspice alone where it is None. ngspice's CPU seconds are those of its processes while the sessions
+    run, so the benchmark runs them one at a time (workers 1)."""
     job, planned = fixed_plan(source, build)
     forecasts = []
     if solver is not None:
@@ -145,11 +136,11 @@ def run_fixed(source, build, workers=None, solver=None, label="brackets"):
         from ..devices import sweep as device_sweep
         first = planned[2][0][1][0][0]
         device_sweep.device_tables(planned[1], first.corner, Path(build), workers)
-    solver_started = time.process_time()
     if solver is not None:
         extended, forecasts = characterise.solver_brackets([job], [planned], solver, build, workers)
         planned = extended[0][:3]
-    solver_cpu = sum(forecast.cpu for forecast in forecasts) if workers != 1 else time.process_time() - solver_started
+    # Each forecast counts its own process's CPU time, in a worker or here
+    solver_cpu = sum(forecast.cpu for forecast in forecasts)
     sessions = planned[2]
     before, started = child_cpu(), time.time()
     found = characterise.run_sessions(sessions, build, workers, label)
@@ -251,7 +242,8 @@ def benchmark(source="plain", results=Path("results"), build=Path("build/benchma
               + (f"{cpu_ratio:.2f} times less CPU than" if cpu_ratio >= 1 else f"{1 / cpu_ratio:.2f} times as much CPU as")
               + " one by ngspice alone.",
               f"Both runs found {'the same' if same else 'different'} points.", ""]
-    project.write_report(Path(report), "\n".join(lines)) if report else None
+    if report:
+        project.write_report(Path(report), "\n".join(lines))
     print("\n".join(lines[-3:]), flush=True)
     return 0 if same else 1
 

@@ -5,8 +5,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from .. import windows
 from ..windows import LIMIT_RESOLUTION, RAY_DOUBLINGS
 from . import batch
@@ -61,7 +59,7 @@ class Search:
         first, last = step_of(self.low) + 1, step_above(self.high) - 1
         inside = last - first + 1
         chosen = sorted({first + round(at * (inside - 1) / max(count - 1, 1)) for at in range(min(count, inside))})
-        return ends + [step * LIMIT_RESOLUTION for step in chosen if not math.isclose(step * LIMIT_RESOLUTION, self.low)]
+        return ends + [step * LIMIT_RESOLUTION for step in chosen]
 
     def take(self, verdicts):
         """Narrow the bracket by the verdicts of {skew: passes} of the points it asked for."""
