@@ -160,6 +160,18 @@ row here naming it. Solver agreement joined ``.ci/run`` although the sum was
 already over the bound, because it is an accuracy gate that must fail CI when
 missed. Its measured 77 s stands above.
 
+Solver brackets (``onsetcontour check brackets``) joined ``.ci/run`` at
+issue 11 on the same ground: it holds each point found with the solver's
+brackets within 0.25 ps of the committed one and fails CI when one is not.
+Pinned with ``taskset -c 0,1`` at 26daba0 on the idle 8-core machine, with
+an empty ngspice cache and the device tables already swept, it took 146 s
+and 284 CPU s: two solver forecasts of about 130 CPU s each and two ngspice
+sessions of 45 and 43 transients. The whole run was not measured on 2 cores
+again. Adding the step's 146 s to the 5076 s of cd9f689 gives about
+5222 s (87 minutes), which is an estimate and not a measurement. The device
+tables' bulk axis also gained two points (0.6 and 0.7 V forward), which the
+device-table step's 423 s above does not include.
+
 The rebuild
 -----------
 
