@@ -7,6 +7,7 @@
 * holds a crossing gives the same point. Where the task gives a predicted crossing, its
 * narrow bracket (pred_reach grid steps below it to pred_reach - 1 above) is tried first.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
+* Each run ends a tail after the last edge of its own stimulus.
 
 {{models}}
 .include {{netlist}}
@@ -79,14 +80,6 @@ let has_h = task_has_h[$&task]
 let pred_reach = task_pred_reach[$&task]
 {{clock_settings}}
 
-* Hand tran its end and save times at 15 digits, as a literal line would, and keep the loop's 12.
-* meas gets t_end by vector name instead, because meas rounds a literal or a vector to %e but
-* keeps every digit of a text variable.
-set csnumprec = 15
-set t_end_text = "$&t_end"
-set t_save_text = "$&t_save"
-set csnumprec = 12
-
 * Give every task the clock of its own geometry, because a ray point leaves the active edge moved
 {{clock_task}}
 
@@ -149,7 +142,6 @@ let shift = 0
 let tcp = tc
 let tstop = t_end
 let tsave = 0
-let reach = 0
 let p1 = 0
 let p2 = 0
 let vp = 0
@@ -246,13 +238,20 @@ while done = 0
     let tfrom = a1
     let tref = te1
   end
-  let tstop = t_end
-  if ray_point = 1
-    let reach = h_high
-    if h_pt > h_high
-      let reach = h_pt
+
+  * end the run one tail after its last input edge, the return edge only where the point has one
+  let tstop = tcp - clock_lead + clock_ramp
+  if a2 > tstop
+    let tstop = a2
+  end
+  if te2 < t_none
+    if b2 > tstop
+      let tstop = b2
     end
-    let tstop = tcp + reach - lead_return + tdata + tail
+  end
+  let tstop = tstop + tail
+  let tsave = t_save
+  if ray_point = 1
     let tsave = tfrom - 0.1n
   end
 
@@ -261,26 +260,14 @@ while done = 0
   let tq = {{sentinel}}
   let tsettle = {{sentinel}}
   let qext = {{sentinel}}
-  if ray_point = 0
-    tran 1p $t_end_text $t_save_text {{max_step}}
-  else
-    tran 1p $&tstop $&tsave {{max_step}}
-  end
+  tran 1p $&tstop $&tsave {{max_step}}
   if standing = 1
-    if ray_point = 0
-      meas tran qext {{extreme}} v(out) from=$&tfrom to=t_end
-    else
-      meas tran qext {{extreme}} v(out) from=$&tfrom to=$&tstop
-    end
+    meas tran qext {{extreme}} v(out) from=$&tfrom to=$&tstop
   else
     meas tran tq when v(out)={{out_threshold}} {{out_edge}}=1 from=$&tfrom
     meas tran tsettle when v(out)={{out_settle}} {{out_edge}}=1 from=$&tfrom
     if tsettle > 0
-      if ray_point = 0
-        meas tran qext {{extreme}} v(out) from=$&tsettle to=t_end
-      else
-        meas tran qext {{extreme}} v(out) from=$&tsettle to=$&tstop
-      end
+      meas tran qext {{extreme}} v(out) from=$&tsettle to=$&tstop
     end
   end
 

@@ -1,8 +1,11 @@
 """Contour search benchmark"""
 
 import argparse
+import re
 import resource
 import shutil
+import statistics
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,6 +17,8 @@ from .header import read_header
 from .solver import batch
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+# The search deck and its maximum time step before each run was cut at its last edge and stepped at 20 ps
+EARLIER_DECK = ("d4a31c2", 5e-12)
 CORNER = "tt_025C_1v80"
 PAIR = (0.01, 0.01)
 
@@ -129,6 +134,199 @@ def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=N
     return 1 if differ else 0
 
 
+def earlier_template(commit):
+    """The search deck's template as the project's history holds it at commit."""
+    found = subprocess.run(["git", "show", f"{commit}:decks/flop_search.sp"], capture_output=True, text=True,
+                           cwd=project.root())
+    if found.returncode != 0:
+        raise spice.SpiceError(f"git cannot show decks/flop_search.sp at {commit}: {found.stderr.strip()}")
+    return found.stdout
+
+
+def model_load_cpu(job, build, repeats=3):
+    """CPU seconds of an ngspice session that loads the job's models and netlist and runs nothing, the median of
+    repeats sessions."""
+    corner = kit.corner(job.corner)
+    netlist = characterise.NETLISTS[job.source](job.cell, Path(build))
+    models, files = spice.model_lines(corner.process)
+    text = f"* model load\n{models}\n.include {netlist.path.resolve()}\n.control\necho \"@end\"\nquit\n.endc\n.end\n"
+    measured = []
+    for at in range(repeats):
+        before = child_cpu()
+        spice.simulate(spice.Deck("model-load", text, [netlist.path, *files]), Path(build) / "runs" / f"model-load-{at}")
+        measured.append(child_cpu() - before)
+    return statistics.median(measured)
+
+
+def decks(jobs, results, build=Path("build/benchmark"), report=None, workers=None, earlier=EARLIER_DECK):
+    """Run the rebuild's search sessions of the jobs twice from empty caches with predicted brackets, once with the
+    search deck and maximum step of an earlier commit and once with today's, and report CPU seconds a transient and a
+    task and the points that moved."""
+    name = characterise.run_name("benchmark decks")
+    commit, earlier_step = earlier
+    template = earlier_template(commit)
+    runs = {}
+    for label, deck_values in ((f"deck of {commit}, {earlier_step * 1e12:g} ps step", (template, earlier_step)),
+                               (f"this deck, {windows.TRAN_MAX_STEP * 1e12:g} ps step", ("flop_search.sp", windows.TRAN_MAX_STEP))):
+        folder = Path(build) / f"decks-{len(runs)}"
+        shutil.rmtree(folder / "cache", ignore_errors=True)
+        sessions = []
+        for job in jobs:
+            sessions += [(windows.run_group, (arguments[0], folder, *deck_values))
+                         for function, arguments in characterise.plan(job, folder, False, windows.EQUAL_SLACK_RAY, results,
+                                                                      results)[2]
+                         if function is windows.run_group and not arguments[0][0].several_states]
+        before, started = child_cpu(), time.time()
+        found = spice.pool(sessions, workers, label=f"benchmark decks, {label}")
+        if any(session.cached for session in found):
+            raise spice.SpiceError(f"a session of the {label} came from the cache, so its time says nothing")
+        searches = [result for session in found for result in session.results]
+        runs[label] = (searches, len(sessions), child_cpu() - before, time.time() - started)
+        print(f"benchmark: {label}: {characterise.bracket_summary(searches)}", flush=True)
+    load = sum(model_load_cpu(job, Path(build)) for job in jobs) / len(jobs)
+
+    # Compare the points of the two runs task by task
+    (first, *_), (second, *_) = runs.values()
+    def points(searches):
+        return {(result.task.cell, result.task.netlist.source, result.task.pin, result.task.state.label, result.task.edge,
+                 result.task.clock_slew, result.task.data_slew):
+                (result.setup.limit, result.hold.limit, *(found.radius for found in result.rays)) for result in searches}
+    before_points, after_points = points(first), points(second)
+    if set(before_points) != set(after_points):
+        raise spice.SpiceError("the two runs did not search the same tasks")
+    moves = [abs(new - old) for key in before_points for old, new in zip(before_points[key], after_points[key])]
+    moved = [move for move in moves if move > 1e-16]
+
+    lines = [f"# Search deck benchmark, {', '.join(f'{job.cell.split(chr(95) * 2)[-1]} ({job.source})' for job in jobs)} "
+             f"at {CORNER}", "", f"Made by {name}, each run from an empty cache.", "",
+             "Both runs search the tasks that the CI rebuild searches (s∞, h∞ and the 45° ray at every slew pair of the "
+             "constraint index), by ngspice alone, each bisection from a bracket of the committed crossing. Pins with several "
+             "side states are left out, because their rays leave the committed common origin, which a limit moved by one "
+             "grid step can place inside a state's own limits. The first "
+             f"run renders decks/flop_search.sp as it stood at {commit} and steps at most {earlier_step * 1e12:g} ps; the "
+             f"second renders today's deck, whose runs end {windows.TAIL * 1e9:g} ns after the last edge of their own "
+             f"stimulus, and steps at most {windows.TRAN_MAX_STEP * 1e12:g} ps. CPU seconds are those of the ngspice "
+             f"processes. A session that loads the models and the netlist and runs nothing took {load:.2f} CPU s (the "
+             "median of three), and the last column leaves that load out of every session.", "",
+             "| run | sessions | tasks | transients | a task | CPU (s) | wall (s) | CPU s a transient | "
+             "CPU s a transient without the load |", "|---|---|---|---|---|---|---|---|---|"]
+    shares = []
+    for label, (searches, sessions, cpu, wall) in runs.items():
+        transients = sum(result.transients for result in searches)
+        shares.append((cpu - sessions * load) / transients)
+        lines.append(f"| {label} | {sessions} | {len(searches)} | {transients} | {transients / len(searches):.1f} | "
+                     f"{cpu:.0f} | {wall:.0f} | {cpu / transients:.3f} | {shares[-1]:.3f} |")
+    lines += ["", f"A transient of today's deck took {shares[1] / shares[0]:.2f} times the CPU of the earlier one, the "
+              f"model load left out. {len(moved)} of {len(moves)} s∞, h∞ and 45° points moved between the runs, by at most "
+              f"{max(moved, default=0.0) * 1e12:.2f} ps. The transients a task count the settled point and the brackets "
+              "that a moved point missed.", ""]
+    if report:
+        project.write_report(report, "\n".join(lines))
+        print(f"benchmark: wrote {report}", flush=True)
+    print(lines[-2], flush=True)
+    return 1 if max(moved, default=0.0) > windows.LIMIT_RESOLUTION + 1e-16 else 0
+
+
+RUSAGE = {"load": "Netlist loading time", "analysis": "Total analysis time (seconds)", "elapsed": "Total elapsed time (seconds)",
+          "iterations": "Total iterations", "transient_iterations": "Transient iterations", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints", "matrix_load": "Matrix load time", "factor": "Matrix factor time",
+          "solve": "Matrix solve time"}
+
+
+def rusage(text):
+    """The figures of ngspice's `rusage all` printout, each of RUSAGE, refused where one is missing."""
+    found = {}
+    for key, label in RUSAGE.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not match:
+            raise spice.SpiceError(f"ngspice printed no '{label}' line, so the profile is incomplete")
+        found[key] = float(match[1])
+    return found
+
+
+def runs_of(points):
+    """Each run's time points from one wrdata file of every run, split where time starts again at zero."""
+    runs, current = [], []
+    for time_point in points:
+        if current and time_point <= current[-1]:
+            runs.append(current)
+            current = []
+        current.append(time_point)
+    return runs + ([current] if current else [])
+
+
+def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, clock=0.01, edge="rise"):
+    """Where the CPU of one rebuild search session goes, with the earlier and today's deck: ngspice's own account of
+    the model load, the analysis and its matrix work, the Newton iterations, the accepted and rejected time points, and
+    the simulated span of each run."""
+    name = characterise.run_name("benchmark profile")
+    job = characterise.Job(CELL, CORNER, "plain")
+    commit, earlier_step = earlier
+    planned = characterise.plan(job, Path(build), False, windows.EQUAL_SLACK_RAY, project.root() / "results",
+                                project.root() / "results")[2]
+    tasks = next(arguments[0] for function, arguments in planned if function is windows.run_group
+                 and (arguments[0][0].edge, arguments[0][0].clock_slew) == (edge, clock))
+    rows = []
+    for label, template, step in ((f"deck of {commit}, {earlier_step * 1e12:g} ps", earlier_template(commit), earlier_step),
+                                  (f"this deck, {windows.TRAN_MAX_STEP * 1e12:g} ps", "flop_search.sp", windows.TRAN_MAX_STEP)):
+        deck = windows.deck(tasks, template, step)
+        folder = Path(build) / "profile" / f"deck-{len(rows)}"
+        shutil.rmtree(folder, ignore_errors=True)
+        points_file = (folder / "points.txt").resolve()
+
+        # Append every run's saved time points to one file, whose last point of a run is its end
+        text = re.sub(r"^(\s*)(tran 1p .*)$", rf"\1\2\n\1wrdata {points_file} v(out)", deck.text, flags=re.M)
+        text = text.replace("\n.control\n", "\n.control\nset appendwrite\nset wr_singlescale\n", 1)
+        text = text.replace('echo "@end"\nquit', 'echo "@end"\nrusage all\nquit')
+        before = child_cpu()
+        spice.simulate(spice.Deck(deck.name, text, deck.includes), folder)
+        cpu = child_cpu() - before
+        figures = rusage((folder / f"{deck.name}.log").read_text())
+        runs = runs_of([float(line.split()[0]) for line in points_file.read_text().splitlines() if line.strip()])
+        transients = sum(1 for line in (folder / f"{deck.name}.log").read_text().splitlines() if line.startswith("@pt "))
+        if len(runs) != transients:
+            raise spice.SpiceError(f"{deck.name}: {len(runs)} runs wrote time points, {transients} printed a point")
+        rows.append((label, transients, cpu, figures, sum(run[-1] for run in runs)))
+        print(f"benchmark: profile, {label}: {transients} transients, {cpu:.1f} CPU s", flush=True)
+
+    lines = [f"# Search session profile, {CELL.split('__')[-1]} (plain) at {CORNER}", "", f"Made by {name}.", "",
+             f"One session of the CI rebuild (D {edge}, clock slew {clock:g} ns, every data slew of the constraint index, s∞, "
+             f"h∞ and the 45° ray from brackets of the committed crossings) is run with the search deck of {commit} and with "
+             "today's. Each copy writes the time points that every run saves and prints ngspice's `rusage all` at its "
+             "end. Times are ngspice's own account in seconds. The operating points are the iterations "
+             "that are not the transients', and the control script (loop, alter, meas and echo) is the elapsed time "
+             "less the load and the analyses.", "",
+             "| figure | " + " | ".join(label for label, *_ in rows) + " |", "|---|" + "---|" * len(rows)]
+
+    def row(title, values):
+        lines.append(f"| {title} | " + " | ".join(values) + " |")
+    row("transients", [f"{count}" for _, count, *_ in rows])
+    row("CPU s of the session", [f"{cpu:.2f}" for _, _, cpu, *_ in rows])
+    row("model and netlist load (s)", [f"{figures['load']:.2f}" for _, _, _, figures, _ in rows])
+    row("analyses (s)", [f"{figures['analysis']:.2f}" for _, _, _, figures, _ in rows])
+    row("of which device evaluation and matrix load (s)", [f"{figures['matrix_load']:.2f}" for _, _, _, figures, _ in rows])
+    row("of which matrix factor and solve (s)", [f"{figures['factor'] + figures['solve']:.2f}" for _, _, _, figures, _ in rows])
+    row("control script and measures (s)", [f"{figures['elapsed'] - figures['load'] - figures['analysis']:.2f}"
+                                            for _, _, _, figures, _ in rows])
+    row("simulated ns a transient", [f"{span * 1e9 / count:.2f}" for _, count, _, _, span in rows])
+    row("accepted time points a transient", [f"{figures['accepted'] / count:.0f}" for _, count, _, figures, _ in rows])
+    row("rejected time points a transient", [f"{figures['rejected'] / count:.0f}" for _, count, _, figures, _ in rows])
+    row("Newton iterations a transient", [f"{figures['transient_iterations'] / count:.0f}" for _, count, _, figures, _ in rows])
+    row("operating point iterations a transient", [f"{(figures['iterations'] - figures['transient_iterations']) / count:.0f}"
+                                                    for _, count, _, figures, _ in rows])
+    row("analysis s a transient", [f"{figures['analysis'] / count:.3f}" for _, count, _, figures, _ in rows])
+    (_, first_count, _, first, _), (_, second_count, _, second, _) = rows
+    lines += ["", f"An analysis took {second['analysis'] / second_count / (first['analysis'] / first_count):.2f} times as "
+              f"long with today's deck, and {second['transient_iterations'] / second_count / (first['transient_iterations'] / first_count):.2f} "
+              "times as many Newton iterations.", ""]
+    text = "\n".join(lines)
+    if report:
+        project.write_report(report, text)
+        print(f"benchmark: wrote {report}", flush=True)
+    print(text, flush=True)
+    return 0
+
+
 def solver(build=Path("build/benchmark"), report=None, skews=12):
     """CPU seconds per solver transient and per ngspice transient at the same dfxtp_1 points, one after the other in
     one run, and the solver's batch throughput. ngspice's cost a transient is the difference between a session of
@@ -188,7 +386,11 @@ def main(argv=None):
     parser.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     parser.add_argument("--rebuild", action="store_true",
                         help="the rebuild's searches with the wide and with predicted brackets, side by side")
-    parser.add_argument("--cell", action="append", help="with --rebuild: cell name, full or short (default: dfxtp_1)")
+    parser.add_argument("--decks", action="store_true",
+                        help="the rebuild's searches with the search deck of an earlier commit and with today's, side by side")
+    parser.add_argument("--profile", action="store_true",
+                        help="where the CPU of one rebuild search session of dfxtp_1 goes, with the earlier and today's deck")
+    parser.add_argument("--cell", action="append", help="with --rebuild or --decks: cell name, full or short (default: dfxtp_1)")
     parser.add_argument("--workers", type=int, default=None, help="with --rebuild: parallel ngspice sessions")
     parser.add_argument("--solver", action="store_true",
                         help="CPU seconds a transient of the solver and of ngspice at the same dfxtp_1 points")
@@ -206,6 +408,13 @@ def main(argv=None):
     if arguments.solver:
         report = arguments.report or root / "reports" / "plain" / CORNER / "solver_benchmark.md"
         return solver(build=root / "build" / "benchmark", report=report)
+    if arguments.profile:
+        report = arguments.report or root / "reports" / "plain" / CORNER / "search_profile.md"
+        return profile(build=root / "build" / "benchmark", report=report)
+    if arguments.decks:
+        jobs = [characterise.Job(resolve(cell), CORNER, arguments.netlist) for cell in arguments.cell or [CELL]]
+        report = arguments.report or root / "reports" / arguments.netlist / CORNER / "deck_benchmark.md"
+        return decks(jobs, root / "results", build=root / "build" / "benchmark", report=report, workers=arguments.workers)
     if arguments.rebuild:
         jobs = [characterise.Job(resolve(cell), CORNER, arguments.netlist) for cell in arguments.cell or [CELL]]
         report = arguments.report or root / "reports" / arguments.netlist / CORNER / "rebuild_benchmark.md"

@@ -24,6 +24,8 @@ CORNER = "tt_025C_1v80"
 AGREEMENT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 FIXED_PAIR = (0.01, 0.01)
 STATUS = {0: "no bracket", 1: "crossing", 2: "listed"}
+# Playback runs the written values with the characterisation's own step; the dense sweeps are a second opinion
+MAX_STEPS = {"agreement": windows.REFERENCE_MAX_STEP, "playback": windows.TRAN_MAX_STEP, "unseen": windows.TRAN_MAX_STEP}
 
 
 class CheckError(Exception):
@@ -200,13 +202,19 @@ def _shared_values(session):
         "clock_lead": spice.seconds(shape.clock_lead), "time_grid": f"{windows.TIME_GRID:g}",
         "resolution": spice.seconds(RESOLUTION), "degrade": f"{session.header.degrade_pct:g}",
         "standing": int(task.standing), "from_data": int(cell.kind == "latch"), "half": f"{levels['half']:.6g}",
-        "max_runs": MAX_RUNS, "sentinel": f"{SENTINEL:g}", "max_step": spice.seconds(windows.TRAN_MAX_STEP),
+        "max_runs": MAX_RUNS, "sentinel": f"{SENTINEL:g}", "max_step": spice.seconds(max_step(session)),
         "out_threshold": f"{levels['out']:.6g}", "out_settle": f"{levels['settle']:.6g}", "out_band": f"{levels['band']:.6g}",
         "out_edge": "rise" if outcome == "rise" else "fall", "extreme": "min" if outcome in ("rise", "high") else "max",
         "band_test": ">=" if outcome == "rise" else "<=", "excursion": f"{vdd:g} - qext" if outcome == "high" else "qext",
         "stand_limit": f"{levels['stand_limit']:.6g}",
         "clock_alter": windows.clock_alter(shape, vdd, session.active),
     }
+
+
+def max_step(session):
+    if session.purpose not in MAX_STEPS:
+        raise CheckError(f"{session.name}: no time step is set for the purpose {session.purpose!r}")
+    return MAX_STEPS[session.purpose]
 
 
 def _part_values(session):

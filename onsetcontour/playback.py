@@ -225,7 +225,7 @@ def deck(task, side, points):
         "s_far": spice.seconds(shape.s_far), "h_capture": spice.seconds(shape.h_capture), "t_none": spice.seconds(shape.t_none),
         "hold": int(side == "hold"), "time_grid": f"{windows.TIME_GRID:g}", "sentinel": f"{SENTINEL:g}",
         "tran": f"1p {spice.seconds(shape.t_end)} {spice.seconds(max(0.0, shape.tc - shape.clock_lead - 0.1e-9))} "
-                f"{spice.seconds(windows.TRAN_MAX_STEP)}",
+                f"{spice.seconds(windows.REFERENCE_MAX_STEP)}",
         "t_end": spice.seconds(shape.t_end), "measure_from": spice.seconds(shape.tc - shape.clock_lead),
         "out_threshold": f"{thresholds['out']:.6g}", "out_settle": f"{thresholds['settle']:.6g}",
         "out_edge": "rise" if rises else "fall", "extreme": "min" if rises else "max",

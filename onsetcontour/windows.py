@@ -16,7 +16,10 @@ SETTLE_SPAN = 100e-12
 MAX_RUNS = 1200
 MARGIN = 1e-9
 CLOCK_GAP = 0.1e-9
-TRAN_MAX_STEP = 5e-12
+# The characterisation decks and the playback of written values step at most 20 ps; the second-opinion decks
+# (dense contour sweeps, window playback, solver agreement) keep the finer 5 ps that the results were first found at
+TRAN_MAX_STEP = 20e-12
+REFERENCE_MAX_STEP = 5e-12
 TIME_GRID = 1e-14
 STAND_LIMIT = 0.1
 STAND_TOLERANCE = 0.01
@@ -299,13 +302,14 @@ def session_name(tasks):
     return tasks[0].named("+".join(f"{task.data_slew:g}" for task in tasks))
 
 
-def deck(tasks):
-    """One ngspice session for a group of tasks, which runs the search of each task in turn."""
+def deck(tasks, template="flop_search.sp", max_step=TRAN_MAX_STEP):
+    """One ngspice session for a group of tasks, which runs the search of each task in turn. template (a deck file's
+    name or its text) and max_step are given only to run an earlier search deck beside this one."""
     tasks = one_group(tasks)
     first = tasks[0]
 
     # Check that the circuit, side sources and loop settings are the same for every task
-    shared = [_shared_values(task) for task in tasks]
+    shared = [_shared_values(task, max_step) for task in tasks]
     if differ := sorted({name for values in shared[1:] for name in values if values[name] != shared[0][name]}):
         raise SpiceError(f"{session_name(tasks)}: the tasks differ in {', '.join(differ)}, which their session shares")
 
@@ -329,10 +333,10 @@ def deck(tasks):
     values["task_vectors"] = task_vectors(columns)
     values["clock_settings"] = "\n".join(f"let clock_{k} = task_clock_{k}[$&task]" for k in range(1, corners))
     models, model_files = spice.model_lines(first.corner.process)
-    return spice.Deck(session_name(tasks), spice.render("flop_search.sp", values), [first.netlist.path, *model_files])
+    return spice.Deck(session_name(tasks), spice.render(template, values), [first.netlist.path, *model_files])
 
 
-def _shared_values(task):
+def _shared_values(task, max_step=TRAN_MAX_STEP):
     """The deck values of a task that its whole session holds in common."""
     cell = cellbook.cell(task.cell)
     shape = geometry(task.header, task.clock_slew, task.data_slew, task.edge, cell.active)
@@ -365,7 +369,7 @@ def _shared_values(task):
         "stand_tolerance": f"{levels['stand_tolerance']:.6g}",
         "from_data": int(cell.kind == "latch"),
         "clock_lead": spice.seconds(shape.clock_lead), "clock_ramp": spice.seconds(shape.clock_ramp),
-        "tail": spice.seconds(TAIL), "max_step": spice.seconds(TRAN_MAX_STEP),
+        "tail": spice.seconds(TAIL), "max_step": spice.seconds(max_step),
         "n_rays": len(task.rays), "origin_given": int(task.origin is not None), "doublings": RAY_DOUBLINGS,
         "ray_vectors": ray_vectors(task.rays), "clock_task": clock_alter(shape, vdd, cell.active),
         "clock_alter": clock_alter(shape, vdd, cell.active, ray=True),
@@ -795,9 +799,9 @@ class Session:
                 + (" (cached)" if self.cached else ""))
 
 
-def run_group(tasks, build=Path("build")):
+def run_group(tasks, build=Path("build"), template="flop_search.sp", max_step=TRAN_MAX_STEP):
     tasks = one_group(tasks)
-    session = deck(tasks)
+    session = deck(tasks, template, max_step)
     text, cached = spice.run(session, Path(build) / "runs" / session.name, Path(build) / "cache")
     results = [judge(task, part) for task, part in zip(tasks, split(tasks, text))]
     for result in results:

@@ -1,6 +1,7 @@
 """Contour agreement and constraint playback"""
 
 import csv
+import dataclasses
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from onsetcontour import cells, characterise, kit, spice, windows
-from onsetcontour.contour_check import (FIXED_PAIR, Agreement, CheckError, Playback, Sample, Segment, SegmentResult,
+from onsetcontour.contour_check import (FIXED_PAIR, _shared_values, Agreement, CheckError, Playback, Sample, Segment, SegmentResult,
                                         Session, agreement_sessions, agreement_verdicts, constraint_playback, judge,
                                         playback_sessions, pulses, run_session, table_value, verdict)
 from onsetcontour.header import read_header
@@ -253,6 +254,24 @@ def test_agreement_sweeps_around_each_committed_crossing(tmp_path):
         for segment in checked.segments:
             assert segment.bisect and segment.origin == pytest.approx((35.85e-12, -37.98e-12), abs=1e-18)
             assert segment.radii == pytest.approx([(10 + 2 * step) * 1e-12 for step in range(-6, 7)], abs=1e-18)
+
+
+def test_dense_sweeps_step_finer_than_the_playback_of_written_values(tmp_path):
+    print("deck values: agreement steps at most 5 ps, playback and unseen-point playback at the search's 20 ps")
+    sessions, _ = agreement_sessions("plain", [FIXED_PAIR], results=committed_contour(tmp_path / "results"), build=tmp_path)
+    steps = {}
+    for purpose in ("agreement", "playback", "unseen"):
+        session = dataclasses.replace(sessions[0], purpose=purpose)
+        steps[purpose] = float(_shared_values(session)["max_step"])
+    assert steps == {"agreement": 5e-12, "playback": 20e-12, "unseen": 20e-12}
+    assert windows.REFERENCE_MAX_STEP < windows.TRAN_MAX_STEP
+
+
+def test_session_of_unknown_purpose_has_no_step(tmp_path):
+    print("deck values: a session whose purpose names no time step is refused")
+    sessions, _ = agreement_sessions("plain", [FIXED_PAIR], results=committed_contour(tmp_path / "results"), build=tmp_path)
+    with pytest.raises(CheckError, match="no time step"):
+        _shared_values(dataclasses.replace(sessions[0], purpose="sweep"))
 
 
 def test_agreement_refuses_a_committed_ray_with_no_crossing(tmp_path):

@@ -94,6 +94,24 @@ def test_group_deck_sets_every_task_from_its_vectors():
     assert "{{" not in text and "n_tasks = 1" in windows.deck(tasks[:1]).text
 
 
+def test_every_run_steps_at_the_deck_step_and_ends_a_tail_after_its_last_edge():
+    print("deck: one tran line, to the run's own stop time, at most 20 ps a step; an earlier step is taken when asked")
+    text = windows.deck([task(0.01)]).text
+    runs = re.findall(r"^\s*tran .*$", text, re.M)
+    assert [line.split() for line in runs] == [["tran", "1p", "$&tstop", "$&tsave", "2e-11"]]
+    assert "to=t_end" not in text
+    assert re.search(r"^  let tstop = tstop \+ tail$", text, re.M)
+    assert re.findall(r"^\s*tran .*$", windows.deck([task(0.01)], max_step=5e-12).text, re.M)[0].split()[-1] == "5e-12"
+
+
+def test_earlier_template_needs_the_same_values():
+    print("deck: a template given as text renders with the same values, and one that wants another value is refused")
+    template = (windows.spice.DECKS / "flop_search.sp").read_text()
+    assert windows.deck([task(0.01)], template).text == windows.deck([task(0.01)]).text
+    with pytest.raises(SpiceError, match="no value for extra"):
+        windows.deck([task(0.01)], template + "* {{extra}}\n")
+
+
 def test_results_come_back_in_the_order_of_plans_tasks():
     print("order: results of sessions in any order come back as plan sorts its tasks, the longest first")
     cell = cells.cell("sky130_fd_sc_hd__edfxtp_1")

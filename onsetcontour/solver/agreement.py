@@ -242,7 +242,7 @@ def inverter_points(corner, build):
               "temp": f"{corner.temp:g}", "options": spice.OPTIONS, "vdd": f"{corner.vdd:g}",
               "input_pwl": " ".join(f"{spice.seconds(moment)} {level:g}" for moment, level in pwl),
               "load": f"{INVERTER_LOAD:g}", "sentinel": f"{SENTINEL:g}", "t_end": spice.seconds(INVERTER_END),
-              "max_step": spice.seconds(windows.TRAN_MAX_STEP), "half": f"{half:g}"}
+              "max_step": spice.seconds(windows.REFERENCE_MAX_STEP), "half": f"{half:g}"}
     deck = spice.Deck(f"solver-inverter-{corner.name}", spice.render("inverter_check.sp", values), [path, *model_files])
     text, _ = spice.run(deck, Path(build) / "runs" / deck.name, Path(build) / "cache")
     records = [record for record in spice.parse(text, {"@inv", "@end"}) if record.tag == "@inv"]
