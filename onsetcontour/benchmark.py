@@ -198,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--brackets", action="store_true",
                         help="the fixed subset by ngspice alone and with solver brackets, side by side")
     arguments = parser.parse_args(argv)
+    project.enter()
     root = project.root()
     if arguments.brackets:
         from .solver import brackets

@@ -120,6 +120,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        project.check_clone()
         return _command(parser, check, arguments, argv)
     except (KitError, HeaderError, NetlistError, SpiceError, SolverError, ValueError, contour_check.CheckError,
             mapping.MappingError, pending.PendingError) as error:

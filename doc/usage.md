@@ -1,6 +1,6 @@
 # Usage
 
-Every command finds the project from its installed package, so it reads and writes the clone's own folders from any working folder. Installed outside a clone, a command that needs the committed files refuses with a message. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed. Bad input ends in one line that names the file and what was expected, with exit 1.
+Every command finds the project from its installed package, so it reads and writes the clone's own folders from any working folder. Installed outside a clone, a command that needs the committed files refuses with a message. A folder is taken as a clone when it holds decks/, signoff/ and a pyproject.toml whose project name is onsetcontour. If you run a command inside one clone while the installed package comes from another (a second clone installed with `pip install -e .` takes over the `onsetcontour` command), it refuses with one line that names both clones, because its files would otherwise be written into the other one. Run `pip install -e .` in the clone you work in, or run `python3 -m onsetcontour` from its root, which takes the package from the working folder. `python3 -m onsetcontour.benchmark` refuses in the same way. Results are cached under build/cache by the rendered deck, the ngspice version and the contents of every file the deck includes, so a second run simulates only what changed. Bad input ends in one line that names the file and what was expected, with exit 1.
 
 ## Characterise
 
@@ -42,7 +42,7 @@ Every command finds the project from its installed package, so it reads and writ
 
 `onsetcontour findings` and the timed path check are not built yet, and signoff/pending lists them. The transient solver is built and held to ngspice, but the contour search does not use its brackets yet.
 
-Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run and in its elapsed seconds leaves the file as it was and says so. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
+Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run, a date, or a time in wall or CPU seconds leaves the file as it was and says so, so the kept file still names the run whose figures it holds. The solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) is kept in the same way when only its generator line would change. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
 ## Extraction
 
