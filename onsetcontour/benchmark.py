@@ -17,8 +17,9 @@ from .header import read_header
 from .solver import batch
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-# The search deck and its maximum time step before each run was cut at its last edge and stepped at 20 ps
+# The search deck and its maximum time step before each run was cut at its last edge and stepped at 10 ps
 EARLIER_DECK = ("d4a31c2", 5e-12)
+REFERENCE_STEP = 1e-12
 CORNER = "tt_025C_1v80"
 PAIR = (0.01, 0.01)
 
@@ -256,9 +257,9 @@ def runs_of(points):
 
 
 def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, clock=0.01, edge="rise"):
-    """Where the CPU of one rebuild search session goes, with the earlier and today's deck: ngspice's own account of
-    the model load, the analysis and its matrix work, the Newton iterations, the accepted and rejected time points, and
-    the simulated span of each run."""
+    """Where the CPU of one rebuild search session goes, with the earlier and today's deck, and today's at a far finer
+    step: ngspice's own account of the model load, the analysis and its matrix work, the Newton iterations, the accepted
+    and rejected time points, and the simulated span of each run, and how far the points moved against the finest run."""
     name = characterise.run_name("benchmark profile")
     job = characterise.Job(CELL, CORNER, "plain")
     commit, earlier_step = earlier
@@ -267,8 +268,10 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
     tasks = next(arguments[0] for function, arguments in planned if function is windows.run_group
                  and (arguments[0][0].edge, arguments[0][0].clock_slew) == (edge, clock))
     rows = []
+    found_points = []
     for label, template, step in ((f"deck of {commit}, {earlier_step * 1e12:g} ps", earlier_template(commit), earlier_step),
-                                  (f"this deck, {windows.TRAN_MAX_STEP * 1e12:g} ps", "flop_search.sp", windows.TRAN_MAX_STEP)):
+                                  (f"this deck, {windows.TRAN_MAX_STEP * 1e12:g} ps", "flop_search.sp", windows.TRAN_MAX_STEP),
+                                  (f"this deck, {REFERENCE_STEP * 1e12:g} ps", "flop_search.sp", REFERENCE_STEP)):
         deck = windows.deck(tasks, template, step)
         folder = Path(build) / "profile" / f"deck-{len(rows)}"
         shutil.rmtree(folder, ignore_errors=True)
@@ -279,8 +282,10 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
         text = text.replace("\n.control\n", "\n.control\nset appendwrite\nset wr_singlescale\n", 1)
         text = text.replace('echo "@end"\nquit', 'echo "@end"\nrusage all\nquit')
         before = child_cpu()
-        spice.simulate(spice.Deck(deck.name, text, deck.includes), folder)
+        printed = spice.simulate(spice.Deck(deck.name, text, deck.includes), folder)
         cpu = child_cpu() - before
+        found_points.append([(result.setup.limit, result.hold.limit, *(ray.radius for ray in result.rays))
+                             for result in (windows.judge(task, part) for task, part in zip(tasks, windows.split(tasks, printed)))])
         figures = rusage((folder / f"{deck.name}.log").read_text())
         runs = runs_of([float(line.split()[0]) for line in points_file.read_text().splitlines() if line.strip()])
         transients = sum(1 for line in (folder / f"{deck.name}.log").read_text().splitlines() if line.startswith("@pt "))
@@ -291,8 +296,8 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
 
     lines = [f"# Search session profile, {CELL.split('__')[-1]} (plain) at {CORNER}", "", f"Made by {name}.", "",
              f"One session of the CI rebuild (D {edge}, clock slew {clock:g} ns, every data slew of the constraint index, s∞, "
-             f"h∞ and the 45° ray from brackets of the committed crossings) is run with the search deck of {commit} and with "
-             "today's. Each copy writes the time points that every run saves and prints ngspice's `rusage all` at its "
+             f"h∞ and the 45° ray from brackets of the committed crossings) is run with the search deck of {commit}, with "
+             f"today's, and with today's at a {REFERENCE_STEP * 1e12:g} ps maximum step. Each copy writes the time points that every run saves and prints ngspice's `rusage all` at its "
              "end. Times are ngspice's own account in seconds. The operating points are the iterations "
              "that are not the transients', and the control script (loop, alter, meas and echo) is the elapsed time "
              "less the load and the analyses.", "",
@@ -315,7 +320,13 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
     row("operating point iterations a transient", [f"{(figures['iterations'] - figures['transient_iterations']) / count:.0f}"
                                                     for _, count, _, figures, _ in rows])
     row("analysis s a transient", [f"{figures['analysis'] / count:.3f}" for _, count, _, figures, _ in rows])
-    (_, first_count, _, first, _), (_, second_count, _, second, _) = rows
+    (_, first_count, _, first, _), (_, second_count, _, second, _), _ = rows
+    moves = [[abs(value - reference) for points, finer in zip(found, found_points[-1]) for value, reference in zip(points, finer)]
+             for found in found_points[:-1]]
+    lines += ["", "Against the run at the finest step, the s∞, h∞ and 45° points of the session moved as follows (each is a "
+              "whole number of 0.25 ps grid steps).", "", "| run | points | moved | largest move (ps) |", "|---|---|---|---|"]
+    lines += [f"| {label} | {len(moved)} | {sum(move > 1e-16 for move in moved)} | {max(moved) * 1e12:.2f} |"
+              for (label, *_), moved in zip(rows, moves)]
     lines += ["", f"An analysis took {second['analysis'] / second_count / (first['analysis'] / first_count):.2f} times as "
               f"long with today's deck, and {second['transient_iterations'] / second_count / (first['transient_iterations'] / first_count):.2f} "
               "times as many Newton iterations.", ""]

@@ -16,9 +16,10 @@ SETTLE_SPAN = 100e-12
 MAX_RUNS = 1200
 MARGIN = 1e-9
 CLOCK_GAP = 0.1e-9
-# The characterisation decks and the playback of written values step at most 20 ps; the second-opinion decks
-# (dense contour sweeps, window playback, solver agreement) keep the finer 5 ps that the results were first found at
-TRAN_MAX_STEP = 20e-12
+# The characterisation decks and the playback of written values step at most 10 ps. At 20 ps a limit or crossing
+# moved by two 0.25 ps grid steps against the 5 ps deck. The second-opinion decks (dense contour sweeps, window
+# playback, solver agreement) keep the 5 ps that every deck used before
+TRAN_MAX_STEP = 10e-12
 REFERENCE_MAX_STEP = 5e-12
 TIME_GRID = 1e-14
 STAND_LIMIT = 0.1

@@ -257,13 +257,13 @@ def test_agreement_sweeps_around_each_committed_crossing(tmp_path):
 
 
 def test_dense_sweeps_step_finer_than_the_playback_of_written_values(tmp_path):
-    print("deck values: agreement steps at most 5 ps, playback and unseen-point playback at the search's 20 ps")
+    print("deck values: agreement steps at most 5 ps, playback and unseen-point playback at the search's 10 ps")
     sessions, _ = agreement_sessions("plain", [FIXED_PAIR], results=committed_contour(tmp_path / "results"), build=tmp_path)
     steps = {}
     for purpose in ("agreement", "playback", "unseen"):
         session = dataclasses.replace(sessions[0], purpose=purpose)
         steps[purpose] = float(_shared_values(session)["max_step"])
-    assert steps == {"agreement": 5e-12, "playback": 20e-12, "unseen": 20e-12}
+    assert steps == {"agreement": 5e-12, "playback": 10e-12, "unseen": 10e-12}
     assert windows.REFERENCE_MAX_STEP < windows.TRAN_MAX_STEP
 
 

@@ -95,10 +95,10 @@ def test_group_deck_sets_every_task_from_its_vectors():
 
 
 def test_every_run_steps_at_the_deck_step_and_ends_a_tail_after_its_last_edge():
-    print("deck: one tran line, to the run's own stop time, at most 20 ps a step; an earlier step is taken when asked")
+    print("deck: one tran line, to the run's own stop time, at most 10 ps a step; an earlier step is taken when asked")
     text = windows.deck([task(0.01)]).text
     runs = re.findall(r"^\s*tran .*$", text, re.M)
-    assert [line.split() for line in runs] == [["tran", "1p", "$&tstop", "$&tsave", "2e-11"]]
+    assert [line.split() for line in runs] == [["tran", "1p", "$&tstop", "$&tsave", "1e-11"]]
     assert "to=t_end" not in text
     assert re.search(r"^  let tstop = tstop \+ tail$", text, re.M)
     assert re.findall(r"^\s*tran .*$", windows.deck([task(0.01)], max_step=5e-12).text, re.M)[0].split()[-1] == "5e-12"

@@ -78,6 +78,8 @@ Both runs found the same s∞, h∞ and 45° point in all 48 tasks. The transien
 
 A task is one data edge of one constrained pin, side state, clock slew and data slew. One ngspice session runs every data slew of a pin, data edge, side state and clock slew that shares its windows, rays and kind of origin, so the models load once for up to eleven tasks. An outer control loop sets each task's edge times, end time and clock source from vectors, prints `@task K`, runs the task's search loop, and prints `@done K`, and Python splits the session's lines into one block per task and judges each block alone. A task prints the same lines in a session of several as in a session of its own. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform, and so is one whose log warns of a PWL source whose corner times do not rise, because ngspice then runs a stimulus other than the one the point names. With slow data the lower end of the hold bracket would start the return ramp exactly where the capture ramp ends, so at that one point the return starts one 10 fs grid step later. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
 
+Each run ends 1.5 ns after the last edge of its own stimulus: the active clock ramp, the capture ramp, or the return ramp where the point has one. Before, every run went on to the task's far hold end, about 1 ns past the clock edge plus a full data ramp, whatever its own return edge was. ngspice steps at most 20 ps (the tran's maximum step), and its truncation-error control (reltol 1e-4, trtol 1, gear) takes far shorter steps around every edge and every output transition. A 5 ps maximum step spent about half of every run's time points on spans where nothing moves. The delay and transition tables and the playback of written values (constraint playback and unseen-point playback) run at the same 20 ps. The dense sweeps of contour agreement, window playback and the ngspice side of solver agreement keep the 5 ps step that every deck used before, so they judge the coarser step from outside. A 1 ps maximum step, tried on one session of the rebuild, moved no limit or crossing by more than one 0.25 ps grid step against either the 5 ps or the 20 ps run (benchmark figures and the profile of a session are under [CPU a transient](ci_budget.rst)).
+
 Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection on the 0.25 ps grid (below), after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
 The contour rays run in the same session, after both limits. A ray at angle θ from the setup axis holds the points (s∞ + r cos θ, h∞ + r sin θ). It starts at r0 = max(0, −(s∞ + h∞ + one full data ramp) / (cos θ + sin θ)), where the pulse has vanished, and that lower end must fail. A lower end at the vanished pulse that passes is an error. Where r0 is 0 and the origin itself passes, the origin is the ray's point, recorded as "origin". Behind it the setup or the hold alone is short of its own limit, which signoff checks on its own. The plain dlxtp_1 shows this with rising data at the 1.5/0.5 ns pair, where the pulse at (s∞, h∞) gives a D-to-Q delay of 283.41 ps against a limit of 283.76 ps, less than the 283.71 ps of the setup search without a return edge. The upper end lies at r0 + 400 ps + two full data ramps and doubles its distance from r0, at most four times, while it fails. The crossing is then bisected on the 0.25 ps grid, and the passing end is the reported point. A ray whose upper end still fails after four doublings is written to the results as "none", is never reported as a point, and must stand on signoff/pending under `onsetcontour:contour:` with its cell, pin, edge, slews and angle, which `onsetcontour pending` checks. Where the two ramps of a pulse overlap, the pulse is the lower of them (a rising pulse) or the higher (a falling pulse), so its peak falls short of the rail. A ray point whose setup reaches past the task's fixed clock edge moves the active clock edge out, so that every data edge stays clear of the earlier clock edge that stores the starting value.

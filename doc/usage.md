@@ -38,6 +38,8 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
 | `python3 -m onsetcontour.benchmark --rebuild [--cell NAME] [--netlist plain\|extracted]` | runs the CI rebuild's searches of a job (default the plain dfxtp_1) twice from empty caches, with the wide and with predicted brackets, and reports transients per bisection and per task, the missed brackets and CPU seconds, and whether both found the same points |
+| `python3 -m onsetcontour.benchmark --decks [--cell NAME] [--netlist plain\|extracted]` | runs the CI rebuild's searches of the jobs (pins with one side state) twice from empty caches with predicted brackets, once with the search deck and 5 ps step of d4a31c2 and once with today's, and reports CPU seconds a transient, with and without the model load, and the points that moved; it exits 1 where a point moved by more than one 0.25 ps grid step |
+| `python3 -m onsetcontour.benchmark --profile` | runs one rebuild search session of the plain dfxtp_1 with the deck of d4a31c2, with today's, and with today's at a 1 ps step, and reports ngspice's own account of the model load, the analyses, the Newton iterations, the accepted and rejected time points and the simulated span, and the points that moved against the 1 ps run |
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
 `onsetcontour findings` and the timed path check are not built yet, and signoff/pending lists them. The transient solver is built and held to ngspice, but the contour search does not use its brackets yet.
@@ -63,6 +65,7 @@ An extraction runs Magic on a copy of the kit's .mag in build/magic/CELL/, becau
 | reports/NETLIST/tt_025C_1v80/contour_agreement.md, constraint_playback.md | the last contour agreement and constraint playback |
 | reports/plain/tt_025C_1v80/contour_benchmark.md | the last benchmark of the contour search |
 | reports/NETLIST/tt_025C_1v80/rebuild_benchmark.md | the last benchmark of the rebuild's searches, wide and predicted |
+| reports/plain/tt_025C_1v80/deck_benchmark.md, search_profile.md | the last benchmark of the search deck against that of d4a31c2, and the last profile of a search session |
 | reports/NETLIST/CORNER/CELL.table_playback.md | the last table playback of the cell's devices |
 | build/devices/CORNER/MODEL__wW_lL[__adA_pdP_asA_psP].npz | the device tables, not committed |
 | decks/ | ngspice deck templates |
