@@ -221,7 +221,12 @@ def run(deck, folder, cache=Path("build/cache")):
         return text, True
     text = simulate(deck, folder)
     stored.parent.mkdir(parents=True, exist_ok=True)
-    stored.write_text(text)
+
+    # Two processes can run the same deck, so each writes the entry under a name of its own and swaps it in whole to
+    # avoid a reader seeing it half written
+    partial = stored.with_name(f"{stored.name}.{os.getpid()}.partial")
+    partial.write_text(text)
+    os.replace(partial, stored)
     return text, False
 
 

@@ -5,7 +5,6 @@ import dataclasses
 import math
 import random
 import re
-from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -716,7 +715,7 @@ def test_overlapping_ramps_peak_where_they_meet(tmp_path):
     assert head.input_threshold == (50.0, 50.0)
     origin = (-1.5e-9, 0.0)
     rays = (Ray(45.0), Ray(45.0, -1.5e-9))
-    job = windows.Task(name, "D", "rise", 0.01, 1.5, corner, head, plain_netlist(name, Path("build")), False,
+    job = windows.Task(name, "D", "rise", 0.01, 1.5, corner, head, plain_netlist(name, tmp_path / "build"), False,
                        rays=rays, origin=origin)
     ramp = windows.geometry(head, 0.01, 1.5, "rise").data_ramp
     assert ramp == pytest.approx(2.5e-9)

@@ -47,7 +47,7 @@ def test_least_setup_at_the_equal_slack_hold_meets_the_contour(tmp_path):
     setup_eq, hold_eq = float(rows[0]["setup_ps"]) * 1e-12, float(rows[0]["hold_ps"]) * 1e-12
     corner = kit.corner("tt_025C_1v80")
     header = read_header("sky130hd", corner.name, CELL)
-    netlist = plain_netlist(CELL, Path("build"))
+    netlist = plain_netlist(CELL, tmp_path / "build")
     task = windows.Task(CELL, "D", "rise", 0.01, 0.01, corner, header, netlist, False,
                         rays=windows.least_setup_rays([hold_eq]))
     result = windows.run_task(task, tmp_path)

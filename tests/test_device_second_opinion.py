@@ -1,5 +1,6 @@
 """Second opinion on device tables"""
 
+import fcntl
 from pathlib import Path
 
 import numpy as np
@@ -55,7 +56,13 @@ def interpolation_error(table, vgs, vds, vbs):
 @pytest.fixture(scope="module")
 def table():
     print(f"\nbuilding or reusing the tables of {DEVICE.label} at {CORNER} under {BUILD / 'devices'}")
-    paths = tables_for([DEVICE], open_corner(CORNER), BUILD, workers=2)
+
+    # Build under a lock, because xdist workers share build/ and two sweeps of one device would write the same run
+    # folder. A worker that waits reuses the tables that the first one wrote.
+    BUILD.mkdir(exist_ok=True)
+    with open(BUILD / "devices.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        paths = tables_for([DEVICE], open_corner(CORNER), BUILD)
     return DeviceTable(paths[DEVICE])
 
 

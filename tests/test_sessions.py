@@ -152,7 +152,7 @@ def test_a_session_of_three_data_slews_prints_what_three_sessions_print(tmp_path
              for data in (0.01, 0.0707, 0.5)]
     jobs = [(windows.run_group, (tasks, tmp_path / "group"))]
     jobs += [(windows.run_group, ([one], tmp_path / "single")) for one in tasks]
-    together, *alone = spice.pool(jobs, 2, label="sessions")
+    together, *alone = spice.pool(jobs, label="sessions")
     assert len(together.results) == 3 and not together.cached
 
     # Compare every figure, and every printed point

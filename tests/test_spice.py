@@ -1,6 +1,7 @@
 """ngspice runner, sentinels and the cache"""
 
 import dataclasses
+import os
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -55,6 +56,27 @@ def test_cache_key_refuses_missing_include(tmp_path):
     print("cache: a missing included file is an error")
     with pytest.raises(SpiceError, match="missing"):
         spice.cache_key(spice.Deck("case", "title\n", [tmp_path / "absent.sp"]))
+
+
+def test_cache_entry_is_swapped_in_whole(tmp_path, monkeypatch):
+    print("cache: a new entry is written under a name of the process's own and then swapped in, leaving no partial file")
+    deck = spice.Deck("case", "title\n")
+    entry = spice.stored_path(deck, tmp_path / "cache")
+    writes, write_text = [], Path.write_text
+
+    # Note each file written and whether the entry stood at that moment
+    def noted(path, *arguments, **options):
+        writes.append((path.name, entry.exists()))
+        return write_text(path, *arguments, **options)
+
+    monkeypatch.setattr(spice, "simulate", lambda deck, folder: "@pt 0 1 2\n@end\n")
+    monkeypatch.setattr(Path, "write_text", noted)
+    text, cached = spice.run(deck, tmp_path / "run", tmp_path / "cache")
+    assert not cached and text == "@pt 0 1 2\n@end\n"
+    assert writes == [(f"{entry.name}.{os.getpid()}.partial", False)]
+    assert [path.name for path in entry.parent.iterdir()] == [entry.name]
+    assert entry.read_text() == text
+    assert spice.run(deck, tmp_path / "run", tmp_path / "cache") == (text, True)
 
 
 def test_damaged_cache_entry_is_an_error(tmp_path):

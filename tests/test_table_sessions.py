@@ -217,7 +217,7 @@ def test_a_session_of_two_slews_gives_the_rows_of_two_sessions(tmp_path):
              for slew in head.delay_index_1[:2]]
     jobs = [(tables.run_rows, (tasks, tmp_path / "group")), (tables.run_rows, (tasks[1:], tmp_path / "one"))]
     jobs += [(tables.run_row, (task, tmp_path / "single")) for task in tasks]
-    together, one, *alone = spice.pool(jobs, 2, label="delay sessions")
+    together, one, *alone = spice.pool(jobs, label="delay sessions")
     assert together.name == tables.rows_name(tasks) and not together.cached
     assert [row.name for row in together.rows] == [task.name for task in tasks]
     for mine, single in zip(together.rows, alone):

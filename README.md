@@ -16,7 +16,7 @@ Every number comes from the project's own ngspice runs on the kit's transistor m
 | signoff | 1.6c | `signoff` on PATH, the project's sign-off (below) |
 | sky130A | the kit under /opt/pdk on the CI machine | `$PDK_ROOT/sky130A`: the combined models (libs.tech/combined/sky130.lib.spice), the cells' SPICE netlists and layouts, and the shipped Liberty headers |
 
-`.ci/run` prints these versions in its step "tool versions", and the versions in the table are those that its clean-clone runs at ea6cb87 and bdbedc2 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
+`.ci/run` prints these versions in its step "tool versions", and the versions in the table are those that its clean-clone runs at ea6cb87 and bdbedc2 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser, pytest and pytest-xdist from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
 
 ## Install and quick start
 
@@ -32,7 +32,9 @@ On a clean clone at 94721de with an empty HOME, pinned to two cores of an idle 8
 
 To run the tests:
 
-    pip install -e . && python3 -m pytest -v
+    pip install -e . && python3 -m pytest -v -n auto
+
+`-n auto` starts one pytest-xdist worker for each core that the process may run on, which is its CPU affinity, so the command under `taskset -c 0,1` runs two. Each worker's ngspice pools get an equal share of the pool width, which is `ONSETCONTOUR_WORKERS` where it is set and the core count where it is not, and never less than one session. Without `-n auto` the tests run one at a time.
 
 [Tests and CI](doc/checks.md#tests-and-ci) describes what the tests and `.ci/run` cover.
 
