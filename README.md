@@ -34,7 +34,7 @@ To run the tests:
 
     pip install -e . && python3 -m pytest -v -n auto
 
-`-n auto` starts one pytest-xdist worker for each core that the process may run on, which is its CPU affinity, so the command under `taskset -c 0,1` runs two. Each worker's ngspice pools get an equal share of the pool width, which is `ONSETCONTOUR_WORKERS` where it is set and the core count where it is not, and never less than one session. Without `-n auto` the tests run one at a time.
+`-n auto` starts one pytest-xdist worker for each core that the process may run on, which is its CPU affinity, so the command under `taskset -c 0,1` runs two. Each worker's ngspice pools get an equal share of the pool width, at least one session, where the width is `ONSETCONTOUR_WORKERS` if it is set and the core count if it is not. Without `-n auto` the tests run one at a time.
 
 [Tests and CI](doc/checks.md#tests-and-ci) describes what the tests and `.ci/run` cover.
 
