@@ -172,6 +172,49 @@ again. Adding the step's 146 s to the 5076 s of cd9f689 gives about
 tables' bulk axis also gained two points (0.6 and 0.7 V forward), which the
 device-table step's 423 s above does not include.
 
+The tests step runs the suite on pytest-xdist (``python3 -m pytest -v -n auto``)
+with one worker for each core of its CPU affinity, two under
+``taskset -c 0,1``. The suite alone, without the pip install, was measured
+from clean clones with no build/ folder, pinned with ``taskset -c 0,1`` while
+other work ran ngspice on the machine's other six cores. No test failed or
+was skipped in any of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 13 13
+
+   * - Command
+     - Commit
+     - Passed
+     - Wall (s)
+     - CPU (s)
+   * - ``python3 -m pytest -v``
+     - d4a31c2
+     - 878
+     - 409
+     - 523
+   * - ``python3 -m pytest -v``
+     - c8ac279
+     - 887
+     - 384
+     - 493
+   * - ``python3 -m pytest -v -n auto --durations=40``
+     - c8ac279
+     - 887
+     - 278
+     - 552
+   * - ``python3 -m pytest -v -n auto``
+     - c16e565
+     - 887
+     - 273
+     - 534
+
+c16e565 changes only the README and doc/checks.md against c8ac279. The runs
+at d4a31c2 and c8ac279 set ``ONSETCONTOUR_WORKERS=2``, which equals the core
+count. The serial runs kept 1.28 cores busy on average and the parallel runs
+1.95 and 1.99, so a parallel run is bound by its CPU time. The nine added
+tests cover the worker count, the pool share and the cache write.
+
 The rebuild
 -----------
 
