@@ -285,10 +285,20 @@ def cores():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
+def width():
+    """The number of parallel ngspice sessions: ONSETCONTOUR_WORKERS where it is set, else the core count."""
+    given = os.environ.get("ONSETCONTOUR_WORKERS", "")
+    if not given:
+        return cores()
+    if not given.isdigit() or int(given) < 1:
+        raise SpiceError(f"ONSETCONTOUR_WORKERS is {given!r}, and must be a whole number of sessions, 1 or more")
+    return int(given)
+
+
 def pool(jobs, workers=None, label="task", decks=None, cache=None):
     """Results of each (function, arguments) job, in order, on one worker per core, with progress. Given the deck of
     every job and the cache, it first says how many of the sessions the cache already holds."""
-    workers = workers or int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or cores()
+    workers = workers or width()
     started, results = time.time(), [None] * len(jobs)
     if decks is not None:
         if len(decks) != len(jobs):

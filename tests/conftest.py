@@ -17,5 +17,4 @@ def pytest_configure(config):
     count = os.environ.get("PYTEST_XDIST_WORKER_COUNT")
     if count is None:
         return
-    width = int(os.environ.get("ONSETCONTOUR_WORKERS", 0)) or spice.cores()
-    os.environ["ONSETCONTOUR_WORKERS"] = str(max(1, width // int(count)))
+    os.environ["ONSETCONTOUR_WORKERS"] = str(max(1, spice.width() // int(count)))

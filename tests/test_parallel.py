@@ -50,9 +50,18 @@ def test_a_serial_run_keeps_the_pool_width(monkeypatch):
     assert os.environ["ONSETCONTOUR_WORKERS"] == "5"
 
 
-def test_a_garbled_pool_width_is_an_error(monkeypatch):
-    print("workers: an ONSETCONTOUR_WORKERS that is not a number stops the run")
+@pytest.mark.parametrize("given", ["two", "0", "-2", "1.5"])
+def test_a_garbled_pool_width_is_an_error(monkeypatch, given):
+    print(f"workers: ONSETCONTOUR_WORKERS={given} stops the run, in the tests and in a pool")
     monkeypatch.setenv("PYTEST_XDIST_WORKER_COUNT", "2")
-    monkeypatch.setenv("ONSETCONTOUR_WORKERS", "two")
-    with pytest.raises(ValueError):
+    monkeypatch.setenv("ONSETCONTOUR_WORKERS", given)
+    with pytest.raises(spice.SpiceError, match="ONSETCONTOUR_WORKERS"):
         conftest.pytest_configure(None)
+    with pytest.raises(spice.SpiceError, match="ONSETCONTOUR_WORKERS"):
+        spice.pool([], label="empty")
+
+
+def test_one_session_is_the_least_pool_width(monkeypatch):
+    print("workers: ONSETCONTOUR_WORKERS=1 runs one session at a time")
+    monkeypatch.setenv("ONSETCONTOUR_WORKERS", "1")
+    assert spice.width() == 1

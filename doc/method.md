@@ -78,7 +78,7 @@ Both runs found the same s∞, h∞ and 45° point in all 48 tasks. The transien
 
 A task is one data edge of one constrained pin, side state, clock slew and data slew. One ngspice session runs every data slew of a pin, data edge, side state and clock slew that shares its windows, rays and kind of origin, so the models load once for up to eleven tasks. An outer control loop sets each task's edge times, end time and clock source from vectors, prints `@task K`, runs the task's search loop, and prints `@done K`, and Python splits the session's lines into one block per task and judges each block alone. A task prints the same lines in a session of several as in a session of its own. Before every transient the loop sets each measured value to a sentinel (−999), and after it prints one `@pt` line with the skew, the delay, the settle time, the output's extreme and its own verdicts. Python judges every line again. A sentinel or a missing line is a fail, ngspice's exit code is never taken as a result, and any disagreement between the loop's verdict and Python's is an error. A session whose log shows a transient stopped early (time step too small) is an error too, because the measures of an aborted run read a partial waveform, and so is one whose log warns of a PWL source whose corner times do not rise, because ngspice then runs a stimulus other than the one the point names. With slow data the lower end of the hold bracket would start the return ramp exactly where the capture ramp ends, so at that one point the return starts one 10 fs grid step later. A point passes when the output reaches its new value within (1 + degrade) × d∞ and, once past 95% of the swing, stays within 10% of that rail to the end of the run.
 
-Each run ends 1.5 ns after the last edge of its own stimulus: the active clock ramp, the capture ramp, or the return ramp where the point has one. Before, every run went on to the task's far hold end, about 1 ns past the clock edge plus a full data ramp, whatever its own return edge was. ngspice steps at most 20 ps (the tran's maximum step), and its truncation-error control (reltol 1e-4, trtol 1, gear) takes far shorter steps around every edge and every output transition. A 5 ps maximum step spent about half of every run's time points on spans where nothing moves. The delay and transition tables and the playback of written values (constraint playback and unseen-point playback) run at the same 20 ps. The dense sweeps of contour agreement, window playback and the ngspice side of solver agreement keep the 5 ps step that every deck used before, so they judge the coarser step from outside. A 1 ps maximum step, tried on one session of the rebuild, moved no limit or crossing by more than one 0.25 ps grid step against either the 5 ps or the 20 ps run (benchmark figures and the profile of a session are under [CPU a transient](ci_budget.rst)).
+Each run ends 1.5 ns after the last edge of its own stimulus: the active clock ramp, the capture ramp, or the return ramp where the point has one. Before, every run went on to the task's far hold end, about 1 ns past the clock edge plus a full data ramp, whatever its own return edge was. ngspice steps at most 10 ps (the tran's maximum step), and its truncation-error control (reltol 1e-4, trtol 1, gear) takes far shorter steps around every edge and every output transition. The 5 ps maximum step of earlier releases spent about half of every run's time points on spans where nothing moves. At 20 ps a transient took 0.58 times the CPU, but one s∞ and six 45° crossings of the rebuild's plain tasks moved by two 0.25 ps grid steps, so the step is 10 ps, at which none moved by more than one. The delay and transition tables and the playback of written values (constraint playback and unseen-point playback) run at the same 10 ps. The dense sweeps of contour agreement, window playback and the ngspice side of solver agreement keep the 5 ps step, so they judge the coarser step from outside. The figures are in [the CI budget](ci_budget.rst) under "CPU a transient".
 
 Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection on the 0.25 ps grid (below), after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
