@@ -223,10 +223,81 @@ them from 180 to 100 s a device on 8 cores.
 The rebuild takes 47% of the 2-core run, mostly edfxtp_1's 264 tasks and the
 delay sessions. The tests take 591 s, of which the ngspice cases are the
 larger part (their durations were not broken down). ``signoff run
-signoff/plain.toml`` spends 514 s on its faults, each of which runs a check
-on a clean and on a patched copy, and the kit_index_only fault runs
-unseen-point playback of dfxtp_1 twice. The device tables take 16 sessions, two a device. These are the places where
-the next savings can be sought.
+signoff/plain.toml`` spent 514 s on its faults at cd9f689, each of which runs
+a check on a clean and on a patched copy, and the kit_index_only fault ran the
+whole unseen-point playback of dfxtp_1 twice. The fault commands have since
+been narrowed (below). The device tables take 16 sessions, two a device. These
+are the places where the next savings can be sought.
+
+Fault commands
+--------------
+
+Each fault command runs only the part of its check that the fault moves past
+its bound, as the table of faults in doc/checks.md gives. The commands of
+d4a31c2 and the narrowed ones were timed with the same code and build folder,
+pinned with ``taskset -c 2,3`` to two cores while other jobs ran on the other
+six, with ``ONSETCONTOUR_WORKERS=2``, the device tables of dfxtp_1 already
+built and an empty ngspice cache. Both whole runs failed the rebuilt check at
+once, because build/rebuilt/ was not built for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - d4a31c2 commands, wall (s)
+     - d4a31c2 commands, CPU (s)
+     - narrowed, wall (s)
+     - narrowed, CPU (s)
+   * - ``signoff run signoff/plain.toml --only faults``
+     - 287
+     - 543
+     - 75
+     - 107
+   * - ``signoff run signoff/plain.toml``
+     - 320
+     - 613
+     - 60
+     - 114
+
+signoff prints no time for each fault. The wall times below are read from the
+times of its log files, and the clean and patched runs of different faults
+overlap on the two cores, so they are not the time of a run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Fault
+     - d4a31c2, clean (s)
+     - d4a31c2, patched (s)
+     - narrowed, clean (s)
+     - narrowed, patched (s)
+   * - contour_edge_swap
+     - 12.1
+     - 10.6
+     - 8.6
+     - 11.6
+   * - latch_setup_rising
+     - 11.5
+     - 17.9
+     - 14.0
+     - 19.5
+   * - kit_index_only
+     - 212.9
+     - 46.6
+     - 19.3
+     - 13.7
+   * - master_length
+     - 67.4
+     - 62.3
+     - 10.2
+     - 11.4
+   * - solver_cap_pf
+     - 12.8
+     - 10.7
+     - 7.4
+     - 7.5
 
 Unseen-point playback now runs one session per pulse, side state and clock
 slew, with each data slew a part of its own: 8 sessions for the plain

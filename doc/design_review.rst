@@ -146,8 +146,10 @@ Serious findings
        committed under ``results/``, and ``onsetcontour liberty`` writes the
        Liberty from them without ngspice. The contour_edge_swap and
        latch_setup_rising faults rebuild one library that way and run
-       constraint playback at the 0.01/0.01 ns pair only. master_length runs
-       contour agreement on the one subset that CI already sweeps.
+       constraint playback of the falling pulse at the 0.01/0.01 ns pair
+       only. master_length runs contour agreement on one ray (falling data,
+       6.43°) of the subset that CI already sweeps, and kit_index_only plays
+       one interval of one pulse (doc/checks.md, Faults).
    * - 9
      - Two faults were not caught on a value.
      - Signoff only checks that a constraint is long enough, so a latch setup

@@ -25,6 +25,7 @@ SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_
           ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
+SCOPES = {"--edge": ("agreement", "playback", "unseen"), "--ray": ("agreement",)}
 OUT = "build/characterised"
 
 
@@ -111,7 +112,13 @@ def main(argv=None):
                             "cell, and dfxtp_1 for tables")
     check.add_argument("--corner", default=None, help="unseen and tables: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
-                       help="clock and data slew in ns (repeatable); default: 0.01 0.01")
+                       help="clock and data slew in ns (repeatable); default: 0.01 0.01. unseen: plays only the interval "
+                            "of each table's index that holds the pair, at that interval's own unseen pair")
+    check.add_argument("--edge", choices=["rise", "fall"], action="append",
+                       help="agreement, playback and unseen: the data edge whose pulses run (repeatable); default: both")
+    check.add_argument("--ray", type=float, action="append", metavar="ANGLE",
+                       help="agreement: a committed ray in degrees from the setup axis, as the report prints it "
+                            "(repeatable); default: all seven")
     check.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     check.add_argument("--workers", type=int, default=None)
     check.add_argument("--out", type=Path, default=None,
@@ -174,6 +181,11 @@ def _command(parser, check, arguments, argv):
         return 2
 
     reports = _given(arguments, "out", root / "reports")
+    for flag, takers in SCOPES.items():
+        if getattr(arguments, flag[2:]) is not None and arguments.name not in takers:
+            names = ", ".join(takers[:-1]) + " and " + takers[-1] if len(takers) > 1 else takers[0]
+            raise ValueError(f"check {arguments.name} takes no {flag}, which scopes only check {names}")
+    scoped = bool(arguments.edge or arguments.ray)
     if arguments.name == "solver":
         if arguments.cell or arguments.corner or (arguments.pair and len(arguments.pair) > 1):
             raise ValueError("check solver runs dfxtp_1 at tt_025C_1v80 at one slew pair, so it takes no --cell or --corner")
@@ -202,10 +214,9 @@ def _command(parser, check, arguments, argv):
             status |= table_playback.table_playback(netlist, corner, report, build, arguments.workers)
         return status
     if arguments.name == "unseen":
-        if arguments.pair:
-            raise ValueError("check unseen plays the pairs between the index points of each table, so it takes no --pair")
         return unseen.unseen_playback(arguments.netlist, arguments.corner or "tt_025C_1v80", arguments.cell,
-                                      liberty=root / "liberty", reports=reports, build=build, workers=arguments.workers)
+                                      liberty=root / "liberty", reports=reports, build=build, workers=arguments.workers,
+                                      edges=arguments.edge, within=[tuple(pair) for pair in arguments.pair or []] or None)
     if arguments.corner is not None:
         raise ValueError(f"check {arguments.name} runs at tt_025C_1v80 only, so it takes no --corner")
     if arguments.name == "mapping":
@@ -223,12 +234,14 @@ def _command(parser, check, arguments, argv):
     if arguments.name == "agreement":
         return contour_check.contour_agreement(
             arguments.netlist, [tuple(pair) for pair in arguments.pair or [contour_check.FIXED_PAIR]], results=root / "results",
-            report=reports / folder / "contour_agreement.md", build=build, workers=arguments.workers)
+            report=None if scoped else reports / folder / "contour_agreement.md", build=build, workers=arguments.workers,
+            edges=arguments.edge, rays=arguments.ray)
     if arguments.name == "playback":
         return contour_check.constraint_playback(
             arguments.netlist, arguments.cell, [tuple(pair) for pair in arguments.pair] if arguments.pair else None,
             liberty=root / "liberty", report=reports / folder / "constraint_playback.md" if not
-            (arguments.cell or arguments.pair) else None, build=build, workers=arguments.workers)
+            (arguments.cell or arguments.pair or scoped) else None, build=build, workers=arguments.workers,
+            edges=arguments.edge)
     folder = Path(arguments.netlist) / playback.CORNER
     return playback.window_playback(pairs=[tuple(pair) for pair in arguments.pair or playback.PAIRS],
                                     results_path=root / "results" / folder / f"{playback.CELL}.csv",

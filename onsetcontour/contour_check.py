@@ -24,6 +24,7 @@ CORNER = "tt_025C_1v80"
 AGREEMENT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 FIXED_PAIR = (0.01, 0.01)
 STATUS = {0: "no bracket", 1: "crossing", 2: "listed"}
+RAY_MATCH = 0.005
 
 
 class CheckError(Exception):
@@ -418,16 +419,33 @@ def _job_parts(cell_name, source, build):
     return corner, header, netlist
 
 
-def agreement_sessions(source, pairs, cell_name=AGREEMENT_CELL, results=Path("results"), build=Path("build")):
-    """One session per data edge, state and pair: each committed ray crossing with a dense sweep around it."""
+def chosen_rays(angles):
+    """The committed ray angles that the given angles name, each matched as the report prints it (two decimals)."""
+    if angles is None:
+        return windows.RAY_ANGLES
+    listed = ", ".join(f"{angle:.2f}" for angle in windows.RAY_ANGLES)
+    chosen = []
+    for given in angles:
+        found = [angle for angle in windows.RAY_ANGLES if abs(angle - given) <= RAY_MATCH]
+        if not found:
+            raise CheckError(f"no committed ray at {given:g}°; the rays are {listed}")
+        chosen += [angle for angle in found if angle not in chosen]
+    return tuple(sorted(chosen))
+
+
+def agreement_sessions(source, pairs, cell_name=AGREEMENT_CELL, results=Path("results"), build=Path("build"), edges=None,
+                       rays=None):
+    """One session per data edge, state and pair: each committed ray crossing with a dense sweep around it. edges and
+    rays keep those data edges and ray angles (degrees) alone."""
     contour = characterise.read_contour(Path(results) / source / CORNER / f"{cell_name}.contour.csv")
     corner, header, netlist = _job_parts(cell_name, source, build)
     cell = cellbook.cell(cell_name)
+    angles = chosen_rays(rays)
     steps = round(DENSE_REACH / DENSE_STEP)
     sessions, expected = [], {}
     for item in cell.constrained:
         for state in item.states:
-            for edge in characterise.EDGES:
+            for edge in edges or characterise.EDGES:
                 for clock, data in pairs:
                     rows = [point for key, point in contour.items() if key[:5] == (item.pin, edge, clock, data, state.label)
                             and point.fixed_hold is None]
@@ -436,6 +454,8 @@ def agreement_sessions(source, pairs, cell_name=AGREEMENT_CELL, results=Path("re
                                          f"{len(rows)} committed rays, {len(windows.RAY_ANGLES)} expected")
                     segments = []
                     for point in sorted(rows, key=lambda point: point.angle):
+                        if not any(abs(point.angle - angle) <= RAY_MATCH for angle in angles):
+                            continue
                         if point.status != "crossing":
                             raise CheckError(f"{cell_name} {item.pin} {edge} ray {point.angle:g}: the committed ray has "
                                              f"status {point.status}, so nothing can agree with it")
@@ -477,9 +497,9 @@ def agreement_verdicts(results, expected):
 
 
 def contour_agreement(source="plain", pairs=(FIXED_PAIR,), results=Path("results"), report=None, build=Path("build"),
-                      workers=None):
+                      workers=None, edges=None, rays=None):
     started = time.time()
-    sessions, expected = agreement_sessions(source, pairs, results=results, build=build)
+    sessions, expected = agreement_sessions(source, pairs, results=results, build=build, edges=edges, rays=rays)
     found = spice.pool([(run_session, (session, build)) for session in sessions], workers, label="contour agreement")
     verdicts = agreement_verdicts(found, expected)
     for verdict in verdicts:
@@ -669,7 +689,7 @@ class Playback:
 
 
 def constraint_playback(source="plain", cells=None, pairs=None, liberty=Path("liberty"), report=None, build=Path("build"),
-                        workers=None):
+                        workers=None, edges=None):
     started = time.time()
     folder = Path(liberty) / source / CORNER
     paths = sorted(path for path in folder.glob("*.lib") if path.name != "header.lib")
@@ -681,6 +701,13 @@ def constraint_playback(source="plain", cells=None, pairs=None, liberty=Path("li
     for path in paths:
         if not any(pulse.cell == path.stem for pulse in found_pulses):
             raise CheckError(f"{path} holds no setup or hold group")
+
+    # Keep the asked data edges, and refuse a library left with nothing to play
+    if edges:
+        found_pulses = [pulse for pulse in found_pulses if pulse.edge in edges]
+        for path in paths:
+            if not any(pulse.cell == path.stem for pulse in found_pulses):
+                raise CheckError(f"{path} holds no {' or '.join(edges)} data pulse")
     planned = playback_sessions(found_pulses, source, pairs, build)
     results = spice.pool([(run_session, (session, build)) for _, session in planned], workers, label="constraint playback")
 

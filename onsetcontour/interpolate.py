@@ -49,3 +49,16 @@ def unseen_pairs(index_1, index_2, where="table"):
         raise InterpolationError(f"{where}: a geometric mean needs slews above zero")
     return [(i, j, math.sqrt(first[i] * first[i + 1]), math.sqrt(second[j] * second[j + 1]))
             for i in range(len(first) - 1) for j in range(len(second) - 1)]
+
+
+def holding_interval(index, point, name, where="table"):
+    """The interval of an index that holds point strictly between its ends. A point outside the grid or on one of
+    its lines is refused, because it names no interval or two."""
+    values = _axis(index, name, where)
+    grid = ", ".join(f"{value:g}" for value in values)
+    if any(math.isclose(point, value, rel_tol=1e-9, abs_tol=0) for value in values):
+        raise InterpolationError(f"{where}: {name} {point:g} lies on a grid line of {grid}, so it names no single "
+                                 "interval; give a slew inside one")
+    if not values[0] < point < values[-1]:
+        raise InterpolationError(f"{where}: {name} {point:g} lies outside the grid {grid}")
+    return bisect.bisect_right(values, point) - 1

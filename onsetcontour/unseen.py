@@ -9,7 +9,7 @@ from . import cells as cellbook
 from . import characterise, kit as kits, project, spice
 from .contour_check import CheckError, Segment, Session, groups, pulses, run_group
 from .header import read_header
-from .interpolate import InterpolationError, bilinear, unseen_pairs
+from .interpolate import InterpolationError, bilinear, holding_interval, unseen_pairs
 
 STEP = 1e-12
 REACH = 12e-12
@@ -35,8 +35,9 @@ class Probe:
                 f"{', when ' + self.pulse.when if self.pulse.when else ''}) at {self.clock:.4g}/{self.data:.4g}")
 
 
-def probes(pulse, time_scale, where):
-    """The unseen pairs of a pulse's tables and the setup and hold read there by bilinear interpolation."""
+def probes(pulse, time_scale, where, within=None):
+    """The unseen pairs of a pulse's tables and the setup and hold read there by bilinear interpolation: every
+    interval of the index, or only those that hold a (clock, data) pair of within."""
     tables = [table for table in (pulse.setup, pulse.hold) if table is not None]
     if not tables:
         raise CheckError(f"{where}: the pulse has no table")
@@ -45,7 +46,12 @@ def probes(pulse, time_scale, where):
         raise CheckError(f"{where}: the setup and hold tables of the pulse have different indexes")
     found = []
     try:
+        chosen = None if within is None else {
+            (holding_interval(index_1, clock, "clock slew", where), holding_interval(index_2, data, "data slew", where))
+            for clock, data in within}
         for i, j, clock, data in unseen_pairs(index_1, index_2, where):
+            if chosen is not None and (i, j) not in chosen:
+                continue
             values = [None if table is None else bilinear(*table, clock, data, where) * time_scale
                       for table in (pulse.setup, pulse.hold)]
             found.append(Probe(pulse, (i, j), clock, data, *values))
@@ -62,7 +68,7 @@ def line(probe):
                    tuple(step * STEP * ROOT2 for step in range(-steps, steps + 1)), True)
 
 
-def sessions(found_pulses, corner, source, build=Path("build")):
+def sessions(found_pulses, corner, source, build=Path("build"), within=None):
     """A session per unseen pair, pulse and side state. Those that differ only in data slew share one ngspice run."""
     planned = []
     for pulse in found_pulses:
@@ -75,7 +81,7 @@ def sessions(found_pulses, corner, source, build=Path("build")):
         header = read_header("sky130hd", corner.name, pulse.cell)
         netlist = characterise.NETLISTS[source](pulse.cell, Path(build))
         where = f"{pulse.cell} {pulse.pin} {pulse.edge} pulse"
-        for probe in probes(pulse, header.time_scale, where):
+        for probe in probes(pulse, header.time_scale, where, within):
             for state in cell.constrained_pin(pulse.pin).states:
                 planned.append((probe, Session("unseen", pulse.cell, pulse.pin, pulse.edge, state, probe.clock, probe.data,
                                                corner, header, netlist, pulse.active, (line(probe),))))
@@ -160,8 +166,10 @@ def report(path, cell_name, source, corner, library, found, transients, sessions
 
 
 def unseen_playback(source="plain", corner_name="tt_025C_1v80", cells=None, liberty=Path("liberty"), reports=Path("reports"),
-                    build=Path("build"), workers=None):
-    """Every written constraint table of the cells, played at its unseen pairs; 0 when every pair passes."""
+                    build=Path("build"), workers=None, edges=None, within=None):
+    """Every written constraint table of the cells, played at its unseen pairs; 0 when every pair passes. edges keeps
+    the pulses of those data edges and within the intervals that hold those (clock, data) pairs, and a run scoped
+    either way writes no report."""
     started = time.time()
     corner = kits.corner(corner_name)
     folder = Path(liberty) / source / corner.name
@@ -174,8 +182,12 @@ def unseen_playback(source="plain", corner_name="tt_025C_1v80", cells=None, libe
         found = [pulse for pulse in pulses(path) if pulse.cell == path.stem]
         if not found:
             raise CheckError(f"{path} holds no setup or hold group of {path.stem}")
+        if edges:
+            found = [pulse for pulse in found if pulse.edge in edges]
+            if not found:
+                raise CheckError(f"{path} holds no {' or '.join(edges)} data pulse of {path.stem}")
         by_cell[path] = found
-    planned = [(path, entry) for path, found in by_cell.items() for entry in sessions(found, corner, source, build)]
+    planned = [(path, entry) for path, found in by_cell.items() for entry in sessions(found, corner, source, build, within)]
     runs = groups([session for _, (_, session) in planned])
     played = spice.pool([(run_group, (members, build)) for members in runs], workers, label="unseen playback")
 
@@ -193,10 +205,12 @@ def unseen_playback(source="plain", corner_name="tt_025C_1v80", cells=None, libe
             print(f"unseen playback: {verdict.probe.label}: S {_ps(verdict.probe.setup)} H {_ps(verdict.probe.hold)} ps, "
                   f"t* {_ps(verdict.worst)} ps of ±{BOUND * 1e12:g}: {'pass' if verdict.passed else 'FAIL'}"
                   f"{' (' + verdict.problem + ')' if verdict.problem else ''}", flush=True)
-        written = report(Path(reports) / source / corner.name / f"{path.stem}.unseen.md", path.stem, source, corner, path.name,
-                         found, sum(result.transients for _, result in mine), cell_runs, time.time() - started)
+        where = "scoped run, no report"
+        if not (edges or within):
+            where = report(Path(reports) / source / corner.name / f"{path.stem}.unseen.md", path.stem, source, corner,
+                           path.name, found, sum(result.transients for _, result in mine), cell_runs, time.time() - started)
         passed = sum(verdict.passed for verdict in found)
-        print(f"unseen playback: {path.stem}: {passed} of {len(found)} unseen pairs within ±{BOUND * 1e12:g} ps ({written})",
+        print(f"unseen playback: {path.stem}: {passed} of {len(found)} unseen pairs within ±{BOUND * 1e12:g} ps ({where})",
               flush=True)
         failed += passed != len(found)
     if failed:

@@ -28,15 +28,17 @@ The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff
 
 ### Faults
 
-plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug.
+plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff runs each fault's command twice, in a clean copy of the project, where it must pass, and in a patched copy after the fault's build, where it must fail and print the fault's line. Each command therefore runs only the part of its check where the patch moves a value past its bound, with the options described in [usage](usage.md#other-commands).
 
-| fault | what the patch breaks | caught by |
-|---|---|---|
-| contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback` on dfrtp_4 at 0.01/0.01 ns, after `onsetcontour liberty` writes the library again from the committed results |
-| latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 |
-| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen` on dfxtp_1, after `onsetcontour liberty` writes the library again |
-| master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement` against the committed contour |
-| solver_cap_pf | the device table reader takes the capacitances, written in fF, as pF | `onsetcontour check tables` on dfxtp_1 at tt_025C_1v80, on a value (every capacitance reads 1000 times too large) |
+| fault | what the patch breaks | caught by | clean copy | patched copy |
+|---|---|---|---|---|
+| contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback --cell sky130_fd_sc_hd__dfrtp_4 --pair 0.01 0.01 --edge fall`, after `onsetcontour liberty` writes the library again from the committed results | the falling pulse at 107.133/2.883 ps passes, and 2 ps inward fails | the falling pulse at the rising pulse's 67.272/−10.478 ps fails |
+| latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 | the falling pulse at 126.229/−46.021 ps passes, and 2 ps inward fails | setup_rising alone fails at its written 126.229 ps, and hold_falling alone still passes 2 ps inward |
+| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen --cell sky130_fd_sc_hd__dfxtp_1 --edge fall --pair 0.866 1.0`, after `onsetcontour liberty` writes the library again | the interval that holds the pair is 0.866 to 1.14 ns of data slew, played at 0.866/0.9936 ns, t* 1.12 ps | the interval is the kit's last on both axes, played at 0.866/0.866 ns, t* 10.00 ps |
+| master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement --edge fall --ray 6.43` against the committed contour | dense crossing 83.500 ps, as committed | dense crossing 94.250 ps, 10.750 ps from the committed one |
+| solver_cap_pf | the device table reader takes the capacitances, written in fF, as pF | `onsetcontour check tables` on dfxtp_1 at tt_025C_1v80 | 8 of 8 devices pass | every capacitance reads 1000 times too large, and 0 of 8 devices pass |
+
+The figures in the last two columns come from the logs of `signoff run signoff/plain.toml --only faults` (build/signoff/plain/faults/). The falling pulse was chosen for kit_index_only because it misses by the most (10.00 ps against a bound of 3 ps), and the pair 0.866/1.0 ns because a slew on a grid line of either library would name no single interval. On the whole check the kit-index library failed 5 of 8 pairs, from 4.88 to 10.00 ps. For master_length, the ray at 6.43° lies nearest the setup axis, so its 10.75 ps shift is almost all setup. On the whole check, the six rising rays below 83.57° missed by 3.25 to 6.25 ps, the falling rays at 6.43, 19.29 and 32.14° by 9.875 to 11.75 ps, and the other five rays found no crossing within ±12 ps. Table playback runs every device of the cell in one ngspice session, whose time is mostly the loading of the kit's models (5.65 s for the eight devices of dfxtp_1 and 5.30 s for one, by `ngspice -b` on its deck), so solver_cap_pf runs the whole check.
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 

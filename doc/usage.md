@@ -27,9 +27,9 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour extract [--cell NAME]` | extracts cells from the kit's layouts with Magic (default dfxtp_1 and dlclkp_2) and compares each with the kit's netlist |
 | `onsetcontour headers --netlist plain\|extracted` | writes a header-only library for every corner that has no cell yet |
 | `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs ([window playback](checks.md#window-playback)) |
-| `onsetcontour check agreement` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own ([contour agreement](checks.md#contour-agreement)) |
-| `onsetcontour check playback` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table ([constraint playback](checks.md#constraint-playback)) |
-| `onsetcontour check unseen [--cell NAME] [--corner NAME]` | plays every written constraint table at one slew pair inside each interval of its index ([unseen-point playback](checks.md#unseen-point-playback)) |
+| `onsetcontour check agreement [--edge rise\|fall] [--ray ANGLE]` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own ([contour agreement](checks.md#contour-agreement)) |
+| `onsetcontour check playback [--cell NAME] [--pair CLOCK DATA] [--edge rise\|fall]` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table ([constraint playback](checks.md#constraint-playback)) |
+| `onsetcontour check unseen [--cell NAME] [--corner NAME] [--edge rise\|fall] [--pair CLOCK DATA]` | plays every written constraint table at one slew pair inside each interval of its index ([unseen-point playback](checks.md#unseen-point-playback)) |
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys ([mapping check](checks.md#mapping-check)) |
 | `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
 | `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points ([table playback](checks.md#table-playback)) |
@@ -41,6 +41,16 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour pending [FILE]` | prints signoff/pending and fails on a garbled row or on a row that holds an accuracy check |
 
 `onsetcontour findings` and the timed path check are not built yet, and signoff/pending lists them. The transient solver is built and held to ngspice, but the contour search does not use its brackets yet.
+
+You can narrow contour agreement, constraint playback and unseen-point playback to a part of their work, for example to run again the row of a report that failed. The other checks refuse these options.
+
+| option | checks | what it keeps |
+|---|---|---|
+| `--edge rise\|fall` | agreement, playback, unseen | the pulses of that data edge. A library that holds no pulse of that edge is refused |
+| `--ray ANGLE` | agreement | the committed ray at that angle in degrees from the setup axis, matched to the two decimals that the report prints (6.43, 19.29, 32.14, 45, 57.86, 70.71, 83.57). Any other angle is refused |
+| `--pair CLOCK DATA` | unseen | in each table, the interval of the index that holds the pair, played at that interval's own unseen pair. A pair from a row of the unseen report selects that row. A slew outside the index or on one of its grid lines is refused, because it names no single interval |
+
+Every option can be given more than once, and the kept parts add up. A run narrowed by these options writes no report, so it never replaces the report of the whole check. Playback with `--cell` or `--pair` and solver agreement with `--pair` write none either.
 
 Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run and in its elapsed seconds leaves the file as it was and says so. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
