@@ -14,6 +14,7 @@ SETTLE_PER_FARAD = 25e-9 / 1e-12
 DATA_LAG = 0.3e-9
 START = 0.1e-9
 RAIL_BAND = 0.1
+SAVE_LEAD = 0.1e-9
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FALL_TABLES = ("cell_fall", "fall_transition")
 TRANSITION_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
@@ -274,7 +275,10 @@ def _row_values(task):
             lines.append(f"  meas tran {edge}_{name} {text}")
             names.append(f"{edge}_{name}")
 
-    saved_from = measures[0].reference - max(header.ramp(task.slew, "rise"), header.ramp(task.slew, "fall")) * header.time_scale
+    # Save from 0.1 ns before the first ramp, because the first saved point can lie a whole step past the save time
+    # and a measure at the ramp's start must find it
+    saved_from = (measures[0].reference - max(header.ramp(task.slew, "rise"), header.ramp(task.slew, "fall")) * header.time_scale
+                  - SAVE_LEAD)
     values, includes = _common(task, cell)
     values |= {
         "title": f"{task.cell} {arc.related} to {cell.output} {arc.timing_type}, {state.label}, {task.corner.name}, "

@@ -723,7 +723,7 @@ def test_overlapping_ramps_peak_where_they_meet(tmp_path):
 
     # Print the data node's extreme after each ray transient, in this test's copy of the deck only
     deck = windows.deck(job)
-    text, count = re.subn(r"(\n    tran 1p \$&tstop \$&tsave \S+\n  end\n)", lambda match: match[1] + MEASURE, deck.text)
+    text, count = re.subn(r"(\n  tran 1p \$&tstop \$&tsave \S+\n)", lambda match: match[1] + MEASURE, deck.text)
     assert count == 1
     print(f"ngspice: running {deck.name} with the data extreme measured at every ray point")
     printed, _ = spice.run(spice.Deck(deck.name, text, deck.includes), tmp_path / "run", tmp_path / "cache")

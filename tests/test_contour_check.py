@@ -408,13 +408,13 @@ def test_committed_rising_pulse_plays_back(tmp_path):
 
 @pytest.mark.spice
 def test_setup_axis_crossing_meets_the_committed_s_inf(tmp_path):
-    print("ngspice: dfxtp_1 rising D with no return edge, bisected from 6 ps below the search's s_inf")
+    print("ngspice: dfxtp_1 rising D with no return edge, bisected at the dense sweeps' 5 ps step from 6 ps below the search's s_inf")
     cell, corner = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
     committed = characterise.read_results(ROOT / "results" / "plain" / corner / f"{cell}.csv")[("D", "rise", 0.01, 0.01, "alone")]
     start = committed["s_inf_ps"] - 6e-12
     state = cells.cell(cell).constrained_pin("D").states[0]
     axis = Segment("setup axis", (start, None), 0.0, (0.0, 4e-12, 8e-12), True)
-    checked = Session("check", cell, "D", "rise", state, 0.01, 0.01, kit.corner(corner), read_header("sky130hd", corner, cell),
+    checked = Session("agreement", cell, "D", "rise", state, 0.01, 0.01, kit.corner(corner), read_header("sky130hd", corner, cell),
                       plain_netlist(cell, tmp_path), "rise", (axis,))
     result = run_session(checked, tmp_path)
     for sample in result.segments[0].samples:

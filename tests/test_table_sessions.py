@@ -122,6 +122,19 @@ def test_each_row_runs_the_lines_of_its_own_deck(tmp_path):
     assert text.count("tran 1p") == 2 and text.rstrip().endswith('echo "@end"\nquit\n.endc\n.end')
 
 
+def test_every_measure_lies_a_whole_step_inside_the_saved_span(tmp_path):
+    print("deck: at the fastest slew each row saves from at least one maximum step before its earliest measure")
+    netlist = plain_netlist(DFXTP, tmp_path / "build")
+    for slew in (0.01, 1.5):
+        single = tables.row_deck(tables.RowTask(DFXTP, "CLK", "d", slew, LOADS, kit.corner("tt_025C_1v80"), header(),
+                                                netlist))[0].text
+        (stop, start, step), = [tuple(map(float, line.split()[2:5])) for line in re.findall(r"^\s*tran 1p .*$", single, re.M)]
+        times = [float(value) for value in re.findall(r"(?:at|from)=(\S+)", single)]
+        print(f"deck: slew {slew:g}, saved from {start * 1e9:.4f} ns, earliest measure {min(times) * 1e9:.4f} ns")
+        assert step == tables.TRAN_MAX_STEP
+        assert start + step < min(times) and max(times) < stop
+
+
 def test_a_row_that_moves_other_inputs_is_refused(tmp_path, monkeypatch):
     print("deck: a slew whose stimulus holds an input that the first slew moves cannot share the session")
     netlist = plain_netlist(DFXTP, tmp_path / "build")
