@@ -1,19 +1,19 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by onsetcontour characterise at 3ce025a, ngspice 45, 8 cores, 2026-12-23 22:22 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
+Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
 | pin | side state | data edge | clock slew (ns) | data slew (ns) | s∞ | h∞ | S_eq | H_eq | offset | crossings |
 |---|---|---|---|---|---|---|---|---|---|---|
 | D | alone | fall | 0.01 | 0.01 | 114.25 | -31.25 | 164.63 | 19.13 | 50.38 | 7 of 7 |
-| D | alone | fall | 0.01 | 0.0707 | 140.25 | -52.50 | 203.01 | 10.26 | 62.76 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.0707 | 140.25 | -52.75 | 203.18 | 10.18 | 62.93 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.115 | 160.75 | -66.00 | 236.59 | 9.84 | 75.84 | 1 of 1 |
-| D | alone | fall | 0.01 | 0.188 | 195.00 | -83.00 | 293.82 | 15.82 | 98.82 | 1 of 1 |
+| D | alone | fall | 0.01 | 0.188 | 195.00 | -83.00 | 293.64 | 15.64 | 98.64 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.307 | 250.75 | -103.50 | 379.62 | 25.37 | 128.87 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.5 | 335.75 | -126.00 | 496.79 | 35.04 | 161.04 | 7 of 7 |
 | D | alone | fall | 0.01 | 0.866 | 474.00 | -150.50 | 675.88 | 51.38 | 201.88 | 1 of 1 |
-| D | alone | fall | 0.01 | 1.14 | 562.75 | -159.75 | 788.49 | 65.99 | 225.74 | 1 of 1 |
+| D | alone | fall | 0.01 | 1.14 | 562.75 | -159.75 | 788.32 | 65.82 | 225.57 | 1 of 1 |
 | D | alone | fall | 0.01 | 1.5 | 667.25 | -164.50 | 919.33 | 87.58 | 252.08 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.01 | 8.00 | 24.50 | 86.49 | 102.99 | 78.49 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.0707 | 34.50 | 4.50 | 123.07 | 93.07 | 88.57 | 1 of 1 |
@@ -22,10 +22,10 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | fall | 0.5 | 0.307 | 143.50 | -43.25 | 296.59 | 109.84 | 153.09 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.5 | 225.00 | -64.25 | 412.21 | 122.96 | 187.21 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.866 | 359.75 | -87.25 | 590.44 | 143.44 | 230.69 | 1 of 1 |
-| D | alone | fall | 0.5 | 1.14 | 447.50 | -96.25 | 702.59 | 158.84 | 255.09 | 1 of 1 |
-| D | alone | fall | 0.5 | 1.5 | 552.00 | -101.75 | 832.90 | 179.15 | 280.90 | 7 of 7 |
+| D | alone | fall | 0.5 | 1.14 | 447.50 | -96.50 | 702.77 | 158.77 | 255.27 | 1 of 1 |
+| D | alone | fall | 0.5 | 1.5 | 552.25 | -102.00 | 833.15 | 178.90 | 280.90 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.01 | -62.25 | 25.25 | 54.60 | 142.10 | 116.85 | 7 of 7 |
-| D | alone | fall | 1.5 | 0.0707 | -35.00 | 6.25 | 92.10 | 133.35 | 127.10 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.0707 | -34.75 | 6.25 | 92.35 | 133.35 | 127.10 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.115 | -14.00 | -5.25 | 123.89 | 132.64 | 137.89 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.188 | 20.50 | -21.00 | 178.18 | 136.68 | 157.68 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.307 | 73.75 | -40.25 | 262.02 | 148.02 | 188.27 | 1 of 1 |
@@ -40,11 +40,11 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 0.01 | 0.307 | 153.25 | -165.00 | 260.38 | -57.87 | 107.13 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.5 | 183.50 | -236.50 | 328.10 | -91.90 | 144.60 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.866 | 220.75 | -346.75 | 417.33 | -150.17 | 196.58 | 1 of 1 |
-| D | alone | rise | 0.01 | 1.14 | 239.00 | -416.25 | 465.45 | -189.80 | 226.45 | 1 of 1 |
+| D | alone | rise | 0.01 | 1.14 | 239.00 | -416.25 | 465.27 | -189.98 | 226.27 | 1 of 1 |
 | D | alone | rise | 0.01 | 1.5 | 254.75 | -496.75 | 513.20 | -238.30 | 258.45 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.01 | 0.50 | 67.25 | 23.83 | 90.58 | 23.33 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.0707 | 21.25 | 39.25 | 55.54 | 73.54 | 34.29 | 1 of 1 |
-| D | alone | rise | 0.5 | 0.115 | 34.00 | 18.50 | 79.08 | 63.58 | 45.08 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.115 | 34.25 | 18.25 | 79.50 | 63.50 | 45.25 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.188 | 51.75 | -15.25 | 115.74 | 48.74 | 63.99 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.307 | 73.50 | -66.50 | 166.13 | 26.13 | 92.63 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.5 | 98.50 | -140.25 | 229.67 | -9.08 | 131.17 | 7 of 7 |
@@ -53,7 +53,7 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 0.5 | 1.5 | 154.25 | -423.75 | 411.11 | -166.89 | 256.86 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.01 | -6.00 | 129.25 | 15.04 | 150.29 | 21.04 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.0707 | 13.75 | 102.25 | 40.62 | 129.12 | 26.87 | 1 of 1 |
-| D | alone | rise | 1.5 | 0.115 | 25.50 | 81.75 | 59.26 | 115.51 | 33.76 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.115 | 25.75 | 81.75 | 59.34 | 115.34 | 33.59 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.188 | 42.25 | 48.25 | 89.10 | 95.10 | 46.85 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.307 | 63.00 | -2.50 | 133.53 | 68.03 | 70.53 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.5 | 86.25 | -76.50 | 194.08 | 31.33 | 107.83 | 7 of 7 |
@@ -61,6 +61,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 1.5 | 1.14 | 126.00 | -271.25 | 320.63 | -76.62 | 194.63 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 135.75 | -363.25 | 366.62 | -132.38 | 230.87 | 7 of 7 |
 
-2383 of the transients ran on 162 rays (14.7 a ray).
+349 of the transients ran on 162 rays (2.2 a ray).
 
-8381 transients in 12 ngspice sessions.
+5343 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 3ce025a, ngspice 45, 8 cores, 2026-12-23 22:22 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
+Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -10,33 +10,33 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | fall | 0.01 | 0.0707 | 110.25 | -40.00 | 148.26 | -1.99 | 38.01 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.188 | 164.75 | -62.25 | 234.40 | 7.40 | 69.65 | 1 of 1 |
 | D | alone | fall | 0.01 | 0.307 | 216.25 | -75.75 | 305.35 | 13.35 | 89.10 | 1 of 1 |
-| D | alone | fall | 0.01 | 0.5 | 287.25 | -88.25 | 398.97 | 23.47 | 111.72 | 7 of 7 |
+| D | alone | fall | 0.01 | 0.5 | 287.00 | -88.25 | 398.72 | 23.47 | 111.72 | 7 of 7 |
 | D | alone | fall | 0.01 | 0.866 | 396.50 | -97.00 | 539.34 | 45.84 | 142.84 | 1 of 1 |
 | D | alone | fall | 0.01 | 1.14 | 466.00 | -96.00 | 627.40 | 65.40 | 161.40 | 1 of 1 |
 | D | alone | fall | 0.01 | 1.5 | 547.50 | -89.25 | 730.11 | 93.36 | 182.61 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.01 | 15.75 | -3.00 | 66.31 | 47.56 | 50.56 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.0707 | 43.00 | -20.50 | 105.76 | 42.26 | 62.76 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.188 | 97.25 | -40.50 | 190.06 | 52.31 | 92.81 | 1 of 1 |
-| D | alone | fall | 0.5 | 0.307 | 147.00 | -52.25 | 259.61 | 60.36 | 112.61 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.307 | 146.75 | -52.25 | 259.36 | 60.36 | 112.61 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.5 | 216.50 | -63.50 | 351.73 | 71.73 | 135.23 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.866 | 326.25 | -72.00 | 490.83 | 92.58 | 164.58 | 1 of 1 |
-| D | alone | fall | 0.5 | 1.14 | 397.50 | -71.75 | 577.46 | 108.21 | 179.96 | 1 of 1 |
+| D | alone | fall | 0.5 | 1.14 | 397.50 | -71.50 | 577.46 | 108.46 | 179.96 | 1 of 1 |
 | D | alone | fall | 0.5 | 1.5 | 481.75 | -66.00 | 679.39 | 131.64 | 197.64 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.01 | 5.75 | -42.75 | 83.71 | 35.21 | 77.96 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.0707 | 33.50 | -59.25 | 123.13 | 30.38 | 89.63 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.188 | 86.75 | -78.75 | 204.84 | 39.34 | 118.09 | 1 of 1 |
-| D | alone | fall | 1.5 | 0.307 | 135.50 | -90.25 | 273.92 | 48.17 | 138.42 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.307 | 135.50 | -90.25 | 273.74 | 47.99 | 138.24 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.5 | 204.25 | -101.25 | 366.18 | 60.68 | 161.93 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.866 | 313.50 | -109.25 | 506.54 | 83.79 | 193.04 | 1 of 1 |
 | D | alone | fall | 1.5 | 1.14 | 384.75 | -109.25 | 595.64 | 101.64 | 210.89 | 1 of 1 |
-| D | alone | fall | 1.5 | 1.5 | 469.50 | -104.00 | 699.84 | 126.34 | 230.34 | 7 of 7 |
+| D | alone | fall | 1.5 | 1.5 | 469.75 | -104.25 | 700.09 | 126.09 | 230.34 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.01 | 36.00 | -38.00 | 64.46 | -9.54 | 28.46 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.0707 | 55.50 | -64.75 | 100.58 | -19.67 | 45.08 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.188 | 83.00 | -119.00 | 158.84 | -43.16 | 75.84 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.307 | 101.00 | -165.00 | 200.17 | -65.83 | 99.17 | 1 of 1 |
 | D | alone | rise | 0.01 | 0.5 | 120.25 | -226.75 | 247.71 | -99.29 | 127.46 | 7 of 7 |
-| D | alone | rise | 0.01 | 0.866 | 139.25 | -320.75 | 305.07 | -154.93 | 165.82 | 1 of 1 |
-| D | alone | rise | 0.01 | 1.14 | 145.00 | -380.00 | 332.21 | -192.79 | 187.21 | 1 of 1 |
+| D | alone | rise | 0.01 | 0.866 | 139.00 | -320.50 | 304.64 | -154.86 | 165.64 | 1 of 1 |
+| D | alone | rise | 0.01 | 1.14 | 145.00 | -379.75 | 332.03 | -192.72 | 187.03 | 1 of 1 |
 | D | alone | rise | 0.01 | 1.5 | 146.25 | -449.75 | 356.08 | -239.92 | 209.83 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.01 | 9.25 | 25.75 | 25.69 | 42.19 | 16.44 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.0707 | 27.25 | -2.50 | 56.42 | 26.67 | 29.17 | 1 of 1 |
@@ -46,15 +46,15 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 0.5 | 0.866 | 88.75 | -268.00 | 243.25 | -113.50 | 154.50 | 1 of 1 |
 | D | alone | rise | 0.5 | 1.14 | 91.25 | -334.00 | 270.32 | -154.93 | 179.07 | 1 of 1 |
 | D | alone | rise | 0.5 | 1.5 | 89.00 | -412.50 | 294.59 | -206.91 | 205.59 | 7 of 7 |
-| D | alone | rise | 1.5 | 0.01 | 43.25 | 34.25 | 54.92 | 45.92 | 11.67 | 7 of 7 |
-| D | alone | rise | 1.5 | 0.0707 | 60.00 | 6.50 | 79.09 | 25.59 | 19.09 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.01 | 43.25 | 34.00 | 54.92 | 45.67 | 11.67 | 7 of 7 |
+| D | alone | rise | 1.5 | 0.0707 | 60.00 | 6.25 | 79.27 | 25.52 | 19.27 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.188 | 80.50 | -46.00 | 122.40 | -4.10 | 41.90 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.307 | 93.00 | -92.25 | 158.23 | -27.02 | 65.23 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.5 | 105.50 | -156.25 | 200.61 | -61.14 | 95.11 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.866 | 116.00 | -258.50 | 253.00 | -121.50 | 137.00 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.14 | 117.75 | -325.75 | 278.97 | -164.53 | 161.22 | 1 of 1 |
-| D | alone | rise | 1.5 | 1.5 | 114.50 | -406.00 | 302.24 | -218.26 | 187.74 | 7 of 7 |
+| D | alone | rise | 1.5 | 1.5 | 114.75 | -406.00 | 302.31 | -218.44 | 187.56 | 7 of 7 |
 
-2308 of the transients ran on 156 rays (14.8 a ray).
+350 of the transients ran on 156 rays (2.2 a ray).
 
-7889 transients in 12 ngspice sessions.
+5083 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 3ce025a, ngspice 45, 8 cores, 2026-12-23 22:22 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
+Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -16,19 +16,19 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | fall | 0.01 | 1.5 | 352.00 | -167.75 | 549.28 | 29.53 | 197.28 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.01 | -120.25 | -44.75 | 2.26 | 77.76 | 122.51 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.0266 | -113.75 | -50.25 | 9.29 | 72.79 | 123.04 | 1 of 1 |
-| D | alone | fall | 0.5 | 0.0707 | -94.00 | -61.75 | 36.11 | 68.36 | 130.11 | 1 of 1 |
-| D | alone | fall | 0.5 | 0.188 | -51.50 | -77.25 | 98.58 | 72.83 | 150.08 | 1 of 1 |
-| D | alone | fall | 0.5 | 0.307 | -19.00 | -85.00 | 145.40 | 79.40 | 164.40 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.0707 | -94.00 | -62.00 | 36.28 | 68.28 | 130.28 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.188 | -51.50 | -77.50 | 98.76 | 72.76 | 150.26 | 1 of 1 |
+| D | alone | fall | 0.5 | 0.307 | -19.00 | -85.00 | 145.23 | 79.23 | 164.23 | 1 of 1 |
 | D | alone | fall | 0.5 | 0.5 | 24.25 | -90.50 | 205.62 | 90.87 | 181.37 | 7 of 7 |
 | D | alone | fall | 0.5 | 0.866 | 91.25 | -89.75 | 295.78 | 114.78 | 204.53 | 1 of 1 |
 | D | alone | fall | 0.5 | 1.5 | 188.50 | -73.50 | 420.61 | 158.61 | 232.11 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.01 | -288.00 | 47.50 | -128.19 | 207.31 | 159.81 | 7 of 7 |
 | D | alone | fall | 1.5 | 0.0266 | -281.50 | 42.00 | -121.16 | 202.34 | 160.34 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.0707 | -262.00 | 30.50 | -94.24 | 198.26 | 167.76 | 1 of 1 |
-| D | alone | fall | 1.5 | 0.188 | -220.50 | 15.25 | -32.41 | 203.34 | 188.09 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.188 | -220.25 | 15.25 | -32.16 | 203.34 | 188.09 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.307 | -188.75 | 7.50 | 14.01 | 210.26 | 202.76 | 1 of 1 |
 | D | alone | fall | 1.5 | 0.5 | -146.50 | 2.25 | 73.76 | 222.51 | 220.26 | 7 of 7 |
-| D | alone | fall | 1.5 | 0.866 | -81.00 | 3.50 | 162.95 | 247.45 | 243.95 | 1 of 1 |
+| D | alone | fall | 1.5 | 0.866 | -81.00 | 3.50 | 162.78 | 247.28 | 243.78 | 1 of 1 |
 | D | alone | fall | 1.5 | 1.5 | 14.00 | 21.00 | 285.88 | 292.88 | 271.88 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.01 | 142.50 | -28.25 | 162.30 | -8.45 | 19.80 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.0266 | 147.75 | -35.00 | 167.73 | -15.02 | 19.98 | 1 of 1 |
@@ -38,23 +38,23 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 0.01 | 0.5 | 188.50 | -177.75 | 236.23 | -130.02 | 47.73 | 7 of 7 |
 | D | alone | rise | 0.01 | 0.866 | 188.75 | -246.75 | 265.47 | -170.03 | 76.72 | 1 of 1 |
 | D | alone | rise | 0.01 | 1.5 | 174.25 | -346.25 | 288.80 | -231.70 | 114.55 | 7 of 7 |
-| D | alone | rise | 0.5 | 0.01 | 69.00 | 126.75 | 74.83 | 132.58 | 5.83 | 7 of 7 |
+| D | alone | rise | 0.5 | 0.01 | 69.25 | 126.50 | 75.26 | 132.51 | 6.01 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.0266 | 74.00 | 119.75 | 80.19 | 125.94 | 6.19 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.0707 | 84.50 | 99.75 | 91.22 | 106.47 | 6.72 | 1 of 1 |
-| D | alone | rise | 0.5 | 0.188 | 98.50 | 56.75 | 107.69 | 65.94 | 9.19 | 1 of 1 |
+| D | alone | rise | 0.5 | 0.188 | 98.75 | 56.75 | 107.94 | 65.94 | 9.19 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.307 | 105.75 | 24.00 | 117.77 | 36.02 | 12.02 | 1 of 1 |
 | D | alone | rise | 0.5 | 0.5 | 110.75 | -19.25 | 128.43 | -1.57 | 17.68 | 7 of 7 |
 | D | alone | rise | 0.5 | 0.866 | 110.25 | -86.50 | 148.61 | -48.14 | 38.36 | 1 of 1 |
 | D | alone | rise | 0.5 | 1.5 | 95.25 | -183.75 | 169.14 | -109.86 | 73.89 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.01 | 33.75 | 294.75 | 33.75 | 294.75 | 0.00 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.0266 | 37.75 | 287.75 | 37.75 | 287.75 | 0.00 | 1 of 1 |
-| D | alone | rise | 1.5 | 0.0707 | 46.25 | 268.00 | 46.25 | 268.00 | 0.00 | 1 of 1 |
+| D | alone | rise | 1.5 | 0.0707 | 46.50 | 267.75 | 46.50 | 267.75 | 0.00 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.188 | 57.75 | 225.50 | 57.75 | 225.50 | 0.00 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.307 | 63.25 | 193.50 | 63.25 | 193.50 | 0.00 | 1 of 1 |
 | D | alone | rise | 1.5 | 0.5 | 66.50 | 151.00 | 66.50 | 151.00 | 0.00 | 7 of 7 |
 | D | alone | rise | 1.5 | 0.866 | 64.00 | 85.25 | 66.12 | 87.37 | 2.12 | 1 of 1 |
-| D | alone | rise | 1.5 | 1.5 | 47.25 | -10.00 | 73.24 | 15.99 | 25.99 | 7 of 7 |
+| D | alone | rise | 1.5 | 1.5 | 47.25 | -10.00 | 73.41 | 16.16 | 26.16 | 7 of 7 |
 
-2058 of the transients ran on 156 rays (13.2 a ray).
+321 of the transients ran on 156 rays (2.1 a ray).
 
-4834 transients in 12 ngspice sessions.
+2264 transients in 12 ngspice sessions.
