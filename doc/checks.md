@@ -46,11 +46,11 @@ The master_length patch was also run by command through the predicted rebuild, o
 
 ## Window playback
 
-Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
+Window playback runs the settling windows of the committed results again at skews that the sweep never used, and it fails when a window misses. For each side one ngspice session samples the limit plus 0.625 ps plus every 2 ps out to 30 ps past the window edge δ, and every 0.25 ps within 4 ps of δ. Because the sweep samples the limit plus multiples of 0.5 ps, every playback skew lies at least 0.125 ps from a skew that the sweep simulated. The playback edge and the extreme delays between the limit and that edge must agree with δ, dmin and dmax within 5% or 2 ps, whichever is larger. Its transients step at most 5 ps, as contour agreement's do. CI plays back the four windows of dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for the plain and the extracted netlist (`onsetcontour check windows --netlist extracted`).
 
 ## Contour agreement
 
-Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair again, both data edges and all seven rays, with decks/pulse_check.sp, a deck of its own that builds the pulse and judges each point without the search deck's code. It runs the job's own netlist, named in the report by its sha256. Along each ray it samples every 2 ps over ±12 ps of radius around the committed crossing, then bisects to 0.25 ps between the last failing sample and the first passing sample after it. The crossing found must lie within 3 ps of the committed one along the ray, and a sweep with no fail-then-pass bracket fails. CI runs it for the plain and the extracted netlist (`onsetcontour check agreement --netlist extracted`).
+Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair again, both data edges and all seven rays, with decks/pulse_check.sp, a deck of its own that builds the pulse and judges each point without the search deck's code. It runs the job's own netlist, named in the report by its sha256. Along each ray it samples every 2 ps over ±12 ps of radius around the committed crossing, then bisects to 0.25 ps between the last failing sample and the first passing sample after it. The crossing found must lie within 3 ps of the committed one along the ray, and a sweep with no fail-then-pass bracket fails. Its transients step at most 5 ps, half the search's 10 ps, so the check also judges the coarser step of the search. CI runs it for the plain and the extracted netlist (`onsetcontour check agreement --netlist extracted`).
 
 ## Constraint playback
 
@@ -58,7 +58,7 @@ Constraint playback reads each setup and hold group back from the written Libert
 
 ## Unseen-point playback
 
-Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included. The pair is the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition) and runs the data pulse along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states, and the bound is |t*| ≤ 3 ps. A t* outside the sweep, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md.
+Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included. The pair is the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition) and runs the data pulse along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states, and the bound is |t*| ≤ 3 ps. These transients, like those of constraint playback, step at most 10 ps, as the search that wrote the values did. A t* outside the sweep, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md.
 
 CI runs it on dfxtp_1 (plain and extracted) and dlxtp_1 (plain). The other written cells were played back by the same command with every round of the [constraint index](method.md#constraint-index). Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails.
 
