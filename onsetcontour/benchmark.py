@@ -78,6 +78,24 @@ def contour(source="plain", build=Path("build/benchmark"), report=None):
     return 0
 
 
+def timed_searches(sessions, workers, label):
+    """The search results of sessions run from an empty cache, with the CPU and wall seconds they took."""
+    before, started = child_cpu(), time.time()
+    found = spice.pool(sessions, workers, label=f"benchmark, {label}")
+    if any(session.cached for session in found):
+        raise spice.SpiceError(f"a session of the {label} came from the cache, so its time says nothing")
+    searches = [result for session in found for result in session.results]
+    print(f"benchmark: {label}: {characterise.bracket_summary(searches)}", flush=True)
+    return searches, len(sessions), child_cpu() - before, time.time() - started
+
+
+def search_points(searches):
+    """s_inf, h_inf and the ray radii of each search, by the task's fields."""
+    return {(result.task.cell, result.task.netlist.source, result.task.pin, result.task.state.label, result.task.edge,
+             result.task.clock_slew, result.task.data_slew):
+            (result.setup.limit, result.hold.limit, *(found.radius for found in result.rays)) for result in searches}
+
+
 def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=None):
     """Run the rebuild's search sessions of the jobs twice from empty caches, once with the wide bracket and once with
     brackets predicted from the committed results, and report transients per bisection and per task, the missed
@@ -91,20 +109,10 @@ def rebuild(jobs, results, build=Path("build/benchmark"), report=None, workers=N
         for job in jobs:
             sessions += [session for session in characterise.plan(job, folder, False, windows.EQUAL_SLACK_RAY, results, predict)[2]
                          if session[0] is windows.run_group]
-        before, started = child_cpu(), time.time()
-        found = spice.pool(sessions, workers, label=f"benchmark rebuild, {label}")
-        if any(session.cached for session in found):
-            raise spice.SpiceError(f"a {label} session came from the cache, so its time says nothing")
-        searches = [result for session in found for result in session.results]
-        runs[label] = (searches, len(sessions), child_cpu() - before, time.time() - started)
-        print(f"benchmark: {label}: {characterise.bracket_summary(searches)}", flush=True)
+        runs[label] = timed_searches(sessions, workers, f"rebuild, {label}")
 
     # Hold the two runs to the same points
-    def points(searches):
-        return {(result.task.cell, result.task.netlist.source, result.task.pin, result.task.state.label, result.task.edge,
-                 result.task.clock_slew, result.task.data_slew):
-                (result.setup.limit, result.hold.limit, tuple(found.radius for found in result.rays)) for result in searches}
-    wide, predicted = points(runs["wide"][0]), points(runs["predicted"][0])
+    wide, predicted = search_points(runs["wide"][0]), search_points(runs["predicted"][0])
     differ = [" ".join(f"{part:g}" if isinstance(part, float) else part for part in key)
               for key in sorted(wide) if wide[key] != predicted.get(key)]
     if set(wide) != set(predicted):
@@ -177,22 +185,12 @@ def decks(jobs, results, build=Path("build/benchmark"), report=None, workers=Non
                          for function, arguments in characterise.plan(job, folder, False, windows.EQUAL_SLACK_RAY, results,
                                                                       results)[2]
                          if function is windows.run_group and not arguments[0][0].several_states]
-        before, started = child_cpu(), time.time()
-        found = spice.pool(sessions, workers, label=f"benchmark decks, {label}")
-        if any(session.cached for session in found):
-            raise spice.SpiceError(f"a session of the {label} came from the cache, so its time says nothing")
-        searches = [result for session in found for result in session.results]
-        runs[label] = (searches, len(sessions), child_cpu() - before, time.time() - started)
-        print(f"benchmark: {label}: {characterise.bracket_summary(searches)}", flush=True)
+        runs[label] = timed_searches(sessions, workers, label)
     load = sum(model_load_cpu(job, Path(build)) for job in jobs) / len(jobs)
 
     # Compare the points of the two runs task by task
     (first, *_), (second, *_) = runs.values()
-    def points(searches):
-        return {(result.task.cell, result.task.netlist.source, result.task.pin, result.task.state.label, result.task.edge,
-                 result.task.clock_slew, result.task.data_slew):
-                (result.setup.limit, result.hold.limit, *(found.radius for found in result.rays)) for result in searches}
-    before_points, after_points = points(first), points(second)
+    before_points, after_points = search_points(first), search_points(second)
     if set(before_points) != set(after_points):
         raise spice.SpiceError("the two runs did not search the same tasks")
     moves = [abs(new - old) for key in before_points for old, new in zip(before_points[key], after_points[key])]
