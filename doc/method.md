@@ -48,7 +48,7 @@ The contour of every constrained pin, data edge, side state and slew pair of the
 
 Those files came from a bisection that halved its bracket down to 0.25 ps, and the [grid bisection](#grid-bisection-and-predicted-brackets) moves a point by up to one grid step. The committed results, reports and Liberty of the fixed sample were therefore written again by `onsetcontour characterise --sample --in-place` at 3ce025a, with the wide bracket, windows and every ray, between 22:22 and 00:21 UTC on 2026-12-23 (185 + 28 sessions in 7116 s on 6 workers of this 8-core machine). Every one of the 1206 plain rays of the five written cells and the 162 extracted rays crossed, except the same 18 rays of dlxtp_1 that end at the origin. A written setup or hold moved by 0.277 ps at most (plain dfxtp_1, setup rise_constraint at 0.01/0.866 ns), and by 0.06 to 0.07 ps at the median of each library. The delay, transition and capacitance values did not change.
 
-The committed results, reports and Liberty of the fixed sample were written again by `onsetcontour characterise --sample --in-place --predict results` at 877314f (2026-12-24, 21:31 UTC, 119 + 28 sessions on 8 workers), when the search deck came to end each run at its own last edge and to step at 10 ps. Every s∞ and h∞ moved by at most one 0.25 ps grid step (73 of 1008 moved). Of the 1196 rays whose origin stayed where it was, 129 moved by one step and one by two (plain dlxtp_1, rising D at 1.5/1.5 ns, 83.57°, from 72.75 to 73.25 ps). A ray whose origin moved by a step crosses the contour elsewhere, and along the shallowest rays (6.43° and 83.57°) its radius moved by up to 0.75 ps. A written setup or hold moved by 0.43 ps at most (plain dfxtp_1, setup rise_constraint), a delay or transition by 0.32 ps at most (0.3%, the dlxtp_1 GATE to Q rise_transition), and an input capacitance by less than 0.001 fF.
+The committed results, reports and Liberty of the fixed sample were written again by `onsetcontour characterise --sample --in-place --predict results` at 877314f (2026-12-24, 21:31 UTC, 119 + 28 sessions on 8 workers), when the search deck came to end each run at its own last edge and to step at 10 ps. They were then written once more with the wide bracket (`onsetcontour characterise --sample --in-place` at acb09d4, 21:49 UTC, 2697 s on 8 workers), so that each ray's count of transients is that of the wide search, and every s∞, h∞, ray point, window, table and capacitance came out equal to the predicted run's. The comparison below is against the files of d4a31c2. Every s∞ and h∞ moved by at most one 0.25 ps grid step (73 of 1008 moved). Of the 1196 rays whose origin stayed where it was, 129 moved by one step and one by two (plain dlxtp_1, rising D at 1.5/1.5 ns, 83.57°, from 72.75 to 73.25 ps). A ray whose origin moved by a step crosses the contour elsewhere, and along the shallowest rays (6.43° and 83.57°) its radius moved by up to 0.75 ps. A written setup or hold moved by 0.43 ps at most (plain dfxtp_1, setup rise_constraint), a delay or transition by 0.32 ps at most (0.3%, the dlxtp_1 GATE to Q rise_transition), and an input capacitance by less than 0.001 fF.
 
 For the plain dfxtp_1 at the 0.01/0.01 ns pair the points of that run are, in ps:
 

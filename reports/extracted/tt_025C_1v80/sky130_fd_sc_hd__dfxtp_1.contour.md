@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -61,6 +61,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 1.5 | 1.14 | 126.00 | -271.25 | 320.63 | -76.62 | 194.63 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 135.75 | -363.25 | 366.62 | -132.38 | 230.87 | 7 of 7 |
 
-349 of the transients ran on 162 rays (2.2 a ray).
+2385 of the transients ran on 162 rays (14.7 a ray).
 
-5343 transients in 12 ngspice sessions.
+8381 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 c9984d4d188e1f16).
 
 Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -16,4 +16,4 @@ Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on t
 | D | alone | 1.5 | 0.5 | rise, fall | 426.25 | 60.00 | 639.50 | 189.75 | 639.50 | 86.25 | -76.50 | 153.25 | -61.25 |
 | D | alone | 1.5 | 1.5 | rise, fall | 454.75 | -99.50 | 942.25 | 232.00 | 942.25 | 135.75 | -363.25 | 475.75 | -99.00 |
 
-5078 transients in 6 ngspice sessions.
+6665 transients in 6 ngspice sessions.

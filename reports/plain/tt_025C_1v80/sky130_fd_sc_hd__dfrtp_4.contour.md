@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfrtp_4.sp (sha256 eb608b042ef14df8).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfrtp_4.sp (sha256 eb608b042ef14df8).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -55,6 +55,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | RESET_B high | rise | 1.5 | 1.14 | 119.75 | -320.50 | 280.09 | -160.16 | 160.34 | 1 of 1 |
 | D | RESET_B high | rise | 1.5 | 1.5 | 117.00 | -400.25 | 304.03 | -213.22 | 187.03 | 7 of 7 |
 
-353 of the transients ran on 156 rays (2.3 a ray).
+2307 of the transients ran on 156 rays (14.8 a ray).
 
-4789 transients in 12 ngspice sessions.
+7578 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfrtp_4.sp (sha256 eb608b042ef14df8).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfrtp_4.sp (sha256 eb608b042ef14df8).
 
 Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -16,4 +16,4 @@ Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on t
 | D | RESET_B high | 1.5 | 0.5 | rise, fall | 399.75 | 17.00 | 529.25 | 104.50 | 529.25 | 106.75 | -153.50 | 204.75 | -104.50 |
 | D | RESET_B high | 1.5 | 1.5 | rise, fall | 426.00 | -141.25 | 788.75 | 193.50 | 788.75 | 117.00 | -400.25 | 472.25 | -109.00 |
 
-4565 transients in 6 ngspice sessions.
+6144 transients in 6 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -55,6 +55,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 1.5 | 1.14 | 117.75 | -325.75 | 278.97 | -164.53 | 161.22 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 114.75 | -406.00 | 302.31 | -218.44 | 187.56 | 7 of 7 |
 
-350 of the transients ran on 156 rays (2.2 a ray).
+2307 of the transients ran on 156 rays (14.8 a ray).
 
-5083 transients in 12 ngspice sessions.
+7886 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
 
 Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -16,4 +16,4 @@ Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on t
 | D | alone | 1.5 | 0.5 | rise, fall | 414.00 | 23.25 | 568.25 | 122.75 | 568.25 | 105.50 | -156.25 | 204.25 | -101.25 |
 | D | alone | 1.5 | 1.5 | rise, fall | 440.75 | -135.50 | 844.75 | 231.75 | 844.75 | 114.75 | -406.00 | 469.75 | -104.25 |
 
-4863 transients in 6 ngspice sessions.
+6441 transients in 6 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dlclkp_2.sp (sha256 545b5d11a4da692d).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dlclkp_2.sp (sha256 545b5d11a4da692d).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -49,6 +49,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | GATE | alone | rise | 1.5 | 0.866 | 268.25 | -266.75 | 365.83 | -169.17 | 97.58 | 1 of 1 |
 | GATE | alone | rise | 1.5 | 1.5 | 278.75 | -393.00 | 423.53 | -248.22 | 144.78 | 7 of 7 |
 
-327 of the transients ran on 150 rays (2.2 a ray).
+2210 of the transients ran on 150 rays (14.7 a ray).
 
-2398 transients in 12 ngspice sessions.
+4942 transients in 12 ngspice sessions.

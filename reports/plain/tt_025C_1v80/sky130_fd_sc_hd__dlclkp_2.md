@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dlclkp_2.sp (sha256 545b5d11a4da692d).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dlclkp_2.sp (sha256 545b5d11a4da692d).
 
 Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -16,4 +16,4 @@ Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on t
 | GATE | alone | 1.5 | 0.5 | rise, low | 423.25 | -162.25 | 192.00 | -151.00 | 423.25 | 248.25 | -179.75 | 191.50 | -151.50 |
 | GATE | alone | 1.5 | 1.5 | rise, low | 452.75 | -364.00 | 408.50 | -166.00 | 452.75 | 278.75 | -393.00 | 408.00 | -166.50 |
 
-2222 transients in 6 ngspice sessions.
+3807 transients in 6 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -55,6 +55,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | D | alone | rise | 1.5 | 0.866 | 64.00 | 85.25 | 66.12 | 87.37 | 2.12 | 1 of 1 |
 | D | alone | rise | 1.5 | 1.5 | 47.25 | -10.00 | 73.41 | 16.16 | 26.16 | 7 of 7 |
 
-321 of the transients ran on 156 rays (2.1 a ray).
+2051 of the transients ran on 156 rays (13.1 a ray).
 
-2264 transients in 12 ngspice sessions.
+4825 transients in 12 ngspice sessions.

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__dlxtp_1.sp (sha256 0bdd7fa12e2f34f3).
 
 Skews are in ps against GATE falling. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -16,4 +16,4 @@ Skews are in ps against GATE falling. Windows are settling skews: δ1 and δ3 on
 | D | alone | 1.5 | 0.5 | rise, fall | 259.50 | 151.50 | -139.00 | 2.50 | 259.50 | 66.50 | 151.00 | -146.50 | 2.25 |
 | D | alone | 1.5 | 1.5 | rise, fall | 226.75 | -9.50 | 21.00 | 21.50 | 226.75 | 47.25 | -10.00 | 14.00 | 21.00 |
 
-2048 transients in 6 ngspice sessions.
+3463 transients in 6 ngspice sessions.

@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__edfxtp_1.sp (sha256 b423c736b79a3d32).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__edfxtp_1.sp (sha256 b423c736b79a3d32).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
@@ -271,6 +271,6 @@ The contour is searched along rays from (s∞, h∞), where a pin has several si
 | DE | D low, Q high | rise | 1.5 | 1.14 | 230.50 | -378.00 | 343.81 | -264.69 | 113.31 | 1 of 1 |
 | DE | D low, Q high | rise | 1.5 | 1.5 | 242.75 | -432.50 | 361.54 | -313.71 | 118.79 | 7 of 7 |
 
-1275 of the transients ran on 588 rays (2.2 a ray).
+8635 of the transients ran on 588 rays (14.7 a ray).
 
-13435 transients in 70 ngspice sessions.
+31527 transients in 70 ngspice sessions.

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at 877314f, ngspice 45, 8 cores, 2026-12-24 21:31 UTC, on netlist sky130_fd_sc_hd__edfxtp_1.sp (sha256 b423c736b79a3d32).
+Made by onsetcontour characterise at acb09d4, ngspice 45, 8 cores, 2026-12-24 21:49 UTC, on netlist sky130_fd_sc_hd__edfxtp_1.sp (sha256 b423c736b79a3d32).
 
 Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on the setup side (rising and falling data), δ2 and δ4 on the hold side, and δ is the largest of the four. Setup and hold limits are the skews of 10% push-out at the smallest load of the delay table. Where the output stands (low or high in the output column), the limit is an excursion of 10% of the supply and the window edge is where the excursion settles to within 1% of it.
 
@@ -34,4 +34,4 @@ Skews are in ps against CLK rising. Windows are settling skews: δ1 and δ3 on t
 | DE | D low, Q high | 1.5 | 0.5 | fall, high | 516.25 | -46.00 | 267.25 | -135.50 | 516.25 | 172.25 | -264.50 | 266.75 | -136.00 |
 | DE | D low, Q high | 1.5 | 1.5 | fall, high | 504.75 | -203.00 | 435.00 | -123.50 | 504.75 | 160.50 | -432.50 | 434.50 | -124.00 |
 
-10472 transients in 18 ngspice sessions.
+12046 transients in 18 ngspice sessions.
