@@ -5,27 +5,30 @@ The specification bounds ``.ci/run`` at 60 minutes on a 2-core machine, and no
 CI run lands past 120 minutes. Every step of ``.ci/run`` prints its wall time
 and the CPU seconds of every process it waited for, ngspice sessions under the
 worker pools included, read from the shell's own ``/proc`` entry. The table
-gives both for a clean clone of cd9f689 with an empty ``HOME``, the whole run
+gives both for a clean clone of ebc0112 with an empty ``HOME``, the whole run
 pinned to two cores of this otherwise idle 8-core machine with
-``taskset -c 0,1`` (2026-12-24, 05:43 to 07:08 UTC). The run was green. It
-took 5076 s, which misses the 60-minute bound by 1476 s and keeps 324 s below
-the 90 minutes that a 2-core run must stay under. The miss stands on
-signoff/pending (``onsetcontour:budget:ci_two_cores``). The run found the pip
+``taskset -c 0,1`` (2026-12-24, 22:38 to 23:14 UTC). The run was green in
+2136 s (35.6 minutes, 4112 CPU s), 1464 s inside the bound. It found the pip
 packages already in the Python installation and installed no Debian package.
-Beside it stands the last 2-core run before the transient solver, a clean
-clone of bc3f335 under the same conditions (01:37 to 02:53 UTC), which was
-green in 4523 s. The 8-core clean-clone run of 19c5714, whose code equals
-bc3f335's, was green in 2435 s and 11048 CPU s.
+Afterwards the clone differed from its commit in six reports, whose findings
+moved with the Liberty that ebc0112 had written again (window playback,
+constraint playback, and the unseen-point playback of dfxtp_1 and dlxtp_1);
+they were committed after the run. Beside it stands the 2-core run of
+cd9f689 under the same conditions (2026-12-24, 05:43 to 07:08 UTC), green in
+5076 s. A 2-core run of d4a31c2, the commit before this budget work, was green
+in 3818 s and 6695 CPU s, with the tests at 699 s, the rebuild at 1426 s and
+2823 CPU s, the device tables at 420 s, unseen-point playback at 482 s and
+signoff with its faults at 349 s; its other steps were not recorded here.
 
 .. list-table::
    :header-rows: 1
    :widths: 48 13 13 13 13
 
    * - Step
+     - ebc0112, wall (s)
+     - ebc0112, CPU (s)
      - cd9f689, wall (s)
      - cd9f689, CPU (s)
-     - bc3f335, wall (s)
-     - bc3f335, CPU (s)
    * - Debian packages (git, patch)
      - 0
      - 0
@@ -39,113 +42,118 @@ bc3f335's, was green in 2435 s and 11048 CPU s.
    * - Tool versions
      - 1
      - 1
-     - 2
      - 1
-   * - Tests (``pip install -e . && python3 -m pytest -v``, 842 tests at cd9f689, 801 at bc3f335)
+     - 1
+   * - Tests (README's command: ``python3 -m pytest -v -n auto`` on two xdist workers at ebc0112, 1028 tests; one worker and 842 tests at cd9f689)
+     - 281
+     - 552
      - 591
      - 761
-     - 657
-     - 854
    * - Extract dfxtp_1 and dlclkp_2 with Magic
      - 2
      - 3
+     - 2
      - 3
-     - 4
    * - Device tables of dfxtp_1 at tt_025C_1v80 (16 sessions)
+     - 358
+     - 659
      - 423
      - 768
-     - 333
-     - 643
    * - Table playback, plain
+     - 9
+     - 8
      - 12
      - 12
-     - 11
-     - 11
-   * - Solver agreement, plain (new at cd9f689)
+   * - Solver agreement, plain
+     - 38
+     - 70
      - 77
      - 137
+   * - Solver brackets, plain (not yet at cd9f689)
+     - 92
+     - 174
      -
      -
    * - Rebuild the sample (``--limits-only --origins results --predict results``, 71 sessions)
+     - 822
+     - 1630
      - 2385
      - 4701
-     - 1907
-     - 3778
    * - Rebuild the plain corner headers
      - 2
+     - 1
      - 2
-     - 3
-     - 3
+     - 2
    * - Rebuild the extracted corner headers
      - 2
      - 2
      - 2
-     - 3
+     - 2
    * - Window playback, plain
+     - 42
+     - 81
      - 69
      - 133
-     - 68
-     - 121
    * - Contour agreement, plain
+     - 42
+     - 76
      - 64
      - 115
-     - 63
-     - 119
    * - Constraint playback, plain
+     - 44
+     - 81
      - 93
      - 170
-     - 87
-     - 167
    * - Window playback, extracted
+     - 37
+     - 72
      - 80
      - 148
-     - 79
-     - 142
    * - Contour agreement, extracted
+     - 34
+     - 66
      - 85
      - 153
-     - 71
-     - 126
    * - Constraint playback, extracted
+     - 10
+     - 19
      - 22
      - 37
-     - 27
-     - 49
    * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1, 8 sessions)
+     - 144
+     - 280
      - 370
      - 703
-     - 394
-     - 752
    * - Unseen-point playback, extracted (dfxtp_1, 4 sessions)
+     - 116
+     - 227
      - 247
      - 478
-     - 282
-     - 529
    * - Mapping check
+     - 2
+     - 2
      - 4
      - 3
-     - 3
-     - 4
    * - ``signoff run signoff/plain.toml`` (with its five faults)
+     - 54
+     - 101
      - 535
      - 1020
-     - 521
-     - 989
    * - ``signoff run signoff/extracted.toml``
+     - 3
+     - 6
      - 9
      - 15
-     - 9
-     - 13
    * - Pending list guard
+     - 1
+     - 1
      - 3
      - 2
-     - 1
-     - 2
    * - Whole run
+     - 2136
+     - 4112
      - 5076
      - 9364
-     - 4523
-     - 8310
 
 Allowances
 ----------
@@ -154,27 +162,20 @@ Each step's 2-core wall time above is its allowance. A change that makes a
 step slower measures the whole run on 2 cores again before it lands. A new
 step, such as the playback at ss_n40C_1v60, ss_125C_1v60 and ss_100C_1v60
 that the corner work asks for, joins ``.ci/run`` only with a measured 2-core
-time and only while the sum stays within 60 minutes. Today the sum is over
-the bound, so such a step runs by command, with its report committed and a
-row here naming it. Solver agreement joined ``.ci/run`` although the sum was
-already over the bound, because it is an accuracy gate that must fail CI when
-missed. Its measured 77 s stands above.
-
-Solver brackets (``onsetcontour check brackets``) joined ``.ci/run`` at
-issue 11 on the same ground: it holds each point found with the solver's
-brackets within 0.25 ps of the committed one and fails CI when one is not.
-Pinned with ``taskset -c 0,1`` at 26daba0 on the idle 8-core machine, with
-an empty ngspice cache and the device tables already swept, it took 146 s
-and 284 CPU s: two solver forecasts of about 130 CPU s each and two ngspice
-sessions of 45 and 43 transients. The whole run was not measured on 2 cores
-again. Adding the step's 146 s to the 5076 s of cd9f689 gives about
-5222 s (87 minutes), which is an estimate and not a measurement. The device
-tables' bulk axis also gained two points (0.6 and 0.7 V forward), which the
-device-table step's 423 s above does not include.
+time and only while the sum stays within 60 minutes. At ebc0112 the sum
+leaves 1464 s, so a step that fits it can join, and one that does not runs by
+command, with its report committed and a row here naming it. Solver agreement
+and solver brackets joined ``.ci/run`` while the sum was still over the
+bound, because each is an accuracy gate that must fail CI when missed. Their
+measured 38 s and 92 s stand above.
 
 The tests step runs the suite on pytest-xdist (``python3 -m pytest -v -n auto``)
 with one worker for each core of its CPU affinity, two under
-``taskset -c 0,1``. The suite alone, without the pip install, was measured
+``taskset -c 0,1``. In the clean-clone run of ebc0112 above it took 281 s on
+2 cores for 1028 tests. The clean-clone run of 6c4aecb on all 8 cores of the
+machine took 165 s for 1013 tests, one of which failed there (the hand count
+of ray transients, on results that a predicted search had written) and passes
+since the sample was written again with the wide bracket. The suite alone, without the pip install, was measured
 from clean clones with no build/ folder, pinned with ``taskset -c 0,1`` while
 other work ran ngspice on the machine's other six cores. No test failed or
 was skipped in any of these runs.
@@ -230,7 +231,11 @@ took 3522 transients, 7.0 a task and 2.00 a bisection, at both commits. 1506 of 
 bisections started from a predicted bracket (the other six are dlxtp_1 rays
 whose committed point is the origin), and none missed. signoff's rebuilt
 check then found the rebuilt Liberty equal to the committed one, which the
-wide search wrote.
+wide search wrote. At ebc0112 the rebuild took 1630 CPU s, 0.46 CPU s for each
+of the 3522 search transients with the delay and capacitance sessions and the
+model loads counted in, against 2823 CPU s and 0.80 s in the 2-core run of
+d4a31c2, 0.58 times as much. The delay sessions gained from the 10 ps step
+as the search did.
 
 Before this change the rebuild ran 137 sessions (54 search sessions, 77 delay
 sessions of one slew each and 6 capacitance sessions), about 49 transients a
@@ -271,6 +276,46 @@ a check on a clean and on a patched copy, and the kit_index_only fault ran the
 whole unseen-point playback of dfxtp_1 twice. The fault commands have since
 been narrowed (below). The device tables take 16 sessions, two a device. These
 are the places where the next savings can be sought.
+
+CPU a transient
+---------------
+
+``python3 -m onsetcontour.benchmark --profile`` runs one search session of
+the rebuild (the plain dfxtp_1, rising D at the 0.01 ns clock slew, eight
+data slews) with the search deck of d4a31c2, with today's, and with today's at
+a 1 ps maximum step, and reads ngspice's own account of each
+(reports/plain/tt_025C_1v80/search_profile.md, at ba2b1ac on one core of the
+idle machine). With the deck of d4a31c2 a transient simulated 8.18 ns in
+2164 accepted time points and 6292 Newton iterations, 0.280 s of analysis.
+Device evaluation and the matrix load took 72% of the analysis, and the
+factor and solve 17%. The model load took 4.6 s a session, the control
+script and its measures 0.5 s, and the operating point of each run 25
+iterations, under 0.5% of the run's. A 5 ps maximum step holds a run to at
+least 200 time points a ns, which is 1636 of the 2164 points of an 8.18 ns
+run, whether or not anything moves.
+
+Two changes cut it. Each run now ends 1.5 ns after the last edge of its own
+stimulus, where it went on to the task's far hold end before (6.37 ns a
+transient in place of 8.18). The search, the delay tables and the playback of
+written values step at most 10 ps. In the profile a transient then took 1250
+time points, 4376 iterations and 0.209 s of analysis, 0.75 times as long. The
+run end alone changes nothing before the end of a run, so it moved no point.
+
+``python3 -m onsetcontour.benchmark --decks`` runs the rebuild's searches of
+the five written plain cells (the 274 tasks of pins with one side state) with
+both decks from empty caches, on 4 workers while other work ran on the
+other cores (reports/plain/tt_025C_1v80/deck_benchmark.md). A transient took
+0.258 CPU s against 0.356 s with the model load left out, 0.72 times as much,
+and 0.328 against 0.429 s with it. 77 of the 822 s∞, h∞ and 45° points moved,
+each by one 0.25 ps grid step. The same benchmark with a 20 ps step
+(deck_benchmark_20ps.md) gave 0.58 times the CPU, but one s∞ and six
+crossings moved by two grid steps, so the step is 10 ps. In the profile,
+against the 1 ps run, 4 of the session's 24 points moved by one step at 5 ps
+and 7 at 10 ps, and none by more.
+
+The goal of half the CPU a transient is not met, and signoff/pending says so
+(``onsetcontour:budget:transient_cpu``). What is left in every run is the
+first clock cycle, which stores the starting value, and the capture itself.
 
 Fault commands
 --------------

@@ -16,7 +16,7 @@ Every number comes from the project's own ngspice runs on the kit's transistor m
 | signoff | 1.6c | `signoff` on PATH, the project's sign-off (below) |
 | sky130A | the kit under /opt/pdk on the CI machine | `$PDK_ROOT/sky130A`: the combined models (libs.tech/combined/sky130.lib.spice), the cells' SPICE netlists and layouts, and the shipped Liberty headers |
 
-`.ci/run` prints these versions in its step "tool versions", and the versions in the table are those that its clean-clone runs at ea6cb87 and bdbedc2 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser, pytest and pytest-xdist from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
+`.ci/run` prints these versions in its step "tool versions", and the versions in the table are those that its clean-clone runs at ea6cb87, bdbedc2 and ebc0112 printed. pip installs numpy, scipy, pandas, matplotlib, liberty-parser, pytest and pytest-xdist from pyproject.toml. git and patch come from Debian, and `.ci/run` installs them where they are missing.
 
 ## Install and quick start
 

@@ -117,7 +117,7 @@ A point is added where [unseen-point playback](checks.md#unseen-point-playback) 
 | 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
 | 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
 
-Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs. After the sample was written again under the grid search, `onsetcontour check unseen` on every written library at ba38953 (plain and extracted, 260 pairs) passed again, with t* between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.62 and 2.12 ps. The two dlxtp_1 pairs at 3.00 ps read 3.00 ps again.
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs. After the sample was written again under the grid search, `onsetcontour check unseen` on every written library at ba38953 (plain and extracted, 260 pairs) passed again, with t* between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.62 and 2.12 ps. The two dlxtp_1 pairs at 3.00 ps read 3.00 ps again. After the sample was written again with the 10 ps deck, unseen-point playback passed on every written library once more: the plain dfxtp_1 and dlxtp_1 and the extracted dfxtp_1 in the 2-core clean-clone run of ebc0112, and the plain dfrtp_4, dlclkp_2 and edfxtp_1 by `onsetcontour check unseen` at ebc0112 (260 pairs, t* between −2.88 and 3.00 ps).
 
 ## Device tables
 
