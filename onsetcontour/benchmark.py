@@ -301,23 +301,26 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
              "less the load and the analyses.", "",
              "| figure | " + " | ".join(label for label, *_ in rows) + " |", "|---|" + "---|" * len(rows)]
 
-    def row(title, values):
-        lines.append(f"| {title} | " + " | ".join(values) + " |")
-    row("transients", [f"{count}" for _, count, *_ in rows])
-    row("CPU s of the session", [f"{cpu:.2f}" for _, _, cpu, *_ in rows])
-    row("model and netlist load (s)", [f"{figures['load']:.2f}" for _, _, _, figures, _ in rows])
-    row("analyses (s)", [f"{figures['analysis']:.2f}" for _, _, _, figures, _ in rows])
-    row("of which device evaluation and matrix load (s)", [f"{figures['matrix_load']:.2f}" for _, _, _, figures, _ in rows])
-    row("of which matrix factor and solve (s)", [f"{figures['factor'] + figures['solve']:.2f}" for _, _, _, figures, _ in rows])
-    row("control script and measures (s)", [f"{figures['elapsed'] - figures['load'] - figures['analysis']:.2f}"
-                                            for _, _, _, figures, _ in rows])
-    row("simulated ns a transient", [f"{span * 1e9 / count:.2f}" for _, count, _, _, span in rows])
-    row("accepted time points a transient", [f"{figures['accepted'] / count:.0f}" for _, count, _, figures, _ in rows])
-    row("rejected time points a transient", [f"{figures['rejected'] / count:.0f}" for _, count, _, figures, _ in rows])
-    row("Newton iterations a transient", [f"{figures['transient_iterations'] / count:.0f}" for _, count, _, figures, _ in rows])
-    row("operating point iterations a transient", [f"{(figures['iterations'] - figures['transient_iterations']) / count:.0f}"
-                                                    for _, count, _, figures, _ in rows])
-    row("analysis s a transient", [f"{figures['analysis'] / count:.3f}" for _, count, _, figures, _ in rows])
+    # Give each figure of the profile a row, one column a run
+    figures_of = [
+        ("transients", lambda count, cpu, found, span: f"{count}"),
+        ("CPU s of the session", lambda count, cpu, found, span: f"{cpu:.2f}"),
+        ("model and netlist load (s)", lambda count, cpu, found, span: f"{found['load']:.2f}"),
+        ("analyses (s)", lambda count, cpu, found, span: f"{found['analysis']:.2f}"),
+        ("of which device evaluation and matrix load (s)", lambda count, cpu, found, span: f"{found['matrix_load']:.2f}"),
+        ("of which matrix factor and solve (s)", lambda count, cpu, found, span: f"{found['factor'] + found['solve']:.2f}"),
+        ("control script and measures (s)",
+         lambda count, cpu, found, span: f"{found['elapsed'] - found['load'] - found['analysis']:.2f}"),
+        ("simulated ns a transient", lambda count, cpu, found, span: f"{span * 1e9 / count:.2f}"),
+        ("accepted time points a transient", lambda count, cpu, found, span: f"{found['accepted'] / count:.0f}"),
+        ("rejected time points a transient", lambda count, cpu, found, span: f"{found['rejected'] / count:.0f}"),
+        ("Newton iterations a transient", lambda count, cpu, found, span: f"{found['transient_iterations'] / count:.0f}"),
+        ("operating point iterations a transient",
+         lambda count, cpu, found, span: f"{(found['iterations'] - found['transient_iterations']) / count:.0f}"),
+        ("analysis s a transient", lambda count, cpu, found, span: f"{found['analysis'] / count:.3f}"),
+    ]
+    for title, value in figures_of:
+        lines.append(f"| {title} | " + " | ".join(value(*run[1:]) for run in rows) + " |")
     (_, first_count, _, first, _), (_, second_count, _, second, _), _ = rows
     moves = [[abs(value - reference) for points, finer in zip(found, found_points[-1]) for value, reference in zip(points, finer)]
              for found in found_points[:-1]]
