@@ -19,6 +19,10 @@ cd9f689 under the same conditions (2026-12-24, 05:43 to 07:08 UTC), green in
 in 3818 s and 6695 CPU s, with the tests at 699 s, the rebuild at 1426 s and
 2823 CPU s, the device tables at 420 s, unseen-point playback at 482 s and
 signoff with its faults at 349 s; its other steps were not recorded here.
+The 8-core clean-clone run of 3fd0f5b, which differs from ebc0112 only in
+the committed reports, the documents and the benchmark's report code, was
+green in 989 s and 4481 CPU s (the tests 136 s for 1028 tests), and the clone
+was left as it was committed.
 
 .. list-table::
    :header-rows: 1
