@@ -282,8 +282,7 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
         before = child_cpu()
         printed = spice.simulate(spice.Deck(deck.name, text, deck.includes), folder)
         cpu = child_cpu() - before
-        found_points.append([(result.setup.limit, result.hold.limit, *(ray.radius for ray in result.rays))
-                             for result in (windows.judge(task, part) for task, part in zip(tasks, windows.split(tasks, printed)))])
+        found_points.append(search_points([windows.judge(task, part) for task, part in zip(tasks, windows.split(tasks, printed))]))
         figures = rusage((folder / f"{deck.name}.log").read_text())
         runs = runs_of([float(line.split()[0]) for line in points_file.read_text().splitlines() if line.strip()])
         transients = sum(1 for line in (folder / f"{deck.name}.log").read_text().splitlines() if line.startswith("@pt "))
@@ -322,7 +321,8 @@ def profile(build=Path("build/benchmark"), report=None, earlier=EARLIER_DECK, cl
     for title, value in figures_of:
         lines.append(f"| {title} | " + " | ".join(value(*run[1:]) for run in rows) + " |")
     (_, first_count, _, first, _), (_, second_count, _, second, _), _ = rows
-    moves = [[abs(value - reference) for points, finer in zip(found, found_points[-1]) for value, reference in zip(points, finer)]
+    finest = found_points[-1]
+    moves = [[abs(value - reference) for key, points in found.items() for value, reference in zip(points, finest[key])]
              for found in found_points[:-1]]
     lines += ["", "Against the run at the finest step, the s∞, h∞ and 45° points of the session moved as follows (each is a "
               "whole number of 0.25 ps grid steps).", "", "| run | points | moved | largest move (ps) |", "|---|---|---|---|"]
