@@ -199,32 +199,42 @@ class Stack:
         self.capacitance_size = int(np.prod([len(axis) for axis in self.capacitance_axes]))
 
     def _corners(self, axes, size, which, points, quantity):
-        """Flat indices (points, 8) of the grid corners around each point, their weights, and the weights' slopes
-        along each axis (points, 8, 3)."""
+        """Flat indices (points, 8) of the grid corners around each point, and the corners' weights with the
+        weights' slopes along each axis (points, 8, 4)."""
         lengths = [len(axis) for axis in axes]
-        indices, fractions, steps = [], [], []
+        located = []
         for axis, name, values in zip(axes, AXES, points):
-            index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
-            outside = ~((values >= axis[0] - ON_LINE) & (values <= axis[-1] + ON_LINE))
-            if outside.any():
+            if not (values.min() >= axis[0] - ON_LINE and values.max() <= axis[-1] + ON_LINE):
+                outside = ~((values >= axis[0] - ON_LINE) & (values <= axis[-1] + ON_LINE))
                 at = int(np.flatnonzero(outside)[0])
                 table = self.tables[which[at]]
                 voltages = ", ".join(f"{label} {point[at]:.6g} V" for label, point in zip(AXES, points))
                 raise TableError(f"{table.name} at {table.corner}: the {quantity} table has no point at {voltages}, "
                                  f"because {name} lies outside its grid {axis[0]:g} to {axis[-1]:g} V")
-            step = axis[index + 1] - axis[index]
-            indices.append(index)
-            fractions.append(np.minimum(np.maximum((values - axis[index]) / step, 0.0), 1.0))
-            steps.append(step)
-        base = which * size + (indices[0] * lengths[1] + indices[1]) * lengths[2] + indices[2]
+            index = np.searchsorted(axis, values, side="right") - 1
+            np.minimum(np.maximum(index, 0, out=index), len(axis) - 2, out=index)
+            low = axis[index]
+            inverse = 1.0 / (axis[index + 1] - low)
+            shares, slopes = np.empty((len(index), 2)), np.empty((len(index), 2))
+            np.minimum(np.maximum((values - low) * inverse, 0.0), 1.0, out=shares[:, 1])
+            np.subtract(1.0, shares[:, 1], out=shares[:, 0])
+            slopes[:, 1] = inverse
+            np.negative(inverse, out=slopes[:, 0])
+            located.append((index, shares, slopes))
+        (first, a, da), (second, b, db), (third, c, dc) = located
+        base = which * size + (first * lengths[1] + second) * lengths[2] + third
         offsets = (UPPERS[:, 0] * lengths[1] + UPPERS[:, 1]) * lengths[2] + UPPERS[:, 2]
-        fractions = np.stack(fractions, axis=-1)[:, None, :]
-        factors = np.where(UPPERS, fractions, 1.0 - fractions)
-        first, second, third = factors[..., 0], factors[..., 1], factors[..., 2]
-        signs = np.where(UPPERS, 1.0, -1.0)
-        steps = np.stack(steps, axis=-1)[:, None, :]
-        slopes = np.stack([second * third, first * third, first * second], axis=-1) * signs / steps
-        return base[:, None] + offsets, first * second * third, slopes
+
+        # Corner k takes the upper line of axis j where bit j of k is set, so the outer product runs third, second,
+        # first from the slowest index to the fastest
+        count = len(base)
+        ab = b[:, :, None] * a[:, None, :]
+        weights = np.empty((count, 2, 2, 2, 4))
+        weights[..., 0] = c[:, :, None, None] * ab[:, None]
+        weights[..., 1] = c[:, :, None, None] * (b[:, :, None] * da[:, None, :])[:, None]
+        weights[..., 2] = c[:, :, None, None] * (db[:, :, None] * a[:, None, :])[:, None]
+        weights[..., 3] = dc[:, :, None, None] * ab[:, None]
+        return base[:, None] + offsets, weights.reshape(count, 8, 4)
 
     def inside(self, vgs, vds, vbs):
         """Whether each point lies inside both the current and the capacitance grid."""
@@ -237,17 +247,22 @@ class Stack:
     def current_slopes(self, which, vgs, vds, vbs):
         """Currents into the drain and the source (points, 2) of each point's own table, and their slopes against
         Vgs, Vds and Vbs (points, 2, 3)."""
-        flat, weights, slopes = self._corners(self.current_axes, self.current_size, which, (vgs, vds, vbs), "current")
-        picked = self.current[flat]
-        return np.einsum("pc,pct->pt", weights, picked), np.einsum("pct,pca->pta", picked, slopes)
+        flat, weights = self._corners(self.current_axes, self.current_size, which, (vgs, vds, vbs), "current")
+        return _weighed(self.current[flat], weights)
 
     def charges(self, which, vgs, vds, vbs):
         """Terminal charges (points, 4) of each point's own table and their slopes against Vgs, Vds and Vbs
         (points, 4, 3)."""
-        flat, weights, slopes = self._corners(self.capacitance_axes, self.capacitance_size, which, (vgs, vds, vbs),
-                                              "capacitance")
-        picked = self.charge[flat]
-        return np.einsum("pc,pct->pt", weights, picked), np.einsum("pct,pca->pta", picked, slopes)
+        flat, weights = self._corners(self.capacitance_axes, self.capacitance_size, which, (vgs, vds, vbs),
+                                      "capacitance")
+        return _weighed(self.charge[flat], weights)
+
+
+def _weighed(picked, weights):
+    """Values (points, quantities) and their slopes (points, quantities, 3) from the corner values (points, 8,
+    quantities) and the corners' weights with their slopes (points, 8, 4), in one product."""
+    found = np.matmul(picked.transpose(0, 2, 1), weights)
+    return found[..., 0], found[..., 1:]
 
 
 # Reading the file

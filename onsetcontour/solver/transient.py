@@ -24,6 +24,8 @@ SETTLE_SPAN = 1.0
 SETTLE_CAPACITANCE = 1e-15
 SETTLE_RESOLVE = 2e-9
 SETTLE_RESOLVE_STEP = 10e-12
+# Corners closer than this are one breakpoint, because a step between them would be below MIN_STEP
+SAME_MOMENT = 1e-16
 
 
 @dataclass
@@ -156,12 +158,16 @@ def source_levels(circuit, voltages, time):
 
 
 def breakpoints(circuit, members):
-    """Every corner of every input ramp, per member, sorted."""
+    """Every corner of every input ramp, per member, sorted, as rows padded with infinity."""
     found = []
     for member in range(members):
         times = np.concatenate([source.times[member] for source in circuit.sources]) if circuit.sources else np.zeros(0)
         found.append(np.unique(times[times > 0]))
-    return found
+    width = max((len(marks) for marks in found), default=0) + 1
+    rows = np.full((members, width), np.inf)
+    for member, marks in enumerate(found):
+        rows[member, :len(marks)] = marks
+    return rows
 
 
 def newton(equations, previous, guess, time, step, trapezoid, active, fixed=None):
@@ -172,47 +178,51 @@ def newton(equations, previous, guess, time, step, trapezoid, active, fixed=None
     solved = equations.solved
     voltages = guess.copy()
     old_voltages, old_currents, old_charges = previous
+    members = len(voltages)
     converged = ~active
-    dropped = np.zeros(len(voltages), dtype=bool)
-    iterations = np.zeros(len(voltages), dtype=int)
+    dropped = np.zeros(members, dtype=bool)
+    iterations = np.zeros(members, dtype=int)
     weight = np.where(trapezoid, 0.5, 1.0)
-    evaluation = None
+    evaluation = (np.zeros_like(old_currents), np.zeros_like(old_charges))
     for _ in range(MAX_ITERATIONS):
-        working = ~converged & ~dropped
-        if not working.any():
+        # Evaluate only the members still iterating, so that a batch costs what its working members cost
+        place = np.flatnonzero(~converged & ~dropped)
+        if not place.size:
             break
-        currents, slopes, charges, capacitance, outside = equations.evaluate(voltages, time, lenient=True)
-        evaluation = (currents, charges)
+        currents, slopes, charges, capacitance, outside = equations.evaluate(voltages[place], time[place], lenient=True)
+        evaluation[0][place], evaluation[1][place] = currents, charges
 
         # A member whose iterate leaves the tables fails this step
-        if (left := working & outside).any():
-            dropped |= left
-            working = working & ~left
-            if not working.any():
+        if outside.any():
+            dropped[place[outside]] = True
+            keep = ~outside
+            place, currents, slopes, charges, capacitance = (part[keep] for part in (place, currents, slopes, charges,
+                                                                                      capacitance))
+            if not place.size:
                 break
+        taken, share = step[place], weight[place]
         if fixed is not None:
-            capacitance = fixed
-            change = np.einsum("mij,mj->mi", fixed[:, solved], voltages - old_voltages)
+            capacitance = fixed[place]
+            change = np.einsum("mij,mj->mi", capacitance[:, solved], voltages[place] - old_voltages[place])
         else:
-            change = (charges - old_charges)[:, solved]
-        drive = weight[:, None] * currents[:, solved] + (1 - weight[:, None]) * old_currents[:, solved]
-        residual = change / step[:, None] - drive
-        jacobian = capacitance[:, solved][:, :, solved] / step[:, None, None] - weight[:, None, None] * slopes[:, solved][:, :, solved]
+            change = (charges - old_charges[place])[:, solved]
+        drive = share[:, None] * currents[:, solved] + (1 - share[:, None]) * old_currents[place][:, solved]
+        residual = change / taken[:, None] - drive
+        jacobian = capacitance[:, solved][:, :, solved] / taken[:, None, None] - share[:, None, None] * slopes[:, solved][:, :, solved]
         try:
-            update = np.linalg.solve(jacobian[working], -residual[working][..., None])[..., 0]
+            update = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
         except np.linalg.LinAlgError:
-            raise SolverError(f"singular equations at {_when(time[working])}") from None
+            raise SolverError(f"singular equations at {_when(time[place])}") from None
 
         # Damp the update so that no node moves more than DAMPING volts in one iteration
         largest = np.abs(update).max(axis=1)
         scale = np.minimum(1.0, DAMPING / np.maximum(largest, 1e-30))
         update = update * scale[:, None]
-        place = np.flatnonzero(working)
 
         # Converged on both the update and every node's residual, each against its own size
         limit = VOLTAGE_TOLERANCE + RELATIVE_TOLERANCE * np.abs(voltages[place][:, solved]).max(axis=1)
-        flow = np.abs(change[working] / step[working, None]) + np.abs(drive[working])
-        settled = (largest <= limit) & (np.abs(residual[working]) <= CURRENT_TOLERANCE + RELATIVE_TOLERANCE * flow).all(axis=1)
+        flow = np.abs(change / taken[:, None]) + np.abs(drive)
+        settled = (largest <= limit) & (np.abs(residual) <= CURRENT_TOLERANCE + RELATIVE_TOLERANCE * flow).all(axis=1)
         voltages[np.ix_(place, solved)] += update
         iterations[place] += 1
         converged[place[settled]] = True
@@ -256,28 +266,38 @@ def settle(equations, members):
     raise SolverError(f"{circuit.name}: the operating point did not settle in {SETTLE_STEPS} steps")
 
 
-def run(circuit, members, t_end, start=None):
-    """Transient of every member to t_end with its own step control; returns the output waves. start gives
-    (time, voltages, currents, charges) of every member where a run carries on from a shared point."""
+def run(circuit, members, t_end, start=None, watch=None, keep=False):
+    """Transient of every member to t_end with its own step control; returns the output waves and the final state.
+    start gives (time, voltages, currents, charges) of every member where a run carries on from a shared point. A
+    watch, where given, is told of every accepted point and ends each member it calls finished. With keep, the final
+    state is replaced by the state of the first member at every accepted point, as (time, voltages, currents,
+    charges) tuples."""
     equations = Equations(circuit)
+    solved = equations.solved
     if start is None:
         voltages, currents, charges = settle(equations, members)
         time = np.zeros(members)
     else:
         time, voltages, currents, charges = (np.array(part, copy=True) for part in start)
     marks = breakpoints(circuit, members)
-    cursor = [int(np.searchsorted(mark, moment, side="right")) for mark, moment in zip(marks, time)]
+    rows = np.arange(members)
+    cursor = (marks <= time[:, None] + SAME_MOMENT).sum(axis=1)
     step = np.full(members, START_STEP)
-    history = [[(moment, row[equations.solved].copy())] for moment, row in zip(time, voltages)]
+
+    # The last four accepted points of each member, the newest last; depth counts those that are valid
+    past_times = np.repeat(time[:, None], 4, axis=1)
+    past_values = np.repeat(voltages[:, None, solved], 4, axis=1)
+    depth = np.ones(members, dtype=int)
     since_break = np.zeros(members, dtype=int)
     halvings = np.zeros(members, dtype=int)
-    times = [[moment] for moment in time]
-    outputs = [[row[circuit.output]] for row in voltages]
+    finished = np.zeros(members, dtype=bool)
+    logged = [(rows, time.copy(), voltages[:, circuit.output].copy())]
+    kept = [(time[0], voltages[0].copy(), currents[0].copy(), charges[0].copy())] if keep else None
     steps = np.zeros(members, dtype=int)
     iterations = np.zeros(members, dtype=int)
 
     while True:
-        active = time < t_end * (1 - 1e-12)
+        active = (time < t_end * (1 - 1e-12)) & ~finished
         if not active.any():
             break
         if (steps > MAX_STEPS).any():
@@ -285,21 +305,20 @@ def run(circuit, members, t_end, start=None):
 
         # Land on the next breakpoint or the end
         target = np.minimum(time + step, t_end)
-        hit = np.zeros(members, dtype=bool)
-        for member in range(members):
-            mark = marks[member]
-            if cursor[member] < len(mark) and mark[cursor[member]] <= target[member] * (1 + 1e-12):
-                target[member] = mark[cursor[member]]
-                hit[member] = True
+        mark = marks[rows, cursor]
+        hit = mark <= target * (1 + 1e-12)
+        target = np.where(hit, mark, target)
         now = np.where(active, target, time)
         taken = np.where(active, now - time, 1.0)
 
         # Predict linearly from the last two points, then iterate
         guess = voltages.copy()
-        for member in np.flatnonzero(active & (since_break >= 1)):
-            (t0, v0), (t1, v1) = history[member][-2:] if len(history[member]) >= 2 else (history[member][-1],) * 2
-            if t1 > t0:
-                guess[member, equations.solved] = v1 + (v1 - v0) * (now[member] - t1) / (t1 - t0)
+        t0, t1 = past_times[:, 2], past_times[:, 3]
+        linear = active & (since_break >= 1) & (depth >= 2) & (t1 > t0)
+        if linear.any():
+            slope = (now[linear] - t1[linear]) / (t1[linear] - t0[linear])
+            v0, v1 = past_values[linear, 2], past_values[linear, 3]
+            guess[np.ix_(linear, solved)] = v1 + (v1 - v0) * slope[:, None]
         source_levels(circuit, guess, now)
         trapezoid = since_break >= 1
         found, converged, used, evaluation = newton(equations, (voltages, currents, charges), guess, now, taken,
@@ -319,48 +338,59 @@ def run(circuit, members, t_end, start=None):
         # Truncation error from the third divided difference of the last four points
         accept = active & converged
         grow = np.full(members, 2.0)
-        for member in np.flatnonzero(accept):
-            past = history[member]
-            if since_break[member] < 3 or len(past) < 3:
-                continue
-            points = past[-3:] + [(now[member], found[member, equations.solved])]
-            error = 0.5 * taken[member] ** 3 * np.abs(_third_difference(points)).max()
-            if error > LTE_TOLERANCE:
-                accept[member] = False
-                step[member] = taken[member] * max(0.25, 0.9 * (LTE_TOLERANCE / error) ** (1 / 3))
-                continue
-            grow[member] = min(2.0, 0.9 * (LTE_TOLERANCE / max(error, 1e-30)) ** (1 / 3))
+        checked = accept & (since_break >= 3) & (depth >= 3)
+        if checked.any():
+            moments = np.concatenate([past_times[checked, 1:], now[checked, None]], axis=1)
+            values = np.concatenate([past_values[checked, 1:], found[checked][:, None, solved]], axis=1)
+            error = 0.5 * taken[checked] ** 3 * np.abs(_third_differences(moments, values)).max(axis=1)
+            wide = error > LTE_TOLERANCE
+            place = np.flatnonzero(checked)
+            accept[place[wide]] = False
+            step[place[wide]] = taken[place[wide]] * np.maximum(0.25, 0.9 * (LTE_TOLERANCE / error[wide]) ** (1 / 3))
+            grow[place[~wide]] = np.minimum(2.0, 0.9 * (LTE_TOLERANCE / np.maximum(error[~wide], 1e-30)) ** (1 / 3))
 
         # Accept
-        for member in np.flatnonzero(accept):
-            time[member] = now[member]
-            voltages[member] = found[member]
-            currents[member], charges[member] = evaluation[0][member], evaluation[1][member]
-            history[member] = history[member][-3:] + [(now[member], found[member, equations.solved].copy())]
-            times[member].append(now[member])
-            outputs[member].append(found[member, circuit.output])
-            steps[member] += 1
-            halvings[member] = 0
-            if hit[member]:
-                cursor[member] += 1
-                since_break[member] = 0
-                history[member] = history[member][-1:]
-                step[member] = START_STEP
-            else:
-                since_break[member] += 1
-                step[member] = min(MAX_STEP, taken[member] * max(grow[member], 0.25))
-    final = (time, voltages, currents, charges)
-    return Waves([np.array(moments) for moments in times], [np.array(values) for values in outputs], steps,
-                 iterations), final
+        if accept.any():
+            time[accept] = now[accept]
+            voltages[accept] = found[accept]
+            currents[accept], charges[accept] = evaluation[0][accept], evaluation[1][accept]
+            past_times[accept, :3] = past_times[accept, 1:]
+            past_values[accept, :3] = past_values[accept, 1:]
+            past_times[accept, 3] = now[accept]
+            past_values[accept, 3] = found[accept][:, solved]
+            depth[accept] = np.minimum(depth[accept] + 1, 4)
+            place = np.flatnonzero(accept)
+            logged.append((place, now[place], found[place, circuit.output]))
+            if keep and accept[0]:
+                kept.append((now[0], found[0].copy(), evaluation[0][0].copy(), evaluation[1][0].copy()))
+            steps[accept] += 1
+            halvings[accept] = 0
+            broke = accept & hit
+            cursor[broke] = (marks[broke] <= now[broke, None] + SAME_MOMENT).sum(axis=1)
+            since_break[broke] = 0
+            depth[broke] = 1
+            step[broke] = START_STEP
+            going = accept & ~hit
+            since_break[going] += 1
+            step[going] = np.minimum(MAX_STEP, taken[going] * np.maximum(grow[going], 0.25))
+            if watch is not None:
+                finished |= watch.update(place, now[place], found[place, circuit.output])
+
+    # Split the log of accepted points by member, in time order
+    members_of = np.concatenate([place for place, _, _ in logged])
+    order = np.argsort(members_of, kind="stable")
+    counts = np.bincount(members_of, minlength=members)
+    times = np.split(np.concatenate([moments for _, moments, _ in logged])[order], np.cumsum(counts)[:-1])
+    outputs = np.split(np.concatenate([values for _, _, values in logged])[order], np.cumsum(counts)[:-1])
+    final = kept if keep else (time, voltages, currents, charges)
+    return Waves(times, outputs, steps, iterations), final
 
 
-def _third_difference(points):
-    """Third divided difference of four (time, voltages) points."""
-    times = [point[0] for point in points]
-    values = [point[1] for point in points]
-    first = [(values[k + 1] - values[k]) / (times[k + 1] - times[k]) for k in range(3)]
-    second = [(first[k + 1] - first[k]) / (times[k + 2] - times[k]) for k in range(2)]
-    return (second[1] - second[0]) / (times[3] - times[0])
+def _third_differences(times, values):
+    """Third divided differences of four points of each row: times (rows, 4), values (rows, 4, nodes)."""
+    first = (values[:, 1:] - values[:, :-1]) / (times[:, 1:] - times[:, :-1])[..., None]
+    second = (first[:, 1:] - first[:, :-1]) / (times[:, 2:] - times[:, :-2])[..., None]
+    return (second[:, 1] - second[:, 0]) / (times[:, 3] - times[:, 0])[:, None]
 
 
 def _worst(equations, voltages, time):
