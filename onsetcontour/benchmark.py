@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import shutil
 import statistics
 import subprocess
@@ -15,6 +14,8 @@ from .cells import cell as cell_named
 from .cells import resolve
 from .header import read_header
 from .solver import batch
+from .solver.brackets import benchmark as bracket_benchmark
+from .spice import child_cpu
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 # The search deck and its maximum time step before each run was cut at its last edge and stepped at 10 ps
@@ -22,11 +23,6 @@ EARLIER_DECK = ("d4a31c2", 5e-12)
 REFERENCE_STEP = 1e-12
 CORNER = "tt_025C_1v80"
 PAIR = (0.01, 0.01)
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def contour(source="plain", build=Path("build/benchmark"), report=None):
@@ -415,9 +411,8 @@ def main(argv=None):
     project.enter()
     root = project.root()
     if arguments.brackets:
-        from .solver import brackets
         report = arguments.report or root / "reports" / arguments.netlist / CORNER / "solver_brackets_benchmark.md"
-        return brackets.benchmark(arguments.netlist, root / "results", build=root / "build" / "benchmark", report=report)
+        return bracket_benchmark(arguments.netlist, root / "results", build=root / "build" / "benchmark", report=report)
     if arguments.solver:
         report = arguments.report or root / "reports" / "plain" / CORNER / "solver_benchmark.md"
         return solver(build=root / "build" / "benchmark", report=report)

@@ -12,9 +12,11 @@ from pathlib import Path
 
 from . import cells as cellbook
 from . import kit as kits
-from . import liberty, project, slews, spice, tables, windows
+from . import liberty, project, records, slews, spice, tables, windows
+from .devices import sweep as device_sweep
 from .header import read_header
 from .netlist import extracted_netlist, plain_netlist
+from .solver import search
 
 EDGES = ("rise", "fall")
 NETLISTS = {"plain": plain_netlist, "extracted": extracted_netlist}
@@ -212,28 +214,13 @@ def run_sessions(sessions, build, workers, label):
     return spice.pool(sessions, workers, label=label, decks=decks, cache=Path(build) / "cache")
 
 
-def solver_record(job, folder):
-    """The solver agreement record of a job under a results folder, and why the job's searches cannot take solver
-    brackets from it (an empty reason where they can)."""
-    from .solver import agreement
-    path = agreement.record_path(Path(folder) / job.source / job.corner, job.cell)
-    record = agreement.read_record(path)
-    if record is None:
-        return None, f"no solver agreement record at {project.shown(path)}"
-    if not record.passed:
-        return record, f"its solver agreement misses ({record.reason})"
-    return record, ""
-
-
 def solver_brackets(jobs, planned, folder, build, workers=None):
     """Put the solver's predictions on every search task of each job whose solver agreement in folder passes, with
     a first reach from that job's measured crossing error; a job without one is searched by ngspice alone, and
     says why. Returns the plans with the predictions and every forecast."""
-    from .devices import sweep as device_sweep
-    from .solver import search
     chosen, forecasts = [], []
     for job, (header, netlist, sessions) in zip(jobs, planned):
-        record, reason = solver_record(job, folder)
+        record, reason = records.solver_record(job, folder)
         if reason:
             print(f"solver brackets: {job.cell} ({job.source}, {job.corner}) is searched by ngspice alone: {reason}", flush=True)
             chosen.append((header, netlist, sessions, []))
@@ -344,7 +331,7 @@ def write_liberty(job, results, out, name=None):
     contour = read_contour(folder / f"{job.cell}.contour.csv")
     rows = read_tables(folder / f"{job.cell}.tables.csv", job.cell, header)
     capacitances = read_capacitances(folder / f"{job.cell}.capacitance.csv", cellbook.cell(job.cell).inputs)
-    made = read_generator(folder / f"{job.cell}.contour.csv")
+    made = records.read_generator(folder / f"{job.cell}.contour.csv")
     path = Path(out) / job.source / job.corner / f"{job.cell}.lib"
     try:
         built = model(job, header, contour, rows, capacitances)
@@ -423,8 +410,9 @@ def read_results(path):
     """Rows of a results file, keyed by (pin, data edge, clock slew, data slew, state), times in seconds and
     excursions in volts; a column that does not apply to the row's output is None."""
     found = {}
-    for row in _read_rows(path, RESULT_COLUMNS):
-        key = (row["pin"], row["data_edge"], _number(path, row, "clock_slew_ns"), _number(path, row, "data_slew_ns"), row["state"])
+    for row in records.read_rows(path, RESULT_COLUMNS):
+        key = (row["pin"], row["data_edge"], records.number(path, row, "clock_slew_ns"),
+               records.number(path, row, "data_slew_ns"), row["state"])
         if key in found:
             raise ValueError(f"{path}: more than one row for {key}")
         standing = row["output"] in ("low", "high")
@@ -445,57 +433,6 @@ def read_results(path):
                     raise ValueError(f"{path}: {name} is not a number in {key}: {value!r}") from None
         found[key] = values
     return found
-
-
-def _read_rows(path, columns):
-    """The rows of one of the project's CSV files, after its generator line."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError as error:
-        raise ValueError(f"{path}: not a text file (byte {error.start} is not UTF-8), expected a CSV file with the columns "
-                         f"{', '.join(columns)}") from None
-    numbered = [(at, line) for at, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
-    if not numbered:
-        raise ValueError(f"{path}: empty, expected a header line with the columns {', '.join(columns)}")
-    try:
-        parsed = list(csv.reader(line for _, line in numbered))
-    except csv.Error as error:
-        raise ValueError(f"{path}: not readable as CSV ({error})") from None
-    if parsed[0] != columns:
-        raise ValueError(f"{path} line {numbered[0][0]}: columns {', '.join(parsed[0])} differ from the expected "
-                         f"{', '.join(columns)}")
-    rows = []
-    for (at, _), fields in zip(numbered[1:], parsed[1:]):
-        if len(fields) != len(columns):
-            raise ValueError(f"{path} line {at}: {len(fields)} fields where the header names {len(columns)} "
-                             f"({', '.join(columns)})")
-        rows.append(dict(zip(columns, fields)))
-    return rows
-
-
-def _number(path, row, name, scale=1.0):
-    try:
-        value = float(row[name]) * scale
-    except (TypeError, ValueError):
-        raise ValueError(f"{path}: {name} is not a number in {dict(row)}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{path}: {name} is not finite in {dict(row)}")
-    return value
-
-
-def read_generator(path):
-    if not Path(path).is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        first = Path(path).read_text(encoding="utf-8").splitlines()[:1]
-    except UnicodeDecodeError as error:
-        raise ValueError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
-    if not first or not first[0].startswith("# generated by "):
-        raise ValueError(f"{path} does not say what generated it")
-    return first[0].removeprefix("# generated by ")
 
 
 def _ps3(value):
@@ -534,11 +471,12 @@ def write_limits(path, searches, name):
 def read_limits(path):
     """s_inf and h_inf in seconds, keyed by (pin, data edge, clock slew, data slew, state)."""
     found = {}
-    for row in _read_rows(path, LIMIT_COLUMNS):
-        key = (row["pin"], row["data_edge"], _number(path, row, "clock_slew_ns"), _number(path, row, "data_slew_ns"), row["state"])
+    for row in records.read_rows(path, LIMIT_COLUMNS):
+        key = (row["pin"], row["data_edge"], records.number(path, row, "clock_slew_ns"),
+               records.number(path, row, "data_slew_ns"), row["state"])
         if key in found:
             raise ValueError(f"{path}: more than one row for {key}")
-        found[key] = (_number(path, row, "s_inf_ps", 1e-12), _number(path, row, "h_inf_ps", 1e-12))
+        found[key] = (records.number(path, row, "s_inf_ps", 1e-12), records.number(path, row, "h_inf_ps", 1e-12))
     return found
 
 
@@ -562,23 +500,23 @@ class ContourPoint:
 def read_contour(path):
     """Contour points keyed by (pin, data edge, clock slew, data slew, state, angle, fixed hold in ps or None)."""
     found = {}
-    for row in _read_rows(path, CONTOUR_COLUMNS):
+    for row in records.read_rows(path, CONTOUR_COLUMNS):
         if row["status"] not in STATUSES:
             raise ValueError(f"{path}: unknown status {row['status']!r} in {dict(row)}")
-        fixed = None if row["fixed_hold_ps"] == "" else _number(path, row, "fixed_hold_ps", 1e-12)
-        angle = _number(path, row, "angle_deg")
-        origin = (_number(path, row, "origin_setup_ps", 1e-12), _number(path, row, "origin_hold_ps", 1e-12))
+        fixed = None if row["fixed_hold_ps"] == "" else records.number(path, row, "fixed_hold_ps", 1e-12)
+        angle = records.number(path, row, "angle_deg")
+        origin = (records.number(path, row, "origin_setup_ps", 1e-12), records.number(path, row, "origin_hold_ps", 1e-12))
         radius = setup = hold = None
         if row["status"] in PLACED:
-            radius, setup, hold = (_number(path, row, column, 1e-12) for column in ("radius_ps", "setup_ps", "hold_ps"))
+            radius, setup, hold = (records.number(path, row, column, 1e-12) for column in ("radius_ps", "setup_ps", "hold_ps"))
             start = (origin[0], origin[1] if fixed is None else fixed)
             expected = (start[0] + radius * math.cos(math.radians(angle)), start[1] + radius * math.sin(math.radians(angle)))
             if abs(expected[0] - setup) > 2e-15 or abs(expected[1] - hold) > 2e-15:
                 raise ValueError(f"{path}: setup and hold do not lie on the ray at the radius in {dict(row)}")
         elif any(row[column] != "" for column in ("radius_ps", "setup_ps", "hold_ps")):
             raise ValueError(f"{path}: a ray with status {row['status']} has a point in {dict(row)}")
-        point = ContourPoint(row["pin"], row["data_edge"], row["state"], _number(path, row, "clock_slew_ns"),
-                             _number(path, row, "data_slew_ns"), angle, fixed, origin, row["status"], radius, setup, hold)
+        point = ContourPoint(row["pin"], row["data_edge"], row["state"], records.number(path, row, "clock_slew_ns"),
+                             records.number(path, row, "data_slew_ns"), angle, fixed, origin, row["status"], radius, setup, hold)
         key = (point.pin, point.edge, point.clock, point.data, point.state, round(angle, 3),
                None if fixed is None else round(fixed * 1e12, 3))
         if key in found:
@@ -599,13 +537,13 @@ def write_tables(path, header, rows, name):
 def read_tables(path, cell_name, header):
     """The delay rows of a cell, as tables.timings takes them."""
     grouped = {}
-    for row in _read_rows(path, TABLE_COLUMNS):
-        key = (row["related"], row["state"], _number(path, row, "slew_ns"))
+    for row in records.read_rows(path, TABLE_COLUMNS):
+        key = (row["related"], row["state"], records.number(path, row, "slew_ns"))
         table = grouped.setdefault(key, {}).setdefault(row["table"], {})
-        load = _number(path, row, "load_pf", 1e-12)
+        load = records.number(path, row, "load_pf", 1e-12)
         if load in table:
             raise ValueError(f"{path}: two {row['table']} values at {load * 1e12:g} pF for {key}")
-        table[load] = _number(path, row, "value_ps", 1e-12)
+        table[load] = records.number(path, row, "value_ps", 1e-12)
     loads = tables.loads(header)
     found = []
     for (related, state, slew), named in grouped.items():
@@ -634,10 +572,10 @@ def write_capacitances(path, capacitances, name):
 def read_capacitances(path, inputs=None):
     """The input capacitances of a cell; given its inputs, a file that lacks one of them or names another is refused."""
     pins = {}
-    for row in _read_rows(path, CAPACITANCE_COLUMNS):
+    for row in records.read_rows(path, CAPACITANCE_COLUMNS):
         if row["pin"] in pins:
             raise ValueError(f"{path}: two rows for {row['pin']}")
-        pins[row["pin"]] = (_number(path, row, "rise_ff", 1e-15), _number(path, row, "fall_ff", 1e-15))
+        pins[row["pin"]] = (records.number(path, row, "rise_ff", 1e-15), records.number(path, row, "fall_ff", 1e-15))
     if inputs is not None:
         if missing := [pin for pin in inputs if pin not in pins]:
             raise ValueError(f"{path}: no row for input {', '.join(missing)}; expected one row for each of {', '.join(inputs)}")

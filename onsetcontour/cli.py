@@ -15,6 +15,7 @@ from .header import HeaderError
 from .kit import KitError
 from .netlist import NetlistError, extract_cells
 from .solver import agreement as solver_agreement
+from .solver import brackets
 from .solver.circuit import SolverError
 from .spice import SpiceError
 
@@ -200,7 +201,6 @@ def _command(parser, check, arguments, argv):
         if arguments.cell or arguments.corner or arguments.pair:
             raise ValueError("check brackets runs the fixed subset (dfxtp_1, tt_025C_1v80, 0.01/0.01 ns), so it takes no "
                              "--cell, --corner or --pair")
-        from .solver import brackets
         return brackets.bracket_check(arguments.netlist, root / "results",
                                       report=reports / arguments.netlist / brackets.CORNER / "solver_brackets.md",
                                       build=build, workers=arguments.workers)

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise
+from . import characterise, records
 
 PROJECT = "onsetcontour"
 
@@ -89,7 +89,7 @@ def unmatched_rays(rows, results):
     for path in sorted(Path(results).glob("*/*/*.contour.csv")):
         netlist, corner = path.parent.parent.name, path.parent.name
         try:
-            found = characterise._read_rows(path, characterise.CONTOUR_COLUMNS)
+            found = records.read_rows(path, characterise.CONTOUR_COLUMNS)
         except ValueError as error:
             raise PendingError(str(error)) from None
         for row in found:

@@ -5,6 +5,7 @@ import functools
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -283,6 +284,12 @@ def _call(job):
 def cores():
     """The cores this process may run on (its CPU affinity, which taskset and cgroups narrow)."""
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
+def child_cpu():
+    """User and system CPU seconds of every child process that has ended, ngspice sessions included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def width():

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import characterise, cells, kit, tables, windows
+from onsetcontour import characterise, cells, kit, records, tables, windows
 from onsetcontour.characterise import ContourPoint
 from onsetcontour.spice import SpiceError
 from onsetcontour.windows import Crossing, Ray
@@ -456,7 +456,7 @@ def edited(path, at, **changes):
 def test_contour_round_trip(tmp_path):
     print("contour file: every status, fixed holds and a contour angle come back from the file")
     path = contour_file(tmp_path)
-    assert characterise.read_generator(path) == "onsetcontour test"
+    assert records.read_generator(path) == "onsetcontour test"
     found = characterise.read_contour(path)
     assert len(found) == 11
     assert found[("D", "rise", 0.01, 1.5, "SCE low, SCD low", 0.0, 0.0)].hold == pytest.approx(0.0, abs=0.5e-15)
@@ -515,10 +515,10 @@ def test_contour_file_without_its_generator_is_an_error(tmp_path):
     path = contour_file(tmp_path)
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
     with pytest.raises(ValueError, match="does not say what generated it"):
-        characterise.read_generator(path)
+        records.read_generator(path)
     path.write_text("")
     with pytest.raises(ValueError, match="does not say what generated it"):
-        characterise.read_generator(path)
+        records.read_generator(path)
 
 
 def test_unknown_contour_status_is_an_error(tmp_path):

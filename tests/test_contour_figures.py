@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from onsetcontour import characterise, kit, windows
+from onsetcontour import characterise, kit, records, windows
 from onsetcontour.header import read_header
 from onsetcontour.netlist import plain_netlist
 
@@ -15,7 +15,7 @@ CONTOUR = ROOT / "results" / "plain" / "tt_025C_1v80" / f"{CELL}.contour.csv"
 
 
 def committed_rows():
-    rows = characterise._read_rows(CONTOUR, characterise.CONTOUR_COLUMNS)
+    rows = records.read_rows(CONTOUR, characterise.CONTOUR_COLUMNS)
     return [row for row in rows if row["clock_slew_ns"] == "0.01" and row["data_slew_ns"] == "0.01"]
 
 

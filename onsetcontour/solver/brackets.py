@@ -6,8 +6,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import characterise, project, spice, windows
-from ..benchmark import child_cpu
+from .. import characterise, project, records, spice, windows
+from ..devices import sweep as device_sweep
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -133,7 +133,6 @@ def run_fixed(source, build, workers=None, solver=None, label="brackets"):
     forecasts = []
     if solver is not None:
         # Tables swept here are not the forecasts' work
-        from ..devices import sweep as device_sweep
         first = planned[2][0][1][0][0]
         device_sweep.device_tables(planned[1], first.corner, Path(build), workers)
     if solver is not None:
@@ -142,10 +141,10 @@ def run_fixed(source, build, workers=None, solver=None, label="brackets"):
     # Each forecast counts its own process's CPU time, in a worker or here
     solver_cpu = sum(forecast.cpu for forecast in forecasts)
     sessions = planned[2]
-    before, started = child_cpu(), time.time()
+    before, started = spice.child_cpu(), time.time()
     found = characterise.run_sessions(sessions, build, workers, label)
     results = [result for session in found for result in session.results]
-    return Run(label, results, forecasts, child_cpu() - before, solver_cpu, time.time() - started), job
+    return Run(label, results, forecasts, spice.child_cpu() - before, solver_cpu, time.time() - started), job
 
 
 def bracket_check(source="plain", results=Path("results"), report=None, build=Path("build"), workers=None):
@@ -154,7 +153,7 @@ def bracket_check(source="plain", results=Path("results"), report=None, build=Pa
     cell's solver agreement gives no brackets."""
     name = characterise.run_name("check brackets")
     folder = Path(results) / source / CORNER
-    record, reason = characterise.solver_record(characterise.Job(CELL, CORNER, source), results)
+    record, reason = records.solver_record(characterise.Job(CELL, CORNER, source), results)
     if reason:
         print(f"solver brackets: the fixed subset cannot use solver brackets: {reason}", flush=True)
         return 1
