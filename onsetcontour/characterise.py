@@ -217,16 +217,18 @@ def run_sessions(sessions, build, workers, label):
 def solver_brackets(jobs, planned, folder, build, workers=None):
     """Put the solver's predictions on every search task of each job whose solver agreement in folder passes, with
     a first reach from that job's measured crossing error; a job without one is searched by ngspice alone, and
-    says why. Returns the plans with the predictions and every forecast."""
-    chosen, forecasts = [], []
+    says why. Returns the plans with the predictions, every forecast, and each job searched by ngspice alone with
+    its reason."""
+    chosen, forecasts, alone = [], [], []
     for job, (header, netlist, sessions) in zip(jobs, planned):
         record, reason = records.solver_record(job, folder)
         if reason:
-            print(f"solver brackets: {job.cell} ({job.source}, {job.corner}) is searched by ngspice alone: {reason}", flush=True)
+            print(f"solver brackets: {job_name(job)} is searched by ngspice alone: {reason}", flush=True)
             chosen.append((header, netlist, sessions, []))
+            alone.append((job, reason))
             continue
         tasks = [task for function, arguments in sessions if function is windows.run_group for task in arguments[0]]
-        print(f"solver brackets: {job.cell} ({job.source}, {job.corner}): crossing error {record.crossing_error * 1e12:.2f} ps "
+        print(f"solver brackets: {job_name(job)}: crossing error {record.crossing_error * 1e12:.2f} ps "
               f"in {project.shown(record.path)}, so each bracket first reaches {record.reach} grid steps below the "
               f"solver's crossing and {record.reach - 1} above it; {len(tasks)} tasks", flush=True)
         device_sweep.device_tables(netlist, kits.corner(job.corner), Path(build), workers)
@@ -238,16 +240,21 @@ def solver_brackets(jobs, planned, folder, build, workers=None):
                     for function, arguments in sessions]
         chosen.append((header, netlist, sessions, found))
         forecasts += found
-    return chosen, forecasts
+    return chosen, forecasts, alone
 
 
-def forecast_summary(forecasts):
-    """The solver's share of a run with solver brackets."""
+def job_name(job):
+    return f"{job.cell} ({job.source}, {job.corner})"
+
+
+def forecast_summary(forecasts, alone=()):
+    """The solver's share of a run with solver brackets, and the jobs that ngspice searched alone and why."""
     rays = [ray for forecast in forecasts if forecast.prediction for ray in forecast.prediction.rays]
     return (f"the solver predicted {sum(1 for forecast in forecasts if forecast.prediction)} of {len(forecasts)} tasks "
             f"({sum(ray is not None for ray in rays)} of {len(rays)} rays) in {sum(f.members for f in forecasts)} solver "
             f"transients and {sum(f.cpu for f in forecasts):.0f} CPU s"
-            + "".join(f"; {forecast.name}: {'; '.join(forecast.problems)}" for forecast in forecasts if forecast.problems))
+            + "".join(f"; {forecast.name}: {'; '.join(forecast.problems)}" for forecast in forecasts if forecast.problems)
+            + "".join(f"; {job_name(job)} was searched by ngspice alone: {reason}" for job, reason in alone))
 
 
 def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None,
@@ -262,9 +269,9 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
     if predict is not None and solver is not None:
         raise ValueError("brackets come either from committed crossings or from the solver, not both")
     planned = [plan(job, build, with_windows, rays, seeds, predict) for job in jobs]
-    forecasts = []
+    forecasts, alone = [], []
     if solver is not None:
-        extended, forecasts = solver_brackets(jobs, planned, solver, build, workers)
+        extended, forecasts, alone = solver_brackets(jobs, planned, solver, build, workers)
         planned = [plan_of[:3] for plan_of in extended]
     sessions = [session for _, _, found in planned for session in found]
     several = any(len(item.states) > 1 for job in jobs for item in cellbook.cell(job.cell).constrained)
@@ -309,7 +316,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
     if predict is not None or solver is not None:
         print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)
     if solver is not None:
-        print(f"characterise: {forecast_summary(forecasts)}", flush=True)
+        print(f"characterise: {forecast_summary(forecasts, alone)}", flush=True)
     return written
 
 

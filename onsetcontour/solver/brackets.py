@@ -136,7 +136,7 @@ def run_fixed(source, build, workers=None, solver=None, label="brackets"):
         first = planned[2][0][1][0][0]
         device_sweep.device_tables(planned[1], first.corner, Path(build), workers)
     if solver is not None:
-        extended, forecasts = characterise.solver_brackets([job], [planned], solver, build, workers)
+        extended, forecasts, _ = characterise.solver_brackets([job], [planned], solver, build, workers)
         planned = extended[0][:3]
     # Each forecast counts its own process's CPU time, in a worker or here
     solver_cpu = sum(forecast.cpu for forecast in forecasts)

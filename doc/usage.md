@@ -54,7 +54,7 @@ You can narrow contour agreement, constraint playback and unseen-point playback 
 
 Every option can be given more than once, and the kept parts add up. A run narrowed by these options writes no report, so it never replaces the report of the whole check. Playback with `--cell` or `--pair` and solver agreement with `--pair` write none either.
 
-Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run, a date, or a time in wall or CPU seconds leaves the file as it was and says so, so the kept file still names the run whose figures it holds. The solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) is kept in the same way when only its generator line would change. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
+Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run, a date, or a time in wall or CPU seconds leaves the file as it was and says so, so the kept file still names the run whose figures it holds. The solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) is kept in the same way when only its generator line would change. Its second line names the cell, netlist and corner it was measured on (`# job CELL NETLIST CORNER`). `characterise --solver-brackets` refuses a record that names another job or none, so the bracket reach at a corner comes only from that corner's own record. A job without a passing record is searched by ngspice alone, and the closing summary of the run names it with the reason. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
 ## Extraction
 
