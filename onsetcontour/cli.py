@@ -111,7 +111,7 @@ def main(argv=None):
     check.add_argument("--cell", action="append",
                        help="playback, unseen and tables: cell name, full or short (repeatable); default: every written "
                             "cell, and dfxtp_1 for tables")
-    check.add_argument("--corner", default=None, help="unseen and tables: corner name; default: tt_025C_1v80")
+    check.add_argument("--corner", default=None, help="unseen, tables and solver: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01. unseen: plays only the interval "
                             "of each table's index that holds the pair, at that interval's own unseen pair")
@@ -189,14 +189,15 @@ def _command(parser, check, arguments, argv):
             raise ValueError(f"check {arguments.name} takes no {flag}, which scopes only check {names}")
     scoped = bool(arguments.edge or arguments.ray)
     if arguments.name == "solver":
-        if arguments.cell or arguments.corner or (arguments.pair and len(arguments.pair) > 1):
-            raise ValueError("check solver runs dfxtp_1 at tt_025C_1v80 at one slew pair, so it takes no --cell or --corner")
+        if arguments.cell or (arguments.pair and len(arguments.pair) > 1):
+            raise ValueError("check solver runs dfxtp_1 at one slew pair, so it takes no --cell and one --pair at most")
         pair = tuple(arguments.pair[0]) if arguments.pair else solver_agreement.PAIR
-        folder = Path(arguments.netlist) / solver_agreement.CORNER
+        corner = kits.corner(arguments.corner or solver_agreement.CORNER).name
+        folder = Path(arguments.netlist) / corner
         return solver_agreement.solver_agreement(
             arguments.netlist, root / "results" / folder / f"{solver_agreement.CELL}.csv",
             report=reports / folder / "solver_agreement.md" if not arguments.pair else None, build=build,
-            workers=arguments.workers, pair=pair)
+            workers=arguments.workers, corner=corner, pair=pair)
     if arguments.name == "brackets":
         if arguments.cell or arguments.corner or arguments.pair:
             raise ValueError("check brackets runs the fixed subset (dfxtp_1, tt_025C_1v80, 0.01/0.01 ns), so it takes no "

@@ -1,5 +1,6 @@
 """Solver agreement with ngspice"""
 
+import dataclasses
 import math
 import time
 from dataclasses import dataclass, field
@@ -63,7 +64,7 @@ class Point:
 
 @dataclass
 class Crossing:
-    """The solver's 10% limit on one side of one data edge against the committed ngspice limit."""
+    """The solver's 10% limit on one side of one data edge against ngspice's."""
     edge: str
     side: str
     ngspice: float
@@ -275,20 +276,28 @@ def inverter_points(corner, build):
 def solver_agreement(source="plain", results_path=None, report=None, build=Path("build"), workers=None, cell=CELL,
                      corner=CORNER, pair=PAIR):
     """Solver clock-to-Q against ngspice at skews that no bracket used, both data edges of one slew pair; writes the
-    report and returns 1 when any point misses its bound."""
+    report and returns 1 when any point misses its bound. The limits and window edges come from the committed results
+    file, or where the corner has none, from a windows search that this run makes first."""
     name = characterise.run_name("check solver")
     results_path = Path(results_path or Path("results") / source / corner / f"{cell}.csv")
-    results = characterise.read_results(results_path)
+    searched = not results_path.is_file()
+    results = None if searched else characterise.read_results(results_path)
     job = characterise.Job(cell, corner, source)
     _, netlist, planned = characterise.plan(job, Path(build))
     tasks = [task for function, arguments in planned if function is windows.run_group for task in arguments[0]
              if math.isclose(task.clock_slew, pair[0]) and math.isclose(task.data_slew, pair[1])]
     if not tasks:
         raise ValueError(f"solver agreement: the slew pair {pair[0]:g}/{pair[1]:g} is not on the constraint grid of {cell}")
+    if searched:
+        print(f"solver agreement: no results at {project.shown(results_path)}, so a windows search of this run gives the "
+              "limits and window edges", flush=True)
+        rows = searched_rows(tasks, build, workers)
+    else:
+        rows = [committed_row(results, task) for task in tasks]
 
-    # The tables the solver reads, swept where they are missing or stale
+    # Sweep the tables the solver reads where they are missing or stale
     device_sweep.device_tables(netlist, tasks[0].corner, Path(build), workers)
-    jobs = [(run_edge, (task, committed_row(results, task), Path(build))) for task in tasks]
+    jobs = [(run_edge, (task, row, Path(build))) for task, row in zip(tasks, rows)]
     edges = spice.pool(jobs, workers, label="solver agreement")
     inverter = inverter_points(tasks[0].corner, Path(build))
     print("solver agreement: inverter " + ", ".join(f"{point.side} {_ps(point.solver)} ps against ngspice's "
@@ -300,21 +309,46 @@ def solver_agreement(source="plain", results_path=None, report=None, build=Path(
         print(f"solver agreement: {point.edge} {point.side} {point.skew * 1e12:.3f} ps misses: "
               + ("; ".join(point.problems) or f"{_ps(point.error)} ps off, the bound is {_ps(point.bound)} ps"), flush=True)
     if report is not None:
-        write_report(Path(report), cell, corner, source, netlist, results_path, edges, name, pair, inverter)
+        write_report(Path(report), cell, corner, source, netlist, results_path, edges, name, pair, inverter, searched)
         write_record(record_path(results_path.parent, cell), job, edges, inverter, name)
     print(f"solver agreement: {len(points) - len(failed)} of {len(points)} points within bounds"
           + (f", report {report}" if report is not None else ""), flush=True)
     return 1 if failed or not points else 0
 
 
-def write_report(path, cell, corner, source, netlist, results_path, edges, name, pair, inverter):
+def searched_rows(tasks, build, workers=None):
+    """s_inf, h_inf and both window edges of each task, in seconds and keyed as a results row, from an ngspice
+    windows search from the wide bracket. The rays are left out, because the agreement uses none of them."""
+    if bare := [task.name for task in tasks if not task.windows]:
+        raise ValueError(f"solver agreement: {', '.join(bare)} runs without windows at this pair, so it gives no window edge")
+    wide = [dataclasses.replace(task, rays=(), origin=None, predicted=None) for task in tasks]
+    sessions = [(windows.run_group, (group, Path(build))) for group in windows.groups(wide)]
+    found = {result.task.name: result for session in characterise.run_sessions(sessions, build, workers, "solver reference")
+             for result in session.results}
+    rows = []
+    for task in wide:
+        if task.name not in found:
+            raise SpiceError(f"solver agreement: the windows search returned no result for {task.name}")
+        result = found[task.name]
+        print(f"solver agreement: {task.name}: {result.summary()}, setup window {_ps(result.setup.edge)} ps, "
+              f"hold window {_ps(result.hold.edge)} ps", flush=True)
+        rows.append({LIMITS["setup"]: result.setup.limit, LIMITS["hold"]: result.hold.limit,
+                     EDGES["setup"]: result.setup.edge, EDGES["hold"]: result.hold.edge})
+    return rows
+
+
+def write_report(path, cell, corner, source, netlist, results_path, edges, name, pair, inverter, searched=False):
+    if searched:
+        reference = (f"the 10% limit and the window's edge that an ngspice windows search of this run found from the wide "
+                     f"bracket (no results are committed at {corner}, so {project.shown(results_path)} does not exist)")
+    else:
+        reference = f"the committed 10% limit and the window's edge in {project.shown(results_path)}"
     lines = [f"# Solver agreement, {cell}, {source} netlist, {corner}", "",
              f"Made by {name}.", "",
              f"The solver's clock-to-Q at clock slew {pair[0]:g} ns and data slew {pair[1]:g} ns against ngspice's, at "
-             f"{SKEWS} setup and {SKEWS} hold skews between the committed 10% limit and the window's edge in "
-             f"{project.shown(results_path)}, each an odd multiple of 0.125 ps from the limit, and at the settled point. "
-             f"The bound is {FRACTION:.0%} of ngspice's delay or {FLOOR * 1e12:.0f} ps, whichever is larger. The netlist "
-             f"is {netlist.path.name} (sha256 {netlist.sha256[:12]}).", "",
+             f"{SKEWS} setup and {SKEWS} hold skews between {reference}, each an odd multiple of 0.125 ps from the limit, "
+             f"and at the settled point. The bound is {FRACTION:.0%} of ngspice's delay or {FLOOR * 1e12:.0f} ps, whichever "
+             f"is larger. The netlist is {netlist.path.name} (sha256 {netlist.sha256[:12]}).", "",
              "| data edge | side | skew (ps) | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict |",
              "|---|---|---|---|---|---|---|---|"]
     for edge in edges:
@@ -331,7 +365,8 @@ def write_report(path, cell, corner, source, netlist, results_path, edges, name,
                      f"{_ps(point.bound)} | {point.verdict} |")
     lines += ["", "## Crossing error", "",
               f"The solver's own 10% limit, found on a {COARSE_STEP * 1e12:g} ps pass over {COARSE_REACH * 1e12:g} ps "
-              f"either side of ngspice's and then in {FINE_STEP * 1e12:g} ps steps, less ngspice's committed limit. "
+              f"either side of ngspice's and then in {FINE_STEP * 1e12:g} ps steps, less ngspice's "
+              f"{'limit from the windows search' if searched else 'committed limit'}. "
               "This figure is reported and not bounded.", "",
               "| data edge | side | ngspice limit (ps) | solver limit (ps) | crossing error (ps) |", "|---|---|---|---|---|"]
     for edge in edges:

@@ -33,7 +33,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys ([mapping check](checks.md#mapping-check)) |
 | `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
 | `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points ([table playback](checks.md#table-playback)) |
-| `onsetcontour check solver [--pair CLOCK DATA]` | runs the transient solver on the plain dfxtp_1 at tt_025C_1v80 against ngspice at skews that no bracket used ([solver agreement](checks.md#solver-agreement)); with `--pair` it writes no report |
+| `onsetcontour check solver [--corner NAME] [--pair CLOCK DATA]` | runs the transient solver on dfxtp_1 at one corner (default tt_025C_1v80) against ngspice at skews that no bracket used ([solver agreement](checks.md#solver-agreement)); with `--pair` it writes no report |
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
