@@ -33,7 +33,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys ([mapping check](checks.md#mapping-check)) |
 | `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
 | `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points ([table playback](checks.md#table-playback)) |
-| `onsetcontour check solver [--pair CLOCK DATA]` | runs the transient solver on the plain dfxtp_1 at tt_025C_1v80 against ngspice at skews that no bracket used ([solver agreement](checks.md#solver-agreement)); with `--pair` it writes no report |
+| `onsetcontour check solver [--corner NAME] [--pair CLOCK DATA]` | runs the transient solver on dfxtp_1 at one corner (default tt_025C_1v80) against ngspice at skews that no bracket used ([solver agreement](checks.md#solver-agreement)); with `--pair` it writes no report |
 | `onsetcontour liberty [--cell NAME]` | writes the Liberty again from the committed results alone, without ngspice |
 | `onsetcontour least-setup --cell NAME --pin PIN --edge rise\|fall --hold PS` | bisects the least setup that passes at each given hold, in every side state of the pin |
 | `python3 -m onsetcontour.benchmark` | runs the contour of dfxtp_1 at the 0.01/0.01 ns pair with an empty cache and reports transients and CPU seconds per crossing |
@@ -54,7 +54,7 @@ You can narrow contour agreement, constraint playback and unseen-point playback 
 
 Every option can be given more than once, and the kept parts add up. A run narrowed by these options writes no report, so it never replaces the report of the whole check. Playback with `--cell` or `--pair` and solver agreement with `--pair` write none either.
 
-Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run, a date, or a time in wall or CPU seconds leaves the file as it was and says so, so the kept file still names the run whose figures it holds. The solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) is kept in the same way when only its generator line would change. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
+Each `onsetcontour check` writes its report under the project's reports/, or under `--out DIR`. A report is written only when its findings changed. A run whose report differs from the one already there only in the line that names the run, a date, or a time in wall or CPU seconds leaves the file as it was and says so, so the kept file still names the run whose figures it holds. The solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) is kept in the same way when only its generator line would change. Its second line names the cell, netlist and corner it was measured on (`# job CELL NETLIST CORNER`). `characterise --solver-brackets` refuses a record that names another job or none, so the bracket reach at a corner comes only from that corner's own record. A job without a passing record is searched by ngspice alone, and the closing summary of the run names it with the reason. A check whose input cannot be read (a missing, binary or garbled results file or Liberty) stops with one line naming the file, runs no ngspice session and writes no report. `onsetcontour liberty` writes into the project's liberty/ unless `--out` names another folder.
 
 ## Extraction
 
