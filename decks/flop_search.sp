@@ -6,6 +6,7 @@
 * Limits and rays are bisected on a fixed grid of limit_step, so that any bracket that
 * holds a crossing gives the same point. Where the task gives a predicted crossing, its
 * narrow bracket (pred_reach grid steps below it to pred_reach - 1 above) is tried first.
+* A neighbour task predicts its crossings from those of the one or two tasks before it.
 * Every point prints one @pt line; onsetcontour judges the lines again in Python.
 * Each run ends a tail after the last edge of its own stimulus.
 
@@ -53,6 +54,11 @@ let doublings_max = {{doublings}}
 let n_tasks = {{n_tasks}}
 {{task_vectors}}
 
+* grid steps found so far, one element a task and search (s_inf, h_inf, then each ray), kept for neighbour brackets
+let n_searches = n_rays + 2
+let found_step = vector(n_tasks*n_searches + 1)*0
+let found_crossed = vector(n_tasks*n_searches + 1)*0
+
 * each task in turn, its body left unindented
 let task = 0
 while task < n_tasks
@@ -78,6 +84,8 @@ let has_s = task_has_s[$&task]
 let pred_h = task_pred_h[$&task]
 let has_h = task_has_h[$&task]
 let pred_reach = task_pred_reach[$&task]
+let neighbour = task_neighbour[$&task]
+let slew_now = task_slew_fs[$&task]
 {{clock_settings}}
 
 * Give every task the clock of its own geometry, because a ray point leaves the active edge moved
@@ -167,6 +175,17 @@ let skip = 0
 let gl = 0
 let gh = 0
 let at = 0
+let search = 0
+let slot = 0
+let earlier = 0
+let predictable = 0
+let crossed_last = 0
+let crossed_before = 0
+let step_last = 0
+let step_before = 0
+let slew_last = 0
+let slew_before = 0
+let lift = 0
 
 echo "@task $&task"
 while done = 0
@@ -450,6 +469,9 @@ while done = 0
         if gh - gl <= 1
           echo "@ray $&ray 1 $&r0 $&lo $&hi"
           let next_ray = 1
+          let slot = task*n_searches + 2 + ray
+          let found_step[$&slot] = floor(hi/limit_step + 0.5)
+          let found_crossed[$&slot] = 1
         else
           let skew = floor((gl + gh)/2)*limit_step
         end
@@ -486,6 +508,7 @@ while done = 0
     let capture_hi = high_end + 1
     let skew = low_end
     let begin = 1
+    let search = 0
     let known = has_s
     let pg = pred_s
     let has_floor = 0
@@ -638,6 +661,9 @@ while done = 0
     echo "@side $&base $&dinf $&found_limit $&last_capture $&edge"
     if base = 0
       let s_inf = found_limit
+      let slot = task*n_searches
+      let found_step[$&slot] = floor(s_inf/limit_step + 0.5)
+      let found_crossed[$&slot] = 1
       let phase = 6
       let base = 5
       let k = 0
@@ -647,11 +673,15 @@ while done = 0
       let capture_hi = high_end + 1
       let skew = low_end
       let begin = 1
+      let search = 1
       let known = has_h
       let pg = pred_h
       let has_floor = 0
     else
       let h_inf = found_limit
+      let slot = task*n_searches + 1
+      let found_step[$&slot] = floor(h_inf/limit_step + 0.5)
+      let found_crossed[$&slot] = 1
       let start_ray = 1
     end
   end
@@ -685,6 +715,7 @@ while done = 0
       let skew = r0
       let at = task*n_rays + ray
       let begin = 1
+      let search = 2 + ray
       let known = task_ray_known[$&at]
       let pg = task_ray_pred[$&at]
       let has_floor = 1
@@ -695,6 +726,52 @@ while done = 0
   * start the predicted bracket of a search that begins here
   if begin = 1
     let begin = 0
+
+    * A neighbour task extrapolates in data slew from the two tasks before it where both crossed, else takes the
+    * step of the one that did. Its limits keep the wide bracket in a windows search, as committed predictions do.
+    if neighbour = 1
+      let known = 0
+      let predictable = 1
+      if search < 2
+        if windows = 1
+          let predictable = 0
+        end
+      end
+      let crossed_last = 0
+      let crossed_before = 0
+      if predictable = 1
+        if task > 0
+          let earlier = task - 1
+          let slot = earlier*n_searches + search
+          let crossed_last = found_crossed[$&slot]
+          let step_last = found_step[$&slot]
+          let slew_last = task_slew_fs[$&earlier]
+        end
+        if task > 1
+          let earlier = task - 2
+          let slot = earlier*n_searches + search
+          let crossed_before = found_crossed[$&slot]
+          let step_before = found_step[$&slot]
+          let slew_before = task_slew_fs[$&earlier]
+        end
+      end
+      if crossed_last = 1
+        let known = 1
+        let pg = step_last
+        if crossed_before = 1
+          * extrapolate in whole femtoseconds and grid steps, one operation a line, so that Python repeats it exactly
+          let lift = (step_last - step_before)*(slew_now - slew_last)
+          let lift = lift/(slew_last - slew_before)
+          let pg = step_last + lift
+          let pg = floor(pg + 0.5)
+        end
+      else
+        if crossed_before = 1
+          let known = 1
+          let pg = step_before
+        end
+      end
+    end
     if known = 1
       let nb = 1
       let nk = 0

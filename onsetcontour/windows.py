@@ -1,5 +1,6 @@
 """Settled delay, 10% push-out limits, settling windows and contour rays"""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -142,7 +143,7 @@ class Prediction:
     ray, None where nothing is predicted. Only the brackets come from them; every point is simulated. reach is the
     first bracket's reach in grid steps: it runs from reach steps below the predicted step to reach - 1 above it, so
     a reach of n + 1 holds every crossing within n steps of the prediction. source says where the prediction came
-    from (the committed results or the solver)."""
+    from (the committed results, the solver, or the neighbouring slews of the same session)."""
     setup: float | None = None
     hold: float | None = None
     rays: tuple = ()
@@ -200,6 +201,7 @@ class Task:
     rays: tuple = ()
     origin: tuple | None = None
     predicted: Prediction | None = None
+    neighbour: bool = False
 
     @property
     def name(self):
@@ -217,7 +219,7 @@ class Task:
         return (f"{self.cell.split('__')[-1]}-{self.netlist.source}-{self.corner.name}-{self.pin}{sides}-{self.edge}-"
                 f"{self.clock_slew:g}-{data}" + ("" if self.windows else "-limits") + rays
                 + ("" if self.origin is None else "-common")
-                + ("" if self.predicted is None else "-predicted")
+                + ("-neighbour" if self.neighbour else "" if self.predicted is None else "-predicted")
                 + ("" if self.output_load is None else f"-load{self.output_load * 1e15:g}f"))
 
     def limit_prediction(self, side):
@@ -269,15 +271,16 @@ class Task:
 # Sessions of several tasks
 
 GROUP_FIELDS = ("cell", "pin", "data edge", "side state", "clock slew", "netlist", "corner", "header", "windows flag",
-                "rays", "origin given", "output load")
+                "rays", "origin given", "output load", "neighbour flag")
 PER_TASK = ("tc", "tdata", "lead_capture", "lead_return", "s_far", "s_low", "h_capture", "h_low", "h_high", "t_none",
-            "t_end", "t_save", "origin_s", "origin_h", "ray_span", "pred_s", "has_s", "pred_h", "has_h", "pred_reach")
+            "t_end", "t_save", "origin_s", "origin_h", "ray_span", "pred_s", "has_s", "pred_h", "has_h", "pred_reach",
+            "neighbour", "slew_fs")
 
 
 def group_key(task):
     """What the tasks of one session share: everything but the data slew, the origin's value and the predictions."""
     return (task.cell, task.pin, task.edge, task.state, task.clock_slew, task.netlist, task.corner, task.header,
-            task.windows, task.rays, task.origin is not None, task.output_load)
+            task.windows, task.rays, task.origin is not None, task.output_load, task.neighbour)
 
 
 def groups(tasks):
@@ -308,6 +311,8 @@ def deck(tasks, template="flop_search.sp", max_step=TRAN_MAX_STEP):
     name or its text) and max_step are given only to run an earlier search deck beside this one."""
     tasks = one_group(tasks)
     first = tasks[0]
+    if first.neighbour:
+        neighbour_session(tasks)
 
     # Check that the circuit, side sources and loop settings are the same for every task
     shared = [_shared_values(task, max_step) for task in tasks]
@@ -321,7 +326,7 @@ def deck(tasks, template="flop_search.sp", max_step=TRAN_MAX_STEP):
     columns |= {f"clock_{k}": [values["clock"][k] for values in settings] for k in range(1, corners)}
 
     # Lay the ray predictions out task by task, n_rays each
-    rays = [task.ray_prediction(at) for task in tasks for at in range(len(first.rays))]
+    rays = [None if task.neighbour else task.ray_prediction(at) for task in tasks for at in range(len(first.rays))]
     columns["ray_pred"] = [f"{0 if step is None else step}" for step in rays]
     columns["ray_known"] = [f"{0 if step is None else 1}" for step in rays]
 
@@ -396,9 +401,11 @@ def _task_values(task):
              "ray_span": RAY_REACH + 2 * shape.data_ramp}
     found = {name: spice.seconds(value) for name, value in times.items()}
     for side, name in ((0, "s"), (1, "h")):
-        step = task.limit_prediction(side)
+        step = None if task.neighbour else task.limit_prediction(side)
         found[f"pred_{name}"], found[f"has_{name}"] = f"{0 if step is None else step}", f"{0 if step is None else 1}"
-    found["pred_reach"] = f"{1 if task.predicted is None else task.predicted.reach}"
+    found["pred_reach"] = f"{task.reach}"
+    found["neighbour"] = f"{int(task.neighbour)}"
+    found["slew_fs"] = f"{slew_femtoseconds(task) if task.neighbour else 0}"
     found["clock"] = [spice.seconds(snap(time)) for time, _ in clock_points(shape, task.corner.vdd, cell.active)]
     found["clock_pwl"] = clock_pwl(shape, task.corner.vdd, cell.active)
     return found
@@ -777,6 +784,72 @@ def _rays(task, points, records, s_inf, h_inf, brackets):
     return found
 
 
+# Brackets from the neighbouring slews
+
+def slew_femtoseconds(task):
+    """The task's data slew in whole femtoseconds. The deck extrapolates in these integers, so that its sums and
+    quotients are exactly the ones Python makes here."""
+    return round(task.data_slew * task.header.time_scale / 1e-15)
+
+
+def neighbour_session(tasks):
+    """Refuse a neighbour session that the deck cannot extrapolate in, or whose tasks also carry brackets from
+    another source."""
+    for task in tasks:
+        if task.predicted is not None and task.predicted.source != "neighbour":
+            raise SpiceError(f"{task.name}: a task with neighbour brackets cannot also take {task.predicted.source} "
+                             "brackets")
+    for last, task in zip(tasks, tasks[1:]):
+        if slew_femtoseconds(last) == slew_femtoseconds(task):
+            raise SpiceError(f"{session_name(tasks)}: two tasks in a row at data slew {task.data_slew:g}, between which "
+                             "no neighbour bracket can be extrapolated")
+
+
+def neighbour_step(earlier, slew):
+    """The grid step predicted at slew (femtoseconds) from earlier, the (slew, step) of the tasks before in session
+    order, with step None where that task found no crossing. Only the last two count. Where both crossed, the step is
+    extrapolated linearly in slew and rounded half up, where one did it is that task's step, and otherwise None."""
+    (slew_before, before), (slew_last, last) = ([(None, None), (None, None)] + list(earlier))[-2:]
+    if last is None:
+        return before
+    if before is None:
+        return last
+    if slew_last == slew_before:
+        raise SpiceError(f"no neighbour bracket can be extrapolated between two tasks at {slew_last} fs")
+    lift = (last - before) * (slew - slew_last) / (slew_last - slew_before)
+    return math.floor(last + lift + 0.5)
+
+
+def neighbour_prediction(task, earlier):
+    """The prediction that the deck makes for a neighbour task from the judged results of the tasks before it in the
+    session. A windows search keeps its wide limit brackets, and the first task keeps every wide bracket."""
+    recent = list(earlier)[-2:]
+    slews = [slew_femtoseconds(result.task) for result in recent]
+
+    def predicted(values):
+        steps = [None if value is None else math.floor(value / LIMIT_RESOLUTION + 0.5) for value in values]
+        step = neighbour_step(zip(slews, steps), slew_femtoseconds(task))
+        return None if step is None else step * LIMIT_RESOLUTION
+
+    setup = None if task.windows else predicted([result.setup.limit for result in recent])
+    hold = None if task.windows else predicted([result.hold.limit for result in recent])
+    rays = tuple(predicted([result.rays[at].radius if result.rays[at].status == "crossing" else None for result in recent])
+                 for at in range(len(task.rays)))
+    return Prediction(setup, hold, rays, task.reach, "neighbour")
+
+
+def judge_session(tasks, text):
+    """The result of each task of a session. A neighbour task is judged under the prediction that the results before
+    it give, so that its brackets replay like any other and its result carries that prediction."""
+    tasks = one_group(tasks)
+    results = []
+    for task, part in zip(tasks, split(tasks, text)):
+        if task.neighbour:
+            task = dataclasses.replace(task, predicted=neighbour_prediction(task, results))
+        results.append(judge(task, part))
+    return results
+
+
 def split(tasks, text):
     """Each task's printed lines from a session of several, closed with @end as a session of its own would close them."""
     return spice.split_blocks(session_name(tasks), len(tasks), text)
@@ -804,7 +877,7 @@ def run_group(tasks, build=Path("build"), template="flop_search.sp", max_step=TR
     tasks = one_group(tasks)
     session = deck(tasks, template, max_step)
     text, cached = spice.run(session, Path(build) / "runs" / session.name, Path(build) / "cache")
-    results = [judge(task, part) for task, part in zip(tasks, split(tasks, text))]
+    results = judge_session(tasks, text)
     for result in results:
         result.cached, result.session = cached, session.name
     return Session(session.name, results, cached)

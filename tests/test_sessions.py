@@ -50,6 +50,7 @@ def variants():
         "rays": task(rays=windows.CONTOUR),
         "origin given": task(origin=(50e-12, -20e-12)),
         "output load": task(output_load=2e-15),
+        "neighbour flag": task(neighbour=True),
     }
 
 
