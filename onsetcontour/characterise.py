@@ -105,12 +105,15 @@ def prediction(committed, pin, edge, clock, data, state, rays):
     return windows.Prediction(setup, hold, tuple(radii))
 
 
-def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None, predict=None):
+def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None, predict=None, neighbour=False):
     """Every first-stage session of a job, the longest first. A search session runs every data slew of one pin,
     data edge, side state and clock slew that shares its windows and rays. A pin with one side state runs its rays
     in the same session. A pin with several runs them from the common origin: in the same session where the job's
     committed contour gives that origin (checked once the limits are found), and in a second session (common_rays)
-    where not."""
+    where not. With neighbour, each search task after the first of its session takes brackets predicted from the
+    crossings of the tasks before it."""
+    if neighbour and predict is not None:
+        raise ValueError("neighbour brackets and committed brackets exclude each other")
     corner = kits.corner(job.corner)
     cell = cellbook.cell(job.cell)
     header = read_header("sky130hd", job.corner, job.cell)
@@ -131,7 +134,7 @@ def plan(job, build, with_windows=True, rays=windows.CONTOUR, seeds=None, predic
         predicted = prediction(committed, item.pin, edge, clock, data, state, chosen)
         return windows.Task(job.cell, item.pin, edge, clock, data, corner, header, netlist, with_windows and kit_pair,
                             state=state, rays=chosen if len(item.states) == 1 or origin else (), origin=origin,
-                            predicted=predicted)
+                            predicted=predicted, neighbour=neighbour)
 
     searches = [task(item, state, edge, clock, data) for item in cell.constrained for state in item.states
                 for edge in EDGES for clock in index_1 for data in index_2]
@@ -264,17 +267,21 @@ def forecast_summary(forecasts):
 
 
 def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, workers=None, rays=windows.CONTOUR, seeds=None,
-                 committed=None, predict=None, solver=None):
+                 committed=None, predict=None, solver=None, neighbour=False):
     """Run the jobs and write their results, reports and Liberty under out. The limits of a run without windows are
     checked against the windows results under out, or where out holds none, under committed (the project's results).
     With predict, each bisection starts from a narrow bracket around the crossing committed under that folder. With
     solver, a results folder, each job whose solver agreement record there passes starts its bisections from the
-    solver's crossings."""
+    solver's crossings. With neighbour, each search after the first of a session starts from the crossings found at
+    the neighbouring data slews."""
+    if neighbour and (predict is not None or solver is not None):
+        raise ValueError("neighbour brackets (--neighbour-brackets) exclude committed brackets (--predict) and solver "
+                         "brackets (--solver-brackets)")
     started = time.time()
     name = run_name()
     if predict is not None and solver is not None:
         raise ValueError("brackets come either from committed crossings or from the solver, not both")
-    planned = [plan(job, build, with_windows, rays, seeds, predict) for job in jobs]
+    planned = [plan(job, build, with_windows, rays, seeds, predict, neighbour) for job in jobs]
     forecasts = []
     if solver is not None:
         extended, forecasts = solver_brackets(jobs, planned, solver, build, workers)
@@ -319,7 +326,7 @@ def characterise(jobs, out=Path("."), build=Path("build"), with_windows=True, wo
         written.append(write_liberty(job, Path(out) / "results", Path(out) / "liberty", name))
         every.append(searches + common)
     print(f"characterise: {len(sessions)} + {sum(map(len, later))} sessions in {time.time() - started:.0f} s", flush=True)
-    if predict is not None or solver is not None:
+    if predict is not None or solver is not None or neighbour:
         print(f"characterise: {bracket_summary([result for results in every for result in results])}", flush=True)
     if solver is not None:
         print(f"characterise: {forecast_summary(forecasts)}", flush=True)

@@ -61,6 +61,10 @@ def main(argv=None):
                      help="start each bisection of a cell whose solver agreement record (results/NETLIST/CORNER/CELL.solver.csv) "
                           "passes from a bracket around the solver's crossing, as wide as the measured crossing error; "
                           "ngspice runs both ends and every point, so the points equal those of a run without it")
+    run.add_argument("--neighbour-brackets", action="store_true",
+                     help="start each bisection after the first of a session from a bracket at the crossing predicted from "
+                          "the one or two data slews searched before it; ngspice runs both ends and every point, so the "
+                          "points equal those of a run without it. Excludes --predict and --solver-brackets")
     run.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: one per core)")
     extract = commands.add_parser("extract", help="extract cells from the kit's layouts with Magic, C only")
     extract.add_argument("--cell", action="append", help=f"cell name, full or short (repeatable); default: {', '.join(EXTRACTED)}")
@@ -282,7 +286,8 @@ def _characterise(arguments, root, build):
     print(f"onsetcontour: writing liberty/, results/ and reports/ under {out}"
           + (", over the committed files" if arguments.in_place else ""), flush=True)
     written = characterise(jobs, out, build, with_windows, arguments.workers, rays, arguments.origins, committed=root / "results",
-                           predict=arguments.predict, solver=root / "results" if arguments.solver_brackets else None)
+                           predict=arguments.predict, solver=root / "results" if arguments.solver_brackets else None,
+                           neighbour=arguments.neighbour_brackets)
     print(f"onsetcontour: wrote {len(written)} Liberty files under {out / 'liberty'}", flush=True)
     return 0
 
