@@ -92,6 +92,8 @@ Limits and ray crossings are bisected on a fixed grid of 0.25 ps. s∞ and h∞ 
 
 With `--predict FOLDER`, each ray and each limit search of a task without windows starts from a narrow bracket at the crossing committed under FOLDER (s∞ and h∞ from CELL.limits.csv, the rays from CELL.contour.csv): the committed passing grid point and the grid point one step below it, which lie on either side of the crossing where it has not moved. Both ends are simulated, so a crossing that has not moved costs two transients and its bisection is then closed. Where both ends fail, the upper end moves out to 1, 3, 7 and then 15 steps above the prediction, and where both pass, the lower end moves down to 2, 4, 8 and then 16 steps below it (on a ray, never below r0). Each wrong bracket is counted as a miss, and a passing predicted lower end is a miss, never an error. A bracket that still misses after four doublings falls back to the wide bracket, whose search may end in "no crossing" as it would without a prediction. No value is taken from a prediction, so every written point is a simulated passing end whose failing neighbour lies one grid step below it. Python replays every predicted bracket from its points and holds the deck's closing `@bracket` line to the replay. A search with windows keeps the wide bracket for its limits, because its last-capture search needs the far points that the wide bracket simulates. The CI rebuild runs with `--predict results`.
 
+With `--neighbour-brackets`, a search session predicts its brackets from the crossings it has already found. Its tasks run from the longest data slew down, and the first of them searches from the wide bracket. The second task's s∞, h∞ and ray radii are predicted at the grid steps that the first task found. Each later task extrapolates linearly in data slew from the two tasks before it. With p1 and p2 the steps found at data slews t1 and t2, the step predicted at the task's own slew t3 is p = p2 + (p2 − p1)(t3 − t2)/(t2 − t1), rounded to floor(p + 0.5). Slews are taken in whole femtoseconds, so that the deck and Python compute exactly the same value. A ray whose neighbour ended without a crossing is predicted from the other neighbour where that one crossed, and otherwise searched from the wide bracket. The first reach, the four doublings and the fall-back are those of every predicted bracket, and a search with windows keeps the wide bracket for its limits. The deck computes each prediction itself, and Python computes it again from the results it has already judged, so every `@bracket` line is held to the rule. The option cannot be combined with `--predict` or `--solver-brackets`.
+
 A pin with several side states runs its rays in a second session per state and clock slew, from the common origin (the larger s∞ and the larger h∞ over the states). The outermost crossing of each ray among the states passes in all of them. A state whose lower end already passes there lies inside the others and is recorded as "below".
 
 `onsetcontour least-setup` bisects the setup at fixed holds with the same deck and pass rule. Each hold is a ray along the setup axis from (s∞, H). Over several side states it takes the largest of the states' least setups. At the equal-slack hold of dfxtp_1 (rising data, 0.01/0.01 ns, H = −9.54 ps) it gave 64.25 ps against S_eq = 64.46 ps (tests/test_contour_figures.py at 81038db), within the 0.25 ps resolution of both searches, which lie on grids of their own (setup along the axis, radius along 45°).

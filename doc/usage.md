@@ -15,6 +15,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `--sample` | the fixed sample that the committed files hold and CI rebuilds: the plain dfxtp_1, dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 and the extracted dfxtp_1 at tt_025C_1v80, a named list that later cells and corners do not join. With windows and every ray, several hours on 2 cores |
 | `--origins DIR` | takes the common origin of each pin with several side states from the contour files under DIR (results for the committed ones), so that its rays run in the first session. The origin is checked against the limits found |
 | `--predict DIR` | starts each bisection from a narrow bracket around the crossing committed under DIR (results for the committed ones), as [the method](method.md#grid-bisection-and-predicted-brackets) describes. A missing or garbled limits or contour file stops the run and names the file |
+| `--neighbour-brackets` | starts each bisection after the first task of a search session from a narrow bracket at the crossing predicted from the data slews searched before it, as [the method](method.md#grid-bisection-and-predicted-brackets) describes. It cannot be combined with `--predict` or `--solver-brackets` |
 | `--workers N` | parallel ngspice sessions (default one per core) |
 | `--out DIR` | writes liberty/, results/ and reports/ under DIR (default build/characterised/) |
 | `--in-place` | writes over the project's committed liberty/, results/ and reports/. Without it, an `--out` that names the project's root is refused |
