@@ -14,6 +14,7 @@ from .cells import cell as cell_named
 from .cells import resolve
 from .header import read_header
 from .solver import batch
+from .solver import brackets
 from .solver.brackets import benchmark as bracket_benchmark
 from .spice import child_cpu
 
@@ -407,9 +408,23 @@ def main(argv=None):
                              "solver_benchmark.md or solver_brackets_benchmark.md")
     parser.add_argument("--brackets", action="store_true",
                         help="the fixed subset by ngspice alone and with solver brackets, side by side")
+    parser.add_argument("--sources", action="store_true",
+                        help="ngspice alone, solver brackets and neighbouring-slew brackets side by side at --corner "
+                             "(default ss_n40C_1v60), on --workers (default 2); report "
+                             "reports/NETLIST/CORNER/bracket_sources_benchmark.md")
+    parser.add_argument("--corner", default=None, help="with --sources: the corner (default ss_n40C_1v60)")
     arguments = parser.parse_args(argv)
     project.enter()
     root = project.root()
+    if arguments.sources:
+        corner = arguments.corner or brackets.COLD
+        kit.corner(corner)
+        report = arguments.report or root / "reports" / arguments.netlist / corner / "bracket_sources_benchmark.md"
+        return brackets.sources_benchmark(arguments.netlist, corner, root / "results",
+                                          build=root / "build" / "benchmark" / f"sources-{arguments.netlist}",
+                                          report=report, workers=arguments.workers or 2)
+    if arguments.corner is not None:
+        raise ValueError("--corner goes with --sources only")
     if arguments.brackets:
         report = arguments.report or root / "reports" / arguments.netlist / CORNER / "solver_brackets_benchmark.md"
         return bracket_benchmark(arguments.netlist, root / "results", build=root / "build" / "benchmark", report=report)

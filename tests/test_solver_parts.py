@@ -180,30 +180,6 @@ def test_ngspice_delays_refuse_garbled_and_missing_lines(monkeypatch):
         agreement.ngspice_delays(task, "setup", [4e-11], None)
 
 
-def fake_solve(limit):
-    """A solver whose points pass from limit on."""
-    def solve(task, points, devices):
-        outcomes = [type("Outcome", (), {"skew": skew, "passes": skew >= limit - 1e-18})() for _, skew in points]
-        return type("Batch", (), {"outcomes": outcomes, "members": len(points) + 1, "steps": 0})()
-    return solve
-
-
-@pytest.mark.parametrize("offset", [-3.1e-12, -0.25e-12, 0.0, 1.75e-12, 7.5e-12])
-def test_solver_limit_finds_a_known_crossing(monkeypatch, offset):
-    committed = 36e-12
-    truth = committed + offset
-    monkeypatch.setattr(agreement.batch, "solve", fake_solve(truth))
-    found, problem, _ = agreement.solver_limit(None, "setup", committed, None)
-    assert not problem
-    assert found - truth == pytest.approx(0.0, abs=0.25e-12) and found >= truth - 1e-18
-
-
-def test_solver_limit_beyond_the_reach_is_a_problem(monkeypatch):
-    monkeypatch.setattr(agreement.batch, "solve", fake_solve(36e-12 + 9e-12))
-    found, problem, _ = agreement.solver_limit(None, "setup", 36e-12, None)
-    assert math.isnan(found) and "beyond" in problem
-
-
 # Stimulus and measures of a batch
 
 def shape_of(**changes):

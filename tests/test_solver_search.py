@@ -15,28 +15,80 @@ from onsetcontour.windows import LIMIT_RESOLUTION as STEP
 PS = 1e-12
 
 
-def finish(found, crossing):
-    search.run_rounds([found], lambda asked: [skew >= crossing - 1e-18 for _, skew in asked])
-    return found
+D_INF = 170 * PS
+LIMIT = 1.1 * D_INF
 
 
-@pytest.mark.parametrize("crossing", [35.5 * PS, -1016.5 * PS, 2016.5 * PS, 0.0, 36.1 * PS])
-def test_the_solver_search_closes_on_the_least_passing_grid_step(crossing):
-    found = finish(search.Search("setup", -1016.75 * PS, 2016.75 * PS), crossing)
+def pushed(crossing, pole_gap=6 * PS):
+    """A cell whose push-out past D_INF is 1 / (skew - pole) scaled so that it reaches the limit at crossing, and
+    which never captures at or below the pole."""
+    pole = crossing - pole_gap
+    scale = (LIMIT - D_INF) * pole_gap
+
+    def verdict(skew):
+        if skew <= pole:
+            return False, None
+        delay = D_INF + scale / (skew - pole)
+        return delay <= LIMIT, delay
+
+    return verdict
+
+
+def finish(found, cell):
+    asked = []
+
+    def simulate(points):
+        asked.extend(points)
+        return [cell(skew) for _, skew in points]
+
+    search.run_rounds([found], simulate, D_INF, LIMIT)
+    return found, len(asked)
+
+
+def least_passing_step(cell, low, high):
+    """The grid answer by testing every step of the bracket, as a search of the whole grid would give it."""
+    for step in range(math.floor(low / STEP) + 1, math.floor(high / STEP + 0.5) + 1):
+        if cell(step * STEP)[0]:
+            return step * STEP
+    return None
+
+
+FIRST_ROUND = sorted(skew for skew in {rung * sign * search.LADDER_UNIT for rung in search.LADDER for sign in (1, -1)}
+                     if -1016.75 * PS < skew < 2016.75 * PS)
+
+
+@pytest.mark.parametrize("crossing", [35.4 * PS, -1016.25 * PS, 2016.5 * PS, 0.1 * PS, 36.1 * PS,
+                                      # just past each end of the first round inside the bracket
+                                      FIRST_ROUND[0] + 0.1 * PS, FIRST_ROUND[0] - 0.1 * PS,
+                                      FIRST_ROUND[-1] + 0.1 * PS, FIRST_ROUND[-1] - 0.1 * PS])
+def test_the_solver_search_gives_the_grid_answer(crossing):
+    cell = pushed(crossing)
+    found, asked = finish(search.Search("setup", -1016.75 * PS, 2016.75 * PS), cell)
     assert not found.problem
-    assert found.found == pytest.approx(math.ceil(crossing / STEP - 1e-9) * STEP, abs=1e-18)
+    assert found.found == pytest.approx(least_passing_step(cell, -1016.75 * PS, 2016.75 * PS), abs=1e-18)
+    assert asked <= 60, f"{asked} solver transients for one crossing"
+
+
+def test_a_cell_without_push_out_still_closes_by_splitting():
+    def sharp(skew):
+        return skew >= 36.1 * PS, D_INF if skew >= 36.1 * PS else None
+
+    found, asked = finish(search.Search("setup", -1016.75 * PS, 2016.75 * PS), sharp)
+    assert found.found == pytest.approx(36.25 * PS, abs=1e-18) and asked <= 120
 
 
 @pytest.mark.parametrize("crossing, message", [(-2000 * PS, "passes at the lower end"), (3000 * PS, "fails at the upper end")])
 def test_a_solver_bracket_that_misses_is_a_problem_not_a_point(crossing, message):
-    found = finish(search.Search("setup", -1016.75 * PS, 2016.75 * PS), crossing)
+    found, _ = finish(search.Search("setup", -1016.75 * PS, 2016.75 * PS), pushed(crossing))
     assert message in found.problem and found.found is None
 
 
 def test_a_ray_doubles_its_upper_end_as_the_deck_does():
-    found = finish(search.Search("ray", 3.1 * PS, 403.25 * PS, span=400 * PS, floor=3.1 * PS), 700 * PS)
+    found, _ = finish(search.Search("ray", 3.1 * PS, 403.25 * PS, span=400 * PS, floor=3.1 * PS, centre=3.1 * PS),
+                      pushed(699.9 * PS))
     assert found.doublings == 1 and found.found == pytest.approx(700 * PS, abs=1e-18)
-    lost = finish(search.Search("ray", 3.1 * PS, 403.25 * PS, span=400 * PS, floor=3.1 * PS), 1e-8)
+    lost, _ = finish(search.Search("ray", 3.1 * PS, 403.25 * PS, span=400 * PS, floor=3.1 * PS, centre=3.1 * PS),
+                     pushed(1e-8))
     assert "fails at the upper end" in lost.problem and lost.doublings == 4
 
 
@@ -44,9 +96,36 @@ def test_a_ray_doubles_its_upper_end_as_the_deck_does():
 def test_verdicts_out_of_order_keep_the_least_passing_step(order):
     found = search.Search("setup", 0.0, 10 * PS, low_passes=False, high_passes=True)
     first, second = order
-    found.take({2.5 * PS: first, 5.0 * PS: second})
+    found.take({2.5 * PS: (first, None), 5.0 * PS: (second, None)})
     passing = [skew for skew, passes in ((2.5 * PS, first), (5.0 * PS, second)) if passes]
     assert found.high == min(passing)
+
+
+@pytest.mark.parametrize("given", [((40 * PS, True, 180 * PS), (44 * PS, True, 176 * PS)),
+                                   ((44 * PS, True, 176 * PS), (40 * PS, True, 180 * PS))])
+def test_the_estimate_reads_the_two_least_passing_points_in_either_order(given):
+    found = search.Search("setup", 20 * PS, 60 * PS, low_passes=False, high_passes=True)
+    found.take({skew: (passes, delay) for skew, passes, delay in given})
+    # 1 / (d - d_inf) is 1 / 10 and 1 / 6 per ps at 40 and 44 ps, so the limit's 1 / 17 lies near 37.53 ps
+    expected = 40 + (1 / 17 - 1 / 10) * 4 / (1 / 6 - 1 / 10)
+    assert 37.5 < expected < 37.55
+    assert found.estimate(D_INF, LIMIT) == math.ceil(expected / 0.25 - 1e-6)
+
+
+def test_a_late_failing_point_takes_part_in_the_estimate():
+    found = search.Search("setup", 20 * PS, 60 * PS, low_passes=False, high_passes=True)
+    found.take({36 * PS: (False, 190 * PS), 40 * PS: (True, 180 * PS), 44 * PS: (True, 176 * PS)})
+    # Between 36 ps (1 / 20) and 40 ps (1 / 10) the limit's 1 / 17 lies at 36 + 4 * (1/17 - 1/20) / (1/10 - 1/20)
+    expected = 36 + 4 * (1 / 17 - 1 / 20) / (1 / 10 - 1 / 20)
+    assert found.estimate(D_INF, LIMIT) == math.ceil(expected / 0.25 - 1e-6)
+
+
+def test_no_estimate_without_push_out():
+    found = search.Search("setup", 20 * PS, 60 * PS, low_passes=False, high_passes=True)
+    found.take({40 * PS: (True, D_INF), 44 * PS: (True, D_INF)})
+    assert found.estimate(D_INF, LIMIT) is None
+    found.take({41 * PS: (True, None)})
+    assert found.estimate(D_INF, LIMIT) is None
 
 
 JOB = characterise.Job("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain")

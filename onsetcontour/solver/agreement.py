@@ -13,7 +13,7 @@ from ..devices import sweep as device_sweep
 from ..netlist import read_netlist
 from ..records import record_path, write_record
 from ..spice import SENTINEL, SpiceError
-from . import batch, transient
+from . import batch, search, transient
 from . import circuit as circuits
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -28,11 +28,6 @@ SKEW_MATCH = 1e-18
 SIDES = ("setup", "hold")
 LIMITS = {"setup": "s_inf_ps", "hold": "h_inf_ps"}
 EDGES = {"setup": "setup_window_ps", "hold": "hold_window_ps"}
-# The solver's own limit: a coarse pass over +-COARSE_REACH in COARSE_STEP, then the interval that crosses in
-# FINE_STEP
-COARSE_STEP = 2e-12
-COARSE_REACH = 8e-12
-FINE_STEP = 0.25e-12
 
 
 @dataclass
@@ -126,27 +121,6 @@ def ngspice_delays(task, side, skews, build):
 
 # Solver side
 
-def solver_limit(task, side, limit, devices):
-    """The solver's 10% limit near the committed one, to FINE_STEP, or a problem."""
-    coarse = [limit + COARSE_STEP * at for at in range(-round(COARSE_REACH / COARSE_STEP), round(COARSE_REACH / COARSE_STEP) + 1)]
-    found = batch.solve(task, [(side, skew) for skew in coarse], devices)
-    passes = [outcome.passes for outcome in found.outcomes]
-    if all(passes) or not any(passes):
-        return math.nan, f"the solver's limit lies beyond {COARSE_REACH * 1e12:.0f} ps of ngspice's", found
-    last_fail = max(at for at, value in enumerate(passes) if not value)
-    first_pass = min(at for at, value in enumerate(passes) if value)
-    if first_pass < last_fail:
-        return math.nan, "the solver's verdicts are not monotone in skew", found
-    low = coarse[last_fail]
-    fine = [low + FINE_STEP * at for at in range(1, round(COARSE_STEP / FINE_STEP))]
-    refined = batch.solve(task, [(side, skew) for skew in fine], devices)
-    passing = [outcome.skew for outcome in refined.outcomes if outcome.passes]
-    failing = [outcome.skew for outcome in refined.outcomes if not outcome.passes]
-    if passing and failing and max(failing) > min(passing):
-        return math.nan, "the solver's verdicts are not monotone in skew", found
-    return (min(passing) if passing else coarse[first_pass]), "", found
-
-
 def run_edge(task, row, build):
     """Every agreement point and both solver limits of one data edge."""
     devices = Path(build) / "devices"
@@ -176,15 +150,15 @@ def run_edge(task, row, build):
     points.insert(0, Point(task.edge, "settled", far, ngspice=settled["setup"], solver=solved.d_inf))
     if abs(settled["setup"] - settled["hold"]) > SKEW_MATCH * 1e3:
         points[0].problems.append("the two ngspice sessions differ on the settled delay")
-    work = [solved]
-    for side in SIDES:
-        limit = sides[side][0]
-        found, problem, searched = solver_limit(task, side, limit, devices)
-        work.append(searched)
-        crossings.append(Crossing(task.edge, side, limit, found, problem))
+
+    # The solver's own limits, by the search that places the contour search's brackets
+    judge = search.Judge(task, devices)
+    for side, found in zip(SIDES, search.find_limits(judge)):
+        value = math.nan if found.found is None else found.found
+        crossings.append(Crossing(task.edge, side, sides[side][0], value, found.problem))
     seconds = time.time() - started
-    return Edge(task.name, task.edge, points, crossings, sum(item.members for item in work), seconds,
-                sum(item.steps for item in work))
+    return Edge(task.name, task.edge, points, crossings, solved.members + judge.members, seconds,
+                solved.steps + judge.steps)
 
 
 @dataclass
@@ -364,8 +338,8 @@ def write_report(path, cell, corner, source, netlist, results_path, edges, name,
         lines.append(f"| {point.side} | {_ps(point.ngspice)} | {_ps(point.solver)} | {_ps(point.error)} | "
                      f"{_ps(point.bound)} | {point.verdict} |")
     lines += ["", "## Crossing error", "",
-              f"The solver's own 10% limit, found on a {COARSE_STEP * 1e12:g} ps pass over {COARSE_REACH * 1e12:g} ps "
-              f"either side of ngspice's and then in {FINE_STEP * 1e12:g} ps steps, less ngspice's "
+              "The solver's own 10% limit, found on the 0.25 ps grid over the wide bracket by the search that places "
+              "the contour search's brackets, less ngspice's "
               f"{'limit from the windows search' if searched else 'committed limit'}. "
               "This figure is reported and not bounded.", "",
               "| data edge | side | ngspice limit (ps) | solver limit (ps) | crossing error (ps) |", "|---|---|---|---|---|"]

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import characterise, project, records, spice, windows
+from .. import characterise, project, records, slews, spice, windows
 from ..devices import sweep as device_sweep
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -125,11 +125,11 @@ class Run:
         return [bracket for _, bracket in self.crossings if bracket is not None]
 
 
-def run_fixed(source, build, workers=None, solver=None, label="brackets"):
+def run_fixed(source, build, workers=None, solver=None, label="brackets", corner=CORNER):
     """Run the fixed subset, with the solver's brackets where solver names the results folder of the agreement
-    record, and ngspice alone where it is None. ngspice's CPU seconds are those of its processes while the sessions
-    run, so the benchmark runs them one at a time (workers 1)."""
-    job, planned = fixed_plan(source, build)
+    record, and ngspice alone where it is None. ngspice's CPU seconds are those of its processes and of the workers
+    that judge them while the sessions run, the solver's those of the processes that forecast."""
+    job, planned = fixed_plan(source, build, corner=corner)
     forecasts = []
     if solver is not None:
         # Tables swept here are not the forecasts' work
@@ -260,3 +260,104 @@ def _as_committed(results):
                 task.pin, task.edge, task.state.label, task.clock_slew, task.data_slew, crossing.ray.angle, None,
                 crossing.origin, crossing.status, crossing.radius if placed else None, None, None)
     return limits, contour
+
+
+# Bracket sources at a corner without committed results
+
+COLD = "ss_n40C_1v60"
+
+
+def kit_pair_sessions(job, build, neighbour):
+    """The search sessions of the kit's own 3 x 3 slew pairs of a job, s_inf, h_inf and the seven rays of each data
+    edge without the windows, with neighbouring-slew brackets where neighbour is set."""
+    header, netlist, sessions = characterise.plan(job, Path(build), with_windows=False, rays=windows.CONTOUR,
+                                                  neighbour=neighbour)
+    tasks = [task for function, arguments in sessions if function is windows.run_group for task in arguments[0]
+             if slews.is_kit_pair(header, task.clock_slew, task.data_slew)]
+    if any(task.several_states for task in tasks):
+        raise ValueError(f"{job.cell}: a pin with several side states needs a second stage, which this benchmark "
+                         "does not run")
+    return [(windows.run_group, (group, Path(build))) for group in characterise.longest_first(windows.groups(tasks))]
+
+
+def run_pairs(job, build, workers, neighbour, label):
+    sessions = kit_pair_sessions(job, build, neighbour)
+    before, started = spice.child_cpu(), time.time()
+    found = characterise.run_sessions(sessions, build, workers, label)
+    results = [result for session in found for result in session.results]
+    return Run(label, results, [], spice.child_cpu() - before, 0.0, time.time() - started)
+
+
+def same_points(run, reference):
+    """Whether a run found exactly the points of the reference run at the same tasks."""
+    return all(row.passed and (row.difference == 0 or (row.found is None and row.committed is None))
+               for row in compare(run.results, *_as_committed(reference.results)))
+
+
+def sources_benchmark(source="plain", corner=COLD, results=Path("results"), build=Path("build/benchmark"),
+                      report=None, workers=2):
+    """ngspice alone, solver brackets and neighbouring-slew brackets side by side at a corner, each mode from an
+    empty cache: the solver on the fixed subset against ngspice alone there, and the neighbouring slews on the
+    kit's nine pairs against ngspice alone there. Returns 1 where any mode found other points than ngspice alone."""
+    name = characterise.run_name("benchmark sources")
+    job = characterise.Job(CELL, corner, source)
+    record, reason = records.solver_record(job, results)
+    _, planned = fixed_plan(source, build, corner=corner)
+    device_sweep.device_tables(planned[1], planned[2][0][1][0][0].corner, Path(build), workers)
+
+    def fresh():
+        shutil.rmtree(Path(build) / "cache", ignore_errors=True)
+
+    fresh()
+    alone, _ = run_fixed(source, build, workers, solver=None, label="ngspice alone, fixed subset", corner=corner)
+    fresh()
+    solved, _ = run_fixed(source, build, workers, solver=results, label="solver brackets, fixed subset", corner=corner)
+    fresh()
+    wide = run_pairs(job, build, workers, False, "ngspice alone, nine kit pairs")
+    fresh()
+    near = run_pairs(job, build, workers, True, "neighbouring slews, nine kit pairs")
+    same = {solved.label: same_points(solved, alone), near.label: same_points(near, wide)}
+    text = sources_report(job, name, record, reason, workers, (alone, solved, wide, near), same)
+    if report is not None:
+        project.write_report(Path(report), text, same=lambda body: body)
+    print(text, flush=True)
+    return 0 if all(same.values()) else 1
+
+
+def sources_report(job, name, record, reason, workers, runs, same):
+    alone, solved, wide, near = runs
+    lines = [f"# Bracket sources at {job.corner}, {job.cell}, {job.source} netlist", "",
+             f"Made by {name}, on {workers} workers, each mode from an empty cache.", "",
+             "Each mode searches s∞, h∞ and the seven rays of both data edges without the windows. The solver's "
+             f"brackets are held to ngspice alone on the fixed subset (clock and data slew {PAIR[0]:g}/{PAIR[1]:g} ns), "
+             "and the brackets from the neighbouring slew of each session to ngspice alone on the kit's nine pairs. "
+             "ngspice CPU seconds are those of its processes and of the workers that judge them, model loads "
+             "included, and the solver's those of the processes that forecast.", "",
+             ("The solver's reach comes from " + project.shown(record.path) + f" (crossing error "
+              f"{_ps(record.crossing_error)} ps, a first reach of {record.reach} grid steps)." if not reason else
+              f"The solver gave no brackets here: {reason}."), "",
+             "| mode | bisections | ngspice transients | a bisection | ngspice CPU (s) | solver CPU (s) | CPU s a bisection | "
+             "bracket misses | fell back | same points as ngspice alone |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for run in runs:
+        per_bisection, _, per_cpu = run.per_crossing()
+        brackets = run.brackets
+        misses = f"{sum(bracket.missed for bracket in brackets)} of {len(brackets)}" if brackets else "n/a"
+        falls = str(sum(bracket.fell_back for bracket in brackets)) if brackets else "n/a"
+        agreed = "reference" if run.label not in same else ("yes" if same[run.label] else "no")
+        lines.append(f"| {run.label} | {len(run.crossings)} | {run.transients} | {per_bisection:.2f} | "
+                     f"{run.ngspice_cpu:.1f} | {run.solver_cpu:.1f} | {per_cpu:.2f} | {misses} | {falls} | {agreed} |")
+    forecasts = solved.forecasts
+    crossings = sum(forecast.crossings for forecast in forecasts)
+    if crossings:
+        lines += ["", f"The solver's own search ran {sum(f.members for f in forecasts) / crossings:.1f} solver transients, "
+                  f"{sum(f.steps for f in forecasts) / crossings:.0f} steps and "
+                  f"{sum(f.cpu for f in forecasts) / crossings:.2f} CPU s a crossing it predicted "
+                  f"({crossings} crossings in {len(forecasts)} tasks)."]
+    transients, cpu = solved.per_crossing()[0], solved.per_crossing()[2] / alone.per_crossing()[2]
+    near_cpu = near.per_crossing()[2] / wide.per_crossing()[2]
+    lines += ["", f"With solver brackets ngspice ran {transients:.2f} transients a bisection against the goal of at most 3, "
+              f"and a bisection cost {cpu:.2f} times the CPU of one by ngspice alone against the goal of at most 0.5. "
+              f"With neighbouring-slew brackets a bisection cost {near_cpu:.2f} times the CPU of one by ngspice alone.",
+              f"The cheaper source here is {'the solver' if cpu <= near_cpu else 'the neighbouring slew'}"
+              + (", and both cost more than ngspice alone." if min(cpu, near_cpu) > 1 else "."), ""]
+    return "\n".join(lines)

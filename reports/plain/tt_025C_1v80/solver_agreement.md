@@ -1,6 +1,6 @@
 # Solver agreement, sky130_fd_sc_hd__dfxtp_1, plain netlist, tt_025C_1v80
 
-Made by onsetcontour check solver at 8cdc18c with local changes, ngspice 45, 8 cores, 2026-12-24 14:28 UTC.
+Made by onsetcontour check solver at 90667fa with local changes, ngspice 45, 2 cores, 2026-12-25 01:22 UTC.
 
 The solver's clock-to-Q at clock slew 0.01 ns and data slew 0.01 ns against ngspice's, at 6 setup and 6 hold skews between the committed 10% limit and the window's edge in results/plain/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.csv, each an odd multiple of 0.125 ps from the limit, and at the settled point. The bound is 5% of ngspice's delay or 2 ps, whichever is larger. The netlist is sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f).
 
@@ -44,7 +44,7 @@ The inverter of decks/solver_inverter.sp (the devices of dfxtp_1's output stage)
 
 ## Crossing error
 
-The solver's own 10% limit, found on a 2 ps pass over 8 ps either side of ngspice's and then in 0.25 ps steps, less ngspice's committed limit. This figure is reported and not bounded.
+The solver's own 10% limit, found on the 0.25 ps grid over the wide bracket by the search that places the contour search's brackets, less ngspice's committed limit. This figure is reported and not bounded.
 
 | data edge | side | ngspice limit (ps) | solver limit (ps) | crossing error (ps) |
 |---|---|---|---|---|
@@ -57,5 +57,5 @@ The solver's own 10% limit, found on a 2 ps pass over 8 ps either side of ngspic
 
 | data edge | solver transients | solver steps | solver time |
 |---|---|---|---|
-| rise | 33 | 8429 | 31 s |
-| fall | 33 | 8354 | 31 s |
+| rise | 75 | 10354 | 11 s |
+| fall | 80 | 10521 | 12 s |
