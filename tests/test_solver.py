@@ -159,3 +159,79 @@ def test_charges_follow_the_capacitance_matrix(tmp_path):
     found = charge_grid(table)
     assert found.shape == table.coupling_grid.values.shape[:3] + (4,)
     assert np.abs(found).max() == 0.0
+
+
+# Shared runs and members that end once their verdict is known
+
+from onsetcontour.solver import batch  # noqa: E402
+
+
+def test_members_started_from_a_shared_run_match_the_hand_solution(table):
+    """Members whose ramps start at 40 ps and 90 ps begin where a shared run of the level input parts from them,
+    and each still follows its hand solution; a second batch carries the same shared run on."""
+    heads = batch.Heads()
+    heads.add([Source("in", np.zeros((1, 1)), np.zeros((1, 1)))])
+    for starts in ((40e-12, 90e-12), (120e-12, 60e-12)):
+        source = Source("in", np.array([[0.0, start, start + RAMP] for start in starts]),
+                        np.array([[0.0, 0.0, SWING]] * 2))
+        times, outputs, _, _ = batch.run_circuit(rc_circuit(table, source), 2, 300e-12, heads)
+        for member, start in enumerate(starts):
+            assert times[member][0] == 0.0 and np.all(np.diff(times[member]) > 0)
+            errors = [abs(value - rc_by_hand(moment, start=start)) for moment, value in zip(times[member], outputs[member])]
+            assert max(errors) <= 2e-3
+    assert len(heads.runs) == 1 and heads.runs[0].states[-1][0] == pytest.approx(120e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("member, expected", [(([0.0, 50e-12, 70e-12], [0.0, 0.0, 1.8]), 50e-12),
+                                              (([0.0, 80e-12], [0.0, 0.0]), math.inf),
+                                              (([0.0, 30e-12, 50e-12], [0.0, 0.9, 0.9]), 0.0)])
+def test_a_member_parts_from_a_shared_run_at_its_first_own_corner(member, expected):
+    shared = [Source("in", np.zeros((1, 1)), np.zeros((1, 1)))]
+    found = batch.departures(shared, [Source("in", np.array([member[0]]), np.array([member[1]]))])
+    assert found[0] == expected
+
+
+class Output:
+    """What a Watch reads of a task: the output's sense and its thresholds."""
+
+    def __init__(self, rising=True):
+        self.outcome = "rise" if rising else "fall"
+        level = (lambda share: share * 1.8) if rising else (lambda share: (1 - share) * 1.8)
+        self.thresholds = {"out": 0.9, "settle": level(0.95), "band": level(0.9)}
+
+
+def watch_of(rising=True, limit=100e-12):
+    from onsetcontour.windows import Geometry
+    shape = Geometry(*([0.0] * 2), 5e-12, *([0.0] * 12))
+    return batch.Watch(Output(rising), shape, [1e-9], [1.05e-9], limit)
+
+
+def feed(watch, points):
+    """Give the watch (time, volts) points one at a time; the time at which it ends the member, or None."""
+    for moment, value in points:
+        if watch.update(np.array([0]), np.array([moment]), np.array([value]))[0]:
+            return moment
+    return None
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_member_that_never_switches_ends_just_past_the_late_limit(rising):
+    stay = 0.0 if rising else 1.8
+    late = 1e-9 + batch.LATE * 100e-12
+    assert feed(watch_of(rising), [(0.5e-9, stay), (late - 1e-13, stay)]) is None
+    assert feed(watch_of(rising), [(0.5e-9, stay), (late + 1e-13, stay)]) == late + 1e-13
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_member_that_switches_past_the_limit_ends_at_once(rising):
+    old, new = (0.0, 1.8) if rising else (1.8, 0.0)
+    # The crossing is interpolated: halfway between 1.09 ns and 1.11 ns, just past the 100 ps limit
+    assert feed(watch_of(rising), [(1.0e-9, old), (1.09e-9, old), (1.111e-9, new)]) == 1.111e-9
+    assert feed(watch_of(rising), [(1.0e-9, old), (1.09e-9, old), (1.109e-9, new)]) is None
+
+
+def test_a_settled_member_ends_a_span_after_its_last_corner():
+    points = [(1.0e-9, 0.0), (1.02e-9, 0.0), (1.04e-9, 1.8)]
+    end = 1.05e-9 + batch.SETTLED_SPAN
+    assert feed(watch_of(), points + [(end - 1e-13, 1.8)]) is None
+    assert feed(watch_of(), points + [(end, 1.8)]) == end

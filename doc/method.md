@@ -144,12 +144,16 @@ The six plain cells at one corner hold ten distinct devices, so ten table files.
 
 ## Transient solver
 
-The solver (onsetcontour/solver/) simulates a cell from its device tables alone, to bracket the contour search later. It never reports a number of its own: ngspice confirms every point that the product writes, and the solver's brackets are not used by the search yet (signoff/pending).
+The solver (onsetcontour/solver/) simulates a cell from its device tables alone, to bracket the contour search. It never reports a number of its own: ngspice confirms every point that the product writes.
 
 The circuit comes from the job's netlist through the project's netlist reader. The supply and every input are fixed nodes, and the clock and data sources are the piecewise-linear ramps of the search decks, from the same geometry code (onsetcontour/windows.py). The output carries the constraint load. Every device adds its drain and source currents at its terminals and returns their sum through its bulk, and four terminal charges. The charges are integrated from the capacitance matrix along Vgs, then Vds, then Vbs when the tables are loaded, with the junction charges added between drain or source and bulk, so the solver steps on charges and conserves them on a floating node. A solver that stepped on C·dV instead drifted on the node between X10 and X2 within one clock cycle.
 
 The solved node voltages satisfy the nodal equations (the supply and inputs, being ideal sources to ground, are known voltages, so their branch rows drop out). Each step is solved by Newton iteration with the voltage update damped to 0.3 V, converged when the update is under 1 µV and the residual under 1 pA. The trapezoidal rule integrates the charges, with a backward-Euler step after every breakpoint. Every corner of every input ramp is a breakpoint, and the step after it starts at 0.25 ps. The local truncation error is taken from the third divided difference of the last four points, held under 1 mV, and the step grows at most twofold and never past 50 ps. A step that does not converge, or whose iterate leaves the tables, is halved. After 12 halvings, or below 10⁻¹⁸ s, the run stops with an error that names the time and the node, or the device that left its tables with its terminal voltages. It never returns a delay. The operating point at time zero comes from pseudo-transient steps on 1 fF at every node, kept short for the first 2 ns so that a latch falls into a state rather than onto its balance point.
 
-A batch runs many skews of one task in numpy, each member with its own time grid, steps and breakpoints. The members share one run up to the earliest data corner of any of them, which is then copied to each. Each member's output is measured as the window decks measure it, and judged by the plan's pass rule against the solver's own settled delay.
+A batch runs many skews of one task in numpy, each member with its own time grid, steps and breakpoints. Only the members that are still iterating are evaluated, so a member's result does not depend on the others in its batch. A task keeps two shared runs: one with the data held at its old level, which the setup points, the ray points and the settled point follow up to their first data corner, and one with the data captured early, which the hold points follow up to their return. Each member starts from its shared run at that run's last point at most 10 ps before its own first corner, and the shared run is carried further when a later batch needs more of it. The operating point is settled once a task. Each member's output is measured as the window decks measure it, and judged by the plan's pass rule against the solver's own settled delay. A member ends as soon as its verdict can no longer change: when its output crosses the delay threshold later than the limit, when it has not crossed by 1.3 times the limit after the active clock edge, or 0.1 ns after both its settling and its last input corner.
+
+### The solver's search
+
+For each task the solver finds its own d∞ from the settled point, then s∞ and h∞, and then the seven rays from its own (s∞, h∞), on the same 0.25 ps grid and the same wide brackets as the deck, including the deck's doubling of a ray's upper end. Each search runs in rounds, and one round of every unfinished search of the task runs in one batch. The first round of a limit takes grid skews at 0, ±2, ±6, ±18 ps and so on by threes out to ±4.4 ps × 1000, inside the bracket, and a ray's first round takes the same radii past r0. Each later round takes the grid step at which the push-out reaches the limit, with 1/(delay − d∞) taken as linear in skew between the greatest failing point that gave a delay and the least passing one (or the two least passing ones), that step ±1 and ±4 steps, and two points that split the bracket evenly. A round without such an estimate splits the bracket into eight. The search ends when its failing and passing ends lie one grid step apart, and after twelve rounds by count it predicts nothing. The predicted brackets are those of [the grid bisection](#grid-bisection-and-predicted-brackets), with a first reach one more than the largest crossing error of the corner's own agreement record in grid steps.
 
 [Solver agreement](checks.md#solver-agreement) holds the solver to ngspice. reports/plain/tt_025C_1v80/solver_benchmark.md gives its cost beside ngspice's (`python3 -m onsetcontour.benchmark --solver`).
