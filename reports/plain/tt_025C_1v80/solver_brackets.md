@@ -1,6 +1,6 @@
 # Solver brackets, sky130_fd_sc_hd__dfxtp_1, plain netlist, tt_025C_1v80
 
-Made by onsetcontour check brackets at 26daba0, ngspice 45, 2 cores, 2026-12-24 16:04 UTC.
+Made by onsetcontour check brackets at d6c9fb5, ngspice 45, 2 cores, 2026-12-25 01:28 UTC.
 
 The fixed subset (clock and data slew 0.01/0.01 ns, both data edges, s∞, h∞ and the seven rays) searched by ngspice from brackets around the solver's crossings. The solver's crossing error in results/plain/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.solver.csv is 0.50 ps, so each bracket first reaches 3 grid steps of 0.25 ps below the solver's crossing and 2 above it. ngspice simulates both ends, doubles a wrong bracket at most four times and then searches the wide bracket, and bisects on the same grid as the search without brackets. Each point is held within 0.25 ps of the committed one, which that search found.
 
@@ -27,6 +27,6 @@ The fixed subset (clock and data slew 0.01/0.01 ns, both data edges, s∞, h∞ 
 
 - **ngspice transients:** 4.78 a bisection (limits and rays), 4.93 a ray crossing, 88 in all with the settled points.
 - **Bracket misses:** 1 of 18 predicted brackets.
-- **Solver:** 969 solver transients in 16 batches, 231 CPU s.
+- **Solver:** 435 solver transients in 18 batches, 36 CPU s.
 
 This check runs the subset with brackets alone. The run with and without brackets side by side is `python3 -m onsetcontour.benchmark --brackets`, which writes solver_brackets_benchmark.md.
