@@ -62,11 +62,11 @@ They judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, an
 | `onsetcontour check playback` | constraint playback |
 | `onsetcontour check unseen` | unseen-point playback |
 | `onsetcontour check tables` | table playback |
-| `onsetcontour check solver` | solver agreement: the transient solver against ngspice on dfxtp_1; writes the agreement record results/NETLIST/CORNER/CELL.solver.csv whose crossing error sets the solver brackets |
+| `onsetcontour check solver` | solver agreement: the transient solver against ngspice on dfxtp_1 at `--corner` (tt_025C_1v80 by default; at a corner without committed results a windows search of the same run gives ngspice's limits); writes the agreement record results/NETLIST/CORNER/CELL.solver.csv whose crossing error sets the solver brackets |
 | `onsetcontour check brackets` | solver brackets: the fixed subset (dfxtp_1, 0.01/0.01 ns, both data edges, s∞, h∞ and seven rays) searched by ngspice from brackets around the solver's crossings, each point held within 0.25 ps of the committed one (reports/plain/tt_025C_1v80/solver_brackets.md) |
 | `onsetcontour check mapping` | mapping check |
 | `onsetcontour pending` | prints and checks signoff/pending |
-| `python3 -m onsetcontour.benchmark` | benchmarks the contour search, with `--rebuild` the CI rebuild's searches with wide and with predicted brackets, with `--solver` the transient solver against ngspice, or with `--brackets` the fixed subset by ngspice alone and with solver brackets side by side, with `--decks` the rebuild's searches with the search deck of d4a31c2 and with today's, or with `--profile` where the CPU of one search session goes |
+| `python3 -m onsetcontour.benchmark` | benchmarks the contour search, with `--rebuild` the CI rebuild's searches with wide and with predicted brackets, with `--solver` the transient solver against ngspice, with `--brackets` the fixed subset by ngspice alone and with solver brackets side by side, with `--sources` ngspice alone, solver brackets and neighbouring-slew brackets side by side at a corner without committed results (ss_n40C_1v60 by default), with `--decks` the rebuild's searches with the search deck of d4a31c2 and with today's, or with `--profile` where the CPU of one search session goes |
 
 ## Documentation
 

@@ -102,9 +102,16 @@ The extracted dfxtp_1's 24 devices were played back by command and all pass (rep
 
 ## Solver agreement
 
-Solver agreement (`onsetcontour check solver`) runs the [transient solver](method.md#transient-solver) on the plain dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for both data edges, and compares its clock-to-Q with ngspice's at skews that no bracket used. On each side it takes six skews from the committed 10% limit to the window's edge in the results file, each an odd multiple of 0.125 ps from the limit, so that none lies on the 0.25 ps grid of the limit search or the 0.5 ps grid of the window sweep, and the settled point. ngspice runs them with decks/window_playback.sp. The bound is 5% of ngspice's delay or 2 ps, whichever is larger, and a point where the solver's output does not capture, or where the solver stops with an error, fails. The check also reports the crossing error, the solver's own 10% limit (found on a 2 ps pass over ±8 ps around ngspice's, then in 0.25 ps steps) less ngspice's committed limit. That figure is not bounded. CI runs the check before the rebuild, and it writes reports/plain/tt_025C_1v80/solver_agreement.md and the agreement record beside the results.
+Solver agreement (`onsetcontour check solver`) runs the [transient solver](method.md#transient-solver) on the plain dfxtp_1 at tt_025C_1v80 at the 0.01/0.01 ns pair, for both data edges, and compares its clock-to-Q with ngspice's at skews that no bracket used. On each side it takes six skews from the committed 10% limit to the window's edge in the results file, each an odd multiple of 0.125 ps from the limit, so that none lies on the 0.25 ps grid of the limit search or the 0.5 ps grid of the window sweep, and the settled point. ngspice runs them with decks/window_playback.sp. The bound is 5% of ngspice's delay or 2 ps, whichever is larger, and a point where the solver's output does not capture, or where the solver stops with an error, fails. The check also reports the crossing error, the solver's own 10% limit (found over the wide bracket by [the search that places the brackets](method.md#the-solvers-search)) less ngspice's committed limit. That figure is not bounded. CI runs the check before the rebuild, and it writes reports/plain/tt_025C_1v80/solver_agreement.md and the agreement record beside the results.
 
 With `--corner` the check runs at another corner and writes reports/NETLIST/CORNER/solver_agreement.md and results/NETLIST/CORNER/sky130_fd_sc_hd__dfxtp_1.solver.csv. Where no results file is committed at that corner, the check first runs the ngspice windows search of the pair's two tasks from the wide bracket (without the rays, through the same sessions and cache as a characterisation), and the limits and window edges that it finds take the place of the committed ones. The report then says that they came from a windows search of that run.
+
+At ss_n40C_1v60 the check was run for the plain and the extracted dfxtp_1 at 30108d7's tree (2 cores each, 2026-12-25). Every clock-to-Q point is within its bound, 28 of 28 in each netlist, and the crossing errors are larger than at tt_025C_1v80.
+
+| netlist | crossing error, rise setup / hold | crossing error, fall setup / hold | first reach |
+|---|---|---|---|
+| plain | −0.25 / +2.00 ps | +1.00 / −0.50 ps | 9 grid steps |
+| extracted | −4.50 / +2.50 ps | +1.50 / +0.25 ps | 19 grid steps |
 
 | data edge | worst point | ngspice | solver | error | bound | crossing error, setup / hold |
 |---|---|---|---|---|---|---|
