@@ -255,6 +255,114 @@ while done = 0
     let tsave = tfrom - 0.1n
   end
 
+  * Walk ngspice's settled steps from corner to corner of both sources, as windows.step_marks does. A run of
+  * settled_run or more max steps that lands on a corner by itself stops short of it by rounding, and ngspice then
+  * fails on the sub-attosecond step that is left, so the supply, which never moves, gets a corner half a step before.
+  let step_max = {{max_step}}
+  let settled_run = 150
+  let clock_wave = @vclk[coeffs]
+  let data_wave = @vdata[coeffs]
+  let clock_at = 0
+  let data_at = 0
+  let clock_next = 0
+  let data_next = 0
+  let mark_1 = 1
+  let mark_2 = 2
+  let marks = 0
+  let now = 0
+  let first = 1
+  let saved = step_max
+  let candidate = step_max
+  while now < tstop - 1e-18
+    * next corner of either source, else the end
+    if clock_next <= now + 1e-18
+      let clock_at = clock_at + 2
+      let clock_next = 1
+      if clock_at < length(clock_wave)
+        let clock_next = clock_wave[$&clock_at]
+      end
+    end
+    if data_next <= now + 1e-18
+      let data_at = data_at + 2
+      let data_next = 1
+      if data_at < length(data_wave)
+        let data_next = data_wave[$&data_at]
+      end
+    end
+    let corner = tstop
+    if clock_next < corner - 1e-18
+      let corner = clock_next
+    end
+    if data_next < corner - 1e-18
+      let corner = data_next
+    end
+    if first = 1
+      let first = 0
+      let now = corner
+    else
+
+    * ramp up from the corner, then whole max steps
+    let step = candidate
+    if step > 0.1*saved
+      let step = 0.1*saved
+    end
+    if step > 0.1*(corner - now)
+      let step = 0.1*(corner - now)
+    end
+    let landed = 0
+    while landed = 0
+      while (step < step_max) & (now + step < corner - 1e-18)
+        let now = now + step
+        let step = 2*step
+      end
+      if step > step_max
+        let step = step_max
+      end
+      if step < step_max
+        let candidate = 2*step
+        if now + step > corner + 1e-18
+          let saved = step
+          let candidate = 2*(corner - now)
+        end
+        let landed = 1
+      else
+        let settled = floor((corner - now + 1e-18)/step_max)
+        let rest = corner - now - settled*step_max
+        if abs(rest) > 1e-18
+          let saved = step_max
+          let candidate = 2*rest
+          let landed = 1
+        else
+          if settled < settled_run
+            let candidate = step_max
+            let landed = 1
+          else
+            let marks = marks + 1
+            let now = floor((corner - step_max/2)/grid + 0.5)*grid
+            if marks = 1
+              let mark_1 = now
+            else
+              let mark_2 = now
+            end
+            let saved = step_max
+            let candidate = step_max
+            let step = 0.1*(corner - now)
+          end
+        end
+      end
+    end
+    if candidate > step_max
+      let candidate = step_max
+    end
+    let now = corner
+    end
+  end
+  if marks > 2
+    echo "@abort phase $&phase at $&skew needs $&marks step marks"
+    let done = 1
+  end
+  alter @vpwr[pwl] = [ 0 $&vdd $&mark_1 $&vdd $&mark_2 $&vdd ]
+
   * run with every measured value at the sentinel
   destroy all
   let tq = {{sentinel}}

@@ -22,6 +22,13 @@ CLOCK_GAP = 0.1e-9
 TRAN_MAX_STEP = 10e-12
 REFERENCE_MAX_STEP = 5e-12
 TIME_GRID = 1e-14
+# Where a run of max steps lands on a corner by itself, rounding leaves the time short of the corner by up to half an
+# ulp a step. Beyond 100 ulps and ngspice's least breakpoint gap, ngspice keeps the corner and then stops with
+# "Timestep too small" on the sub-attosecond step to it. It takes 200 max steps to drift 100 ulps, so every run of
+# SETTLED_RUN or more gets a supply corner half a step before the corner, which the deck has MARK_SLOTS places for.
+SETTLED_RUN = 150
+MARK_SLOTS = 2
+MARK_TOLERANCE = 1e-18
 STAND_LIMIT = 0.1
 STAND_TOLERANCE = 0.01
 PRESET_AFTER = 0.25e-9
@@ -118,6 +125,53 @@ def clock_alter(shape, vdd, active="rise", ray=False):
 def snap(time):
     """A corner time on the deck's grid, as the control loop snaps the data corners."""
     return math.floor(time / TIME_GRID + 0.5) * TIME_GRID
+
+
+def step_marks(corners, end, max_step=TRAN_MAX_STEP):
+    """The supply corners that the search deck adds to one run, from the corner times of its sources and its end
+    time. The steps are those ngspice takes where the cell is settled: after each corner a tenth of the shorter of the
+    cut step and the gap to the next corner, doubled up to max_step. Where a run of SETTLED_RUN or more max steps
+    lands on a corner by itself, the supply gets a corner half a max step before it."""
+    times = sorted(float(time) for time in corners)
+    if not times or not all(math.isfinite(time) and time >= 0 for time in [*times, end]):
+        raise SpiceError(f"step marks need finite corner times of zero or more, not {list(corners)!r} to {end!r}")
+
+    # Take each corner once, the end last
+    walk = []
+    for time in times:
+        if MARK_TOLERANCE < time < end - MARK_TOLERANCE and (not walk or time > walk[-1] + MARK_TOLERANCE):
+            walk.append(time)
+    walk.append(end)
+
+    # Reach each corner from the one before, ramping up to max steps
+    marks = []
+    now, candidate, saved = walk[0], max_step, max_step
+    for corner in walk[1:]:
+        step = min(candidate, 0.1 * saved, 0.1 * (corner - now))
+        while True:
+            while step < max_step and now + step < corner - MARK_TOLERANCE:
+                now, step = now + step, 2 * step
+            step = min(step, max_step)
+            if step < max_step:
+                candidate = 2 * step
+                if now + step > corner + MARK_TOLERANCE:
+                    saved, candidate = step, 2 * (corner - now)
+                break
+            settled = math.floor((corner - now + MARK_TOLERANCE) / max_step)
+            rest = corner - now - settled * max_step
+            if abs(rest) > MARK_TOLERANCE:
+                saved, candidate = max_step, 2 * rest
+                break
+            if settled < SETTLED_RUN:
+                candidate = max_step
+                break
+            marks.append(snap(corner - max_step / 2))
+            now, saved, candidate = marks[-1], max_step, max_step
+            step = 0.1 * (corner - now)
+        candidate, now = min(candidate, max_step), corner
+    if len(marks) > MARK_SLOTS:
+        raise SpiceError(f"a run needs {len(marks)} step marks, and the search deck has room for {MARK_SLOTS}")
+    return tuple(marks)
 
 
 @dataclass(frozen=True)
