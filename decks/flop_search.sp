@@ -277,6 +277,8 @@ while done = 0
   * Walk ngspice's settled steps from corner to corner of both sources, as windows.step_marks does. A run of
   * settled_run or more max steps that lands on a corner by itself stops short of it by rounding, and ngspice then
   * fails on the sub-attosecond step that is left, so the supply, which never moves, gets a corner half a step before.
+  * The last run's vectors are dropped first, because every lookup in this walk searches them.
+  destroy all
   let step_max = {{max_step}}
   let settled_run = 150
   let clock_wave = @vclk[coeffs]
