@@ -258,6 +258,10 @@ while done = 0
   * Walk ngspice's settled steps from corner to corner of both sources, as windows.step_marks does. A run of
   * settled_run or more max steps that lands on a corner by itself stops short of it by rounding, and ngspice then
   * fails on the sub-attosecond step that is left, so the supply, which never moves, gets a corner half a step before.
+  * The walk keeps its vectors in a plot of their own, because every lookup searches the current plot first and
+  * this one would otherwise hold the last run's vectors.
+  destroy all
+  setplot new
   let step_max = {{max_step}}
   let settled_run = 150
   let clock_wave = @vclk[coeffs]

@@ -17,7 +17,7 @@ GRID = windows.TIME_GRID
 STEP = windows.TRAN_MAX_STEP
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "ss_n40C_1v60"
-# Limits of the 5 ns data task that the session found before its fourth ray failed
+# Limits of the 5 ns data task that the session found before its fifth ray failed
 S_INF, H_INF = 1709.75 * PS, -442.5 * PS
 # Corners of that ray point in the failed deck (a1 and the start of the return ramp)
 A1, B1 = 1.631019e-08, 4.110833e-08

@@ -82,6 +82,8 @@ A task is one data edge of one constrained pin, side state, clock slew and data 
 
 Each run ends 1.5 ns after the last edge of its own stimulus: the active clock ramp, the capture ramp, or the return ramp where the point has one. Before, every run went on to the task's far hold end, about 1 ns past the clock edge plus a full data ramp, whatever its own return edge was. ngspice steps at most 10 ps (the tran's maximum step), and its truncation-error control (reltol 1e-4, trtol 1, gear) takes far shorter steps around every edge and every output transition. The 5 ps maximum step of earlier releases spent about half of every run's time points on spans where nothing moves. At 20 ps a transient took 0.58 times the CPU, but one s∞ and six 45° crossings of the rebuild's plain tasks moved by two 0.25 ps grid steps, so the step is 10 ps, at which none moved by more than one. The delay and transition tables and the playback of written values (constraint playback and unseen-point playback) run at the same 10 ps. The dense sweeps of contour agreement, window playback and the ngspice side of solver agreement keep the 5 ps step, so they judge the coarser step from outside. The figures are in [the CI budget](ci_budget.rst) under "CPU a transient".
 
+Before each run the deck checks where ngspice's own steps will fall. After every corner of a source ngspice steps a tenth of the shorter of its last cut step and the gap to the next corner, doubles that up to 10 ps and then takes 10 ps steps where the cell is settled. Because every corner lies on the 10 fs grid, these steps can land exactly on a later corner, and rounding then leaves the time short of it by up to half an ulp a step. ngspice forgives a shortfall of 100 ulps or of its least breakpoint gap (10⁻²¹ s at a 10 ps step). Beyond both, it keeps the corner and stops with "Timestep too small" on the step that is left. This stopped the plain dfxtp_1 session at ss_n40C_1v60 for falling D at 5 ns clock and data slews, where the first doubling of the 57.86° ray put the return ramp 566 steps after the end of the active clock ramp. The deck therefore walks these steps from corner to corner of the clock and data sources, and where 150 or more 10 ps steps would land on a corner it gives the supply a corner at the same level half a step earlier, so that ngspice reaches the corner with a cut step. It takes 200 steps to drift 100 ulps. The stimulus does not change, and a run without such a landing steps exactly as before. `windows.step_marks` places the same supply corners in Python, and `tests/test_step_marks.py` runs the point that failed with and without its mark.
+
 Side inputs are held at the task's side state. Where the state needs another level when the earlier clock edge stores the starting value (DE high to load Q in edfxtp_1, with D at the opposite value), the side inputs move to their search levels 0.25 ns after that clock ramp ends. Limits are found by bisection on the 0.25 ps grid (below), after both ends of the bracket have been simulated. Windows are sampled every 10 ps outward from the limit until 100 ps of settled samples follow the last unsettled one, then every 2 ps inside, and the edge is bisected to 0.5 ps. Every loop is bounded by a count of runs.
 
 The contour rays run in the same session, after both limits. A ray at angle θ from the setup axis holds the points (s∞ + r cos θ, h∞ + r sin θ). It starts at r0 = max(0, −(s∞ + h∞ + one full data ramp) / (cos θ + sin θ)), where the pulse has vanished, and that lower end must fail. A lower end at the vanished pulse that passes is an error. Where r0 is 0 and the origin itself passes, the origin is the ray's point, recorded as "origin". Behind it the setup or the hold alone is short of its own limit, which signoff checks on its own. The plain dlxtp_1 shows this with rising data at the 1.5/0.5 ns pair, where the pulse at (s∞, h∞) gives a D-to-Q delay of 283.41 ps against a limit of 283.76 ps, less than the 283.71 ps of the setup search without a return edge. The upper end lies at r0 + 400 ps + two full data ramps and doubles its distance from r0, at most four times, while it fails. The crossing is then bisected on the 0.25 ps grid, and the passing end is the reported point. A ray whose upper end still fails after four doublings is written to the results as "none", is never reported as a point, and must stand on signoff/pending under `onsetcontour:contour:` with its cell, pin, edge, slews and angle, which `onsetcontour pending` checks. Where the two ramps of a pulse overlap, the pulse is the lower of them (a rising pulse) or the higher (a falling pulse), so its peak falls short of the rail. A ray point whose setup reaches past the task's fixed clock edge moves the active clock edge out, so that every data edge stays clear of the earlier clock edge that stores the starting value.
