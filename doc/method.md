@@ -158,4 +158,21 @@ A batch runs many skews of one task in numpy, each member with its own time grid
 
 For each task the solver finds its own d∞ from the settled point, then s∞ and h∞, and then the seven rays from its own (s∞, h∞), on the same 0.25 ps grid and the same wide brackets as the deck, including the deck's doubling of a ray's upper end. Each search runs in rounds, and one round of every unfinished search of the task runs in one batch. The first round of a limit takes grid skews at 0, ±2, ±6, ±18 ps and so on by threes out to ±4.4 ps × 1000, inside the bracket, and a ray's first round takes the same radii past r0. Each later round takes the grid step at which the push-out reaches the limit, with 1/(delay − d∞) taken as linear in skew between the greatest failing point that gave a delay and the least passing one (or the two least passing ones), that step ±1 and ±4 steps, and two points that split the bracket evenly. A round without such an estimate splits the bracket into eight. The search ends when its failing and passing ends lie one grid step apart, and after twelve rounds by count it predicts nothing. The predicted brackets are those of [the grid bisection](#grid-bisection-and-predicted-brackets), with a first reach one more than the largest crossing error of the corner's own agreement record in grid steps.
 
+### Bracket sources at a corner without committed results
+
+At a corner with no committed result, a bracket can come from the solver or from the neighbouring slew of the same session. `python3 -m onsetcontour.benchmark --sources` runs dfxtp_1 at ss_n40C_1v60 in four modes, each from an empty cache: ngspice alone and solver brackets on the fixed subset (0.01/0.01 ns, both data edges, s∞, h∞ and the seven rays), and ngspice alone and neighbouring-slew brackets on the kit's nine pairs. The run at ae633f2 on two pinned cores of this machine (2026-12-25, reports/NETLIST/ss_n40C_1v60/bracket_sources_benchmark.md) gave the figures below. Every mode found exactly the points of ngspice alone.
+
+| netlist | mode | ngspice transients a bisection | CPU s a bisection | against ngspice alone |
+|---|---|---|---|---|
+| plain | ngspice alone, fixed subset | 13.44 | 4.01 | |
+| plain | solver brackets, fixed subset | 6.00 | 4.87 (solver 47.9 of 87.7 CPU s) | 1.21 |
+| plain | ngspice alone, nine pairs | 16.29 | 8.16 | |
+| plain | neighbouring slews, nine pairs | 20.29 | 9.44 | 1.16 |
+| extracted | ngspice alone, fixed subset | 13.28 | 4.81 | |
+| extracted | solver brackets, fixed subset | 7.17 | 4.94 (solver 40.4 of 88.9 CPU s) | 1.03 |
+| extracted | ngspice alone, nine pairs | 16.30 | 8.44 | |
+| extracted | neighbouring slews, nine pairs | 20.30 | 9.98 | 1.18 |
+
+The solver's brackets are wide at this corner because its crossing errors there are 2.00 ps (plain) and 4.50 ps (extracted), so its first reach is 9 and 19 grid steps, and its own search costs about as much as ngspice saves. The kit's slews at this corner (0.01, 2.5 and 5 ns) lie so far apart that every neighbouring-slew bracket missed by more than four doublings reach and fell back to the wide bracket. Both sources therefore cost more than ngspice alone, and a search that names no source (`--predict`, `--solver-brackets` or `--neighbour-brackets`) keeps the wide bracket. The goals of at most 3 transients and half the CPU of ngspice alone a bisection are not met and stand on signoff/pending.
+
 [Solver agreement](checks.md#solver-agreement) holds the solver to ngspice. reports/plain/tt_025C_1v80/solver_benchmark.md gives its cost beside ngspice's (`python3 -m onsetcontour.benchmark --solver`).
