@@ -235,3 +235,14 @@ def test_a_settled_member_ends_a_span_after_its_last_corner():
     end = 1.05e-9 + batch.SETTLED_SPAN
     assert feed(watch_of(), points + [(end - 1e-13, 1.8)]) is None
     assert feed(watch_of(), points + [(end, 1.8)]) == end
+
+
+def test_a_member_that_starts_at_other_levels_is_refused_by_a_shared_run(table):
+    heads = batch.Heads()
+    heads.add([Source("in", np.zeros((1, 1)), np.zeros((1, 1)))])
+    source = Source("in", np.array([[0.0, 40e-12, 60e-12], [0.0, 40e-12, 60e-12]]), np.array([[0.0, 0.0, SWING], [0.9, 0.9, SWING]]))
+    with pytest.raises(SolverError, match="member 1 starts at input levels"):
+        batch.run_circuit(rc_circuit(table, source), 2, 100e-12, heads)
+    # Without shared runs each member settles on its own
+    times, outputs, _, _ = batch.run_circuit(rc_circuit(table, source), 2, 100e-12)
+    assert outputs[1][0] == pytest.approx(0.9, abs=1e-3) and outputs[0][0] == pytest.approx(0.0, abs=1e-3)

@@ -89,6 +89,10 @@ def run_circuit(circuit, members, t_end, heads=None, watch=None):
     stimulus leaves that run's. The shared runs are those of heads, carried on where a member needs more of them,
     and where heads is None, one run of the stimulus that every member shares."""
     if heads is None:
+        # Members that differ from time zero settle each on their own
+        if min(circuits.common_until(source) for source in circuit.sources) <= 0:
+            waves, _ = transient.run(circuit, members, t_end, watch=watch)
+            return list(waves.times), list(waves.outputs), int(waves.steps.sum()), int(waves.iterations.sum())
         heads = Heads()
         heads.add(shared_prefix(circuit))
     start, head_times, head_outputs, head_steps, head_iterations = heads.starts(circuit, t_end)
@@ -168,6 +172,11 @@ class Heads:
             raise SolverError(f"{circuit.name}: no shared run to start the batch from")
         parting = np.array([departures(head.sources, circuit.sources) for head in self.runs])
         chosen = np.argmax(parting, axis=0)
+        for member, place in enumerate(chosen):
+            levels = tuple(float(source.levels[member][0]) for source in circuit.sources)
+            if levels != self.runs[place].levels:
+                raise SolverError(f"{circuit.name}: member {member} starts at input levels {levels} V, which no shared "
+                                  "run starts from")
         reach = np.minimum(parting[chosen, np.arange(parting.shape[1])], t_end)
         steps = iterations = 0
         for place, head in enumerate(self.runs):

@@ -156,7 +156,7 @@ A batch runs many skews of one task in numpy, each member with its own time grid
 
 ### The solver's search
 
-For each task the solver finds its own d∞ from the settled point, then s∞ and h∞, and then the seven rays from its own (s∞, h∞), on the same 0.25 ps grid and the same wide brackets as the deck, including the deck's doubling of a ray's upper end. Each search runs in rounds, and one round of every unfinished search of the task runs in one batch. The first round of a limit takes grid skews at 0, ±2, ±6, ±18 ps and so on by threes out to ±4.4 ps × 1000, inside the bracket, and a ray's first round takes the same radii past r0. Each later round takes the grid step at which the push-out reaches the limit, with 1/(delay − d∞) taken as linear in skew between the greatest failing point that gave a delay and the least passing one (or the two least passing ones), that step ±1 and ±4 steps, and two points that split the bracket evenly. A round without such an estimate splits the bracket into eight. The search ends when its failing and passing ends lie one grid step apart, and after twelve rounds by count it predicts nothing. The predicted brackets are those of [the grid bisection](#grid-bisection-and-predicted-brackets), with a first reach one more than the largest crossing error of the corner's own agreement record in grid steps.
+For each task the solver finds its own d∞ from the settled point, then s∞ and h∞, and then the seven rays from its own (s∞, h∞), on the same 0.25 ps grid and the same wide brackets as the deck, including the deck's doubling of a ray's upper end. Each search runs in rounds, and one round of every unfinished search of the task runs in one batch. The first round of a limit takes the grid skews 0, ±2, ±6, ±18 ps and so on by threes out to ±4374 ps that lie inside the bracket, and a ray's first round takes the same radii past r0. Each later round takes the grid step at which the push-out reaches the limit, with 1/(delay − d∞) taken as linear in skew between the greatest failing point that gave a delay and the least passing one (or the two least passing ones), that step ±1 and ±4 steps, and two points that split the bracket evenly. A round without such an estimate splits the bracket into eight. The search ends when its failing and passing ends lie one grid step apart, and after twelve rounds by count it predicts nothing. The predicted brackets are those of [the grid bisection](#grid-bisection-and-predicted-brackets), with a first reach one more than the largest crossing error of the corner's own agreement record in grid steps.
 
 ### Bracket sources at a corner without committed results
 
