@@ -24,6 +24,11 @@ the committed reports, the documents and the benchmark's report code, was
 green in 989 s and 4481 CPU s (the tests 136 s for 1028 tests), and the clone
 was left as it was committed.
 
+The 8-core clean-clone run of 37e7558 (2026-12-25, 03:17 to 03:32 UTC), after the solver's search in rounds and the
+supply corners of the search deck, was green in 900 s and 4346 CPU s with 1115 tests. Solver agreement took 37 s
+and 60 CPU s, the solver brackets check 34 s and 63 CPU s (its solver share fell from 230 to about 40 CPU s), and
+the rebuild 231 s and 1698 CPU s. That run was not repeated on 2 cores.
+
 .. list-table::
    :header-rows: 1
    :widths: 48 13 13 13 13
