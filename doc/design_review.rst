@@ -353,6 +353,13 @@ fixed.
        Vds behind the series resistances). The reader adds the junctions
        back and reads each side of zero from its own points, so the jump
        lands where ngspice puts it. All eight devices then pass.
+   * - 13
+     - Read between the kit's clock slews, dfxtp_1's setup and hold slid
+       along the contour from the pair's own equal-slack point, up to 8.4
+       times the bound.
+     - Constraint index
+     - Fixed for dfxtp_1
+     - Unseen playback bounds both; clock slews added.
 
 Fourth round
 ------------

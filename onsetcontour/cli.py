@@ -20,13 +20,13 @@ from .solver.circuit import SolverError
 from .spice import SpiceError
 
 # The fixed sample that CI rebuilds and signoff's [[rebuilt]] entries name. Cells and corners added later do not join
-# it. The plain sdfxtp_1 misses the kit median at tt, so its library is not written (signoff/pending).
-SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"),
-          ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"),
-          ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
+# it. The plain sdfxtp_1 misses the kit median at tt, and the plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 read their
+# constraint tables too far from the equal-slack point between index points, so their libraries are not written
+# (signoff/pending); their results stay committed.
+SAMPLE = [("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted")]
 EXTRACTED = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 QUICK = ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
-SCOPES = {"--edge": ("agreement", "playback", "unseen"), "--ray": ("agreement",)}
+SCOPES = {"--edge": ("agreement", "playback", "unseen"), "--ray": ("agreement",), "--at": ("unseen",)}
 OUT = "build/characterised"
 
 
@@ -39,7 +39,7 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="corner name (repeatable); default: tt_025C_1v80")
     run.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
     run.add_argument("--sample", action="store_true",
-                     help="run the fixed sample that the committed files hold (five plain cells and the extracted dfxtp_1 "
+                     help="run the fixed sample that the committed libraries hold (the plain and the extracted dfxtp_1 "
                           "at tt_025C_1v80); hours on two cores")
     run.add_argument("--out", type=Path, default=None,
                      help=f"folder that receives liberty/, results/ and reports/; default: {OUT}/ under the project")
@@ -118,7 +118,10 @@ def main(argv=None):
     check.add_argument("--corner", default=None, help="unseen, tables and solver: corner name; default: tt_025C_1v80")
     check.add_argument("--pair", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
                        help="clock and data slew in ns (repeatable); default: 0.01 0.01. unseen: plays only the interval "
-                            "of each table's index that holds the pair, at that interval's own unseen pair")
+                            "of each table's index that holds the pair, at that interval's own unseen pair; excludes --at")
+    check.add_argument("--at", nargs=2, type=float, action="append", metavar=("CLOCK", "DATA"),
+                       help="unseen: plays exactly this clock and data slew in ns (repeatable), which must lie inside one "
+                            "interval of each table's index on both axes; excludes --pair")
     check.add_argument("--edge", choices=["rise", "fall"], action="append",
                        help="agreement, playback and unseen: the data edge whose pulses run (repeatable); default: both")
     check.add_argument("--ray", type=float, action="append", metavar="ANGLE",
@@ -191,7 +194,7 @@ def _command(parser, check, arguments, argv):
         if getattr(arguments, flag[2:]) is not None and arguments.name not in takers:
             names = ", ".join(takers[:-1]) + " and " + takers[-1] if len(takers) > 1 else takers[0]
             raise ValueError(f"check {arguments.name} takes no {flag}, which scopes only check {names}")
-    scoped = bool(arguments.edge or arguments.ray)
+    scoped = bool(arguments.edge or arguments.ray or arguments.at)
     if arguments.name == "solver":
         if arguments.cell or (arguments.pair and len(arguments.pair) > 1):
             raise ValueError("check solver runs dfxtp_1 at one slew pair, so it takes no --cell and one --pair at most")
@@ -220,9 +223,12 @@ def _command(parser, check, arguments, argv):
             status |= table_playback.table_playback(netlist, corner, report, build, arguments.workers)
         return status
     if arguments.name == "unseen":
+        if arguments.pair and arguments.at:
+            raise ValueError("check unseen plays either the intervals that hold --pair or exactly the pairs of --at, not both")
         return unseen.unseen_playback(arguments.netlist, arguments.corner or "tt_025C_1v80", arguments.cell,
                                       liberty=root / "liberty", reports=reports, build=build, workers=arguments.workers,
-                                      edges=arguments.edge, within=[tuple(pair) for pair in arguments.pair or []] or None)
+                                      edges=arguments.edge, within=[tuple(pair) for pair in arguments.pair or []] or None,
+                                      at=[tuple(pair) for pair in arguments.at or []] or None, results=root / "results")
     if arguments.corner is not None:
         raise ValueError(f"check {arguments.name} runs at tt_025C_1v80 only, so it takes no --corner")
     if arguments.name == "mapping":

@@ -8,17 +8,21 @@ AXES = ("index_1", "index_2")
 MAX_ADDED = 8
 DIGITS = 3
 
-# Slews added to the kit's constraint index where unseen-point playback missed, round by round (README, Constraint
-# index). Rounds 1 and 2 split the kit's data intervals and then the lower of the new ones, round 3 each data interval
-# that still held a miss, and round 4 edfxtp_1's lower clock interval, where a data split had not cured the miss.
+# Slews added to the kit's constraint index where unseen-point playback missed, round by round (doc/method.md,
+# Constraint index). Rounds 1 and 2 split the kit's data intervals and then the lower of the new ones, round 3 each
+# data interval that still held a miss, and round 4 edfxtp_1's lower clock interval, where a data split had not cured
+# the miss. Rounds 5 to 7 split the clock intervals of dfxtp_1 where the read setup and hold slid along the contour
+# away from the equal-slack point, and round 8 the first data interval of the plain dfxtp_1.
 FIRST = (0.0707, 0.188, 0.307, 0.866)
 ADDED = {
-    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
+    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "plain"): {"index_1": (0.0707, 0.866, 0.188, 0.307),
+                                                            "index_2": FIRST + (1.14, 0.0266)},
     ("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "plain"): {"index_2": FIRST + (1.14,)},
     ("sky130_fd_sc_hd__edfxtp_1", "tt_025C_1v80", "plain"): {"index_1": (0.0707,), "index_2": FIRST + (0.0266, 0.115, 0.658, 1.14)},
     ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", "plain"): {"index_2": FIRST + (0.0266,)},
     ("sky130_fd_sc_hd__dlclkp_2", "tt_025C_1v80", "plain"): {"index_2": FIRST},
-    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted"): {"index_2": FIRST + (1.14, 0.115)},
+    ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted"): {"index_1": (0.0707, 0.866, 0.188, 0.658, 1.14, 0.307),
+                                                                "index_2": FIRST + (1.14, 0.115)},
 }
 
 
@@ -61,10 +65,25 @@ def split(low, high):
     return float(f"{middle:.{DIGITS}g}")
 
 
-def next_points(index_1, index_2, misses):
-    """The data slews that the rule adds for a round of misses: the geometric mean of every constrained_pin_transition
-    interval that holds a missing unseen pair. misses holds (interval on index_1, interval on index_2) pairs."""
+def split_axis(setup_error, hold_error):
+    """The axis that a miss of the equal-slack point splits, from the read setup and hold less the equal-slack point
+    at the pair. The part along 45 degrees, (setup + hold) / 2, puts the read point off the contour, as the offset's
+    bend with data slew does, and the part across it, (setup - hold) / 2, slides it along the contour, as s_inf and
+    h_inf bending with clock slew do. The larger part names the axis, the clock axis on a tie."""
+    if not all(math.isfinite(value) for value in (setup_error, hold_error)):
+        raise ValueError(f"no axis for the errors ({setup_error!r}, {hold_error!r})")
+    return "index_1" if abs(setup_error - hold_error) >= abs(setup_error + hold_error) else "index_2"
+
+
+def next_points(index_1, index_2, misses, axis="index_2"):
+    """The slews that the rule adds on one axis for a round of misses: the geometric mean of every interval of that
+    axis that holds a missing unseen pair. misses holds (interval on index_1, interval on index_2) pairs. A miss of
+    t* splits constrained_pin_transition (index_2), because the equal-slack offset bends with data slew, and a miss of
+    the equal-slack point splits related_pin_transition (index_1), because s_inf and h_inf bend with clock slew."""
+    if axis not in AXES:
+        raise ValueError(f"unknown constraint axis {axis}")
     pairs = {(i, j) for i, j, _, _ in unseen_pairs(index_1, index_2)}
     if unknown := set(misses) - pairs:
         raise ValueError(f"no unseen pair in intervals {sorted(unknown)}")
-    return tuple(split(index_2[j], index_2[j + 1]) for j in sorted({j for _, j in misses}))
+    index, at = (index_1, 0) if axis == "index_1" else (index_2, 1)
+    return tuple(split(index[k], index[k + 1]) for k in sorted({miss[at] for miss in misses}))

@@ -6,10 +6,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import cli, contour_check, spice, unseen, windows
+from onsetcontour import cli, contour_check, slews, spice, unseen, windows
 from onsetcontour.contour_check import CheckError, Sample, SegmentResult, agreement_sessions, constraint_playback
+from onsetcontour.header import read_header
 from onsetcontour.interpolate import InterpolationError, holding_interval
 from test_contour_check import committed_contour
+from test_unseen import search_session
 
 ROOT = Path(__file__).resolve().parent.parent
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
@@ -75,35 +77,50 @@ def test_pair_that_names_no_interval_is_refused(pair, words):
 
 
 def passing_pool(given):
-    """ngspice replaced: every unseen line crosses at t = 0.5 ps."""
+    """ngspice replaced: every unseen line crosses at t = 0.5 ps, and each search at a pair puts the equal-slack point
+    near the read one."""
     def played(jobs, workers=None, label="task"):
-        given["sessions"] = [session for _, (members, _build) in jobs for session in members]
-        return [SimpleNamespace(results=[SimpleNamespace(session=session, transients=29, segments=[
-            SegmentResult(session.segments[0], [], "crossing", radius=0.5e-12 * math.sqrt(2))]) for session in members])
-            for _, (members, _build) in jobs]
+        lines = [(members, build) for function, (members, build) in jobs if function is not windows.run_group]
+        given["sessions"] = [session for members, _build in lines for session in members]
+        reads = {(session.pin, session.edge, session.clock_slew, session.data_slew): session.segments[0].origin
+                 for members, _build in lines for session in members}
+        given["searches"] = given.get("searches", []) + [task for function, (members, _build) in jobs
+                                                         if function is windows.run_group for task in members]
+        return [search_session(members, lambda task: reads.get((task.pin, task.edge, task.clock_slew, task.data_slew),
+                                                                (50e-12, 0.0)))
+                if function is windows.run_group else
+                SimpleNamespace(results=[SimpleNamespace(session=session, transients=29, segments=[
+                    SegmentResult(session.segments[0], [], "crossing", radius=0.5e-12 * math.sqrt(2))]) for session in members])
+                for function, (members, _build) in jobs]
     return played
 
 
 def test_scoped_unseen_run_plays_one_pulse_and_interval_and_writes_no_report(tmp_path, monkeypatch, capsys):
-    print("unseen playback: dfxtp_1 with --edge fall --pair 0.866 1.0 runs one session, at 0.866/0.9936, and no report")
+    print("unseen playback: dfxtp_1 with --edge fall --pair 0.7 1.0 runs one session, at 0.658/0.9936, and no report")
     given = {}
     monkeypatch.setattr(spice, "pool", passing_pool(given))
     assert unseen.unseen_playback("plain", "tt_025C_1v80", [DFXTP], liberty=ROOT / "liberty", reports=tmp_path,
-                                  build=tmp_path, edges=["fall"], within=[(0.866, 1.0)]) == 0
+                                  build=tmp_path, edges=["fall"], within=[(0.7, 1.0)]) == 0
     [session] = given["sessions"]
     assert session.edge == "fall"
-    assert (session.clock_slew, session.data_slew) == pytest.approx((math.sqrt(0.75), math.sqrt(0.866 * 1.14)))
+    assert (session.clock_slew, session.data_slew) == pytest.approx((math.sqrt(0.5 * 0.866), math.sqrt(0.866 * 1.14)))
+    [search] = given["searches"]
+    assert (search.edge, search.clock_slew, search.data_slew) == (session.edge, session.clock_slew, session.data_slew)
     assert "1 of 1 unseen pairs" in capsys.readouterr().out
     assert not list(tmp_path.glob("**/*.unseen.md"))
 
 
 def test_unscoped_unseen_run_still_plays_every_interval(tmp_path, monkeypatch):
-    print("unseen playback: dfxtp_1 with no scope plays 28 pairs and writes its report")
+    index_1, index_2 = slews.constraint_index(read_header("sky130hd", "tt_025C_1v80", DFXTP), DFXTP, "plain")
+    intervals = (len(index_1) - 1) * (len(index_2) - 1)
+    print(f"unseen playback: dfxtp_1 with no scope plays {intervals} pairs a data edge, {2 * intervals} in all, "
+          "and writes its report")
     given = {}
     monkeypatch.setattr(spice, "pool", passing_pool(given))
     assert unseen.unseen_playback("plain", "tt_025C_1v80", [DFXTP], liberty=ROOT / "liberty", reports=tmp_path,
                                   build=tmp_path) == 0
-    assert len(given["sessions"]) == 28
+    assert len(given["sessions"]) == 2 * intervals
+    assert len(given["searches"]) == 2 * intervals
     assert list(tmp_path.glob("**/*.unseen.md"))
 
 
@@ -120,12 +137,13 @@ def test_unseen_edge_that_selects_nothing_is_refused(tmp_path, monkeypatch):
                                build=tmp_path, edges=["fall"])
 
 
-def test_unseen_pair_on_a_grid_line_is_refused(tmp_path, monkeypatch):
-    print("unseen playback: --pair 0.866 0.866 lies on a data slew line of dfxtp_1's index and is refused")
+@pytest.mark.parametrize("pair, line", [((0.7, 0.866), "data slew 0.866"), ((0.866, 1.0), "clock slew 0.866")])
+def test_unseen_pair_on_a_grid_line_is_refused(tmp_path, monkeypatch, pair, line):
+    print(f"unseen playback: --pair {pair[0]} {pair[1]} lies on the {line} line of dfxtp_1's index and is refused")
     monkeypatch.setattr(spice, "pool", passing_pool({}))
-    with pytest.raises(CheckError, match="grid line"):
+    with pytest.raises(CheckError, match=f"{line} lies on a grid line"):
         unseen.unseen_playback("plain", "tt_025C_1v80", [DFXTP], liberty=ROOT / "liberty", reports=tmp_path,
-                               build=tmp_path, within=[(0.866, 0.866)])
+                               build=tmp_path, within=[pair])
 
 
 # Contour agreement by edge and ray
@@ -246,11 +264,11 @@ def test_cli_hands_the_scope_on_and_writes_no_report(monkeypatch):
     monkeypatch.setattr(unseen, "unseen_playback", keep("unseen"))
     assert cli.main(["check", "agreement", "--edge", "fall", "--ray", "6.43"]) == 0
     assert cli.main(["check", "playback", "--edge", "rise"]) == 0
-    assert cli.main(["check", "unseen", "--cell", "dfxtp_1", "--edge", "fall", "--pair", "0.866", "1.0"]) == 0
+    assert cli.main(["check", "unseen", "--cell", "dfxtp_1", "--edge", "fall", "--pair", "0.7", "1.0"]) == 0
     assert taken["agreement"]["edges"] == ["fall"] and taken["agreement"]["rays"] == [6.43]
     assert taken["agreement"]["report"] is None
     assert taken["playback"]["edges"] == ["rise"] and taken["playback"]["report"] is None
-    assert taken["unseen"]["edges"] == ["fall"] and taken["unseen"]["within"] == [(0.866, 1.0)]
+    assert taken["unseen"]["edges"] == ["fall"] and taken["unseen"]["within"] == [(0.7, 1.0)]
 
     # Check that the whole agreement still writes its report
     assert cli.main(["check", "agreement"]) == 0

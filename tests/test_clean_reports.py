@@ -163,7 +163,6 @@ COMMITTED = {
     "reports/plain/tt_025C_1v80/constraint_playback.md": [SESSION_SECONDS],
     "reports/extracted/tt_025C_1v80/constraint_playback.md": [SESSION_SECONDS],
     f"reports/plain/tt_025C_1v80/{CELL}.unseen.md": [SESSION_SECONDS],
-    "reports/plain/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.unseen.md": [SESSION_SECONDS],
     f"reports/extracted/tt_025C_1v80/{CELL}.unseen.md": [SESSION_SECONDS],
     "reports/mapping.md": [],
 }

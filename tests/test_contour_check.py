@@ -21,6 +21,13 @@ CASES = Path(__file__).resolve().parent / "cases" / "contour_check"
 COMMITTED = ROOT / "liberty" / "plain" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.lib"
 
 
+def library_from_results(folder, cell, source="plain"):
+    """A liberty folder holding the cell's library at tt_025C_1v80, written from its committed results. The plain
+    dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 are left out of the committed libraries, but their results stay."""
+    characterise.write_liberty(characterise.Job(cell, "tt_025C_1v80", source), ROOT / "results", folder)
+    return folder
+
+
 def header():
     return SimpleNamespace(time_scale=1e-9, cap_scale=1e-12, input_threshold=(50.0, 50.0), output_threshold=(50.0, 50.0),
                            degrade_pct=10.0, delay_index_2=(0.0005,), time_unit="1ns", ramp=lambda slew, edge="rise": slew / 0.6)
@@ -356,9 +363,12 @@ def test_playback_gathers_side_states_of_each_pulse(tmp_path, monkeypatch, writt
             found.append(SimpleNamespace(segments=[SimpleNamespace(samples=samples)], transients=3))
         return found
 
+    # Write the left-out library from its results
+    liberty = library_from_results(tmp_path / "liberty", "sky130_fd_sc_hd__edfxtp_1")
+
     monkeypatch.setattr(spice, "pool", played)
     report = tmp_path / "constraint_playback.md"
-    assert constraint_playback(cells=["sky130_fd_sc_hd__edfxtp_1"], liberty=ROOT / "liberty", report=report,
+    assert constraint_playback(cells=["sky130_fd_sc_hd__edfxtp_1"], liberty=liberty, report=report,
                                build=tmp_path) == returned
     text = report.read_text()
     assert f"{summary} pulses pass" in text and "6 sessions" in text

@@ -50,8 +50,8 @@ def test_source_corners_strictly_increase(corner):
     stalled = []
     for name, cell in cells.CELLS.items():
         header = read_header("sky130hd", corner, name)
-        index_1 = header.constraint_index_1
-        index_2 = sorted({data for source in ("plain", "extracted") for data in slews.constraint_index(header, name, source)[1]})
+        indexes = [slews.constraint_index(header, name, source) for source in ("plain", "extracted")]
+        index_1, index_2 = (sorted({slew for index in indexes for slew in index[axis]}) for axis in (0, 1))
         for clock in index_1:
             for data in index_2:
                 for edge in ("rise", "fall"):

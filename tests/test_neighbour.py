@@ -9,7 +9,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import characterise, cli, windows
+from onsetcontour import characterise, cli, slews, windows
+from onsetcontour.header import read_header
 from onsetcontour.spice import SpiceError
 from onsetcontour.windows import Prediction, Ray
 from test_brackets import SETTLED, STEP, committed_dfxtp, grid_up, search
@@ -245,12 +246,15 @@ def test_neighbour_tasks_are_named_and_grouped_apart():
 
 
 def test_plan_sets_the_flag_on_every_search_task(tmp_path):
-    print("plan: dfxtp_1 limits only with neighbour brackets flags every search task, and without it none")
     job = characterise.Job("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
+    index_1, index_2 = slews.constraint_index(read_header("sky130hd", job.corner, job.cell), job.cell, job.source)
+    points = 2 * len(index_1) * len(index_2)
+    print(f"plan: dfxtp_1 limits only with neighbour brackets flags every search task ({points}, both data edges at "
+          f"{len(index_1)} x {len(index_2)} slews), and without it none")
     for flag in (True, False):
         _, _, sessions = characterise.plan(job, tmp_path, False, windows.EQUAL_SLACK_RAY, neighbour=flag)
         searches = [one for function, arguments in sessions if function is windows.run_group for one in arguments[0]]
-        assert len(searches) == 48 and all(one.neighbour is flag for one in searches)
+        assert len(searches) == points and all(one.neighbour is flag for one in searches)
         assert all(one.predicted is None for one in searches)
 
 

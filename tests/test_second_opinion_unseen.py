@@ -18,15 +18,21 @@ from test_second_opinion_gates import SETTLE_FRACTION, degraded, switched
 REPORT = Path(os.environ.get("ONSETCONTOUR_UNSEEN_REPORT", ROOT / "reports" / "plain" / CORNER / f"{CELL}.unseen.md"))
 LIBERTY = Path(os.environ.get("ONSETCONTOUR_UNSEEN_LIBERTY", ROOT / "liberty" / "plain" / CORNER / f"{CELL}.lib"))
 SAMPLE = Path(__file__).parent / "cases" / "second_opinion" / "unseen_sample.md"
+SAMPLE_CLOCKS = [0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5]
+SAMPLE_DATAS = [0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5]
 
 PIN = "D"
 EDGE = "fall"
 CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
 DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 TABLES = {"rise": ("rise_constraint", "fall_constraint"), "fall": ("fall_constraint", "rise_constraint")}
-COLUMNS = ("pulse", "clock slew", "data slew", "S read", "H read", "t*", "verdict")
+COLUMNS = ("pulse", "clock slew", "data slew", "S read", "H read", "t*", "S_eq", "H_eq", "S read − S_eq",
+           "H read − H_eq", "verdict")
 READ_BOUND_PS = 0.01
 INWARD_PS = 0.5
+OFFSET_BOUND_PS = 3.0
+EQUAL_SHARE = 0.05
+EQUAL_FLOOR_PS = 2.0
 SLEW_MATCH = 1e-3
 CLOCK_START_NS = 0.1
 CLOCK_GAP_NS = 0.1
@@ -47,6 +53,10 @@ class Row:
     setup: float | None
     hold: float | None
     offset: float | None
+    equal_setup: float | None
+    equal_hold: float | None
+    setup_error: float | None
+    hold_error: float | None
     verdict: str
 
 
@@ -83,7 +93,7 @@ def report_rows(path, cell=CELL):
     if head not in lines:
         raise ReportError(f"{path.name} has no table headed {head!r}")
     start = lines.index(head) + 1
-    if start >= len(lines) or not re.fullmatch(r"\|(---\|){7}", lines[start].strip()):
+    if start >= len(lines) or not re.fullmatch(rf"\|(---\|){{{len(COLUMNS)}}}", lines[start].strip()):
         raise ReportError(f"{path.name} has no separator line under the table head")
 
     # Read every row, so that a garbled row anywhere fails
@@ -94,12 +104,12 @@ def report_rows(path, cell=CELL):
         cells = [part.strip() for part in line.strip().strip("|").split("|")]
         if len(cells) != len(COLUMNS):
             raise ReportError(f"{path.name} has a row of {len(cells)} cells, not {len(COLUMNS)}: {line!r}")
-        pulse, clock, data, setup, hold, offset, verdict = cells
+        pulse, verdict = cells[0], cells[-1]
         if verdict != "pass" and not verdict.startswith("FAIL"):
             raise ReportError(f"verdict {verdict!r} is neither pass nor FAIL in {line!r}")
-        rows.append(Row(pulse, number(clock, "clock slew", line), number(data, "data slew", line),
-                        number(setup, "S read", line, True), number(hold, "H read", line, True),
-                        number(offset, "t*", line, True), verdict))
+        slews = [number(text, column, line) for text, column in zip(cells[1:3], COLUMNS[1:3])]
+        times = [number(text, column, line, True) for text, column in zip(cells[3:-1], COLUMNS[3:-1])]
+        rows.append(Row(pulse, *slews, *times, verdict))
     if not rows:
         raise ReportError(f"{path.name} has an empty table")
     return rows
@@ -127,12 +137,42 @@ def unseen_row(rows, pulse, index_1, index_2):
         data = interval_middle(index_2, row.data, "data")
         if clock is None or data is None:
             continue
-        missing = [name for name, value in (("S read", row.setup), ("H read", row.hold), ("t*", row.offset))
-                   if value is None]
+        figures = (row.setup, row.hold, row.offset, row.equal_setup, row.equal_hold, row.setup_error, row.hold_error)
+        missing = [name for name, value in zip(COLUMNS[3:-1], figures) if value is None]
         if missing:
             raise ReportError(f"the {pulse} row at {row.clock:g}/{row.data:g} has no {', '.join(missing)}")
         return replace(row, clock=clock, data=data)
     raise ReportError(f"the report has no {pulse} row with both slews off the index points")
+
+
+# Equal-slack arithmetic
+
+def equal_bound(value):
+    return max(EQUAL_SHARE * abs(value), EQUAL_FLOOR_PS)
+
+
+def equal_slack_problems(row):
+    """Where the row's errors or verdict disagree with its own S read, H read, t*, S_eq and H_eq."""
+    problems = []
+    sides = (("S", row.setup, row.equal_setup, row.setup_error), ("H", row.hold, row.equal_hold, row.hold_error))
+
+    # Recompute each error from the rounded figures
+    for side, read, equal, error in sides:
+        if abs(read - equal - error) > READ_BOUND_PS + 1e-9:
+            problems.append(f"{side} read − {side}_eq is {error:.2f} ps, but {read:.2f} − {equal:.2f} is "
+                            f"{read - equal:.2f} ps")
+
+    # Judge the verdict against both bounds
+    # Give every bound the 0.01 ps of rounding either way, so a figure on a bound never decides the verdict.
+    outside = [f"{side} read − {side}_eq {error:.2f} ps lies outside ±{equal_bound(equal):.2f} ps"
+               for side, _, equal, error in sides if abs(error) > equal_bound(equal) + READ_BOUND_PS]
+    inside = all(abs(error) < equal_bound(equal) - READ_BOUND_PS for _, _, equal, error in sides)
+    if row.verdict == "pass" and outside:
+        problems.append(f"the verdict is pass, but {' and '.join(outside)}")
+    if row.verdict != "pass" and inside and abs(row.offset) < OFFSET_BOUND_PS - READ_BOUND_PS:
+        problems.append(f"the verdict is {row.verdict!r}, but both errors lie inside their bounds and t* "
+                        f"{row.offset:.2f} ps inside ±{OFFSET_BOUND_PS:g} ps")
+    return problems
 
 
 # Liberty tables
@@ -280,7 +320,7 @@ def run_pulses(tmp_path, library, clock_slew, data_slew, load_pf, pulses_ps):
 # Second opinion
 
 @pytest.mark.spice
-def test_unseen_offset(tmp_path):
+def test_unseen_pair(tmp_path):
     print(f"\nreading the {PIN} {EDGE} pulse tables from {LIBERTY}")
     library = parse_liberty(present(LIBERTY).read_text())
     setup_kind, hold_kind = TABLES[EDGE]
@@ -292,7 +332,14 @@ def test_unseen_offset(tmp_path):
     print(f"reading the first {PIN} {EDGE} row off the index points from {REPORT}")
     row = unseen_row(report_rows(present(REPORT)), f"{PIN} {EDGE}", *setup_table[:2])
     print(f"report: clock {row.clock:.6g} ns, data {row.data:.6g} ns, S {row.setup:.2f} ps, H {row.hold:.2f} ps, "
-          f"t* {row.offset:.2f} ps, {row.verdict}")
+          f"t* {row.offset:.2f} ps, S_eq {row.equal_setup:.2f} ps, H_eq {row.equal_hold:.2f} ps, "
+          f"errors {row.setup_error:.2f} and {row.hold_error:.2f} ps, {row.verdict}")
+
+    # Check the errors and verdict
+    failures = equal_slack_problems(row)
+    print(f"second opinion: S read − S_eq {row.setup - row.equal_setup:.2f} ps of ±{equal_bound(row.equal_setup):.2f}, "
+          f"H read − H_eq {row.hold - row.equal_hold:.2f} ps of ±{equal_bound(row.equal_hold):.2f}, "
+          f"{'; '.join(failures) or 'the errors and verdict agree'}")
 
     # Read S and H from the Liberty
     scale = scale_ps(library)
@@ -302,12 +349,17 @@ def test_unseen_offset(tmp_path):
     assert abs(setup_ps - row.setup) <= READ_BOUND_PS and abs(hold_ps - row.hold) <= READ_BOUND_PS, \
         f"the Liberty reads S {setup_ps:.4f} H {hold_ps:.4f} ps, the report S {row.setup:.2f} H {row.hold:.2f} ps"
 
-    # Simulate d_inf, t* and half a ps inward
+    # Simulate d_inf, then each pulse and its neighbour half a ps inward
     load_pf = min(table(library, "Q", "rising_edge", "cell_fall", DELAY_AXES)[1])
     assert quoted(library["capacitive_load_unit"][1]).lower() == "pf", "capacitive_load_unit is not in pF"
-    samples = {"t*": row.offset, f"t* - {INWARD_PS:g} ps": row.offset - INWARD_PS}
-    values, vdd = run_pulses(tmp_path, library, row.clock, row.data, load_pf,
-                             [(setup_ps + t, hold_ps + t) for t in samples.values()])
+    inward = f"{INWARD_PS:g} ps inward"
+    samples = {
+        "t*": (setup_ps + row.offset, hold_ps + row.offset),
+        f"{inward} of t*": (setup_ps + row.offset - INWARD_PS, hold_ps + row.offset - INWARD_PS),
+        "S_eq, H_eq": (row.equal_setup, row.equal_hold),
+        f"{inward} of S_eq, H_eq": (row.equal_setup - INWARD_PS, row.equal_hold - INWARD_PS),
+    }
+    values, vdd = run_pulses(tmp_path, library, row.clock, row.data, load_pf, list(samples.values()))
     rises = EDGE == "rise"
     reason = switched(values, "1", math.inf, vdd, rises)
     assert reason is None, f"the d_inf sample fails: {reason}"
@@ -317,17 +369,21 @@ def test_unseen_offset(tmp_path):
 
     # Judge each pulse
     reasons = {}
-    for index, (name, offset) in enumerate(samples.items(), 2):
+    width = max(len(name) for name in samples)
+    for index, (name, (setup, hold)) in enumerate(samples.items(), 2):
         reasons[name] = switched(values, str(index), bound_ps, vdd, rises)
         delay = values.get(("delay", str(index)))
         shown = f"{delay * 1e12:.2f} ps" if delay is not None else "none"
-        print(f"  t {offset:6.2f} ps ({name}), S {setup_ps + offset:.2f} H {hold_ps + offset:.2f} ps: "
-              f"delay {shown}, {reasons[name] or 'passes'}")
-    failures = []
+        print(f"  {name:>{width}}: S {setup:.2f} H {hold:.2f} ps, delay {shown}, {reasons[name] or 'passes'}")
     if reasons["t*"] is not None:
         failures.append(f"the pulse at t* {row.offset:.2f} ps fails: {reasons['t*']}")
-    if reasons[f"t* - {INWARD_PS:g} ps"] is None:
-        failures.append(f"the pulse {INWARD_PS:g} ps inward of t* still passes, so pass begins earlier than the report says")
+    if reasons[f"{inward} of t*"] is None:
+        failures.append(f"the pulse {inward} of t* still passes, so pass begins earlier than the report says")
+    if reasons["S_eq, H_eq"] is not None:
+        failures.append(f"the pulse at S_eq {row.equal_setup:.2f} H_eq {row.equal_hold:.2f} ps fails: "
+                        f"{reasons['S_eq, H_eq']}")
+    if reasons[f"{inward} of S_eq, H_eq"] is None:
+        failures.append(f"the pulse {inward} of the equal-slack point still passes, so the report places it too far out")
     assert not failures, "; ".join(failures)
 
 
@@ -341,44 +397,91 @@ def garbled(tmp_path, old, new, count=1):
     return path
 
 
-def test_report_rows():
+def test_report_rows(tmp_path):
     print("\nreading the first falling row off the index points of the sample report")
-    index = [0.01, 0.5, 1.5]
-    row = unseen_row(report_rows(SAMPLE), "D fall", index, index)
-    assert row.clock == pytest.approx(math.sqrt(0.005), rel=1e-12)
-    assert row.data == pytest.approx(math.sqrt(0.005), rel=1e-12)
-    assert (row.setup, row.hold, row.offset, row.verdict) == (137.72, 10.98, -1.5, "pass")
+    row = unseen_row(report_rows(SAMPLE), "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS)
+    assert row.clock == pytest.approx(math.sqrt(0.01 * 0.0707), rel=1e-12)
+    assert row.data == pytest.approx(math.sqrt(0.01 * 0.0266), rel=1e-12)
+    assert (row.setup, row.hold, row.offset) == (105.65, 5.44, 0.0)
+    assert (row.equal_setup, row.equal_hold, row.setup_error, row.hold_error, row.verdict) == \
+        (103.85, 6.60, 1.80, -1.16, "pass")
 
     print("checking that a row on an index point is passed over")
-    rows = [Row("D fall", 0.5, 0.07071, 1.0, 2.0, 3.0, "pass"), *report_rows(SAMPLE)]
-    assert unseen_row(rows, "D fall", index, index).setup == 137.72
+    rows = [Row("D fall", 0.0707, 0.01631, 1.0, 2.0, 3.0, 4.0, 5.0, -3.0, -3.0, "pass"), *report_rows(SAMPLE)]
+    assert unseen_row(rows, "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS).setup == 105.65
+
+    print("checking that a rising row without an equal-slack point does not stop the falling pick")
+    path = garbled(tmp_path, "| 61.59 | -5.41 | 1.83 | -1.31 | pass |",
+                   "| n/a | n/a | n/a | n/a | FAIL: no equal-slack point at the pair |")
+    assert unseen_row(report_rows(path), "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS).equal_setup == 103.85
 
 
 def test_garbled_report(tmp_path):
-    index = [0.01, 0.5, 1.5]
+    sample = SAMPLE.read_text()
     cases = [
-        ("a garbled S read", "| 137.72 |", "| 137.7x |", "not a number"),
-        ("a missing t*", "| -1.50 |", "| n/a |", "has no t\\*"),
-        ("a dropped cell", "| 10.98 | -1.50 |", "| -1.50 |", "row of 6 cells"),
-        ("a garbled verdict", "| -1.50 | pass |", "| -1.50 | maybe |", "neither pass nor FAIL"),
-        ("a slew off the interval mean", "| D fall | 0.07071 | 0.07071 |", "| D fall | 0.08 | 0.07071 |",
+        ("a garbled S read", "| 105.65 |", "| 105.6x |", "S read '105.6x' is not a number"),
+        ("a missing t*", "| 0.00 | 103.85 |", "| n/a | 103.85 |", "has no t\\*"),
+        ("a garbled S_eq", "| 103.85 |", "| 103.8x |", "S_eq '103.8x' is not a number"),
+        ("a missing S_eq", "| 103.85 |", "| n/a |", "has no S_eq"),
+        ("a garbled H_eq", "| 6.60 |", "| 6.6.0 |", "H_eq '6.6.0' is not a number"),
+        ("an infinite H_eq", "| 6.60 |", "| inf |", "H_eq 'inf' is not finite"),
+        ("a missing H_eq", "| 6.60 |", "| n/a |", "has no H_eq"),
+        ("a missing setup error", "| 1.80 |", "| n/a |", "has no S read − S_eq"),
+        ("a dropped cell", "| 6.60 | 1.80 |", "| 1.80 |", "row of 10 cells"),
+        ("a garbled verdict", "| -1.16 | pass |", "| -1.16 | maybe |", "neither pass nor FAIL"),
+        ("a slew off the interval mean", "| D fall | 0.02659 | 0.01631 |", "| D fall | 0.03 | 0.01631 |",
          "not the geometric mean"),
         ("another cell", "dfxtp_1 at", "dfrtp_4 at", "does not begin with"),
-        ("no table head", "| S read |", "| S |", "no table headed"),
+        ("no S_eq column", "| S_eq |", "| S eq |", "no table headed"),
+        ("the old table head", "| t* | S_eq | H_eq | S read − S_eq | H read − H_eq | verdict |", "| t* | verdict |",
+         "no table headed"),
+        ("a separator of seven columns", "|---|---|---|---|---|---|---|---|---|---|---|", "|---|---|---|---|---|---|---|",
+         "no separator line"),
     ]
     print()
     for name, old, new, message in cases:
         print(f"checking that {name} is refused")
         with pytest.raises(ReportError, match=message):
-            unseen_row(report_rows(garbled(tmp_path, old, new)), "D fall", index, index)
+            unseen_row(report_rows(garbled(tmp_path, old, new)), "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS)
 
     print("checking that a report without falling rows is refused")
     with pytest.raises(ReportError, match="no D fall row"):
-        unseen_row(report_rows(garbled(tmp_path, "| D fall |", "| D rise |", 4)), "D fall", index, index)
+        unseen_row(report_rows(garbled(tmp_path, "| D fall |", "| D rise |", sample.count("| D fall |"))),
+                   "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS)
 
     print("checking that a missing report fails the test")
     with pytest.raises(pytest.fail.Exception, match="is missing"):
         present(tmp_path / "absent.unseen.md")
+
+
+def test_equal_slack_arithmetic():
+    print("\nchecking the errors and verdict of the sample's falling row")
+    row = unseen_row(report_rows(SAMPLE), "D fall", SAMPLE_CLOCKS, SAMPLE_DATAS)
+    assert equal_slack_problems(row) == []
+
+    print("checking that wrong errors are refused")
+    assert equal_slack_problems(replace(row, setup_error=3.60)) == \
+        ["S read − S_eq is 3.60 ps, but 105.65 − 103.85 is 1.80 ps"]
+    assert "H read − H_eq is 1.16 ps" in equal_slack_problems(replace(row, hold_error=1.16))[0]
+
+    print("checking that a pass is refused where an error lies outside its bound")
+    far_hold = replace(row, equal_hold=9.00, hold_error=-3.56)
+    assert equal_slack_problems(far_hold) == ["the verdict is pass, but H read − H_eq -3.56 ps lies outside ±2.00 ps"]
+    far_setup = replace(row, equal_setup=99.00, setup_error=6.65)
+    assert equal_slack_problems(far_setup) == ["the verdict is pass, but S read − S_eq 6.65 ps lies outside ±4.95 ps"]
+    assert equal_slack_problems(replace(far_setup, verdict="FAIL: setup +6.65 ps from the equal-slack point")) == []
+
+    print("checking that 5% of S_eq, not the 2 ps floor, bounds the setup")
+    assert equal_slack_problems(replace(row, equal_setup=101.00, setup_error=4.65)) == []
+
+    print("checking that a FAIL is refused where every figure lies inside its bound")
+    assert "but both errors lie inside" in equal_slack_problems(replace(row, verdict="FAIL"))[0]
+    assert equal_slack_problems(replace(row, offset=3.50, verdict="FAIL: t* 3.50 ps beyond ±3 ps")) == []
+
+    print("checking that an error on its bound decides neither way")
+    on_bound = replace(row, equal_hold=7.44, hold_error=-2.00)
+    assert equal_slack_problems(on_bound) == []
+    assert equal_slack_problems(replace(on_bound, verdict="FAIL")) == []
 
 
 def test_bilinear_and_pulse_shape():

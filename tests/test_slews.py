@@ -67,3 +67,23 @@ def test_rule_splits_each_missing_data_interval_at_its_geometric_mean():
     assert slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), []) == ()
     with pytest.raises(ValueError, match="no unseen pair"):
         slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(2, 0)])
+
+
+def test_rule_splits_clock_intervals_on_index_1():
+    print("rule: on index_1 the misses split the clock intervals that hold them, whichever data interval holds them")
+    clocks, datas = (0.01, 0.5, 1.5), (0.02, 0.08, 0.5)
+    misses = [(1, 0), (0, 1), (1, 1)]
+    assert slews.next_points(clocks, datas, misses, axis="index_1") == (0.0707, 0.866)
+    assert slews.next_points(clocks, datas, misses) == (0.04, 0.2)
+    assert slews.next_points(clocks, datas, [(1, 0)], axis="index_1") == (0.866,)
+    assert slews.next_points(clocks, datas, [(1, 0)], axis="index_2") == (0.04,)
+    assert slews.next_points(clocks, datas, [], axis="index_1") == ()
+    with pytest.raises(ValueError, match="no unseen pair"):
+        slews.next_points(clocks, datas, [(0, 2)], axis="index_1")
+
+
+@pytest.mark.parametrize("axis", ["index_3", "clock", "", None])
+def test_rule_refuses_an_unknown_axis(axis):
+    print(f"rule: axis {axis!r} is refused")
+    with pytest.raises(ValueError, match="unknown constraint axis"):
+        slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(0, 0)], axis=axis)

@@ -6,9 +6,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from onsetcontour import cells, kit, spice, unseen
+from onsetcontour import cells, kit, spice, unseen, windows
 from onsetcontour.contour_check import CheckError, Pulse, Sample, SegmentResult, pulses
 from onsetcontour.interpolate import bilinear
+from test_contour_check import library_from_results
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "contour_check"
@@ -111,9 +112,9 @@ def test_offset_exactly_on_the_bound_passes():
     print("offset: a crossing at radius 3 * sqrt(2) ps is t* = 3 ps, on the bound, and passes; one step out fails")
     probe = unseen.probes(pulse(), 1e-9, "case")[0]
     on_bound = segment_result(probe, [False] * 15 + [True] * 10, "crossing", 3e-12 * math.sqrt(2))
-    assert verdict([unseen.offset(on_bound)]).passed
+    assert verdict([unseen.offset(on_bound)]).offset_passed
     past = segment_result(probe, [False] * 16 + [True] * 9, "crossing", 3.125e-12 * math.sqrt(2))
-    assert not verdict([unseen.offset(past)]).passed
+    assert not verdict([unseen.offset(past)]).offset_passed
 
 
 def test_offset_beyond_the_sweep():
@@ -130,16 +131,17 @@ def test_offset_beyond_the_sweep():
                                            (0.0, True)])
 def test_bound_on_either_side(value, passed):
     print(f"verdict: t* = {value * 1e12:+.2f} ps against the 3 ps bound")
-    assert verdict([value]).passed is passed
+    assert verdict([value]).offset_passed is passed
+    assert (verdict([value]).offset_problem == "") is passed
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_state_is_the_largest_offset(order):
     print("verdict: the largest offset over the side states counts, in both orders")
     assert verdict([1.0e-12, 3.5e-12][::order]).worst == 3.5e-12
-    assert not verdict([1.0e-12, 3.5e-12][::order]).passed
+    assert not verdict([1.0e-12, 3.5e-12][::order]).offset_passed
     assert verdict([-math.inf, 2.0e-12][::order]).worst == 2.0e-12
-    assert verdict([-math.inf, 2.0e-12][::order]).passed
+    assert verdict([-math.inf, 2.0e-12][::order]).offset_passed
     assert verdict([math.inf, 0.0][::order]).worst == math.inf
 
 
@@ -148,8 +150,8 @@ def test_worst_state_is_the_largest_offset(order):
 def test_no_reading_fails(offsets, message):
     print(f"verdict: {offsets} fails ({message})")
     found = verdict(offsets)
-    assert not found.passed
-    assert message in found.problem
+    assert not found.offset_passed and not found.passed
+    assert message in found.offset_problem and message in found.problem
 
 
 def test_verdicts_group_the_states_of_one_probe():
@@ -159,25 +161,58 @@ def test_verdicts_group_the_states_of_one_probe():
     results = [SimpleNamespace(segments=[segment_result(probe, [False] * 13 + [True] * 12, "crossing", 0.5e-12 * math.sqrt(2))]),
                SimpleNamespace(segments=[segment_result(probe, [False] * 16 + [True] * 9, "crossing", 3.5e-12 * math.sqrt(2))])]
     found = unseen.verdicts(planned, results)
-    assert len(found) == 1 and found[0].worst == pytest.approx(3.5e-12) and not found[0].passed
+    assert len(found) == 1 and found[0].worst == pytest.approx(3.5e-12) and not found[0].offset_passed
     with pytest.raises(ValueError):
         unseen.verdicts(planned, results[:1])
 
 
 # Runs of several data slews
 
+def search_session(members, read, transients=40):
+    """A search session as windows.run_group hands it back. s_inf and h_inf lie 10 ps inside the read point and 1 ps
+    further in each later side state, and the 45 degree ray crosses where the t* of the fake runs below puts it."""
+    name = windows.session_name(members)
+    results = []
+    for task in members:
+        setup, hold = read(task)
+        states = cells.cell(task.cell).constrained_pin(task.pin).states
+        later = states.index(task.state)
+        s_inf, h_inf = setup - 10e-12 - later * 1e-12, hold - 10e-12 - later * 1e-12
+        rays = []
+        if task.rays:
+            origin = task.origin or (s_inf, h_inf)
+            offset = (task.clock_slew + task.data_slew) * 1e-13 + 0.5e-12 * later
+            radius = (setup - origin[0] + offset) * math.sqrt(2)
+            rays = [windows.Crossing(ray, origin, 0.0, radius - 0.25e-12, radius, "crossing", 12) for ray in task.rays]
+        side = [windows.Side(limit, limit - 1e-12, 150e-12, limit, 140e-12, 160e-12) for limit in (s_inf, h_inf)]
+        results.append(windows.SearchResult(task.name, task, 140e-12, *side, transients, rays=rays, session=name))
+    return windows.Session(name, results)
+
+
 def test_each_pair_gets_the_result_of_its_own_part(tmp_path, monkeypatch):
     print("unseen playback: edfxtp_1's pairs, ngspice replaced, a run for each pulse, side state and clock slew; "
-          "every row gets the t* of its own pair and the worst of its states")
+          "every row gets the t* of its own pair and the worst of its states, and the equal-slack point of its own search")
     cell = "sky130_fd_sc_hd__edfxtp_1"
     states = {item.pin: item.states for item in cells.cell(cell).constrained}
-    given = {}
 
-    # Fake runs: t* is (clock + data slew) x 0.1 ps, and 0.5 ps more in each later side state
+    # Write the left-out library from its results
+    liberty = library_from_results(tmp_path / "liberty", cell)
+    planned = unseen.sessions(pulses(liberty / "plain" / "tt_025C_1v80" / f"{cell}.lib"), kit.corner("tt_025C_1v80"),
+                              "plain", tmp_path)
+    probes = list({id(probe): probe for probe, _ in planned}.values())
+    reads = {(probe.pulse.pin, probe.pulse.edge, probe.clock, probe.data): (probe.setup, probe.hold) for probe in probes}
+    calls = []
+
+    # Fake the runs. t* is (clock + data slew) x 0.1 ps, and 0.5 ps more in each later side state, and each search
+    # puts the equal-slack point at t* along the line from the read point.
     def played(jobs, workers=None, label="task"):
-        given["jobs"] = jobs
+        calls.append(jobs)
         runs = []
         for function, (members, _build) in jobs:
+            if function is windows.run_group:
+                runs.append(search_session(members, lambda task: reads[(task.pin, task.edge, task.clock_slew,
+                                                                         task.data_slew)]))
+                continue
             assert function is unseen.run_group
             results = []
             for session in members:
@@ -188,33 +223,51 @@ def test_each_pair_gets_the_result_of_its_own_part(tmp_path, monkeypatch):
         return runs
 
     monkeypatch.setattr(spice, "pool", played)
-    assert unseen.unseen_playback("plain", "tt_025C_1v80", [cell], liberty=ROOT / "liberty", reports=tmp_path,
+    assert unseen.unseen_playback("plain", "tt_025C_1v80", [cell], liberty=liberty, reports=tmp_path,
                                   build=tmp_path) == 0
-    jobs = given["jobs"]
+    jobs = [job for job in calls[0] if job[0] is unseen.run_group]
     for _, (members, _build) in jobs:
         assert len({(session.pin, session.edge, session.state, session.clock_slew) for session in members}) == 1
         assert len({session.data_slew for session in members}) == len(members) > 1
 
+    # Check the two stages of the searches
+    first = [task for function, (members, _build) in calls[0] if function is windows.run_group for task in members]
+    assert len(calls) == 2 and len(first) == sum(len(states[probe.pulse.pin]) for probe in probes)
+    assert all(not task.windows and task.rays == (windows.EQUAL_SLACK_RAY if task.pin == "D" else ()) for task in first)
+    second = [task for function, (members, _build) in calls[1] for task in members]
+    assert {task.pin for task in second} == {"DE"} and len(second) == 2 * sum(probe.pulse.pin == "DE" for probe in probes)
+    for task in second:
+        setup, hold = reads[(task.pin, task.edge, task.clock_slew, task.data_slew)]
+        assert task.rays == windows.EQUAL_SLACK_RAY and task.origin == pytest.approx((setup - 10e-12, hold - 10e-12))
+
     # Check every row against its own pair
-    planned = unseen.sessions(pulses(ROOT / "liberty" / "plain" / "tt_025C_1v80" / f"{cell}.lib"), kit.corner("tt_025C_1v80"),
-                              "plain", tmp_path)
-    probes = list({id(probe): probe for probe, _ in planned}.values())
     text = (tmp_path / "plain" / "tt_025C_1v80" / f"{cell}.unseen.md").read_text()
-    rows = [line.split("|")[6].strip() for line in text.splitlines() if line.startswith("| D")]
-    expected = [f"{((probe.clock + probe.data) * 0.1 + 0.5 * (len(states[probe.pulse.pin]) - 1)):.2f}" for probe in probes]
-    assert rows == expected
-    assert f"{29 * len(planned)} transients in {len(jobs)} sessions" in text and len(jobs) < len(planned)
+    rows = [line.split("|") for line in text.splitlines() if line.startswith("| D")]
+    offsets = [(probe.clock + probe.data) * 0.1 + 0.5 * (len(states[probe.pulse.pin]) - 1) for probe in probes]
+    assert [row[6].strip() for row in rows] == [f"{offset:.2f}" for offset in offsets]
+    for row, probe, offset in zip(rows, probes, offsets, strict=True):
+        assert float(row[7]) == pytest.approx(probe.setup * 1e12 + offset, abs=0.006)
+        assert float(row[8]) == pytest.approx(probe.hold * 1e12 + offset, abs=0.006)
+        assert float(row[9]) == pytest.approx(-offset, abs=0.006) and float(row[10]) == pytest.approx(-offset, abs=0.006)
+        assert row[11].strip() == "pass"
+    searches = len(first) + len(second)
+    sessions = len(calls[0]) + len(calls[1])
+    assert f"{29 * len(planned) + 40 * searches} transients in {sessions} sessions" in text and len(jobs) < len(planned)
 
 
 def test_a_run_that_drops_a_part_fails(tmp_path, monkeypatch):
     print("unseen playback: a run that hands back one result fewer than its parts is an error, never a pass")
 
     def short(jobs, workers=None, label="task"):
-        runs = []
-        for _, (members, _build) in jobs:
+        runs, dropped = [], 0
+        for function, (members, _build) in jobs:
+            if function is windows.run_group:
+                runs.append(search_session(members, lambda task: (30e-12, -10e-12)))
+                continue
             results = [SimpleNamespace(session=session, segments=[SegmentResult(session.segments[0], [], "crossing", radius=0.0)],
                                        transients=29) for session in members]
-            runs.append(SimpleNamespace(results=results[:-1] if len(runs) == 1 else results))
+            runs.append(SimpleNamespace(results=results[:-1] if dropped == 1 else results))
+            dropped += 1
         return runs
 
     monkeypatch.setattr(spice, "pool", short)

@@ -196,8 +196,8 @@ def test_run_judges_each_part_as_a_run_of_its_own(tmp_path, monkeypatch):
 
 @pytest.mark.spice
 def test_a_run_of_three_data_slews_prints_what_three_runs_print(tmp_path):
-    print("ngspice: dfxtp_1 rising data at clock 0.0707 ns along the 45 degree line, three unseen data slews, "
-          "once in one run and once a run each")
+    print("ngspice: dfxtp_1 rising data at the unseen clock slew of the first clock interval along the 45 degree line, "
+          "three unseen data slews, once in one run and once a run each")
     corner = kit.corner("tt_025C_1v80")
     pulse = next(found for found in contour_check.pulses(COMMITTED) if found.pin == "D" and found.edge == "rise")
     planned = unseen.sessions([pulse], corner, "plain", tmp_path / "build")

@@ -2,7 +2,7 @@
 
 onsetcontour measures how the setup and hold of a sky130_fd_sc_hd sequential cell depend on each other, and writes the result as Liberty that OpenSTA and Yosys read. A data pulse is placed around the active clock edge with a setup skew S and a hold skew H, and the pairs (S, H) at which the cell turns from passing to failing (its delay pushed out past the kit's degrade percentage, or an output that should stand moved) form the cell's contour. Each setup and hold entry of the written Liberty is the equal-slack point (S_eq, H_eq) of its pulse, so a data pulse whose two edges have the same slew and that meets both the written setup and the written hold passes, which a pair of independent limits does not promise. A pulse whose arriving edge is faster than its leaving edge can fail at the written pair, because the hold table sees only the leaving edge's slew.
 
-Every number comes from the project's own ngspice runs on the kit's transistor models (libs.tech/combined). No table is copied from the kit's shipped Liberty. The shipped files give only the header (units, thresholds, slew derate, driver waveform, index grids and the delay degrade percentage). This release characterises six sequential cells at tt_025C_1v80 from the kit's SPICE netlist (plain), and sky130_fd_sc_hd__dfxtp_1 also from its layout extracted by Magic with capacitance and no resistance (extracted).
+Every number comes from the project's own ngspice runs on the kit's transistor models (libs.tech/combined). No table is copied from the kit's shipped Liberty. The shipped files give only the header (units, thresholds, slew derate, driver waveform, index grids and the delay degrade percentage). This release characterises six sequential cells at tt_025C_1v80 from the kit's SPICE netlist (plain), and sky130_fd_sc_hd__dfxtp_1 also from its layout extracted by Magic with capacitance and no resistance (extracted). The written tt libraries hold sky130_fd_sc_hd__dfxtp_1 from both netlists. The other five plain cells are left out until they pass, and signoff/pending gives each one's measured error: sdfxtp_1 misses the kit median, and dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 read their setup and hold too far from the equal-slack point between the kit's clock slews.
 
 ## Prerequisites
 

@@ -24,21 +24,22 @@ Against the kit's delay and transition tables at tt_025C_1v80, signoff measured 
 | dlclkp_2 | plain | 196 | 12.9% |
 | dfxtp_1 | extracted | 196 | 5.25% |
 
-The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The five plain cells that are written give a corner median of 19.45% over 1274 entries, by signoff in a clean-clone run of .ci/run at d6d4916. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
+The plain sdfxtp_1 misses its bound, so the tt library leaves it out and signoff/pending gives its figure. Its results and report are still committed. The plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 meet the median but are left out of the tt library for their constraint tables (see [Unseen-point playback](#unseen-point-playback)), so the plain tt library holds dfxtp_1 alone, and its median is that of dfxtp_1. The plain models are fast because the kit's tables come from extracted layouts, so every cell is to be characterised from its extraction too. The plain dfxtp_1 also misses at ss_n40C_1v60 (32.7%) and ff_n40C_1v95 (25.4%), so those libraries leave it out.
 
 ### Faults
 
-plain.toml holds five [[fault]] entries, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff runs each fault's command twice, in a clean copy of the project, where it must pass, and in a patched copy after the fault's build, where it must fail and print the fault's line. Each command therefore runs only the part of its check where the patch moves a value past its bound, with the options described in [usage](usage.md#other-commands).
+plain.toml holds five [[fault]] entries and extracted.toml one, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff runs each fault's command twice, in a clean copy of the project, where it must pass, and in a patched copy after the fault's build, where it must fail and print the fault's line. Each command therefore runs only the part of its check where the patch moves a value past its bound, with the options described in [usage](usage.md#other-commands).
 
 | fault | what the patch breaks | caught by | clean copy | patched copy |
 |---|---|---|---|---|
-| contour_edge_swap | dfrtp_4's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback --cell sky130_fd_sc_hd__dfrtp_4 --pair 0.01 0.01 --edge fall`, after `onsetcontour liberty` writes the library again from the committed results | the falling pulse at 107.133/2.883 ps passes, and 2 ps inward fails | the falling pulse at the rising pulse's 67.272/−10.478 ps fails |
-| latch_setup_rising | dlxtp_1's setup is written as setup_rising | the same for dlxtp_1 | the falling pulse at 126.229/−46.021 ps passes, and 2 ps inward fails | setup_rising alone fails at its written 126.229 ps, and hold_falling alone still passes 2 ps inward |
-| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen --cell sky130_fd_sc_hd__dfxtp_1 --edge fall --pair 0.866 1.0`, after `onsetcontour liberty` writes the library again | the interval that holds the pair is 0.866 to 1.14 ns of data slew, played at 0.866/0.9936 ns, t* 1.12 ps | the interval is the kit's last on both axes, played at 0.866/0.866 ns, t* 10.00 ps |
+| contour_edge_swap | dfxtp_1's rising-data contour point is written into the falling pulse's tables | `onsetcontour check playback --cell sky130_fd_sc_hd__dfxtp_1 --pair 0.01 0.01 --edge fall`, after `onsetcontour liberty` writes the library again from the committed results | the falling pulse at 106.658/2.658 ps passes, and 2 ps inward fails | the falling pulse at the rising pulse's 64.461/−9.539 ps fails |
+| kit_index_only | dfxtp_1's constraint tables are written on the kit's 3 × 3 index alone, from the committed results | `onsetcontour check unseen --cell sky130_fd_sc_hd__dfxtp_1 --edge fall --pair 0.7 1.0`, after `onsetcontour liberty` writes the library again | the interval that holds the pair is 0.5 to 0.866 ns of clock and 0.866 to 1.14 ns of data slew, played at 0.658/0.9936 ns, t* 0.88 ps | the interval is the kit's last on both axes, played at 0.866/0.866 ns, t* 9.88 ps |
+| kit_clock_index | dfxtp_1's constraint tables keep every added data slew but only the kit's three clock slews | `onsetcontour check unseen --cell sky130_fd_sc_hd__dfxtp_1 --edge fall --at 0.2 0.13`, after `onsetcontour liberty` writes the library again | read (160.21, 33.35) ps against the equal-slack point (162.18, 33.93) ps, t* 1.25 ps | read (174.96, 20.04) ps, setup 12.79 ps from the equal-slack point against a bound of 8.11 ps and hold 13.88 ps against 2 ps, while t* reads 1.00 ps |
+| kit_clock_index (extracted.toml) | the same for the extracted dfxtp_1 | `onsetcontour check unseen --netlist extracted --cell sky130_fd_sc_hd__dfxtp_1 --edge rise --at 0.2 0.25` | read (178.36, 2.03) ps against (179.44, 2.44) ps, t* 0.62 ps | read (198.41, −14.65) ps, setup 18.98 ps off against 8.97 ps and hold 17.09 ps against 2 ps, while t* reads 0.50 ps |
 | master_length | X7, the n-channel transistor of dfxtp_1's master-latch inverter, gets twice its length in the plain netlist | `onsetcontour check agreement --edge fall --ray 6.43` against the committed contour | dense crossing 83.500 ps, as committed | dense crossing 94.250 ps, 10.750 ps from the committed one |
 | solver_cap_pf | the device table reader takes the capacitances, written in fF, as pF | `onsetcontour check tables` on dfxtp_1 at tt_025C_1v80 | 8 of 8 devices pass | every capacitance reads 1000 times too large, and 0 of 8 devices pass |
 
-The figures in the last two columns come from the logs of `signoff run signoff/plain.toml --only faults` (build/signoff/plain/faults/). The falling pulse was chosen for kit_index_only because it misses by the most (10.00 ps against a bound of 3 ps), and the pair 0.866/1.0 ns because a slew on a grid line of either library would name no single interval. On the whole check the kit-index library failed 5 of 8 pairs, from 4.88 to 10.00 ps. For master_length, the ray at 6.43° lies nearest the setup axis, so its 10.75 ps shift is almost all setup. On the whole check, the six rising rays below 83.57° missed by 3.25 to 6.25 ps, the falling rays at 6.43, 19.29 and 32.14° by 9.875 to 11.75 ps, and the other five rays found no crossing within ±12 ps. Table playback runs every device of the cell in one ngspice session, whose time is mostly the loading of the kit's models (5.65 s for the eight devices of dfxtp_1 and 5.30 s for one, by `ngspice -b` on its deck), so solver_cap_pf runs the whole check.
+The figures in the last two columns come from the logs of `signoff run signoff/plain.toml --only faults` (build/signoff/plain/faults/). The falling pulse was chosen for kit_index_only because its t* misses by the most, and the pair 0.7/1.0 ns because a slew on a grid line of either library would name no single interval. The kit_clock_index pairs are the pairs of each netlist that missed most against the written library on the kit's clock slews, and its patch leaves t* in bound, so only the equal-slack bound catches it. The latch_setup_rising fault, which writes dlxtp_1's setup as setup_rising, returns with dlxtp_1's library and stands on signoff/pending until then. For master_length, the ray at 6.43° lies nearest the setup axis, so its 10.75 ps shift is almost all setup. On the whole check, the six rising rays below 83.57° missed by 3.25 to 6.25 ps, the falling rays at 6.43, 19.29 and 32.14° by 9.875 to 11.75 ps, and the other five rays found no crossing within ±12 ps. Table playback runs every device of the cell in one ngspice session, whose time is mostly the loading of the kit's models (5.65 s for the eight devices of dfxtp_1 and 5.30 s for one, by `ngspice -b` on its deck), so solver_cap_pf runs the whole check.
 
 The fault commands run `python3 -m onsetcontour` so that signoff's patched copy runs its own package, not the installed one.
 
@@ -54,13 +55,20 @@ Contour agreement sweeps every committed contour crossing of dfxtp_1 at the 0.01
 
 ## Constraint playback
 
-Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name, so a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle point of its index (0.5/0.307 ns on the plain index of seven data slews, 0.5/0.5 ns on the extracted one of eight), and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
+Constraint playback reads each setup and hold group back from the written Liberty with liberty-parser. The clock edge comes from timing_type, and the data pulse from the table's name, so a rising pulse is the setup rise_constraint and the hold fall_constraint. At one point of each table, the middle point of its index (0.307/0.307 ns on the plain dfxtp_1's 7 × 9 index, 0.5/0.307 ns on the extracted one's 9 × 9), and for dfxtp_1 also at the 0.01/0.01 ns pair, it runs with decks/pulse_check.sp the pulse at the written (S, H) and the pulse 2 ps inward along 45°. The written pulse must pass in every side state of the pin, and the inward pulse must fail in at least one. A setup group with no hold group on the same clock edge is played with no return edge, and a hold group with no setup group with the capture edge far before the clock. CI runs it on every written library of the plain and the extracted netlist.
 
 ## Unseen-point playback
 
-Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included. The pair is the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition) and runs the data pulse along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point. t* is where pass begins, the largest over the pin's side states, and the bound is |t*| ≤ 3 ps. These transients, like those of constraint playback, step at most 10 ps, as the search that wrote the values did. A t* outside the sweep, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md.
+Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold group of a written library back with liberty-parser, and takes one slew pair inside every interval of the table's index in both axes, the last intervals included. The pair is the geometric mean of the interval's ends on each axis. It reads the setup and hold there by bilinear interpolation (onsetcontour/interpolate.py, index_1 related_pin_transition and index_2 constrained_pin_transition), and holds them to the contour in two ways.
 
-CI runs it on dfxtp_1 (plain and extracted) and dlxtp_1 (plain). The other written cells were played back by the same command with every round of the [constraint index](method.md#constraint-index). Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails.
+| figure | how it is found | bound |
+|---|---|---|
+| t* | the data pulse runs along the 45° line (S + t, H + t) with decks/pulse_check.sp, every 1 ps of t over ±12 ps, then bisects to 0.25 ps along the line between the last failing and the first passing point; t* is where pass begins, the largest over the pin's side states | \|t*\| ≤ 3 ps |
+| read setup less S_eq, read hold less H_eq | the search deck finds s∞, h∞ and the 45° crossing at the pair itself, as it does at an index point, and the outermost crossing over the side states is the pair's own equal-slack point (S_eq, H_eq) | each within 5% of S_eq or H_eq, or 2 ps, whichever is larger |
+
+t* alone cannot see a read point that slides along the contour, because such a point stays on it. The second bound catches that, which is what a table written on too few clock slews does. The equal-slack searches start from brackets read off the committed s∞, h∞ and 45° radius at the four index points around the pair, eight grid steps either side, which double and fall back to the wide bracket as any predicted bracket does, so the point found is the one the wide bracket gives. These transients, like those of constraint playback, step at most 10 ps, as the search that wrote the values did. A t* outside the sweep, a pair with no equal-slack point, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md. With `--at CLOCK DATA` the check plays exactly the given pairs instead of the interval means, and writes no report.
+
+CI runs it on dfxtp_1, plain and extracted. The plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 were played back by the same command, and their reports give the misses that keep them out of the tt library. Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails, and that the pulse at the reported equal-slack point passes and 0.5 ps inward of it fails.
 
 For the plain dfxtp_1 the kit's index gave these t* (ps), from `onsetcontour check unseen` on the libraries landed at 4445aa5:
 
@@ -126,4 +134,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests and CI
 
-`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted) and dlxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of ebc0112 on 2 cores, which was green in 2136 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.
+`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on dfxtp_1 (plain and extracted), runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of ebc0112 on 2 cores, which was green in 2136 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.

@@ -12,7 +12,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `--contour-only` | s∞, h∞ and the seven rays without the windows. The limits must equal the windows results already written under the output folder or, where it holds none, the committed ones, or the run stops |
 | `--limits-only` | s∞, h∞ and the 45° crossing only, which is what the Liberty needs. The limits at the kit's pairs are checked as with `--contour-only` |
 | `--cell NAME`, `--corner NAME`, `--netlist plain\|extracted` | other jobs. A cell is named in full or by its short name (dfxtp_1), and a cell that the project does not characterise is refused with the list of the six |
-| `--sample` | the fixed sample that the committed files hold and CI rebuilds: the plain dfxtp_1, dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 and the extracted dfxtp_1 at tt_025C_1v80, a named list that later cells and corners do not join. With windows and every ray, several hours on 2 cores |
+| `--sample` | the fixed sample that the committed files hold and CI rebuilds: the plain and the extracted dfxtp_1 at tt_025C_1v80, a named list that later cells and corners do not join. With windows and every ray, several hours on 2 cores |
 | `--origins DIR` | takes the common origin of each pin with several side states from the contour files under DIR (results for the committed ones), so that its rays run in the first session. The origin is checked against the limits found |
 | `--predict DIR` | starts each bisection from a narrow bracket around the crossing committed under DIR (results for the committed ones), as [the method](method.md#grid-bisection-and-predicted-brackets) describes. A missing or garbled limits or contour file stops the run and names the file |
 | `--neighbour-brackets` | starts each bisection after the first task of a search session from a narrow bracket at the crossing predicted from the data slews searched before it, as [the method](method.md#grid-bisection-and-predicted-brackets) describes. It cannot be combined with `--predict` or `--solver-brackets` |
@@ -30,7 +30,7 @@ Every command finds the project from its installed package, so it reads and writ
 | `onsetcontour check windows` | plays the committed windows back against fresh ngspice runs ([window playback](checks.md#window-playback)) |
 | `onsetcontour check agreement [--edge rise\|fall] [--ray ANGLE]` | sweeps every committed contour crossing of dfxtp_1 at the 0.01/0.01 ns pair densely with a deck of its own ([contour agreement](checks.md#contour-agreement)) |
 | `onsetcontour check playback [--cell NAME] [--pair CLOCK DATA] [--edge rise\|fall]` | runs the pulse at each written setup and hold, and 2 ps inward, for every written constraint table ([constraint playback](checks.md#constraint-playback)) |
-| `onsetcontour check unseen [--cell NAME] [--corner NAME] [--edge rise\|fall] [--pair CLOCK DATA]` | plays every written constraint table at one slew pair inside each interval of its index ([unseen-point playback](checks.md#unseen-point-playback)) |
+| `onsetcontour check unseen [--cell NAME] [--corner NAME] [--edge rise\|fall] [--pair CLOCK DATA \| --at CLOCK DATA]` | plays every written constraint table at one slew pair inside each interval of its index, against t* and against the pair's own equal-slack point ([unseen-point playback](checks.md#unseen-point-playback)) |
 | `onsetcontour check mapping` | maps a small design of each cell kind with each written Liberty in Yosys ([mapping check](checks.md#mapping-check)) |
 | `onsetcontour devices [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | writes the device tables of every distinct device of a cell's netlist under build/devices/CORNER/ (default dfxtp_1 at tt_025C_1v80), sweeping only the devices whose decks changed |
 | `onsetcontour check tables [--cell NAME] [--corner NAME] [--netlist plain\|extracted]` | reads every device table of a cell through the product's reader against fresh ngspice operating points ([table playback](checks.md#table-playback)) |
@@ -52,6 +52,7 @@ You can narrow contour agreement, constraint playback and unseen-point playback 
 | `--edge rise\|fall` | agreement, playback, unseen | the pulses of that data edge. A library that holds no pulse of that edge is refused |
 | `--ray ANGLE` | agreement | the committed ray at that angle in degrees from the setup axis, matched to the two decimals that the report prints (6.43, 19.29, 32.14, 45, 57.86, 70.71, 83.57). Any other angle is refused |
 | `--pair CLOCK DATA` | unseen | in each table, the interval of the index that holds the pair, played at that interval's own unseen pair. A pair from a row of the unseen report selects that row. A slew outside the index or on one of its grid lines is refused, because it names no single interval |
+| `--at CLOCK DATA` | unseen | exactly that pair, read and searched there instead of at an interval's mean. A slew outside the index or on one of its grid lines is refused. It cannot be combined with `--pair` |
 
 Every option can be given more than once, and the kept parts add up. A run narrowed by these options writes no report, so it never replaces the report of the whole check. Playback with `--cell` or `--pair` and solver agreement with `--pair` write none either.
 
