@@ -1,6 +1,6 @@
 # Contour of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, plain netlist
 
-Made by onsetcontour characterise at ccc804c with local changes, ngspice 45, 8 cores, 2026-12-25 10:44 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
+Made by onsetcontour characterise at 7176c93, ngspice 45, 8 cores, 2026-12-25 11:14 UTC, on netlist sky130_fd_sc_hd__dfxtp_1.sp (sha256 de0eaeba492f1cb1).
 
 The contour is searched along rays from (s∞, h∞), where a pin has several side states from the larger s∞ and the larger h∞ over them, each crossing bisected to 0.25 ps. The equal-slack point is the crossing of the 45° ray, and Liberty holds it. The offset is S_eq − s∞, which equals H_eq − h∞. Skews are in ps.
 
