@@ -30,7 +30,7 @@ Skews are measured between 50% crossings. The setup skew is positive when data a
 
 Each task knows from the cell's next-state function whether the captured value switches the output or leaves it standing. A falling GATE leaves GCLK low, and a falling DE leaves Q holding when D and Q differ. Where the output stands, a point passes while the output stays within 10% of the supply of its rail from the start of the active clock ramp to the end of the run, and the windows are measured on that excursion instead of a delay (within 1% of the supply of its settled value). The latch is transparent while GATE is high, so its delay runs from the data edge (D to Q), and on its hold side Q must stand at the captured value after GATE falls.
 
-The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The constraint tables keep the kit's three clock slews and add data slews to the kit's three, on a template of the project's own (see [Constraint index](#constraint-index)). The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point of its pulse. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
+The Liberty of each cell holds its delay and transition tables on the corner's 7 × 7 index, the input capacitance of every input (charge over swing), and setup and hold tables of every constrained pin. The constraint tables keep the kit's nine points and add clock and data slews between them, on a template of the project's own (see [Constraint index](#constraint-index)). The state group is ff (with clear "!RESET_B" for dfrtp_4, and the scan and enable next_state functions), latch (enable GATE, data_in D) or clock_gating_integrated_cell "latch_posedge". The D and SCD constraints of sdfxtp_1 carry `when` "!SCE" and "SCE", and the D constraints of edfxtp_1 carry `when` "DE". Each setup and hold entry is the equal-slack point of its pulse. Where a pin has several side states, every state's rays leave one common origin, the larger s∞ and the larger h∞ over the states, and the entry is the outermost 45° crossing among them, which passes in every state. A rising data pulse gives the setup rise_constraint and the hold fall_constraint, and a falling pulse the setup fall_constraint and the hold rise_constraint.
 
 | arc | timing_type | side states tried (the slowest is written) |
 |---|---|---|
@@ -44,11 +44,13 @@ signoff's medians of the delay and transition tables against the kit's are given
 
 ## Contour figures
 
-The contour of every constrained pin, data edge, side state and slew pair of the kit's index of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the contour files, contour reports and Liberty of that release. The committed ones were written again with the added slews of the [constraint index](#constraint-index) by `onsetcontour characterise --contour-only --origins results` at 0fa5094 (07:40 UTC, every written job) and at c3d56e5 (07:57 UTC, edfxtp_1 with its added clock slew) on 2026-12-23, for the five plain cells that are written and the extracted dfxtp_1. Every ray at the kit's pairs came out exactly as in the 721ad72 run, and the delay tables equal the earlier ones except dfrtp_4's clear arc, which now tries D low too. At the added slew pairs only the 45° ray is searched: 324 plain and 36 extracted rays, of which 320 and 36 crossed and 4 of dlxtp_1 ended at the origin. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks.
+The contour of every constrained pin, data edge, side state and slew pair of the kit's index of the six cells at tt_025C_1v80 was searched by `onsetcontour characterise --contour-only` (plain and extracted) between 00:18 and 01:08 UTC on 2026-12-23, with the decks and code committed as 721ad72 (the files name that tree as 682e2bf with local changes). That run wrote the contour files, contour reports and Liberty of that release. The committed ones were written again with the added slews of the [constraint index](#constraint-index) by `onsetcontour characterise --contour-only --origins results` at 0fa5094 (07:40 UTC, every written job) and at c3d56e5 (07:57 UTC, edfxtp_1 with its added clock slew) on 2026-12-23, for the five plain cells then written and the extracted dfxtp_1. Every ray at the kit's pairs came out exactly as in the 721ad72 run, and the delay tables equal the earlier ones except dfrtp_4's clear arc, which now tries D low too. At the added slew pairs only the 45° ray is searched: 324 plain and 36 extracted rays, of which 320 and 36 crossed and 4 of dlxtp_1 ended at the origin. Every one of the 1638 plain rays and 126 extracted rays crossed, none was left without a crossing, and 14 rays of dlxtp_1 (rising data at the 1.5/0.01 and 1.5/0.5 ns pairs) ended at the origin. The limits of that run equal the committed windows results, which the run checks.
 
 Those files came from a bisection that halved its bracket down to 0.25 ps, and the [grid bisection](#grid-bisection-and-predicted-brackets) moves a point by up to one grid step. The committed results, reports and Liberty of the fixed sample were therefore written again by `onsetcontour characterise --sample --in-place` at 3ce025a, with the wide bracket, windows and every ray, between 22:22 and 00:21 UTC on 2026-12-23 (185 + 28 sessions in 7116 s on 6 workers of this 8-core machine). Every one of the 1206 plain rays of the five written cells and the 162 extracted rays crossed, except the same 18 rays of dlxtp_1 that end at the origin. A written setup or hold moved by 0.277 ps at most (plain dfxtp_1, setup rise_constraint at 0.01/0.866 ns), and by 0.06 to 0.07 ps at the median of each library. The delay, transition and capacitance values did not change.
 
 The committed results, reports and Liberty of the fixed sample were written again by `onsetcontour characterise --sample --in-place --predict results` at 877314f (2026-12-24, 21:31 UTC, 119 + 28 sessions on 8 workers), when the search deck came to end each run at its own last edge and to step at 10 ps. They were then written once more with the wide bracket (`onsetcontour characterise --sample --in-place` at acb09d4, 21:49 UTC, 2697 s on 8 workers), so that each ray's count of transients is that of the wide search, and every s∞, h∞, ray point, window, table and capacitance came out equal to the predicted run's. The comparison below is against the files of d4a31c2. Every s∞ and h∞ moved by at most one 0.25 ps grid step (73 of 1008 moved). Of the 1196 rays whose origin stayed where it was, 129 moved by one step and one by two (plain dlxtp_1, rising D at 1.5/1.5 ns, 83.57°, from 72.75 to 73.25 ps). A ray whose origin moved by a step crosses the contour elsewhere, and along the shallowest rays (6.43° and 83.57°) its radius moved by up to 0.75 ps. A written setup or hold moved by 0.43 ps at most (plain dfxtp_1, setup rise_constraint), a delay or transition by 0.32 ps at most (0.3%, the dlxtp_1 GATE to Q rise_transition), and an input capacitance by less than 0.001 fF.
+
+The committed results, reports and Liberty of the plain and the extracted dfxtp_1 were written again with the clock slews of the [constraint index](#constraint-index) by `onsetcontour characterise --cell dfxtp_1 --contour-only --origins results --in-place` (and with `--netlist extracted`) at 9d03d7a, read back from the ngspice cache of the wide-bracket searches that the same command had run while the index grew. Every s∞, h∞, ray point, delay, transition and capacitance at the earlier slew pairs came out as before, and at the added pairs only the 45° ray is searched. The other cells' results are those of acb09d4.
 
 For the plain dfxtp_1 at the 0.01/0.01 ns pair the points of that run are, in ps:
 
@@ -102,26 +104,33 @@ A pin with several side states runs its rays in a second session per state and c
 
 ## Constraint index
 
-The kit's constraint tables at tt_025C_1v80 hold three clock slews and three data slews (0.01, 0.5 and 1.5 ns). Read between those points by bilinear interpolation, as OpenSTA reads them, they fall short of the contour, because the equal-slack offset bends with data slew. It grows from 28 ps at 0.01 ns to 100 to 230 ps once the two ramps of the pulse overlap. Every written constraint table therefore keeps the kit's nine points and adds slews between them, on a template of the project's own (onsetcontour_constraint_3x8, for example). Each table carries its own index_1 and index_2, and the added slews are listed per job in onsetcontour/slews.py.
+The kit's constraint tables at tt_025C_1v80 hold three clock slews and three data slews (0.01, 0.5 and 1.5 ns). Read between those points by bilinear interpolation, as OpenSTA reads them, they miss the equal-slack point of the pair where they are read in two ways. The equal-slack offset bends with data slew. It grows from 28 ps at 0.01 ns to 100 to 230 ps once the two ramps of the pulse overlap, so a read point falls off the contour along 45°. s∞ and h∞ bend with clock slew, so a read point slides along the contour, still on it, away from the pair's own equal-slack point with too much setup and too little hold. For the plain dfxtp_1 with rising D at 0.01 ns data, s∞ is 36.0, 9.25 and 43.25 ps and h∞ is −38.0, 25.75 and 34.0 ps at 0.01, 0.5 and 1.5 ns of clock slew. Every written constraint table therefore keeps the kit's nine points and adds slews between them, on a template of the project's own (onsetcontour_constraint_7x9, for example). Each table carries its own index_1 and index_2, and the added slews are listed per job in onsetcontour/slews.py.
 
 | job | index_1, clock (ns) | index_2, data (ns) |
 |---|---|---|
-| dfxtp_1, dfrtp_4 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
-| dlxtp_1 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
-| dlclkp_2 (plain) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
-| edfxtp_1 (plain) | 0.01, 0.0707, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.658, 0.866, 1.14, 1.5 |
-| dfxtp_1 (extracted) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dfxtp_1 (plain) | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 | 0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dfxtp_1 (extracted) | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.658, 0.866, 1.14, 1.5 | 0.01, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dfrtp_4 (plain, left out) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.14, 1.5 |
+| dlxtp_1 (plain, left out) | 0.01, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| dlclkp_2 (plain, left out) | 0.01, 0.5, 1.5 | 0.01, 0.0707, 0.188, 0.307, 0.5, 0.866, 1.5 |
+| edfxtp_1 (plain, left out) | 0.01, 0.0707, 0.5, 1.5 | 0.01, 0.0266, 0.0707, 0.115, 0.188, 0.307, 0.5, 0.658, 0.866, 1.14, 1.5 |
 
-A point is added where [unseen-point playback](checks.md#unseen-point-playback) misses at a pair. The interval that holds the pair is split at the geometric mean of its ends, to three significant digits (`slews.split`, and `slews.next_points` for a round of data splits). At most eight slews are added to an axis. The data axis is split first, because the bend follows the data slew. The index was grown in four rounds.
+A point is added where [unseen-point playback](checks.md#unseen-point-playback) misses at a pair. The interval that holds the pair is split at the geometric mean of its ends, to three significant digits (`slews.split` and `slews.next_points`). A miss of t* splits the data interval. A miss of the equal-slack point splits the axis that its error names (`slews.split_axis`). With ΔS and ΔH the read setup and hold less the equal-slack point, the part along 45°, (ΔS + ΔH) / 2, puts the read point off the contour, as the data slew's bend does, and the part across it, (ΔS − ΔH) / 2, slides it along the contour, as the clock slew's bend does. The larger part names the data or the clock axis. At most eight slews are added to an axis. The rounds are counts of points, never times.
 
 | round | index it started from | what it found | slews added |
 |---|---|---|---|
-| 1 | the kit's 3 × 3 (libraries landed at 4445aa5) | t* up to 10.00 ps on the plain dfxtp_1 and beyond 12 ps on the extracted one, in both data intervals | 0.0707 and 0.866, the means of the kit's two data intervals |
-| 2 | round 1's index, not played back | a limits-only run of dfxtp_1 (plain and extracted) and dlxtp_1 at nine data slews (0.01 to 1.5 ns, under build/, not committed) put the next misses at 0.188 ns and, for the extracted cell, at 1.14 ns | 0.188, then 0.307, the means of [0.0707, 0.5] and [0.188, 0.5], and 1.14 for the extracted dfxtp_1 |
-| 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
-| 4 | round 3's index (at 0fa5094) | two misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only and the same data slews at 0.866 ns clock read 1.00 and 1.12 ps | the clock slew 0.0707 for edfxtp_1 |
+| 1 | the kit's 3 × 3 (libraries landed at 4445aa5) | t* up to 10.00 ps on the plain dfxtp_1 and beyond 12 ps on the extracted one, in both data intervals | data 0.0707 and 0.866, the means of the kit's two data intervals |
+| 2 | round 1's index, not played back | a limits-only run of dfxtp_1 (plain and extracted) and dlxtp_1 at nine data slews (0.01 to 1.5 ns, under build/, not committed) put the next misses at 0.188 ns and, for the extracted cell, at 1.14 ns | data 0.188, then 0.307, the means of [0.0707, 0.5] and [0.188, 0.5], and 1.14 for the extracted dfxtp_1 |
+| 3 | round 2's index (onsetcontour characterise at 17e3f4a) | one t* miss each on dfxtp_1 (3.25 ps), dfrtp_4 (3.50 ps), dlxtp_1 (3.38 ps) and the extracted dfxtp_1 (−3.25 ps), six on edfxtp_1 | the mean of each data interval that held a miss: 1.14, 0.0266, 0.115 and 0.658 |
+| 4 | round 3's index (at 0fa5094) | two t* misses on edfxtp_1's DE pin at 0.0707 ns clock and the lowest data slews (3.00 and 3.13 ps), where splitting the data interval had moved t* by 0.25 ps only | clock 0.0707 for edfxtp_1 |
+| 5 | round 4's index, the first playback against the equal-slack point (at ccc804c with the check's changes) | 25 of 28 plain and 31 of 32 extracted dfxtp_1 pairs missed, the worst by 10.43 and 10.55 ps of hold against 2 ps, each error sliding along the contour | clock 0.0707 and 0.866 for both dfxtp_1 jobs |
+| 6 | round 5's index | misses in the clock interval [0.0707, 0.5] of both (up to 8.23 ps of setup and 12.77 ps), and for the extracted cell in [0.5, 0.866] and [0.866, 1.5] (2.35 and 4.04 ps of setup) | clock 0.188 for both, and 0.658 and 1.14 for the extracted dfxtp_1 |
+| 7 | round 6's index | misses in [0.188, 0.5] only (up to 2.97 and 4.73 ps of setup) | clock 0.307 for both |
+| 8 | round 7's index | every mean pair passed; at 90 further pairs of each netlist (clock 0.02 to 1.25 ns, data 0.04 to 1.3 ns, `check unseen --at`) the plain falling D at 0.2/0.04 ns read 2.04 ps of hold from its equal-slack point, an error along 45° | data 0.0266 for the plain dfxtp_1 |
 
-Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. The rounds are counts of points, never times. After round 3 two dlxtp_1 pairs read exactly 3.00 ps, which the bound allows. The check first failed them on the last bit of the square root of two in t = r / √2, so t* is now rounded to the femtosecond, far below its 0.125 ps step. After round 4 every unseen pair of every written table passes (`onsetcontour check unseen` at c3d56e5 with the edfxtp_1 results of that run not yet committed, which 51cedf1 then committed; plain and extracted, 260 pairs). t* lies between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.50 and 2.12 ps over 28 pairs. After the sample was written again under the grid search, `onsetcontour check unseen` on every written library at ba38953 (plain and extracted, 260 pairs) passed again, with t* between −2.88 and 3.00 ps, and for the plain dfxtp_1 between −0.62 and 2.12 ps. The two dlxtp_1 pairs at 3.00 ps read 3.00 ps again. After the sample was written again with the 10 ps deck, unseen-point playback passed on every written library once more: the plain dfxtp_1 and dlxtp_1 and the extracted dfxtp_1 in the 2-core clean-clone run of ebc0112, and the plain dfrtp_4, dlclkp_2 and edfxtp_1 by `onsetcontour check unseen` at ebc0112 (260 pairs, t* between −2.88 and 3.00 ps).
+Round 2 was placed from that dense run and not from a playback of round 1's index, to save a characterisation round. A t* exactly on the 3 ps bound passes, and t* is rounded to the femtosecond, far below its 0.125 ps step, so that the last bit of the square root of two in t = r / √2 cannot fail it.
+
+After round 8, `onsetcontour check unseen` on the libraries of 7176c93 passes every unseen pair of both dfxtp_1 libraries (reports/NETLIST/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.unseen.md): 96 plain and 128 extracted pairs at the interval means, with t* between −0.88 and 2.38 ps (plain) and −2.12 and 2.88 ps (extracted), and the worst read value at 0.88 and 0.93 of its bound (hold, 1.76 and 1.86 ps from H_eq). The 90 further pairs of each netlist, played by `--at` with no report written, pass too, the worst at 0.995 of its bound (plain falling D at 0.05/0.13 ns, hold 1.99 ps from H_eq against 2 ps). The plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 keep the kit's clock slews (edfxtp_1 one more), and there their read setup and hold miss the equal-slack point at 52 to 89% of the unseen pairs, by up to 4.5 to 6.0 times the bound, while t* holds everywhere (reports/plain/tt_025C_1v80/CELL.unseen.md). They are left out of the tt library and stand on signoff/pending with those figures. Their results stay committed.
 
 ## Device tables
 
