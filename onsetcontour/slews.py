@@ -78,8 +78,8 @@ def split_axis(setup_error, hold_error):
 def next_points(index_1, index_2, misses, axis="index_2"):
     """The slews that the rule adds on one axis for a round of misses: the geometric mean of every interval of that
     axis that holds a missing unseen pair. misses holds (interval on index_1, interval on index_2) pairs. A miss of
-    t* splits constrained_pin_transition (index_2), because the equal-slack offset bends with data slew, and a miss of
-    the equal-slack point splits related_pin_transition (index_1), because s_inf and h_inf bend with clock slew."""
+    t* splits constrained_pin_transition (index_2), and a miss of the equal-slack point the axis that split_axis
+    names."""
     if axis not in AXES:
         raise ValueError(f"unknown constraint axis {axis}")
     pairs = {(i, j) for i, j, _, _ in unseen_pairs(index_1, index_2)}

@@ -87,3 +87,20 @@ def test_rule_refuses_an_unknown_axis(axis):
     print(f"rule: axis {axis!r} is refused")
     with pytest.raises(ValueError, match="unknown constraint axis"):
         slews.next_points((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(0, 0)], axis=axis)
+
+
+@pytest.mark.parametrize("setup, hold, axis", [
+    (7.60e-12, -5.11e-12, "index_1"), (-5.11e-12, 7.60e-12, "index_1"),
+    (2.04e-12, 2.19e-12, "index_2"), (-2.19e-12, -2.04e-12, "index_2"),
+    (3.0e-12, 0.0, "index_1"), (0.0, -3.0e-12, "index_1"),
+    (3.0e-12, 0.01e-12, "index_2"), (0.01e-12, -3.0e-12, "index_1")])
+def test_equal_slack_miss_splits_the_axis_its_error_names(setup, hold, axis):
+    print(f"rule: read setup {setup * 1e12:+.2f} ps and hold {hold * 1e12:+.2f} ps off the equal-slack point split {axis}")
+    assert slews.split_axis(setup, hold) == axis
+
+
+@pytest.mark.parametrize("setup, hold", [(float("nan"), 1e-12), (1e-12, float("inf")), (float("-inf"), float("nan"))])
+def test_an_error_that_is_not_finite_names_no_axis(setup, hold):
+    print(f"rule: errors ({setup}, {hold}) are refused, never an axis")
+    with pytest.raises(ValueError, match="no axis"):
+        slews.split_axis(setup, hold)
