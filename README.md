@@ -26,7 +26,7 @@ From a clone, with `PDK_ROOT` set (for example `export PDK_ROOT=/opt/pdk`), run:
 
 This characterises one cell at one corner: the plain sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, its s∞ and h∞ and all seven contour rays at the kit's nine slew pairs, the 45° crossing at the added slews of its [constraint index](doc/method.md#constraint-index), its delay, transition and capacitance tables, and its Liberty. It writes liberty/, results/ and reports/ under build/characterised/, never over the committed files. Before it starts it prints how many ngspice sessions it will run and how many the cache already holds, and each session that ends prints "k of N".
 
-On a clean clone at 94721de with an empty HOME, pinned to two cores of an idle 8-core machine with `taskset -c 6,7`, the quick start printed "20 ngspice sessions, 0 of them already in the cache" and took 629 s. Its Liberty equals the committed one except for the library name, which that commit changed. A second run reads all 20 sessions from the cache.
+On a clean clone at 83dda83 with an empty HOME, `python3 -m onsetcontour characterise --contour-only` pinned to two cores of this 8-core machine with `taskset -c 6,7`, while a CI run held two other cores, printed "22 ngspice sessions, 0 of them already in the cache" and took 1740 s. Its Liberty equals the committed one except for the comment lines that name the run. A second run read all 22 sessions from the cache in 1 s.
 
 ## Tests
 
@@ -60,7 +60,7 @@ They judge the written Liberty against fresh ngspice runs, OpenSTA and Yosys, an
 | `onsetcontour check windows` | window playback |
 | `onsetcontour check agreement` | contour agreement |
 | `onsetcontour check playback` | constraint playback |
-| `onsetcontour check unseen` | unseen-point playback |
+| `onsetcontour check unseen` | unseen-point playback: each constraint table read between its index points, held to the contour along 45° (t*) and to the equal-slack point of the pair where it is read |
 | `onsetcontour check tables` | table playback |
 | `onsetcontour check solver` | solver agreement: the transient solver against ngspice on dfxtp_1 at `--corner` (tt_025C_1v80 by default; at a corner without committed results a windows search of the same run gives ngspice's limits); writes the agreement record results/NETLIST/CORNER/CELL.solver.csv whose crossing error sets the solver brackets |
 | `onsetcontour check brackets` | solver brackets: the fixed subset (dfxtp_1, 0.01/0.01 ns, both data edges, s∞, h∞ and seven rays) searched by ngspice from brackets around the solver's crossings, each point held within 0.25 ps of the committed one (reports/plain/tt_025C_1v80/solver_brackets.md) |
