@@ -68,7 +68,7 @@ Unseen-point playback (`onsetcontour check unseen`) reads every setup and hold g
 
 t* alone cannot see a read point that slides along the contour, because such a point stays on it. The second bound catches that, which is what a table written on too few clock slews does. The equal-slack searches start from brackets read off the committed s∞, h∞ and 45° radius at the four index points around the pair, eight grid steps either side, which double and fall back to the wide bracket as any predicted bracket does, so the point found is the one the wide bracket gives. These transients, like those of constraint playback, step at most 10 ps, as the search that wrote the values did. A t* outside the sweep, a pair with no equal-slack point, a table that cannot be read or a library with no constraint group fails the check. Each cell gets reports/NETLIST/CORNER/CELL.unseen.md. With `--at CLOCK DATA` the check plays exactly the given pairs instead of the interval means, and writes no report.
 
-CI runs it on the plain dfxtp_1. The extracted dfxtp_1 (128 pairs) does not fit the CI budget and is played back by the same command, with its report committed, and tests/test_committed_unseen.py fails CI unless every written library has a committed report whose rows are exactly its unseen pairs, read from that library, and all pass. The plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 were played back by the same command, and their reports give the misses that keep them out of the tt library. Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails, and that the pulse at the reported equal-slack point passes and 0.5 ps inward of it fails.
+CI runs it on the plain and the extracted dfxtp_1, and tests/test_committed_unseen.py fails CI unless every written library has a committed report whose rows are exactly its unseen pairs, read from that library, and all pass. The plain dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_2 were played back by the same command, and their reports give the misses that keep them out of the tt library. Two second opinions stand beside it. tests/test_sta_interpolation.py has OpenSTA report the setup and hold of the written dfxtp_1 at 0.2/0.9 ns on a one-flop design (tcl/constraint_lookup.tcl), and they equal the project's interpolation within 0.001 ps, while the table read with its axes swapped misses by 16 to 329 ps. tests/test_second_opinion_unseen.py reads one pair of the committed report with its own lookup and its own deck, and checks that the pulse at t* passes and 0.5 ps inward fails, and that the pulse at the reported equal-slack point passes and 0.5 ps inward of it fails.
 
 For the plain dfxtp_1 the kit's index gave these t* (ps), from `onsetcontour check unseen` on the libraries landed at 4445aa5:
 
@@ -134,4 +134,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests and CI
 
-`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on the plain dfxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of ebc0112 on 2 cores, which was green in 2136 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.
+`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on the plain and the extracted dfxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of ebc0112 on 2 cores, which was green in 2136 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.
