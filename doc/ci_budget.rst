@@ -1,43 +1,35 @@
 CI budget
 =========
 
-The specification bounds ``.ci/run`` at 60 minutes on a 2-core machine, and no
-CI run lands past 120 minutes. Every step of ``.ci/run`` prints its wall time
-and the CPU seconds of every process it waited for, ngspice sessions under the
-worker pools included, read from the shell's own ``/proc`` entry. The table
-gives both for a clean clone of ebc0112 with an empty ``HOME``, the whole run
-pinned to two cores of this otherwise idle 8-core machine with
-``taskset -c 0,1`` (2026-12-24, 22:38 to 23:14 UTC). The run was green in
-2136 s (35.6 minutes, 4112 CPU s), 1464 s inside the bound. It found the pip
-packages already in the Python installation and installed no Debian package.
-Afterwards the clone differed from its commit in six reports, whose findings
-moved with the Liberty that ebc0112 had written again (window playback,
-constraint playback, and the unseen-point playback of dfxtp_1 and dlxtp_1);
-they were committed after the run. Beside it stands the 2-core run of
-cd9f689 under the same conditions (2026-12-24, 05:43 to 07:08 UTC), green in
-5076 s. A 2-core run of d4a31c2, the commit before this budget work, was green
-in 3818 s and 6695 CPU s, with the tests at 699 s, the rebuild at 1426 s and
-2823 CPU s, the device tables at 420 s, unseen-point playback at 482 s and
-signoff with its faults at 349 s; its other steps were not recorded here.
-The 8-core clean-clone run of 3fd0f5b, which differs from ebc0112 only in
-the committed reports, the documents and the benchmark's report code, was
-green in 989 s and 4481 CPU s (the tests 136 s for 1028 tests), and the clone
-was left as it was committed.
+The specification bounds ``.ci/run`` at 60 minutes on a 2-core machine, and no CI run lands past 120 minutes.
+Every step of ``.ci/run`` prints its wall time and the CPU seconds of every process it waited for, ngspice
+sessions under the worker pools included, read from the shell's own ``/proc`` entry. The table gives both for a clean
+clone of 53e2ba9 with an empty ``HOME``, the whole run pinned to two cores of this otherwise idle 8-core machine with
+``taskset -c 0,1`` (2026-12-25, 13:48 to 14:41 UTC), beside the same run of ebc0112 (2026-12-24, 22:38 to 23:14
+UTC). The run of 53e2ba9 was green in 3149 s (52.5 minutes, 5993 CPU s), 451 s inside the bound, and left the clone
+as it was committed. It found the pip packages already in the Python installation and installed no Debian package.
+The unseen-point playback of the plain and the extracted dfxtp_1 takes 1583 s of it, half the run: at every unseen
+pair it runs the t* sweep and the searches of s∞, h∞ and the 45° crossing (doc/checks.md, Unseen-point playback).
 
-The 8-core clean-clone run of 37e7558 (2026-12-25, 03:17 to 03:32 UTC), after the solver's search in rounds and the
-supply corners of the search deck, was green in 900 s and 4346 CPU s with 1115 tests. Solver agreement took 37 s
-and 60 CPU s, the solver brackets check 34 s and 63 CPU s (its solver share fell from 230 to about 40 CPU s), and
-the rebuild 231 s and 1698 CPU s. That run was not repeated on 2 cores.
+The run of 7167011 under the same conditions (2026-12-25, 13:13 to 13:45 UTC), the commit before the extracted
+unseen-point playback joined ``.ci/run`` again, was green in 1854 s and 3466 CPU s. Its steps ran faster than the
+same steps of 53e2ba9: the tests 278 s, the device tables 297 s, the rebuild 349 s and the plain unseen-point
+playback 548 s, against 345, 377, 429 and 626 s. The same code on the same two cores thus took up to 27% longer in
+one run than in the other, and a run that is that much slower again than the run of 53e2ba9 would pass the bound.
+The ebc0112 run differed afterwards from its commit in six reports, whose findings moved with the Liberty that
+ebc0112 had written again; they were committed after the run. A 2-core run of d4a31c2, before the budget work,
+was green in 3818 s and 6695 CPU s. The 8-core clean-clone run of 37e7558 (2026-12-25, 03:17 to 03:32 UTC) was
+green in 900 s and 4346 CPU s with 1115 tests.
 
 .. list-table::
    :header-rows: 1
    :widths: 48 13 13 13 13
 
    * - Step
+     - 53e2ba9, wall (s)
+     - 53e2ba9, CPU (s)
      - ebc0112, wall (s)
      - ebc0112, CPU (s)
-     - cd9f689, wall (s)
-     - cd9f689, CPU (s)
    * - Debian packages (git, patch)
      - 0
      - 0
@@ -53,116 +45,116 @@ the rebuild 231 s and 1698 CPU s. That run was not repeated on 2 cores.
      - 1
      - 1
      - 1
-   * - Tests (README's command: ``python3 -m pytest -v -n auto`` on two xdist workers at ebc0112, 1028 tests; one worker and 842 tests at cd9f689)
+   * - Tests (README's command: ``python3 -m pytest -v -n auto`` on two xdist workers; 1214 tests at 53e2ba9, 1028 at ebc0112)
+     - 345
+     - 603
      - 281
      - 552
-     - 591
-     - 761
    * - Extract dfxtp_1 and dlclkp_2 with Magic
-     - 2
      - 3
+     - 2
      - 2
      - 3
    * - Device tables of dfxtp_1 at tt_025C_1v80 (16 sessions)
+     - 377
+     - 688
      - 358
      - 659
-     - 423
-     - 768
    * - Table playback, plain
+     - 7
+     - 7
      - 9
      - 8
-     - 12
-     - 12
    * - Solver agreement, plain
+     - 43
+     - 70
      - 38
      - 70
-     - 77
-     - 137
-   * - Solver brackets, plain (not yet at cd9f689)
+   * - Solver brackets, plain
+     - 42
+     - 73
      - 92
      - 174
-     -
-     -
-   * - Rebuild the sample (``--limits-only --origins results --predict results``, 71 sessions)
+   * - Rebuild the sample (``--limits-only --origins results --predict results``; 36 sessions of the plain and the extracted dfxtp_1 at 53e2ba9, 71 sessions of five plain cells and the extracted dfxtp_1 at ebc0112)
+     - 429
+     - 841
      - 822
      - 1630
-     - 2385
-     - 4701
    * - Rebuild the plain corner headers
      - 2
+     - 2
+     - 2
      - 1
-     - 2
-     - 2
    * - Rebuild the extracted corner headers
      - 2
      - 2
      - 2
      - 2
    * - Window playback, plain
+     - 46
+     - 88
      - 42
      - 81
-     - 69
-     - 133
    * - Contour agreement, plain
+     - 45
+     - 88
      - 42
      - 76
-     - 64
-     - 115
    * - Constraint playback, plain
+     - 14
+     - 25
      - 44
      - 81
-     - 93
-     - 170
    * - Window playback, extracted
+     - 44
+     - 86
      - 37
      - 72
-     - 80
-     - 148
    * - Contour agreement, extracted
+     - 44
+     - 82
      - 34
      - 66
-     - 85
-     - 153
    * - Constraint playback, extracted
+     - 15
+     - 28
      - 10
      - 19
-     - 22
-     - 37
-   * - Unseen-point playback, plain (dfxtp_1 and dlxtp_1, 8 sessions)
+   * - Unseen-point playback, plain (dfxtp_1: 96 pairs, t* and the equal-slack searches, 24 sessions, at 53e2ba9; dfxtp_1 and dlxtp_1, t* alone, 8 sessions, at ebc0112)
+     - 626
+     - 1228
      - 144
      - 280
-     - 370
-     - 703
-   * - Unseen-point playback, extracted (dfxtp_1, 4 sessions)
+   * - Unseen-point playback, extracted (dfxtp_1: 128 pairs, 32 sessions, at 53e2ba9; t* alone, 4 sessions, at ebc0112)
+     - 957
+     - 1881
      - 116
      - 227
-     - 247
-     - 478
    * - Mapping check
+     - 1
+     - 1
      - 2
      - 2
-     - 4
-     - 3
    * - ``signoff run signoff/plain.toml`` (with its five faults)
+     - 72
+     - 138
      - 54
      - 101
-     - 535
-     - 1020
-   * - ``signoff run signoff/extracted.toml``
+   * - ``signoff run signoff/extracted.toml`` (with its fault at 53e2ba9)
+     - 33
+     - 58
      - 3
      - 6
-     - 9
-     - 15
    * - Pending list guard
      - 1
      - 1
-     - 3
-     - 2
+     - 1
+     - 1
    * - Whole run
+     - 3149
+     - 5993
      - 2136
      - 4112
-     - 5076
-     - 9364
 
 Allowances
 ----------
@@ -171,9 +163,10 @@ Each step's 2-core wall time above is its allowance. A change that makes a
 step slower measures the whole run on 2 cores again before it lands. A new
 step, such as the playback at ss_n40C_1v60, ss_125C_1v60 and ss_100C_1v60
 that the corner work asks for, joins ``.ci/run`` only with a measured 2-core
-time and only while the sum stays within 60 minutes. At ebc0112 the sum
-leaves 1464 s, so a step that fits it can join, and one that does not runs by
-command, with its report committed and a row here naming it. Solver agreement
+time and only while the sum stays within 60 minutes. At 53e2ba9 the sum
+leaves 451 s, less than the spread between two runs of the same commit, so a
+step that costs more than that runs by command, with its report committed and
+a row here naming it, until another step is made cheaper. Solver agreement
 and solver brackets joined ``.ci/run`` while the sum was still over the
 bound, because each is an accuracy gate that must fail CI when missed. Their
 measured 38 s and 92 s stand above.
@@ -228,7 +221,15 @@ tests cover the worker count, the pool share and the cache write.
 The rebuild
 -----------
 
-The rebuild runs 71 ngspice sessions: 54 search sessions that hold the 504
+At 53e2ba9 the rebuild runs 36 ngspice sessions: 32 search sessions that hold
+the 288 search tasks of the sample (both data edges at every slew pair of the
+constraint index of the plain and the extracted dfxtp_1, the two cells of the
+sample since the other plain cells left the tt library), two delay sessions and
+two capacitance sessions. In the run above the 288 tasks took 2016 transients,
+7.0 a task and 2.00 a bisection, and all 864 bisections started from a
+predicted bracket, none of which missed.
+
+At ebc0112 the rebuild ran 71 ngspice sessions: 54 search sessions that hold the 504
 search tasks of the sample (both data edges at every slew pair of the grown
 constraint index, in every side state of every constrained pin of the five
 written plain cells and of the extracted dfxtp_1), 11 delay sessions, one
@@ -277,8 +278,12 @@ reaches 0.6 V past the rails and each current session reads the source's
 current too. Saving only the printed vectors in the capacitance sessions cut
 them from 180 to 100 s a device on 8 cores.
 
-The rebuild takes 47% of the 2-core run, mostly edfxtp_1's 264 tasks and the
-delay sessions. The tests take 591 s, of which the ngspice cases are the
+At 53e2ba9 unseen-point playback takes half of the 2-core run. At each unseen
+pair the t* sweep takes 29 transients and the searches of s∞, h∞ and the 45°
+crossing 19, about 6 a bisection from brackets eight grid steps wide, where
+the rebuild's brackets from the committed crossings take 2. At cd9f689 the
+rebuild took 47% of the 2-core run, mostly edfxtp_1's 264 tasks and the
+delay sessions, and the tests 591 s, of which the ngspice cases are the
 larger part (their durations were not broken down). ``signoff run
 signoff/plain.toml`` spent 514 s on its faults at cd9f689, each of which runs
 a check on a clean and on a patched copy, and the kit_index_only fault ran the

@@ -134,4 +134,4 @@ The mapping check gives Yosys a small design of the project's own for each cell 
 
 ## Tests and CI
 
-`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on the plain and the extracted dfxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of ebc0112 on 2 cores, which was green in 2136 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.
+`python3 -m pytest -v -n auto` runs the unit tests and a few short ngspice sessions on one pytest-xdist worker for each core of its CPU affinity. Every test writes into its own temporary folder, except the device second opinion, which builds or reuses its tables under build/devices/ under a lock, and the mapping test of the command line, which writes build/mapping/. `.ci/run` installs everything, runs the tests, extracts dfxtp_1 and dlclkp_2, writes the device tables of the plain dfxtp_1 and plays them back, runs solver agreement, rebuilds the fixed sample's Liberty into build/rebuilt/ with s∞, h∞ and the 45° ray from brackets predicted from the committed results (which signoff compares with the committed Liberty), plays the windows back, runs contour agreement and constraint playback, runs unseen-point playback on the plain and the extracted dfxtp_1, runs the mapping check and both signoff configurations with their faults, and guards the pending list. Each step prints its wall time and CPU seconds. [doc/ci_budget.rst](ci_budget.rst) gives them for a clean-clone run of 53e2ba9 on 2 cores, which was green in 3149 s, inside the bound of 60 minutes: the rebuild's limits at the kit's pairs equal the committed windows results of every job, and every predicted bracket held its crossing.
